@@ -1,0 +1,30 @@
+CORNER ?= tt
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+LEAVES := tx_serializer tx_driver tx_bias rx_slicer rx_dac rx_deserializer clk_amp clk_delay
+NETLISTS := $(patsubst circuits/%.sch,build/circuits/%.spice,$(wildcard circuits/*.sch))
+
+.PHONY: all venv netlists lane test clean
+all: netlists
+
+venv: $(VENV)/done
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+netlists: $(NETLISTS)
+build/circuits/%.spice: circuits/%.sch $(wildcard circuits/finfet/*.sym) caylo/netlist.py | $(VENV)/done
+	@mkdir -p $(HOME)/.xschem
+	$(PY) -m caylo.netlist $< $@
+
+lane: netlists
+	signoff sim signoff/caylo.toml lane --corner $(CORNER)
+
+test: venv netlists
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

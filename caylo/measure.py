@@ -1,0 +1,170 @@
+"""Measurements on lane waveforms: edges, words, alignment, eye and energy."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .prbs import WORD_BITS, bits_from_words
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _check_wave(t, v, name="waveform"):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.size < 2 or v.shape != t.shape:
+        raise MeasureError(f"{name}: time and value must be equal, non-empty vectors")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError(f"{name}: holds values that are not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{name}: time runs backwards")
+    return t, v
+
+
+# EDGES
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level in one direction, by linear interpolation."""
+    t, v = _check_wave(t, v)
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+# WORDS
+def sample_words(t, bits, clock, vdd):
+    """Read a parallel word at every falling edge of its word clock.
+
+    bits holds the sixteen output waveforms d0..d15, in order.
+    """
+    if len(bits) != WORD_BITS:
+        raise MeasureError(f"{len(bits)} bit waveforms, {WORD_BITS} expected")
+    edges = crossings(t, clock, vdd / 2, rising=False)
+    if edges.size == 0:
+        raise MeasureError("the word clock never falls")
+    words = np.empty((edges.size, WORD_BITS), dtype=np.uint8)
+    for k, wave in enumerate(bits):
+        _check_wave(t, wave, f"d{k}")
+        words[:, k] = np.interp(edges, t, wave) > vdd / 2
+    return edges, words
+
+
+# ALIGNMENT
+@dataclass
+class Alignment:
+    offset: int        # received bit n is sent bit n + offset
+    errors: int
+    bits: int
+    second_best_errors: int
+
+    @property
+    def word_slip(self):
+        return self.offset % WORD_BITS
+
+
+def align(sent_bits, received_words, offsets):
+    """Find where the received serial stream sits in the sent one.
+
+    Every candidate offset is tried; the one with fewest mismatches wins. The runner-up's
+    count is kept, since a clear gap between the two is what makes the answer unique.
+    """
+    sent = np.asarray(sent_bits, dtype=np.uint8)
+    received = bits_from_words(received_words)
+    if received.size == 0:
+        raise MeasureError("no received words to align")
+    scores = []
+    for offset in offsets:
+        if offset < 0 or offset + received.size > sent.size:
+            continue
+        errors = int(np.count_nonzero(sent[offset:offset + received.size] != received))
+        scores.append((errors, offset))
+    if len(scores) < 2:
+        raise MeasureError("fewer than two alignments fit inside the sent stream")
+    scores.sort()
+    best_errors, best_offset = scores[0]
+    return Alignment(best_offset, best_errors, int(received.size), scores[1][0])
+
+
+# EYE
+@dataclass
+class Eye:
+    height: float      # best vertical opening, volts
+    width: float       # open phases around the best one, in UI
+    centre: float      # time of a bit's centre: bit m sits at centre + m * ui
+    phases: np.ndarray
+    heights: np.ndarray
+
+
+def eye(t, v, bits, ui, delays, start, stop, step=0.25e-12):
+    """Eye at a pad from the bits that were sent.
+
+    Bit m of `bits` is assumed at the pad near delay + m * ui. The delay is found first
+    by correlation over `delays`; then each phase across one UI is sampled over the bits
+    whose samples fall inside [start, stop], and the opening is min(ones) - max(zeros).
+    """
+    t, v = _check_wave(t, v, "pad")
+    bits = np.asarray(bits, dtype=np.uint8)
+    if bits.size < 8 or not (0 < ui) or stop <= start:
+        raise MeasureError("eye needs bits, a positive UI and a window")
+    index = np.arange(bits.size)
+    sign = 2.0 * bits - 1.0
+    mean = np.mean(v[(t >= start) & (t <= stop)])
+
+    best = None
+    for delay in delays:
+        times = delay + index * ui
+        inside = (times >= start) & (times <= stop)
+        if np.count_nonzero(inside) < 8:
+            continue
+        score = np.mean((np.interp(times[inside], t, v) - mean) * sign[inside])
+        if best is None or score > best[0]:
+            best = (score, delay)
+    if best is None:
+        raise MeasureError("no delay puts enough bits inside the window")
+    delay = best[1]
+
+    phases = np.arange(-ui / 2, ui / 2, step)
+    heights = np.empty(phases.size)
+    for k, phase in enumerate(phases):
+        times = delay + phase + index * ui
+        inside = (times >= start) & (times <= stop)
+        values = np.interp(times[inside], t, v)
+        ones = values[bits[inside] == 1]
+        zeros = values[bits[inside] == 0]
+        if ones.size == 0 or zeros.size == 0:
+            raise MeasureError("the window holds only one symbol")
+        heights[k] = ones.min() - zeros.max()
+
+    peak = int(np.argmax(heights))
+    if heights[peak] <= 0:
+        return Eye(float(heights[peak]), 0.0, delay + phases[peak], phases, heights)
+    low = peak
+    while low > 0 and heights[low - 1] > 0:
+        low -= 1
+    high = peak
+    while high < phases.size - 1 and heights[high + 1] > 0:
+        high += 1
+    width = (high - low + 1) * step / ui
+    centre = delay + 0.5 * (phases[low] + phases[high])
+    return Eye(float(heights[peak]), float(width), float(centre), phases, heights)
+
+
+# ENERGY
+def energy_per_bit(t, current, volts, start, stop, bitrate):
+    """Energy a bit drawn from one supply source over [start, stop].
+
+    current is the source's branch current as ngspice gives it, negative while the
+    source delivers power.
+    """
+    t, current = _check_wave(t, current, "supply current")
+    if stop <= start or start < t[0] or stop > t[-1]:
+        raise MeasureError("the energy window lies outside the run")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    power = -volts * np.interp(grid, t, current)
+    return float(np.trapezoid(power, grid) / (stop - start) / bitrate)
