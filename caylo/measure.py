@@ -128,6 +128,17 @@ def eye(t, v, bits, ui, delays, start, stop, step=0.25e-12):
         raise MeasureError("no delay puts enough bits inside the window")
     delay = best[1]
 
+    # the correlation peak can sit anywhere on a flat top: recentre on the opening
+    for attempt in range(16):
+        found = _scan(t, v, bits, ui, delay, start, stop, step)
+        if found.height <= 0 or abs(found.centre - delay) < step / 2:
+            break
+        delay = found.centre
+    return found
+
+
+def _scan(t, v, bits, ui, delay, start, stop, step):
+    index = np.arange(bits.size)
     phases = np.arange(-ui / 2, ui / 2, step)
     heights = np.empty(phases.size)
     for k, phase in enumerate(phases):
@@ -140,17 +151,21 @@ def eye(t, v, bits, ui, delays, start, stop, step=0.25e-12):
             raise MeasureError("the window holds only one symbol")
         heights[k] = ones.min() - zeros.max()
 
+    # the opening may wrap past the ends of the phase window
+    count = phases.size
     peak = int(np.argmax(heights))
     if heights[peak] <= 0:
         return Eye(float(heights[peak]), 0.0, delay + phases[peak], phases, heights)
-    low = peak
-    while low > 0 and heights[low - 1] > 0:
-        low -= 1
-    high = peak
-    while high < phases.size - 1 and heights[high + 1] > 0:
+    if np.all(heights > 0):
+        return Eye(float(heights[peak]), 1.0, delay, phases, heights)
+    low = 0
+    while heights[(peak - low - 1) % count] > 0:
+        low += 1
+    high = 0
+    while heights[(peak + high + 1) % count] > 0:
         high += 1
-    width = (high - low + 1) * step / ui
-    centre = delay + 0.5 * (phases[low] + phases[high])
+    width = (low + high + 1) * step / ui
+    centre = delay + phases[peak] + 0.5 * (high - low) * step
     return Eye(float(heights[peak]), float(width), float(centre), phases, heights)
 
 
