@@ -25,10 +25,12 @@ FIRST_EDGE = 100e-12         # first rising edge of ph0 and clk1g
 LOGIC_DELAY = 50e-12         # words change this long after clk1g rises
 EDGE = 10e-12
 SOURCE_OHMS = 50
-SETTLE = 3e-9                # start-up of bias, amplifier and divider
-CALIBRATION_STOP = 7e-9
-LANE_STOP = 13.2e-9
-ENERGY_START = FIRST_EDGE + 4e-9
+RAMP = "pwl(0 0 100p {vdd})"
+SETTLE = 4e-9                # start-up of bias, amplifier, DAC and divider
+DAC_SETTLE = 5e-9
+CALIBRATION_STOP = 8e-9
+LANE_STOP = 14.2e-9
+ENERGY_START = FIRST_EDGE + 5e-9
 ENERGY_WORDS = 8
 IREF = 20e-6
 VOH_SHARE = 0.17 / 0.70      # aggressor swing at the pad, as a share of vdd
@@ -140,9 +142,11 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name):
     lines += [f".include {path}" for path in includes]
     lines += [f".include {CIRCUITS / name}" for name in HIERARCHY]
 
+    # Every latch is bistable, so the operating point at full supply does not converge.
+    # The supplies ramp from zero instead, and the start-up settles before anything is read.
     lines += ["", "* SUPPLIES"]
     for name in ("vddtx", "vddrx", "vddclk", "vddsclk", "vddx"):
-        lines.append(f"v{name} {name} 0 {{vdd}}")
+        lines.append(f"v{name} {name} 0 {RAMP}")
 
     lines += ["", "* CLOCKS"]
     for phase in range(4):
@@ -246,7 +250,7 @@ def slicer_deck(setting, cells, includes, input_wave, stop, name):
     """One slicer on its DAC at the mid code, clocked at 4 GHz; returns its output."""
     bits = " ".join("vdd" if (MID_CODE >> bit) & 1 else "0" for bit in range(6))
     period = 4 * UI
-    body = ["vdd vdd 0 {vdd}",
+    body = [f"vdd vdd 0 {RAMP}",
             f"xdac {bits} iref ref vdd 0 rx_dac",
             f"iref 0 iref {IREF:.3e}", "riref iref 0 1meg",
             f"vin ins 0 {input_wave}", f"rin ins in {SOURCE_OHMS / 2}",
@@ -274,11 +278,14 @@ def slicer_offset(setting, cells, includes, reference):
     """Input threshold less the reference, from a slow ramp across it."""
     period = 4 * UI
     cycles = 64
-    stop = (cycles + 2) * period
+    begin = DAC_SETTLE
+    stop = begin + (cycles + 2) * period
     low, high = reference - 0.02, reference + 0.02
-    wave = f"pwl(0 {low:.5f} {period:.4e} {low:.5f} {stop:.4e} {high:.5f})"
+    wave = f"pwl(0 {low:.5f} {begin:.4e} {low:.5f} {stop:.4e} {high:.5f})"
     waves = slicer_deck(setting, cells, includes, wave, stop, "offset")
     edges, ones = slicer_decisions(waves, setting.vdd, period)
+    ones = ones[edges > begin]
+    edges = edges[edges > begin]
     if ones[0] or not ones[-1]:
         raise LaneError("slicer threshold is not inside the offset ramp")
     first = int(np.argmax(ones))
@@ -290,14 +297,14 @@ def slicer_offset(setting, cells, includes, reference):
 def slicer_aperture(setting, cells, includes, reference):
     """Sampling instant after the clock's rising edge, by bisection on a step's time."""
     period = 4 * UI
-    edge_time = 2 * period
+    edge_time = np.ceil(DAC_SETTLE / period) * period
     low, high = -30e-12, 30e-12
     for step in range(8):
         middle = (low + high) / 2
         at = edge_time + middle
         wave = (f"pwl(0 {reference - 0.02:.5f} {at - EDGE / 2:.4e} {reference - 0.02:.5f} "
                 f"{at + EDGE / 2:.4e} {reference + 0.02:.5f})")
-        waves = slicer_deck(setting, cells, includes, wave, 3 * period, f"aperture{step}")
+        waves = slicer_deck(setting, cells, includes, wave, edge_time + 2 * period, f"aperture{step}")
         edges, ones = slicer_decisions(waves, setting.vdd, period)
         index = int(np.argmin(np.abs(edges - edge_time)))
         if ones[index]:
@@ -315,7 +322,7 @@ def delay_table(setting, cells, includes):
     period = 4 * UI
 
     def part(first):
-        body = ["vdd vdd 0 {vdd}",
+        body = [f"vdd vdd 0 {RAMP}",
                 f"vclk clks 0 pulse(0 {{vdd}} {period - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
                 f"{period / 2 - EDGE:.4e} {period:.4e})"]
         saved = []

@@ -3,4 +3,3 @@ set XSCHEM_LIBRARY_PATH {}
 append XSCHEM_LIBRARY_PATH [file dirname [info script]]
 append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
 set netlist_type spice
-set netlist_dir [file dirname [info script]]/../build/circuits

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A
+second reading of the plan and the specification added DR-13 to DR-16. Nothing in either reading
+was simulated. Each case below names the test or run that covers it and its present status.
+
+Status words: *run* means the named run exists and is part of CI; *open* means the part that
+must carry the fix is not built yet, so the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - DR-01
+     - blocking
+     - The model knew only the delay line's table. The amplifier, buffers and the slicer's
+       clock-to-sample move by about a factor of two from ss to ff, so codes trained on the
+       model sampled 15 ps or more from where the transistors do.
+     - The receive clock path is characterised whole, as sampling time against a data edge at
+       the pad. Until the model exists, the lane's stand-in search takes the clock edges at the
+       slicers from a calibration run of the whole transistor lane and adds the slicer's
+       aperture from its own bench.
+     - ``lane`` bench: ``lane.sample_from_centre0_ps`` to ``3_ps`` printed at every corner.
+       The model's figure beside it comes with the model.
+     - run (stand-in); model open
+   * - DR-02
+     - blocking
+     - I and Q swept alone can settle one UI apart when the line spans two UI. Two slots are
+       then sampled twice, and PRBS7 decimated by four still passes each slicer's checker.
+     - Q accepts only the opening nearest one UI after I. The lane's stand-in search uses the
+       same rule.
+     - logic bench case at the jump of the chosen opening
+     - open (logic)
+   * - DR-03
+     - blocking
+     - A first trim at a nominal delay that samples a crossing finds no passing reference and
+       flags a good lane.
+     - The first trim searches the 50 %-ones code, which is the mid level plus the offset at
+       any phase.
+     - logic bench case with the nominal delay on a crossing
+     - open (logic)
+   * - DR-04
+     - serious
+     - A slicer whose passing range only touched a DAC end was flagged, about a third of
+       slices at worst.
+     - Flag only when the 50 %-ones code lies beyond codes 0 to 63.
+     - logic bench cases at +45, +100 and -110 mV offset
+     - open (logic)
+   * - DR-05
+     - blocking
+     - A self-seeding checker locks on all zeros, so a stuck slicer or idle transmitter passes.
+     - A window passes only with a non-zero checker state and at least 32 ones and 32 zeros.
+     - logic bench cases: stuck at 0, stuck at 1, idle transmitter
+     - open (logic)
+   * - DR-06
+     - serious
+     - A delay code written in one jump shortens the clock phase in flight and can slip the
+       word clock by four bits.
+     - Codes move one step per update with eight word-clock cycles between steps; a one-step
+       change moves each switch at most once.
+     - ``clk_delay`` and ``rx_deserializer`` benches stepping the code with the clock running;
+       an assertion in the logic
+     - open
+   * - DR-07
+     - serious
+     - Time-outs on the receive word clock stop with the forwarded clock, so training neither
+       ends nor flags.
+     - Time-outs and status run on the 1 GHz bench clock, with an activity detector.
+     - logic bench case stopping the receive clock
+     - open (logic)
+   * - DR-08
+     - minor
+     - VOH from the reference current through an ideal resistor spreads 20 % with ``rscale``.
+     - VOH and the DAC's full scale come from vdd dividers of the same kind.
+     - ``tx_bias`` bench at tt, ss and ff (row ``voh_every_corner``); ``rx_dac`` bench
+     - run
+   * - DR-09
+     - minor
+     - With 50 % phases both pull-ups are below threshold at the hand-off, so the pad sags in a
+       run of ones.
+     - Make-before-break hand-off, with 10 mV of sag and 2 ps of crossing error allowed at ss.
+     - ``tx_driver`` bench at ss (rows ``driver_sag_ss`` and ``driver_crossing_ss``)
+     - run
+   * - DR-10
+     - minor
+     - The phase buffers draw about 2.2 mW, and the clock drivers alone overran the shared-clock
+       budget.
+     - Energy table rebuilt. The lane deck has its own supply for each domain and loads the
+       shared clock with the trunk and the other 15 lanes' delay lines.
+     - ``lane`` bench: ``lane.energy_*_fj_bit`` by supply and row ``lane_energy``
+     - run
+   * - DR-11
+     - minor
+     - The UI budget's sum was wrong and left out crosstalk on the forwarded clocks.
+     - Budget corrected; the model puts crosstalk on the clock channels too.
+     - ``model`` bench margin at 1e-12
+     - open (model)
+   * - DR-12
+     - not taken
+     - Use the sign-off command's own mismatch samples for the slicer rows.
+     - None. The command has no mismatch models for ASAP7, so the slicer bench loops over 20
+       fixed seeds of ``delvtrand`` itself.
+     - ``slicer`` bench
+     - open (slicer bench)
+   * - DR-13
+     - blocking
+     - PRBS7's period of 127 is odd, so a self-seeded checker passes at every bit slip and at
+       either gearbox phase. Word lock then reports lock at a wrong boundary.
+     - After the PRBS check, a repeated 32-bit marker whose rotations all differ is sent, and
+       the bit slip and gearbox phase move until it matches. The transistor lane compares with
+       the words sent, at the one offset inside a PRBS7 period that fits, and prints the slip.
+     - logic bench comparing non-PRBS words; ``lane.word_slip`` in the lane bench
+     - open (logic)
+   * - DR-14
+     - serious
+     - With 65 ps of range and a 40 ps opening, about 60 % of starting skews at ff show no
+       complete opening, so a good lane fails training.
+     - The deskew line must reach one UI plus the widest opening at ff (102.5 ps) with every
+       step within 4 ps.
+     - ``delay`` bench, project row ``delay_range_full_opening`` at ff; training at ff over a
+       full UI of skews
+     - see ``signoff/pending``
+   * - DR-15
+     - serious
+     - In an open eye every code from about 17 to 40 gives 64 or 65 ones in 128, so a binary
+       search for 50 % ends near an edge of the eye and the delay sweep then judges codes
+       there.
+     - Find the codes where the ones count leaves 50 % clearly, above and below, and take their
+       midpoint; flag the slicer when that midpoint is outside the DAC.
+     - the lane's stand-in search uses this rule (``reference_code`` in ``caylo/lane.py`` and
+       its test); logic bench and slicer bench to follow
+     - run (stand-in); logic open
+   * - DR-16
+     - serious
+     - The signal check at code 28 rejects a slicer 40 mV low when sampling at a crossing (97 of
+       128 ones), and reports a slicer beyond the DAC range as a dead transmitter.
+     - Report a dead transmitter only when none of the four slicers sees 20 to 80 % ones, and
+       let every slicer go on to the threshold trim, which judges its offset.
+     - logic bench cases
+     - open (logic)
