@@ -133,19 +133,20 @@ def sent_stream(stop):
     return words_from_bits(bits), bits
 
 
-def lane_deck(setting, cells, includes, codes, stop, raw_name):
+def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
     vdd = setting.vdd
     words, _ = sent_stream(stop)
     lines = [f"CAYLO lane at {setting.corner or 'the corner'}",
              f".include {setting.header}",
-             f".include {cells}"]
+             f".include {cells}",
+             f".param cdelayin={load:.4e}"]
     lines += [f".include {path}" for path in includes]
     lines += [f".include {CIRCUITS / name}" for name in HIERARCHY]
 
     # Every latch is bistable, so the operating point at full supply does not converge.
     # The supplies ramp from zero instead, and the start-up settles before anything is read.
     lines += ["", "* SUPPLIES"]
-    for name in ("vddtx", "vddrx", "vddclk", "vddsclk", "vddx"):
+    for name in ("vddtx", "vddrx", "vddclk", "vddsclk"):
         lines.append(f"v{name} {name} 0 {RAMP}")
 
     lines += ["", "* CLOCKS"]
@@ -196,7 +197,7 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name):
               f"xlane {data} clk1g ph0 ph1 ph2 ph3 ireftx irefclk irefrx0 irefrx1 irefrx2 irefrx3",
               f"+ {refs}", f"+ {delays}",
               "+ na0 na2 nb0 nb2 ia0 ia2 ib0 ib2 qa0 qa2 qb0 qb2",
-              f"+ {rxd} clk1g_rx vddtx vddrx vddclk vddsclk vddx 0 lane"]
+              f"+ {rxd} clk1g_rx vddtx vddrx vddclk vddsclk 0 lane"]
     lines += [f"crxd{i} rxd{i} 0 1f" for i in range(WORD_BITS)]
     lines.append("cclk1g_rx clk1g_rx 0 4f")
 
@@ -216,8 +217,8 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name):
     return "\n".join(lines) + "\n"
 
 
-def run_lane(setting, cells, includes, codes, stop, name):
-    deck = lane_deck(setting, cells, includes, codes, stop, f"{name}.raw")
+def run_lane(setting, cells, includes, codes, stop, name, load):
+    deck = lane_deck(setting, cells, includes, codes, stop, f"{name}.raw", load)
     _, cpu = spice.run(deck, setting.folder, name)
     waves = raw.read(setting.folder / f"{name}.raw")
     if waves["time"][-1] < stop * 0.999:
@@ -354,6 +355,32 @@ def delay_table(setting, cells, includes):
     return np.array([value for chunk in parts for value in chunk])
 
 
+def delay_input_capacitance(setting, cells, includes):
+    """Charge a rising and a falling clock edge take into the deskew line's input, over vdd."""
+    period = 4 * UI
+    start = np.ceil(1e-9 / period) * period
+    bits = " ".join("vdd" if (DELAY_START_CODE >> bit) & 1 else "0" for bit in range(6))
+    body = [f"vdd vdd 0 {RAMP}",
+            f"vin in 0 pulse(0 {{vdd}} {start - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
+            f"{period / 2 - EDGE:.4e} {period:.4e})",
+            f"xdl in {bits} out outb vdd 0 clk_delay",
+            "xa vref vref out qa qba vdd 0 rx_slicer",
+            "xb vref vref outb qb qbb vdd 0 rx_slicer",
+            "vref vref 0 0.085",
+            f".tran 0.5p {start + period:.4e} 0 0.5p",
+            ".control", "set filetype=binary", "run", "write load.raw i(vin)", ".endc", ".end"]
+    spice.run(block_deck(setting, cells, includes, body, "deskew line input load"), setting.folder, "load")
+    waves = raw.read(setting.folder / "load.raw")
+    t, current = waves["time"], -waves["i(vin)"]
+    rise = (t >= start - EDGE) & (t < start + period / 2 - EDGE)
+    fall = (t >= start + period / 2 - EDGE) & (t < start + period - EDGE)
+    charge = np.trapezoid(current[rise], t[rise]) - np.trapezoid(current[fall], t[fall])
+    capacitance = charge / 2 / setting.vdd
+    if not 0 < capacitance < 100e-15:
+        raise LaneError(f"deskew line input load of {capacitance * 1e15:.2f} fF is not plausible")
+    return float(capacitance)
+
+
 def wrap(value, period=UI):
     return (value + period / 2) % period - period / 2
 
@@ -462,14 +489,16 @@ def main(argv=None):
         offset = slicer_offset(setting, cells, includes, dac[MID_CODE])
         aperture = slicer_aperture(setting, cells, includes, dac[MID_CODE])
         delays = delay_table(setting, cells, includes)
+        load = delay_input_capacitance(setting, cells, includes)
         note(f"DAC {dac[0] * 1e3:.1f} to {dac[63] * 1e3:.1f} mV, code {MID_CODE} at {dac[MID_CODE] * 1e3:.1f} mV")
         note(f"slicer offset {offset * 1e3:.2f} mV, aperture {aperture * 1e12:.1f} ps after the clock")
         note(f"deskew {delays[0] * 1e12:.1f} to {delays[63] * 1e12:.1f} ps")
+        note(f"deskew line input {load * 1e15:.2f} fF, as each of the other 15 lanes on the trunk")
         figure("standin_offset_mv", offset * 1e3)
         figure("standin_aperture_ps", aperture * 1e12)
 
         _, sent_bits = sent_stream(LANE_STOP)
-        waves, cpu_calibration = run_lane(setting, cells, includes, Codes(), CALIBRATION_STOP, "calibration")
+        waves, cpu_calibration = run_lane(setting, cells, includes, Codes(), CALIBRATION_STOP, "calibration", load)
         t = waves["time"]
         pad = measure.eye(t, waves["v(xlane.padrx)"], sent_bits, UI, np.arange(0, 4e-9, 0.5e-12),
                           SETTLE, t[-1] - UI)
@@ -482,7 +511,7 @@ def main(argv=None):
         figure("delay_code_q", codes.delay_q)
 
         # the lane with the chosen codes
-        waves, cpu = run_lane(setting, cells, includes, codes, LANE_STOP, "lane")
+        waves, cpu = run_lane(setting, cells, includes, codes, LANE_STOP, "lane", load)
         t = waves["time"]
         alignment, reads = received(setting, waves, sent_bits)
         figure("errors", alignment.errors)

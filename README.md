@@ -1,0 +1,97 @@
+# CAYLO
+
+CAYLO is one 16 Gb/s lane of a die-to-die PHY slice on the ASAP7 predictive FinFET kit at 0.7 V. The
+transmitter is quarter-rate: a 16:4 serializer feeds a 4:1 input-multiplexed N-over-N driver, so the
+serial symbol exists only at the pad. Signalling is single-ended and ground-referenced, 170 mV above
+ground into 50 Ω, across 12 mm of package trace with switching neighbours. The I and Q clocks are
+forwarded through copies of the data driver. At the receiver, AC-coupled inverter amplifiers square
+them up, a per-lane delay line deskews them, and four PMOS-input StrongARM slicers, each with its own
+6-bit R-2R reference DAC, sample the pad for a 4:16 deserializer. There is no equaliser. The
+reference codes cancel each slicer's offset and the delay codes centre the sampling.
+
+```
+ words d0..d15, 1 GHz                                       bench: clk1g, ph0..ph3 (4 GHz), iref, aggressors
+   -> tx_serializer 16:4 --q0..q3--> tx_driver 4:1 --pad--+   (vgu from tx_bias)
+                                                          |  channel: 12 mm, 3 coupled traces, 150 fF pads
+   <- rx_deserializer 4:16 <--s0..s3-- rx_slicer x4 <-----+-- 50 ohm to ground
+          ^ ck4 = delayed I             ^ ref0..3 from rx_dac x4
+          |                             ^ cki, ckq, ckib, ckqb
+   clk_delay x2 (per lane) <-- trunk <-- clk_amp x2 <-- I, Q channels <-- tx_driver (1100, 0110)
+```
+
+## Results
+
+Every figure below is from a schematic simulation (transistors of the kit with ideal resistors and
+capacitors, 0.15 fF on every local net), printed by the run named beside it.
+
+RESULTS_TABLE
+
+Rows not met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
+prints at the end of every run.
+
+## Getting started
+
+The project needs `ngspice` 45, `xschem` 3.4.7, Python 3.11 and the sign-off command `signoff`, all on
+the PATH, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a verdict
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make lane` | builds the Python environment and the netlists, then runs the transistor lane at `CORNER=tt` (or `ss`, `ff`) through `signoff sim` and prints the bits compared (`lane.bits`) and the errors (`lane.errors`) |
+| `make test` | builds the same, then runs the tests with pytest |
+
+`.ci/run` runs both of these steps, then `signoff run signoff/caylo.toml` whole, and prints
+`signoff/pending`.
+
+## How the lane is run
+
+The lane bench is a command bench of `signoff/caylo.toml` (`python -m caylo.lane`). It writes its
+own decks around the corner's header and the netlists of the eight leaf cells that the sign-off
+command hands it, and it fails on any ngspice error, a transient that stops early or a measurement
+that cannot be made.
+
+1. The deck starts from a supply ramp, because the operating point of the bistable latches does not
+   converge at full supply. Nothing is read during the first 4 ns.
+2. The bench drives PRBS7 words at 1 GHz, ph0..ph3 at 4 GHz, clk1g and 20 µA reference currents,
+   each through 50 Ω (or a 1 MΩ shunt) with 10 ps edges. Both neighbours of each of the three
+   channels (data, I and Q) carry their own PRBS at the lane's swing behind 50 Ω. Transmit, receive,
+   lane clock and shared clock have their own supply sources.
+3. The other 15 lanes of the slice load the clock trunk with the input capacitance of their delay
+   lines, which the bench measures on the transistor netlist at the same corner.
+4. The words are read at the falling edge of the receive word clock. The divider starts in any
+   state, so the bench finds the offset of the received stream in the sent one. The lane's latency
+   is below one PRBS7 period, so exactly one offset fits, and the word slip is printed.
+
+### Stand-in for the training logic
+
+The logic that trains the codes on the model is not built yet. Until it is, the lane script picks
+the codes itself with a stand-in search on the transistor blocks at the same corner:
+
+- Blocks: the DAC's output at all 64 codes, the slicer's offset on its own DAC (a slow ramp), the
+  slicer's sampling instant after its clock edge (a bisection on a step), and the delay line's delay
+  at all 64 codes.
+- A calibration run of the whole transistor lane at reference code 28 and delay code 32 gives the
+  pad waveform and the clock edges at each slicer, so the sampling point comes from the whole
+  receive clock path, from the clock driver to the slicer. Each line's code moves its slicers to the
+  eye centre, and Q takes the opening one UI after I.
+- Each reference is the midpoint of the two codes where the ones count leaves 50 % clearly, above and
+  below, on the calibration run's pad samples at the new sampling phase.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `circuits/*.sch` | the eight leaf blocks, xschem schematics on the project's FinFET symbols (`circuits/finfet`) |
+| `circuits/*.sp` | levels above the leaves (`tx_lane`, `rx_lane`, `clk_rx`, `lane`) and the generated channel |
+| `circuits/behavioural` | models of the leaves used while the lane was first closed; never in a signed run |
+| `benches` | block testbenches, plain ngspice decks |
+| `caylo` | netlisting, channel model, lane script and measurements |
+| `signoff` | the sign-off configuration, the locked limits and the pending list |
+| `doc` | design review, failure notes and plots |
+| `tests` | pytest tests; inputs written by the project in `tests/cases` |
+
+The channel is the project's own RLGC model, generated with `python -m caylo.channel`, which writes
+`circuits/channel.sp` and `doc/channel.png` from one definition. No compliance with any standard is
+claimed.

@@ -1,0 +1,65 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+## Channel
+
+- A least-squares fit of the skin and dielectric branches returned a zero branch, which became NaN,
+  and an uneven staircase of poles. The branches now come from a closed formula.
+- The first per-mm values gave 7.4 ps/mm at 8 GHz, because the copper's inner inductance and the pads
+  add delay. L and C per mm were lowered to 270 pH and 120 fF.
+- With 24 sections the ladder was 1.9° off a continuous line at 16 GHz. It now has 32 sections.
+- ngspice skipped an invalid inductor line with a warning and exited 0. The channel's runner now
+  deletes old output first and fails when no output is written or the transient stops early.
+
+## Transmit serializer
+
+- The operating point of the latches did not converge. The bench now ramps the supply from zero.
+- At ss, lane 0 had −19 ps of setup margin, because its 2 GHz select switched only 62.5 ps before its
+  output latch opened. Each lane's select now switches just after its own latch closes, the late mux
+  takes clk1g as its select, and the output latch was enlarged. Setup margin at ss is now 42.5 ps.
+
+## Reference DAC
+
+- With 40 kΩ legs and small switches, the switch resistance was 1.8 % of 2R and the 31 to 32 step
+  had 0.33 LSB of DNL. R was lowered to 30 kΩ, the switches were enlarged, and each leg resistor is
+  2R less the switch.
+- The bench's code loop lost its results because each operating point replaced the last one. The
+  results are now kept in the constant plot.
+
+## Slicer
+
+- The StrongARM's outputs drove the SR latch's pull-downs directly, so the latch state loaded them
+  unevenly and moved the threshold by 1.5 mV with the last decision. Inverters now sit between them,
+  and the latch is made of NAND gates.
+- The first cut had an offset sigma of 19 mV, mostly from the cross-coupled PMOS pair. The input pair
+  is now rvt with 28 fins and the cross-coupled PMOS slvt with 20 fins, giving 12.3 mV at ss.
+- Dummy devices meant to cancel kickback switched about 4 ps before the input pair and made the kick
+  worse. They were removed.
+- Exporting a picture of the schematic with xschem overwrote the built netlist, without its wire
+  load, because the project's xschemrc set the netlist folder. That setting was removed, and the build
+  names its own output folder.
+
+## Clock amplifier
+
+- With equal fins in every stage, the duty-cycle error at tt was −3.5 ps, because the PMOS of the
+  heavily loaded buffer is weaker. The two drive stages now have a P:N ratio of 1.25.
+- An rvt first stage gave slow edges at about 3.5 µA. The first two stages are now slvt with matched
+  trip points.
+- With a 12.5 kΩ bias resistor the bias took 1.8 ns to settle at ss and −40 °C. It is now 10 kΩ.
+
+## Lane
+
+- The behavioural delay line stuck at high codes: its comparator threshold lay beyond what the RC
+  node reached in half a period. The model now has two stages with thresholds between one half and
+  0.8 of the swing.
+- The operating point of the lane did not converge at full supply, because every latch is bistable.
+  The lane deck now ramps its supplies from zero and reads nothing during the first 4 ns.
+- The 50 %-ones search on a slicer's own 16 bits of the calibration run gave a reference of code 6,
+  because 16 bits of PRBS7 are not balanced. It now uses the pad samples of every UI at that
+  slicer's phase.
+- The eye centre came out at the start of a flat top, where the correlation first peaks, so the eye
+  width of a clean test waveform read 0.6 UI. The measurement now recentres on the opening until it
+  stops moving.
+- DAC settling from the supply ramp took longer than the first 3 ns window, so the slicer's offset
+  ramp read a moving reference. The stand-in benches now wait 5 ns before they measure.
