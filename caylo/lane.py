@@ -28,9 +28,10 @@ SOURCE_OHMS = 50
 RAMP = "pwl(0 0 100p {vdd})"
 SETTLE = 4e-9                # start-up of bias, amplifier, DAC and divider
 DAC_SETTLE = 5e-9
-CALIBRATION_STOP = 8e-9
-LANE_STOP = 14.2e-9
-ENERGY_START = FIRST_EDGE + 5e-9
+CALIBRATION_STOP = 6.5e-9
+LANE_STOP = 12.8e-9
+MAX_STEP = "2p"              # 1 ps gave the same eye within 0.5 mV and the same clock edges within 0.5 ps
+ENERGY_START = FIRST_EDGE + 4e-9
 ENERGY_WORDS = 8
 IREF = 20e-6
 VOH_SHARE = 0.17 / 0.70      # aggressor swing at the pad, as a share of vdd
@@ -207,7 +208,7 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
     saved += [f"v(xlane.xrx.ref{s})" for s in range(4)]
     saved += [f"i(v{name})" for name in ("vddtx", "vddrx", "vddclk", "vddsclk")]
     lines += ["", "* RUN",
-              f".tran 1p {stop:.4e} 0 1p",
+              f".tran 1p {stop:.4e} 0 {MAX_STEP}",
               ".control",
               "set filetype=binary",
               "run",
@@ -352,7 +353,17 @@ def delay_table(setting, cells, includes):
 
     with ThreadPoolExecutor(max_workers=4) as pool:
         parts = list(pool.map(part, range(0, 64, 8)))
-    return np.array([value for chunk in parts for value in chunk])
+    table = np.array([value for chunk in parts for value in chunk])
+    return unwrap_delays(table, period)
+
+
+def unwrap_delays(table, period):
+    """A line longer than a clock period shows its delay modulo the period: add it back."""
+    table = np.array(table, dtype=float)
+    for code in range(1, table.size):
+        while table[code] < table[code - 1] - period / 2:
+            table[code] += period
+    return table
 
 
 def delay_input_capacitance(setting, cells, includes):
@@ -449,7 +460,7 @@ def received(setting, waves, sent_bits):
     t = waves["time"]
     reads, words = measure.sample_words(t, [waves[f"v(rxd{i})"] for i in range(WORD_BITS)],
                                         waves["v(clk1g_rx)"], setting.vdd)
-    keep = reads >= SETTLE + WORD
+    keep = reads >= SETTLE
     reads, words = reads[keep], words[keep]
     if len(words) < 8:
         raise LaneError(f"only {len(words)} words after start-up")

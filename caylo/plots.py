@@ -22,7 +22,7 @@ def eye_plot(run, out, title):
     # two UI around each bit centre
     phase = (t - centre + UI) % (2 * UI) - UI
     order = np.argsort(t)
-    fig, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    fig, axis = plt.subplots(figsize=(6, 3.6), dpi=80)
     breaks = np.nonzero(np.diff(phase[order]) < 0)[0] + 1
     for segment in np.split(order, breaks):
         axis.plot(phase[segment] * 1e12, pad[segment] * 1e3, color="tab:blue", lw=0.6, alpha=0.5)

@@ -37,3 +37,11 @@ def test_reference_code_flags_an_unbracketed_offset():
 def test_wrap_into_one_ui():
     assert lane.wrap(lane.UI * 0.75) == pytest.approx(-lane.UI * 0.25)
     assert lane.wrap(-lane.UI * 0.25) == pytest.approx(-lane.UI * 0.25)
+
+
+def test_unwrap_delays_past_one_period():
+    period = 250e-12
+    true = np.linspace(200e-12, 400e-12, 64)
+    folded = true % period
+    assert np.allclose(lane.unwrap_delays(folded, period), true)
+    assert np.allclose(lane.unwrap_delays(true, period), true)

@@ -63,3 +63,22 @@ Each entry is a failure met while designing, with its cause and the fix.
   stops moving.
 - DAC settling from the supply ramp took longer than the first 3 ns window, so the slicer's offset
   ramp read a moving reference. The stand-in benches now wait 5 ns before they measure.
+
+## Driver
+
+- Per-leg NMOS followers with plain 50 % phases dipped 30 mV at every hand-off, as DR-09 predicted.
+- Skewed phase buffers with NMOS stacks put two legs in parallel and gave 20 to 60 mV bumps. The
+  best skew was narrow and left 9 to 14 mV of sag at tt. A shared follower fed through NMOS stacks
+  could not hold its drain above about 0.37 V, left saturation and sagged 23 mV at ss. The pull-up
+  enables are now PMOS stacks into one shared NMOS follower, whose hand-off is make-before-break.
+- Phase-gated pull-down devices next to the pad coupled phase edges into a run of ones. The data
+  device now sits next to the output.
+- Falling phase edges pulled the pull-down stack's inner nodes below ground, so an slvt data device
+  leaked. It is now rvt.
+- A follower alone spread 30 to 77 Ω over corners. A series resistor scaled by rscale now sets most
+  of the impedance, with the follower in weak inversion.
+- Separate pull-up and pull-down resistors dumped the follower's drain charge into the pad and gave
+  32 ps of crossing error at ss. The pull-down now pulls the follower's source behind the shared
+  resistor.
+- Phase buffers of 160 and 150 fins let the leg window slide past the data at ss. They are now 250
+  and 235 fins.
