@@ -82,3 +82,15 @@ Each entry is a failure met while designing, with its cause and the fix.
   resistor.
 - Phase buffers of 160 and 150 fins let the leg window slide past the data at ss. They are now 250
   and 235 fins.
+
+## Driver bias
+
+- Comparing the replica at 170 mV with slvt PMOS at 125 °C gave too little gain at ss. The amplifier
+  now compares the replica's follower source, 1.71 times VOH, with a matching divider.
+- With its decap to ground, vgu started from zero and the 40 µA pull-up took tens of ns to charge
+  it. Most of the decap now goes to vdd, so vgu lands high after the supply ramp and the strong
+  pull-down corrects it.
+- At ff and −40 °C with slow passives, the output device undershot vgu by 3.6 % and took until 2.1 ns
+  to recover. A small diode clamp on the first stage fixed it (0.6 ns).
+- With an undegenerated mirror the VOH spread from mismatch was 5.9 mV sigma. 500 Ω of degeneration
+  brought it to 4.9 mV.
