@@ -269,8 +269,9 @@ foreach run 1 2
     end
 
     * margins, first run only
-    * Late data: bit c - 1 still met setup. Early data: edge c still met hold. A lane that never failed is
-    * given the end of the ramp, a lower bound, and a margin under the jump reads 0.
+    * A margin is one step short of the last ramp bit that passed (late data: bit c - 1 met setup, early
+    * data: edge c met hold), which covers the ramp's resolution. A lane that never failed is given the
+    * end of the ramp, a lower bound, and a margin under the jump reads 0.
     if $run eq 1
       let last = floor((offset + 16 * nwords) / 4)
       if last gt 45
@@ -281,13 +282,13 @@ foreach run 1 2
           let fail[$lane] = last + 1
         end
         if $slot eq 1
-          let margin = ramp_jump + (fail[$lane] - 1 - ramp_start) * ramp_step
+          let margin = ramp_jump + (fail[$lane] - 2 - ramp_start) * ramp_step
           if fail[$lane] le ramp_start
             let margin = 0
           end
           let setup[$lane] = margin
         else
-          let margin = ramp_jump + (fail[$lane] - ramp_start) * ramp_step
+          let margin = ramp_jump + (fail[$lane] - 1 - ramp_start) * ramp_step
           if fail[$lane] lt ramp_start
             let margin = 0
           end

@@ -449,7 +449,7 @@ def choose_codes(setting, waves, pad_eye, aperture, delays, thresholds):
 
 # REPORT
 def figure(name, value):
-    print(f"lane.{name} = {value:.6g}")
+    print(f"{name} = {value:.6g}")
 
 
 def note(text):
