@@ -27,11 +27,11 @@ x1 in code0 code1 code2 code3 code4 code5 out outb vdd vss clk_delay
 cout out 0 4f
 coutb outb 0 4f
 
-* A looser vntol keeps the step from collapsing on the 50 ohm driven pins.
+* vntol is loosened because the time step otherwise collapses on the 50 ohm driven pins at some corners.
 .option reltol=3e-3 vntol=1e-4
 
 .control
-* Start from uic: the operating point of the inverter chains does not converge reliably on these models.
+* The operating point of the inverter chains does not converge reliably on these models, so the run starts from uic.
 tran 3p 66800p uic
 let half = v(vdd)[0] / 2
 let window = 1031.25e-12
@@ -112,7 +112,7 @@ print meas_failures
 if failures = 0
   print step_max_ps step_min_ps range_ps delay0_ps duty_error_ps skew_ps power_uw min_pulse_ps phase_cut_ps
 else
-  echo "figures withheld: a measurement failed"
+  echo "figures withheld because a measurement failed"
 end
 
 * DELAY TABLE
