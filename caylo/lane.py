@@ -144,8 +144,9 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
     lines += [f".include {path}" for path in includes]
     lines += [f".include {CIRCUITS / name}" for name in HIERARCHY]
 
-    # Every latch is bistable, so the operating point at full supply does not converge.
-    # The supplies ramp from zero instead, and the start-up settles before anything is read.
+    # Every latch is bistable, so the operating point at full supply does not converge, and at
+    # ff it failed even at zero supply. The supplies ramp from zero, the transient starts from
+    # zero (uic), and the start-up settles before anything is read.
     lines += ["", "* SUPPLIES"]
     for name in ("vddtx", "vddrx", "vddclk", "vddsclk"):
         lines.append(f"v{name} {name} 0 {RAMP}")
@@ -208,7 +209,7 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
     saved += [f"v(xlane.xrx.ref{s})" for s in range(4)]
     saved += [f"i(v{name})" for name in ("vddtx", "vddrx", "vddclk", "vddsclk")]
     lines += ["", "* RUN",
-              f".tran 1p {stop:.4e} 0 {MAX_STEP}",
+              f".tran 1p {stop:.4e} 0 {MAX_STEP} uic",
               ".control",
               "set filetype=binary",
               "run",

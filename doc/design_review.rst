@@ -65,9 +65,10 @@ must carry the fix is not built yet, so the case stands in ``signoff/pending``.
        word clock by four bits.
      - Codes move one step per update with eight word-clock cycles between steps; a one-step
        change moves each switch at most once.
-     - ``clk_delay`` and ``rx_deserializer`` benches stepping the code with the clock running;
-       an assertion in the logic
-     - open
+     - ``clk_delay`` bench steps the code from 63 to 0 with the clock running and prints the
+       narrowest phase (121 ps at every corner) and the largest cut (3.0 ps at ss, 1.2 steps);
+       ``rx_deserializer`` stepped bench and the logic's assertion to follow
+     - run (delay line); open (deserializer, logic)
    * - DR-07
      - serious
      - Time-outs on the receive word clock stop with the forwarded clock, so training neither
@@ -124,9 +125,9 @@ must carry the fix is not built yet, so the case stands in ``signoff/pending``.
        complete opening, so a good lane fails training.
      - The deskew line must reach one UI plus the widest opening at ff (102.5 ps) with every
        step within 4 ps.
-     - ``delay`` bench, project row ``delay_range_full_opening`` at ff; training at ff over a
-       full UI of skews
-     - see ``signoff/pending``
+     - ``delay`` bench, project row ``delay_range_full_opening`` at ff (151.6 ps in the block
+       run); training at ff over a full UI of skews comes with the logic
+     - run (range); open (training)
    * - DR-15
      - serious
      - In an open eye every code from about 17 to 40 gives 64 or 65 ones in 128, so a binary

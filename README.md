@@ -24,10 +24,63 @@ reference codes cancel each slicer's offset and the delay codes centre the sampl
 Every figure below is from a schematic simulation (transistors of the kit with ideal resistors and
 capacitors, 0.15 fF on every local net), printed by the run named beside it.
 
-RESULTS_TABLE
+### Lane
+
+Figures of the whole transistor lane, printed by the `lane` bench of `signoff/caylo.toml` in the CI
+run `signoff run signoff/caylo.toml` (schematic). The bench compares every received bit with the
+bits sent, after its own word alignment.
+
+LANE_TABLE
+
+The eye figures here come from the lane's own pad waveform with the codes and aggressors of that
+run. They are not the specification's eye rows, which need the eye bench (pending).
+
+### Blocks
+
+Each block's own bench, run with `signoff sim signoff/caylo.toml BENCH --corner X` (schematic).
+The delay, bias and driver rows are also judged in every CI run.
+
+| Block | Figure | tt | ss | ff | Budget |
+|---|---|---|---|---|---|
+| tx_serializer | setup / hold margin on q (ps) | 55.5 / 57.5 | 42.5 / 63 | 63.5 / 54 | ≥ 0 / ≥ 0 |
+| tx_serializer | power (µW) | 18.1 | 16.7 | 20.3 | |
+| tx_driver | pull-up / pull-down (Ω) | 48.5 / 48.6 | 60.9 / 61.0 | 38.6 / 38.3 | 37.5 to 62.5 |
+| tx_driver | sag in a run of ones (mV) | 0.42 | 0.41 | 0.50 | ≤ 10 at ss |
+| tx_driver | mid-level crossing error (ps) | 0.47 | 0.95 | 1.09 | ≤ 2 at ss |
+| tx_driver | power (µW) | 3907 | 3386 | 4788 | |
+| tx_bias | VOH (mV) | 169.5 | 161.1 | 177.8 | 153 to 187 |
+| tx_bias | settling after the supply ramp (ns) | 0.85 | 1.85 | 0.60 | |
+| rx_slicer | decision time at ±5 mV (ps) | 33.6 | 44.3 | 26.2 | ≤ 60 at ss |
+| rx_slicer | systematic offset (mV) | −5.5 | −4.0 | −8.5 | trimmed |
+| rx_slicer | input capacitance (fF) | 1.80 | 1.50 | 2.27 | ≤ 5 |
+| rx_dac | code 28 / full scale (mV) | 84.0 / 189.0 | 79.7 / 179.1 | 88.3 / 198.6 | |
+| rx_dac | INL / DNL (LSB) | 0.005 / 0.010 | 0.048 / 0.087 | 0.015 / 0.024 | ≤ 1 |
+| rx_dac | settling of a mid-scale step to ½ LSB (ns) | 1.26 | 1.24 | 1.24 | ≤ 10 |
+| clk_amp | duty-cycle error at the far end of the trunk (ps) | 0.62 | −0.64 | 1.20 | ≤ 3 |
+| clk_amp | bias settling (ns) | 0.79 | 0.93 | 0.53 | ≤ 2 |
+| clk_delay | largest / smallest step (ps) | 2.71 / 2.18 | 3.24 / 2.40 | 2.58 / 2.15 | ≤ 4 / ≥ 0.1 |
+| clk_delay | range (ps) | 159.9 | 180.2 | 151.6 | ≥ 65; ≥ 102.5 at ff |
+| clk_delay | narrowest phase on a one-step change (ps) | 121.9 | 121.0 | 121.3 | |
+
+The deserializer's bench checks every word at tt with slicer decision delays of 20 and 60 ps and
+from each of the divider's four start states (0 errors in 22 words, 40.7 µW).
 
 Rows not met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
 prints at the end of every run.
+
+## Design notes
+
+- The driver's pull-down legs are series NMOS stacks gated by the bit and the two adjacent phases,
+  and the output stage is NMOS over NMOS. The pull-up enables, however, are PMOS stacks into one
+  shared NMOS follower whose gate is vgu, because every NMOS-only pull-up that was tried sagged more
+  than 10 mV at a hand-off (see `doc/failures.md`). This departure from the specification's series
+  NMOS pull-up stands in `signoff/pending`.
+- VOH is set by `tx_bias`, a 1/50 replica of the pull-up path whose amplifier holds the replica at
+  170/700 of vdd from a resistor divider. The DAC's full scale comes from a divider of the same kind,
+  so mid-eye stays near code 28 at every corner.
+- The deskew line loads 16 inverter nodes with NMOS varactors in four thermometer segments, with
+  the binary LSBs inside the segment that is filling, so a one-step code change moves each switch
+  at most once.
 
 ## Getting started
 

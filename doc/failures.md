@@ -94,3 +94,6 @@ Each entry is a failure met while designing, with its cause and the fix.
   to recover. A small diode clamp on the first stage fixed it (0.6 ns).
 - With an undegenerated mirror the VOH spread from mismatch was 5.9 mV sigma. 500 Ω of degeneration
   brought it to 4.9 mV.
+- At ff and −40 °C the lane's operating point failed even with every supply at zero, so the whole
+  run aborted at its first time point. The lane's transient now skips the operating point (uic) and
+  starts from zero with the supplies.
