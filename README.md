@@ -30,7 +30,20 @@ Figures of the whole transistor lane, printed by the `lane` bench of `signoff/ca
 run `signoff run signoff/caylo.toml` (schematic). The bench compares every received bit with the
 bits sent, after its own word alignment.
 
-LANE_TABLE
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 bits compared (`lane.bits`) | 144 | 144 | 128 | ≥ 127 |
+| Bit errors (`lane.errors`) | 0 | 0 | 0 | 0 |
+| Word slip found by the alignment (bits) | 9 | 15 | 7 | |
+| Eye height at the receiver pad, this run (mV) | 102.7 | 78.2 | 112.9 | |
+| Eye width at the receiver pad, this run (UI) | 0.88 | 0.83 | 0.90 | |
+| Sampling offset from the eye centre, slicers 0 to 3 (ps) | −0.8, −1.8, 0.4, 0.0 | −1.4, 0.0, 0.1, 2.7 | 0.8, −0.1, 1.7, 1.2 | |
+| Lane energy (pJ/bit) | 0.297 | 0.246 | 0.382 | ≤ 0.6 at tt |
+| of which transmit / receive / lane clock / shared clock ÷ 16 (fJ/bit) | 250 / 10.5 / 6.6 / 29.8 | 206 / 8.9 / 5.8 / 24.7 | 323 / 13.3 / 7.0 / 38.6 | |
+| Reference codes / delay codes I, Q (stand-in search) | 30 / 29, 29 | 30 / 35, 36 | 30 / 8, 8 | |
+| CPU seconds of the lane deck (calibration deck) | 630 (321) | 626 (308) | 640 (323) | |
+
+![Eye at the receiver pad, tt](doc/lane_eye.png)
 
 The eye figures here come from the lane's own pad waveform with the codes and aggressors of that
 run. They are not the specification's eye rows, which need the eye bench (pending).
@@ -62,11 +75,20 @@ The delay, bias and driver rows are also judged in every CI run.
 | clk_delay | range (ps) | 159.9 | 180.2 | 151.6 | ≥ 65; ≥ 102.5 at ff |
 | clk_delay | narrowest phase on a one-step change (ps) | 121.9 | 121.0 | 121.3 | |
 
-The deserializer's bench checks every word at tt with slicer decision delays of 20 and 60 ps and
-from each of the divider's four start states (0 errors in 22 words, 40.7 µW).
+The deserializer's bench checks PRBS7 words with slicer decision delays of 20 and 60 ps, from each
+of the divider's four start states, and ramps the data edges to find its capture margin.
 
-Rows not met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI
-prints at the end of every run.
+| Block | Figure | tt | ss | ff | Budget |
+|---|---|---|---|---|---|
+| rx_deserializer | word errors in 18 words, four start states | 0 | 0 | 0 | 0 |
+| rx_deserializer | capture margin (ps) | 60 | 55 | 60 | ≥ 0 |
+| rx_deserializer | word clock duty-cycle error (ps) | 0.52 | 1.32 | 0.16 | |
+| rx_deserializer | power (µW) | 41.0 | 35.3 | 49.3 | |
+
+The CI run on a clean clone ended in SIGNOFF OPEN: 12 of the 26 rows were met (the lane's PRBS and
+bit-count rows at every corner, lane energy, the delay rows and the project's bias and driver rows),
+and every row that failed stands in `signoff/pending`. Rows not met, and parts of the specification
+not built yet, are listed there, and CI prints the list at the end of every run.
 
 ## Design notes
 

@@ -97,3 +97,15 @@ Each entry is a failure met while designing, with its cause and the fix.
 - At ff and −40 °C the lane's operating point failed even with every supply at zero, so the whole
   run aborted at its first time point. The lane's transient now skips the operating point (uic) and
   starts from zero with the supplies.
+
+## Deserializer
+
+- The operating point did not converge, because stack nodes between two off devices float, worst
+  when cold. The bench sets a 1 GΩ shunt on every node, which also lets it start the divider in each
+  state.
+- At ff and −40 °C, steps of 4 ps or more aborted on lightly loaded inverter outputs. Damping, gear,
+  KLU and gmin did not help, so the step is held to 2 ps.
+- The word clock's duty cycle was 4 to 7 ps short, because the divider's output falls later than it
+  rises. Its output inverter is now skewed (P 6, N 2).
+- The capture margin read one ramp step high against a constant-delay check. Margins are now
+  reported one step short of the last passing bit.
