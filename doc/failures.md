@@ -109,3 +109,22 @@ Each entry is a failure met while designing, with its cause and the fix.
   rises. Its output inverter is now skewed (P 6, N 2).
 - The capture margin read one ramp step high against a constant-delay check. Margins are now
   reported one step short of the last passing bit.
+
+## Deskew line
+
+- The operating point of the inverter chain needed gmin stepping and hung at ff. The bench starts
+  from zero (uic).
+- With an 8-node line, pulses shrank at ss and the highest codes until nodes stopped reaching the
+  rail. The line now has 16 nodes.
+- Enable lines driven by unsized stacked gates had not settled when the delay was read, giving steps
+  of −3.7 ps. The stacks were widened.
+- The enable lines bounced by an amount that depended on which gate held them, so steps depended on
+  the code. Decaps on the enables fixed it.
+- With the thermometer and LSB cells apart, an edge in flight saw the old code upstream and the new
+  one downstream, and a one-step change cut a phase to 110 ps. The LSBs now sit inside the segment
+  that is filling.
+- At carries, enable-gate inputs moved in opposite directions and glitched. Skewed level copies,
+  LSB buffer delays and weak pull-ups reduced it. A one-step change still cuts a phase by up to 1.2
+  steps at ss and ff (DR-06).
+- The bench aborted with "timestep too small" on the pins driven through 50 Ω. It now sets vntol to
+  1e-4 and a 3 ps maximum step.
