@@ -1,11 +1,12 @@
 CORNER ?= tt
+LANE ?= 5
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 LEAVES := tx_serializer tx_driver tx_bias rx_slicer rx_dac rx_deserializer clk_amp clk_delay
 NETLISTS := $(patsubst circuits/%.sch,build/circuits/%.spice,$(wildcard circuits/*.sch))
 
-.PHONY: all venv netlists lane channel test clean
+.PHONY: all venv netlists lane bist channel test clean
 all: netlists
 
 venv: $(VENV)/done
@@ -22,6 +23,9 @@ build/circuits/%.spice: circuits/%.sch $(wildcard circuits/finfet/*.sym) caylo/n
 
 lane: netlists
 	signoff sim signoff/caylo.toml lane --corner $(CORNER)
+
+bist: venv
+	$(PY) -m caylo.bist --lane $(LANE) --corner $(CORNER)
 
 channel: venv
 	$(PY) -m caylo.channel

@@ -2,10 +2,8 @@ rx_dac bench
 
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 
-* SUPPLY AND REFERENCE
+* SUPPLY
 vsupply vdd 0 {vdd}
-ibias 0 iref 20u
-rshunt iref 0 1meg
 
 * CODE INPUTS
 * The sweep below sets the dc levels. The pwl steps the code 31, 32, 0, 63 at 0, 20, 40 and 60 ns.
@@ -23,7 +21,7 @@ rcode4 drive4 code4 50
 rcode5 drive5 code5 50
 
 * DEVICE UNDER TEST
-x1 code0 code1 code2 code3 code4 code5 iref out vdd 0 rx_dac
+x1 code0 code1 code2 code3 code4 code5 out vdd 0 rx_dac
 
 * SLICER REFERENCE INPUT
 cslicer out 0 2f

@@ -168,7 +168,7 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
         lines.append(f"rd{bit} d{bit}s d{bit} {SOURCE_OHMS}")
 
     lines += ["", "* REFERENCE CURRENTS"]
-    for name in ("ireftx", "irefclk", "irefrx0", "irefrx1", "irefrx2", "irefrx3"):
+    for name in ("ireftx", "irefclk"):
         lines.append(f"i{name} 0 {name} {IREF:.3e}")
         lines.append(f"r{name} {name} 0 1meg")
 
@@ -196,7 +196,7 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
     delays = " ".join(f"di{b}" for b in range(6)) + " " + " ".join(f"dq{b}" for b in range(6))
     data = " ".join(f"d{i}" for i in range(WORD_BITS))
     lines += ["", "* LANE",
-              f"xlane {data} clk1g ph0 ph1 ph2 ph3 ireftx irefclk irefrx0 irefrx1 irefrx2 irefrx3",
+              f"xlane {data} clk1g ph0 ph1 ph2 ph3 ireftx irefclk",
               f"+ {refs}", f"+ {delays}",
               "+ na0 na2 nb0 nb2 ia0 ia2 ib0 ib2 qa0 qa2 qb0 qb2",
               f"+ {rxd} clk1g_rx vddtx vddrx vddclk vddsclk 0 lane"]
@@ -240,8 +240,7 @@ def dac_table(setting, cells, includes):
     body = ["vdd vdd 0 {vdd}"]
     for code in range(64):
         bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(6))
-        body += [f"x{code} {bits} iref{code} out{code} vdd 0 rx_dac",
-                 f"i{code} 0 iref{code} {IREF:.3e}", f"r{code} iref{code} 0 1meg"]
+        body += [f"x{code} {bits} out{code} vdd 0 rx_dac"]
     body += [".control", "set filetype=binary", "op",
              "write dac.raw " + " ".join(f"v(out{code})" for code in range(64)), ".endc", ".end"]
     spice.run(block_deck(setting, cells, includes, body, "reference DAC table"), setting.folder, "dac")
@@ -254,8 +253,7 @@ def slicer_deck(setting, cells, includes, input_wave, stop, name):
     bits = " ".join("vdd" if (MID_CODE >> bit) & 1 else "0" for bit in range(6))
     period = 4 * UI
     body = [f"vdd vdd 0 {RAMP}",
-            f"xdac {bits} iref ref vdd 0 rx_dac",
-            f"iref 0 iref {IREF:.3e}", "riref iref 0 1meg",
+            f"xdac {bits} ref vdd 0 rx_dac",
             f"vin ins 0 {input_wave}", f"rin ins in {SOURCE_OHMS / 2}",
             f"vclk clks 0 pulse(0 {{vdd}} {period - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
             f"{period / 2 - EDGE:.4e} {period:.4e})",

@@ -16,7 +16,7 @@ PORTS = {
     "tx_driver": ["q0", "q1", "q2", "q3", "ph0", "ph1", "ph2", "ph3", "vgu", "pad", "vdd", "vss"],
     "tx_bias": ["iref", "vgu", "vdd", "vss"],
     "rx_slicer": ["in", "ref", "clk", "q", "qb", "vdd", "vss"],
-    "rx_dac": [f"code{i}" for i in range(6)] + ["iref", "out", "vdd", "vss"],
+    "rx_dac": [f"code{i}" for i in range(6)] + ["out", "vdd", "vss"],
     "rx_deserializer": ["s0", "s1", "s2", "s3", "ck4"] + [f"d{i}" for i in range(16)]
     + ["clk1g_rx", "vdd", "vss"],
     "clk_amp": ["pad", "out", "vdd", "vss"],

@@ -10,7 +10,6 @@ C {devices/ipin.sym} -700 -340 0 0 {name=p3 lab=code2}
 C {devices/ipin.sym} -700 -310 0 0 {name=p4 lab=code3}
 C {devices/ipin.sym} -700 -280 0 0 {name=p5 lab=code4}
 C {devices/ipin.sym} -700 -250 0 0 {name=p6 lab=code5}
-C {devices/ipin.sym} -700 -220 0 0 {name=p7 lab=iref}
 C {devices/opin.sym} -700 -190 0 0 {name=p8 lab=out}
 C {devices/iopin.sym} -700 -160 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -700 -130 0 0 {name=p10 lab=vss}
@@ -223,10 +222,3 @@ C {devices/capa.sym} 2500 330 0 0 {name=C1 value="'100f*cscale'" m=1}
 C {devices/lab_pin.sym} 2500 300 0 1 {name=l127 lab=out}
 C {devices/lab_pin.sym} 2500 360 0 1 {name=l128 lab=vss}
 T {kickback 2 mV pp, tau 0.85 ns} 2320 320 0 0 0.2 0.2 {}
-T {IREF LOAD} -700 100 0 0 0.2 0.2 {}
-C {finfet/nfet.sym} -650 200 0 0 {name=N26 model=nmos_rvt nfin=1}
-C {devices/lab_pin.sym} -630 170 0 1 {name=l129 lab=iref}
-C {devices/lab_pin.sym} -630 230 0 1 {name=l130 lab=vss}
-C {devices/lab_pin.sym} -670 200 0 0 {name=l131 lab=iref}
-C {devices/lab_pin.sym} -630 200 0 1 {name=l132 lab=vss}
-T {diode: iref is not used} -700 250 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 * rx_lane: termination, four slicers with their DACs, deserialiser and the lane's two delay lines
-.subckt rx_lane pad tapi tapq r0c0 r0c1 r0c2 r0c3 r0c4 r0c5 r1c0 r1c1 r1c2 r1c3 r1c4 r1c5 r2c0 r2c1 r2c2 r2c3 r2c4 r2c5 r3c0 r3c1 r3c2 r3c3 r3c4 r3c5 di0 di1 di2 di3 di4 di5 dq0 dq1 dq2 dq3 dq4 dq5 iref0 iref1 iref2 iref3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk1g_rx vdd vddclk vss
+.subckt rx_lane pad tapi tapq r0c0 r0c1 r0c2 r0c3 r0c4 r0c5 r1c0 r1c1 r1c2 r1c3 r1c4 r1c5 r2c0 r2c1 r2c2 r2c3 r2c4 r2c5 r3c0 r3c1 r3c2 r3c3 r3c4 r3c5 di0 di1 di2 di3 di4 di5 dq0 dq1 dq2 dq3 dq4 dq5 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk1g_rx vdd vddclk vss
 rterm pad vss {50*rscale}
 
 * DESKEW
@@ -7,13 +7,13 @@ xdli tapi di0 di1 di2 di3 di4 di5 cki ckib vddclk vss clk_delay
 xdlq tapq dq0 dq1 dq2 dq3 dq4 dq5 ckq ckqb vddclk vss clk_delay
 
 * SLICERS
-xdac0 r0c0 r0c1 r0c2 r0c3 r0c4 r0c5 iref0 ref0 vdd vss rx_dac
+xdac0 r0c0 r0c1 r0c2 r0c3 r0c4 r0c5 ref0 vdd vss rx_dac
 xslc0 pad ref0 cki s0 sb0 vdd vss rx_slicer
-xdac1 r1c0 r1c1 r1c2 r1c3 r1c4 r1c5 iref1 ref1 vdd vss rx_dac
+xdac1 r1c0 r1c1 r1c2 r1c3 r1c4 r1c5 ref1 vdd vss rx_dac
 xslc1 pad ref1 ckq s1 sb1 vdd vss rx_slicer
-xdac2 r2c0 r2c1 r2c2 r2c3 r2c4 r2c5 iref2 ref2 vdd vss rx_dac
+xdac2 r2c0 r2c1 r2c2 r2c3 r2c4 r2c5 ref2 vdd vss rx_dac
 xslc2 pad ref2 ckib s2 sb2 vdd vss rx_slicer
-xdac3 r3c0 r3c1 r3c2 r3c3 r3c4 r3c5 iref3 ref3 vdd vss rx_dac
+xdac3 r3c0 r3c1 r3c2 r3c3 r3c4 r3c5 ref3 vdd vss rx_dac
 xslc3 pad ref3 ckqb s3 sb3 vdd vss rx_slicer
 
 * DESERIALISER

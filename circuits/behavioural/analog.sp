@@ -26,8 +26,7 @@ adac [dq dqb] [q qb] bhv_dac
 cin in vss 2f
 .ends rx_slicer
 
-.subckt rx_dac code0 code1 code2 code3 code4 code5 iref out vdd vss
-riref iref vss 10k
+.subckt rx_dac code0 code1 code2 code3 code4 code5 out vdd vss
 bdac level vss v = v(vdd)*190/700/63*((v(code0)>v(vdd)/2) + 2*(v(code1)>v(vdd)/2) + 4*(v(code2)>v(vdd)/2)
 + + 8*(v(code3)>v(vdd)/2) + 16*(v(code4)>v(vdd)/2) + 32*(v(code5)>v(vdd)/2))
 rout level out 1k
