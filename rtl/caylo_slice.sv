@@ -1,0 +1,172 @@
+// CAYLO slice logic: sixteen lanes and their register block.
+module caylo_slice #(parameter int LANES = 16) (
+  input  logic                clk_1g,
+  input  logic                clk_500,
+  input  logic                rst_n,
+  input  logic                reg_write,
+  input  logic                reg_read,
+  input  logic [11:0]         reg_addr,
+  input  logic [31:0]         reg_wdata,
+  output logic [31:0]         reg_rdata,
+  output logic [LANES*16-1:0] tx_data,
+  input  logic [LANES-1:0]    rx_clk,
+  input  logic [LANES*16-1:0] rx_data,
+  output logic [LANES*24-1:0] ref_code,
+  output logic [LANES*12-1:0] delay_code
+);
+  logic                rst_1g_n;
+  logic                rst_500_n;
+
+  logic [1:0]          pattern;
+  logic                check;
+  logic [LANES-1:0]    lane_enable;
+  logic [3:0]          scan_lane;
+  logic [1:0]          scan_slicer;
+  logic [1:0]          scan_delay_stride;
+  logic [1:0]          scan_ref_stride;
+  logic                train_start;
+  logic                scan_start;
+  logic                clear;
+  logic [LANES-1:0]    ref_write;
+  logic [LANES-1:0]    delay_write;
+
+  // lane outputs are nets, since each lane drives its own slice of the buses
+  wire  [LANES*16-1:0] lane_tx_data;
+  wire  [LANES*24-1:0] lane_ref_code;
+  wire  [LANES*12-1:0] lane_delay_code;
+  wire  [LANES*32-1:0] status;
+  wire  [LANES*32-1:0] errors;
+  wire  [LANES*32-1:0] words;
+  wire  [LANES-1:0]    training;
+  wire  [LANES-1:0]    scanning;
+  wire  [LANES-1:0]    trained;
+  wire  [LANES-1:0]    flagged;
+  wire  [LANES-1:0]    map_write;
+  wire  [LANES*6-1:0]  map_address;
+  wire  [LANES*13-1:0] map_data;
+
+  wire  [LANES-1:0]    scan_start_lane;
+
+  assign scan_start_lane = scan_start ? LANES'(1) << scan_lane : '0;
+  assign tx_data    = lane_tx_data;
+  assign ref_code   = lane_ref_code;
+  assign delay_code = lane_delay_code;
+
+  caylo_reset_sync reset_1g  (.clk(clk_1g),  .rst_n(rst_n), .rst_sync_n(rst_1g_n));
+  caylo_reset_sync reset_500 (.clk(clk_500), .rst_n(rst_n), .rst_sync_n(rst_500_n));
+
+  // GEARBOX PHASE
+  // The clk_500 toggle is sampled on the falling clk_1g edge, half a cycle clear of its own edge,
+  // so the mid-cycle edge is found without a race between the two clocks.
+  logic toggle_500;
+  logic toggle_fall;
+  logic toggle_rise;
+  logic middle;
+
+  always_ff @(posedge clk_500 or negedge rst_500_n)
+    if (!rst_500_n) toggle_500 <= 1'b0;
+    else            toggle_500 <= ~toggle_500;
+
+  always_ff @(negedge clk_1g or negedge rst_1g_n)
+    if (!rst_1g_n) toggle_fall <= 1'b0;
+    else           toggle_fall <= toggle_500;
+
+  always_ff @(posedge clk_1g or negedge rst_1g_n)
+    if (!rst_1g_n) begin
+      toggle_rise <= 1'b0;
+      middle      <= 1'b0;
+    end else begin
+      toggle_rise <= toggle_fall;
+      middle      <= (toggle_fall == toggle_rise);
+    end
+
+  // LANES
+  for (genvar k = 0; k < LANES; k++) begin : lanes
+    caylo_lane #(.LANE(k)) lane_logic (
+      .clk_1g           (clk_1g),
+      .rst_1g_n         (rst_1g_n),
+      .clk_500          (clk_500),
+      .rst_500_n        (rst_500_n),
+      .rst_n            (rst_n),
+      .middle           (middle),
+      .pattern          (pattern),
+      .check            (check),
+      .enable           (lane_enable[k]),
+      .clear            (clear),
+      .train_start      (train_start && lane_enable[k]),
+      .scan_start       (scan_start_lane[k]),
+      .scan_slicer      (scan_slicer),
+      .scan_delay_stride(scan_delay_stride),
+      .scan_ref_stride  (scan_ref_stride),
+      .ref_write        (ref_write[k]),
+      .delay_write      (delay_write[k]),
+      .write_data       (reg_wdata[23:0]),
+      .tx_data          (lane_tx_data[16*k +: 16]),
+      .rx_clk           (rx_clk[k]),
+      .rx_data          (rx_data[16*k +: 16]),
+      .ref_code         (lane_ref_code[24*k +: 24]),
+      .delay_code       (lane_delay_code[12*k +: 12]),
+      .status           (status[32*k +: 32]),
+      .errors           (errors[32*k +: 32]),
+      .words            (words[32*k +: 32]),
+      .training         (training[k]),
+      .scanning         (scanning[k]),
+      .trained          (trained[k]),
+      .flagged          (flagged[k]),
+      .map_write        (map_write[k]),
+      .map_address      (map_address[6*k +: 6]),
+      .map_data         (map_data[13*k +: 13])
+    );
+  end
+
+  // REGISTERS
+  logic        map_write_sel;
+  logic [5:0]  map_address_sel;
+  logic [12:0] map_data_sel;
+
+  always_comb begin
+    map_write_sel   = 1'b0;
+    map_address_sel = '0;
+    map_data_sel    = '0;
+    for (int j = 0; j < LANES; j++)
+      if (int'(scan_lane) == j) begin
+        map_write_sel   = map_write[j];
+        map_address_sel = map_address[6*j +: 6];
+        map_data_sel    = map_data[13*j +: 13];
+      end
+  end
+
+  caylo_regs #(.LANES(LANES)) regs (
+    .clk              (clk_1g),
+    .rst_n            (rst_1g_n),
+    .reg_write        (reg_write),
+    .reg_read         (reg_read),
+    .reg_addr         (reg_addr),
+    .reg_wdata        (reg_wdata),
+    .reg_rdata        (reg_rdata),
+    .pattern          (pattern),
+    .check            (check),
+    .lane_enable      (lane_enable),
+    .scan_lane        (scan_lane),
+    .scan_slicer      (scan_slicer),
+    .scan_delay_stride(scan_delay_stride),
+    .scan_ref_stride  (scan_ref_stride),
+    .train_start      (train_start),
+    .scan_start       (scan_start),
+    .clear            (clear),
+    .ref_write        (ref_write),
+    .delay_write      (delay_write),
+    .status           (status),
+    .ref_code         (lane_ref_code),
+    .delay_code       (lane_delay_code),
+    .errors           (errors),
+    .words            (words),
+    .training         (training),
+    .trained          (trained),
+    .flagged          (flagged),
+    .scan_busy        (|scanning),
+    .map_write        (map_write_sel),
+    .map_address      (map_address_sel),
+    .map_data         (map_data_sel)
+  );
+endmodule

@@ -1,0 +1,736 @@
+// Training sequencer and margin scan of one lane, on the always-present 1 GHz clock.
+module caylo_train #(
+  parameter int SETTLE         = 16,     // clk_1g cycles from a code change to the first word of its window
+  parameter int PATTERN_SETTLE = 48,     // clk_1g cycles for a new transmit pattern to reach the checkers
+  parameter int STEP_LIMIT     = 16383   // clk_1g cycles allowed for one training step
+) (
+  input  logic            clk,
+  input  logic            rst_n,
+
+  // CONTROL
+  input  logic            train_start,
+  input  logic            scan_start,
+  input  logic [1:0]      scan_slicer,
+  input  logic [1:0]      scan_delay_stride,   // log2 of the delay code stride
+  input  logic [1:0]      scan_ref_stride,     // log2 of the reference code stride
+  input  logic            ref_write,
+  input  logic            delay_write,
+  input  logic [23:0]     write_data,
+
+  // RECEIVE PORT
+  input  logic            port_ready,
+  input  logic            port_done,
+  input  logic            port_timeout,
+  input  logic [31:0]     ones,                // slicer s at [8s +: 8]
+  input  logic [3:0]      pass,
+  input  logic            marker_found,
+  input  logic            words_clean,
+  output logic            port_start,
+  output logic [1:0]      port_op,
+
+  // CODES
+  output logic [3:0][5:0] ref_code,
+  output logic [5:0]      target_i,
+  output logic [5:0]      target_q,
+  input  logic            walk_idle,           // both delay codes are at their targets
+  output logic [4:0]      slip,
+  output logic            phase,
+
+  // TRANSMIT
+  output logic            tx_override,
+  output logic [1:0]      tx_pattern,
+
+  // STATUS
+  output logic [2:0]      step,
+  output logic            training,
+  output logic            scanning,
+  output logic            trained,
+  output logic            flagged,
+  output logic [7:0]      flags,               // signal, trim, I, Q, centre, word lock, time-out, clock lost
+  output logic [3:0]      untrimmable,
+
+  // SCAN MAP
+  output logic            map_write,
+  output logic [5:0]      map_address,
+  output logic [12:0]     map_data
+);
+  localparam logic [2:0] S_IDLE    = 3'd0;
+  localparam logic [2:0] S_WALK    = 3'd1;
+  localparam logic [2:0] S_SETTLE  = 3'd2;
+  localparam logic [2:0] S_MEASURE = 3'd3;
+  localparam logic [2:0] S_CENTRE  = 3'd4;
+  localparam logic [2:0] S_RETURN  = 3'd5;
+  localparam logic [2:0] S_FINISH  = 3'd6;
+
+  localparam logic [2:0] STEP_SIGNAL = 3'd1;
+  localparam logic [2:0] STEP_TRIM   = 3'd2;
+  localparam logic [2:0] STEP_I      = 3'd3;
+  localparam logic [2:0] STEP_Q      = 3'd4;
+  localparam logic [2:0] STEP_CENTRE = 3'd5;
+  localparam logic [2:0] STEP_LOCK   = 3'd6;
+  localparam logic [2:0] STEP_DONE   = 3'd7;
+
+  localparam int F_SIGNAL  = 0;
+  localparam int F_TRIM    = 1;
+  localparam int F_ISWEEP  = 2;
+  localparam int F_QSEARCH = 3;
+  localparam int F_CENTRE  = 4;
+  localparam int F_LOCK    = 5;
+  localparam int F_TIMEOUT = 6;
+  localparam int F_CLOCK   = 7;
+
+  localparam logic [1:0] OP_WINDOW = 2'd0;
+  localparam logic [1:0] OP_MARKER = 2'd1;
+  localparam logic [1:0] OP_WORDS  = 2'd2;
+
+  localparam logic [1:0] PAT_PRBS7  = 2'd0;
+  localparam logic [1:0] PAT_MARKER = 2'd2;
+
+  localparam logic [1:0] P_START = 2'd0;      // no crossing seen yet
+  localparam logic [1:0] P_GAP   = 2'd1;      // in a crossing
+  localparam logic [1:0] P_OPEN  = 2'd2;      // in an opening
+
+  // The request, its synchroniser and the two flushed words take 8 to 9 more cycles.
+  localparam int REQUEST_AT = SETTLE - 8;
+
+  localparam logic [7:0] TRIM_HIGH   = 8'd80;   // 50 % of 128 plus 1/8 of the window
+  localparam logic [7:0] TRIM_LOW    = 8'd48;
+  localparam logic [7:0] SIGNAL_LOW  = 8'd26;   // 20 % and 80 % of 128
+  localparam logic [7:0] SIGNAL_HIGH = 8'd102;
+
+  logic [2:0]       state;
+  logic [5:0]       settle_count;
+  logic             settle_short;
+  logic             settle_long;            // the transmit pattern has just changed
+  logic [13:0]      step_timer;
+  logic [2:0]       step_seen;
+  logic [5:0]       code;
+
+  // per-slicer search, shared by the threshold trim and the eye-centre trim
+  logic [3:0][5:0]  edge_low;
+  logic [3:0][5:0]  edge_high;
+  logic [3:0]       seen_low;
+  logic [3:0]       seen_high;
+  logic [3:0][5:0]  start_code;
+  logic [3:0]       walk_down;
+  logic [3:0][1:0]  fails;
+  logic [3:0]       slicer_done;
+
+  // delay sweep
+  logic [1:0]       sweep_phase;
+  logic [1:0]       sweep_fails;
+  logic [5:0]       open_start;
+  logic [5:0]       open_end;
+  logic             open_clipped;           // the opening began at the first code swept
+  logic [6:0]       width_i;
+  logic             best_found;
+  logic [5:0]       best_centre;
+  logic [6:0]       best_distance;
+
+  logic             lock_found;
+  logic             train_active;
+  logic             train_pending;          // TRAIN arrived while the lane was scanning
+  logic             scan_active;
+  logic             scan_pending;           // SCAN arrived while the lane was training
+
+  // margin scan
+  logic [1:0]       scan_sel;
+  logic [3:0]       scan_ref_step;
+  logic [3:0]       scan_delay_step;
+  logic [5:0]       home_ref;
+  logic [5:0]       home_delay;
+  logic [5:0]       scan_delay;
+  logic             row_up;
+  logic             row_any;
+  logic [5:0]       row_low;
+  logic [5:0]       row_high;
+
+  logic [3:0][7:0]  slicer_ones;
+
+  assign training = train_active | train_pending;
+  assign scanning = scan_active | scan_pending;
+
+  for (genvar s = 0; s < 4; s++) begin : unpack
+    assign slicer_ones[s] = ones[8*s +: 8];
+  end
+
+  // SIGNAL CHECK
+  logic signal_seen;
+
+  always_comb begin
+    signal_seen = 1'b0;
+    for (int s = 0; s < 4; s++)
+      if (slicer_ones[s] >= SIGNAL_LOW && slicer_ones[s] <= SIGNAL_HIGH) signal_seen = 1'b1;
+  end
+
+  // THRESHOLD TRIM EDGES
+  logic trim_complete;
+
+  always_comb begin
+    trim_complete = 1'b1;
+    for (int s = 0; s < 4; s++)
+      if (!seen_high[s] && slicer_ones[s] > TRIM_LOW) trim_complete = 1'b0;
+  end
+
+  // CENTRE OF EACH REFERENCE
+  // A slicer that sees one edge only takes the mean opening of those that see both, toward the
+  // hidden end, and is untrimmable only when that centre falls outside the DAC.
+  logic [3:0]       visible_low;
+  logic [3:0]       visible_high;
+  logic [3:0]       both_edges;
+  logic [2:0]       both_count;
+  logic [7:0]       opening_sum;
+  logic [12:0]      opening_scaled;
+  logic [5:0]       half_opening;
+  logic [3:0][5:0]  centre;
+  logic [3:0]       centre_bad;
+  logic [3:0]       centre_narrow;
+
+  always_comb begin
+    both_count  = '0;
+    opening_sum = '0;
+    for (int s = 0; s < 4; s++) begin
+      if (step == STEP_TRIM) begin
+        visible_low[s]  = seen_low[s];
+        visible_high[s] = seen_high[s];
+      end else begin
+        visible_low[s]  = seen_low[s] && edge_low[s] != 6'd0;
+        visible_high[s] = seen_low[s] && edge_high[s] != 6'd63;
+      end
+      both_edges[s] = visible_low[s] && visible_high[s];
+      if (both_edges[s]) begin
+        both_count  = both_count + 3'd1;
+        opening_sum = opening_sum + 8'(edge_high[s] - edge_low[s]);
+      end
+    end
+
+    opening_scaled = 13'(opening_sum) * 13'd43 + 13'd128;
+    case (both_count)
+      3'd1:    half_opening = 6'((opening_sum + 8'd1) >> 1);
+      3'd2:    half_opening = 6'((opening_sum + 8'd2) >> 2);
+      3'd3:    half_opening = 6'(opening_scaled >> 8);
+      default: half_opening = '0;
+    endcase
+
+    for (int s = 0; s < 4; s++) begin
+      centre[s]        = ref_code[s];
+      centre_bad[s]    = 1'b1;
+      centre_narrow[s] = both_edges[s] && (edge_high[s] - edge_low[s] < 6'd7);
+      if (both_edges[s]) begin
+        centre[s]     = 6'((7'(edge_low[s]) + 7'(edge_high[s])) >> 1);
+        centre_bad[s] = 1'b0;
+      end else if (visible_high[s]) begin
+        centre[s]     = edge_high[s] - half_opening;
+        centre_bad[s] = (both_count == '0) || (half_opening > edge_high[s]);
+      end else if (visible_low[s]) begin
+        centre[s]     = edge_low[s] + half_opening;
+        centre_bad[s] = (both_count == '0) || (7'(edge_low[s]) + 7'(half_opening) > 7'd63);
+      end
+    end
+  end
+
+  // EYE-CENTRE SEARCH
+  // Each reference walks up from its trimmed code until two windows fail in a row, then down.
+  logic [3:0][5:0] fine_ref;
+  logic [3:0][5:0] fine_low;
+  logic [3:0][5:0] fine_high;
+  logic [3:0]      fine_found;
+  logic [3:0]      fine_down;
+  logic [3:0][1:0] fine_fails;
+  logic [3:0]      fine_done;
+
+  always_comb begin
+    for (int s = 0; s < 4; s++) begin
+      fine_ref[s]   = ref_code[s];
+      fine_low[s]   = edge_low[s];
+      fine_high[s]  = edge_high[s];
+      fine_found[s] = seen_low[s];
+      fine_down[s]  = walk_down[s];
+      fine_fails[s] = fails[s];
+      fine_done[s]  = slicer_done[s];
+      if (!slicer_done[s]) begin
+        if (pass[s]) begin
+          fine_found[s] = 1'b1;
+          fine_fails[s] = '0;
+          if (!seen_low[s] || ref_code[s] < edge_low[s])  fine_low[s]  = ref_code[s];
+          if (!seen_low[s] || ref_code[s] > edge_high[s]) fine_high[s] = ref_code[s];
+        end else if (fails[s] != 2'd2) begin
+          fine_fails[s] = fails[s] + 2'd1;
+        end
+        if (!walk_down[s]) begin
+          if (fine_fails[s] == 2'd2 || ref_code[s] == 6'd63) begin
+            if (start_code[s] == 6'd0) begin
+              fine_done[s] = 1'b1;
+            end else begin
+              fine_down[s]  = 1'b1;
+              fine_fails[s] = '0;
+              fine_ref[s]   = start_code[s] - 6'd1;
+            end
+          end else begin
+            fine_ref[s] = ref_code[s] + 6'd1;
+          end
+        end else if (fine_fails[s] == 2'd2 || ref_code[s] == 6'd0) begin
+          fine_done[s] = 1'b1;
+        end else begin
+          fine_ref[s] = ref_code[s] - 6'd1;
+        end
+      end
+    end
+  end
+
+  // DELAY SWEEP
+  // A crossing is called after two failing codes in a row, and an opening counts from 8 codes.
+  logic            pair_pass;
+  logic [1:0]      sweep_phase_next;
+  logic [1:0]      sweep_fails_next;
+  logic [5:0]      open_start_next;
+  logic [5:0]      open_end_next;
+  logic            open_clipped_next;
+  logic            opening_closed;
+  logic            opening_at_end;
+  logic [6:0]      opening_width;
+  logic            candidate;
+  logic            candidate_complete;
+  logic [5:0]      estimate;
+  logic [6:0]      estimate_low;
+  logic [6:0]      estimate_high;
+  logic [6:0]      distance;
+
+  assign pair_pass = (step == STEP_I) ? (pass[0] && pass[2]) : (pass[1] && pass[3]);
+
+  always_comb begin
+    sweep_phase_next  = sweep_phase;
+    sweep_fails_next  = pair_pass ? 2'd0 : (sweep_fails == 2'd2 ? 2'd2 : sweep_fails + 2'd1);
+    open_start_next   = open_start;
+    open_end_next     = open_end;
+    open_clipped_next = open_clipped;
+    opening_closed    = 1'b0;
+    case (sweep_phase)
+      P_START:
+        if (pair_pass) begin
+          sweep_phase_next  = P_OPEN;
+          open_start_next   = code;
+          open_end_next     = code;
+          open_clipped_next = 1'b1;
+        end else if (sweep_fails == 2'd1) begin
+          sweep_phase_next = P_GAP;
+        end
+      P_GAP:
+        if (pair_pass) begin
+          sweep_phase_next  = P_OPEN;
+          open_start_next   = code;
+          open_end_next     = code;
+          open_clipped_next = 1'b0;
+        end
+      default:
+        if (pair_pass) begin
+          open_end_next = code;
+        end else if (sweep_fails == 2'd1) begin
+          sweep_phase_next = P_GAP;
+          opening_closed   = 1'b1;
+        end
+    endcase
+
+    opening_at_end     = (code == 6'd63) && (sweep_phase_next == P_OPEN);
+    opening_width      = 7'(open_end_next) - 7'(open_start_next) + 7'd1;
+    candidate          = (opening_closed || opening_at_end) && opening_width >= 7'd8;
+    candidate_complete = !open_clipped_next && !opening_at_end;
+
+    // an opening cut by an end of the line is centred from its visible edge with the I width
+    estimate_low  = 7'(open_end_next) - 7'(width_i >> 1);
+    estimate_high = 7'(open_start_next) + 7'(width_i >> 1);
+    if (open_clipped_next && !opening_at_end)
+      estimate = (estimate_low > 7'd63) ? 6'd0 : 6'(estimate_low);
+    else if (opening_at_end && !open_clipped_next)
+      estimate = (estimate_high > 7'd63) ? 6'd63 : 6'(estimate_high);
+    else
+      estimate = 6'((7'(open_start_next) + 7'(open_end_next)) >> 1);
+
+    distance = (estimate >= target_i) ? 7'(estimate - target_i) : 7'(target_i - estimate);
+  end
+
+  // MARGIN SCAN ROW
+  logic        scan_pass;
+  logic [5:0]  scan_ref;
+  logic        row_any_next;
+  logic [5:0]  row_low_next;
+  logic [5:0]  row_high_next;
+  logic [6:0]  scan_ref_up;
+  logic [6:0]  scan_ref_down;
+  logic [6:0]  scan_delay_next;
+
+  always_comb begin
+    scan_pass     = pass[scan_sel];
+    scan_ref      = ref_code[scan_sel];
+    row_any_next  = row_any | scan_pass;
+    row_low_next  = (scan_pass && (!row_any || scan_ref < row_low))  ? scan_ref : row_low;
+    row_high_next = (scan_pass && (!row_any || scan_ref > row_high)) ? scan_ref : row_high;
+    scan_ref_up     = 7'(scan_ref) + 7'(scan_ref_step);
+    scan_ref_down   = 7'(scan_ref) - 7'(scan_ref_step);
+    scan_delay_next = 7'(scan_delay) + 7'(scan_delay_step);
+  end
+
+  // SEQUENCER
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state         <= S_IDLE;
+      step          <= '0;
+      step_seen     <= '0;
+      step_timer    <= '0;
+      settle_count  <= '0;
+      settle_short  <= 1'b0;
+      settle_long   <= 1'b0;
+      code          <= '0;
+      train_active  <= 1'b0;
+      train_pending <= 1'b0;
+      scan_active   <= 1'b0;
+      scan_pending  <= 1'b0;
+      trained       <= 1'b0;
+      flagged       <= 1'b0;
+      flags         <= '0;
+      untrimmable   <= '0;
+      port_start    <= 1'b0;
+      port_op       <= OP_WINDOW;
+      ref_code      <= {4{6'd28}};
+      target_i      <= '0;
+      target_q      <= '0;
+      slip          <= '0;
+      phase         <= 1'b0;
+      tx_override   <= 1'b0;
+      tx_pattern    <= PAT_PRBS7;
+      edge_low      <= '0;
+      edge_high     <= '0;
+      seen_low      <= '0;
+      seen_high     <= '0;
+      start_code    <= '0;
+      walk_down     <= '0;
+      fails         <= '0;
+      slicer_done   <= '0;
+      sweep_phase   <= P_START;
+      sweep_fails   <= '0;
+      open_start    <= '0;
+      open_end      <= '0;
+      open_clipped  <= 1'b0;
+      width_i       <= '0;
+      best_found    <= 1'b0;
+      best_centre   <= '0;
+      best_distance <= '0;
+      lock_found    <= 1'b0;
+      scan_sel      <= '0;
+      scan_ref_step <= 4'd1;
+      scan_delay_step <= 4'd1;
+      home_ref      <= '0;
+      home_delay    <= '0;
+      scan_delay    <= '0;
+      row_up        <= 1'b1;
+      row_any       <= 1'b0;
+      row_low       <= '0;
+      row_high      <= '0;
+      map_write     <= 1'b0;
+      map_address   <= '0;
+      map_data      <= '0;
+    end else begin
+      port_start <= 1'b0;
+      map_write  <= 1'b0;
+      if (train_start && !train_active) train_pending <= 1'b1;
+      if (scan_start && !scan_active)   scan_pending  <= 1'b1;
+
+      case (state)
+        S_IDLE: begin
+          if (ref_write)
+            for (int s = 0; s < 4; s++) ref_code[s] <= write_data[6*s +: 6];
+          if (delay_write) begin
+            target_i <= write_data[5:0];
+            target_q <= write_data[11:6];
+          end
+
+          if (train_start || train_pending) begin
+            train_pending <= 1'b0;
+            train_active  <= 1'b1;
+            trained       <= 1'b0;
+            flagged       <= 1'b0;
+            flags         <= '0;
+            untrimmable   <= '0;
+            step_timer    <= '0;
+            step          <= STEP_SIGNAL;
+            ref_code      <= {4{6'd28}};
+            tx_override   <= 1'b1;
+            tx_pattern    <= PAT_PRBS7;
+            settle_long   <= 1'b1;
+            state         <= S_WALK;
+          end else if (scan_start || scan_pending) begin
+            scan_pending    <= 1'b0;
+            scan_active     <= 1'b1;
+            scan_sel        <= scan_slicer;
+            scan_ref_step   <= 4'd1 << scan_ref_stride;
+            scan_delay_step <= 4'd1 << scan_delay_stride;
+            home_ref        <= ref_code[scan_slicer];
+            home_delay      <= scan_slicer[0] ? target_q : target_i;
+            ref_code[scan_slicer] <= '0;
+            if (scan_slicer[0]) target_q <= '0;
+            else                target_i <= '0;
+            scan_delay  <= '0;
+            row_up      <= 1'b1;
+            row_any     <= 1'b0;
+            tx_override <= 1'b1;
+            tx_pattern  <= PAT_PRBS7;
+            settle_long <= 1'b1;
+            state       <= S_WALK;
+          end
+        end
+
+        S_WALK:
+          if (walk_idle) begin
+            settle_count <= '0;
+            state        <= S_SETTLE;
+          end
+
+        S_SETTLE:
+          if (settle_short || settle_count == 6'(settle_long ? PATTERN_SETTLE : REQUEST_AT)) begin
+            if (port_ready) begin
+              settle_short <= 1'b0;
+              settle_long  <= 1'b0;
+              port_start   <= 1'b1;
+              port_op      <= (train_active && step == STEP_LOCK) ? (lock_found ? OP_WORDS : OP_MARKER)
+                                                              : OP_WINDOW;
+              state        <= S_MEASURE;
+            end
+          end else begin
+            settle_count <= settle_count + 6'd1;
+          end
+
+        S_MEASURE:
+          if (port_timeout) begin
+            flags[F_CLOCK]   <= 1'b1;
+            flags[F_TIMEOUT] <= 1'b1;
+            state            <= scan_active ? S_RETURN : S_FINISH;
+          end else if (port_done && scan_active) begin
+            // MARGIN SCAN
+            if (row_up ? scan_ref_up > 7'd63 : scan_ref_down[6]) begin
+              map_write   <= 1'b1;
+              map_address <= scan_delay;
+              map_data    <= row_any_next ? {1'b1, row_high_next, row_low_next} : 13'b0;
+              row_any     <= 1'b0;
+              row_up      <= !row_up;
+              if (scan_delay_next > 7'd63) begin
+                if (scan_sel[0]) target_q <= home_delay;
+                else             target_i <= home_delay;
+                state <= S_RETURN;
+              end else begin
+                scan_delay <= scan_delay_next[5:0];
+                if (scan_sel[0]) target_q <= scan_delay_next[5:0];
+                else             target_i <= scan_delay_next[5:0];
+                state <= S_WALK;
+              end
+            end else begin
+              row_any  <= row_any_next;
+              row_low  <= row_low_next;
+              row_high <= row_high_next;
+              ref_code[scan_sel] <= row_up ? scan_ref_up[5:0] : scan_ref_down[5:0];
+              state <= S_WALK;
+            end
+          end else if (port_done) begin
+            case (step)
+              STEP_SIGNAL:
+                if (!signal_seen) begin
+                  flags[F_SIGNAL] <= 1'b1;
+                  state           <= S_FINISH;
+                end else begin
+                  step      <= STEP_TRIM;
+                  code      <= '0;
+                  ref_code  <= '0;
+                  seen_low  <= '0;
+                  seen_high <= '0;
+                  state     <= S_WALK;
+                end
+
+              STEP_TRIM: begin
+                for (int s = 0; s < 4; s++)
+                  if (!seen_high[s]) begin
+                    if (slicer_ones[s] >= TRIM_HIGH) begin
+                      edge_low[s] <= code;
+                      seen_low[s] <= 1'b1;
+                    end
+                    if (slicer_ones[s] <= TRIM_LOW) begin
+                      edge_high[s] <= code;
+                      seen_high[s] <= 1'b1;
+                    end
+                  end
+                if (trim_complete || code == 6'd63) begin
+                  state <= S_CENTRE;
+                end else begin
+                  code     <= code + 6'd1;
+                  ref_code <= {4{code + 6'd1}};
+                  state    <= S_WALK;
+                end
+              end
+
+              STEP_I: begin
+                sweep_phase  <= sweep_phase_next;
+                sweep_fails  <= sweep_fails_next;
+                open_start   <= open_start_next;
+                open_end     <= open_end_next;
+                open_clipped <= open_clipped_next;
+                if (candidate && candidate_complete) begin
+                  step         <= STEP_Q;
+                  width_i      <= opening_width;
+                  target_i     <= estimate;
+                  target_q     <= '0;
+                  code         <= '0;
+                  sweep_phase  <= P_START;
+                  sweep_fails  <= '0;
+                  best_found   <= 1'b0;
+                  state        <= S_WALK;
+                end else if (code == 6'd63) begin
+                  flags[F_ISWEEP]  <= 1'b1;
+                  flags[F_TIMEOUT]  <= 1'b1;
+                  state             <= S_FINISH;
+                end else begin
+                  code     <= code + 6'd1;
+                  target_i <= code + 6'd1;
+                  state    <= S_WALK;
+                end
+              end
+
+              STEP_Q: begin
+                sweep_phase  <= sweep_phase_next;
+                sweep_fails  <= sweep_fails_next;
+                open_start   <= open_start_next;
+                open_end     <= open_end_next;
+                open_clipped <= open_clipped_next;
+                if (candidate && (!best_found || distance < best_distance)) begin
+                  best_found    <= 1'b1;
+                  best_centre   <= estimate;
+                  best_distance <= distance;
+                end
+                // openings further up only move away from the I code
+                if ((candidate && estimate >= target_i) || code == 6'd63) begin
+                  if (candidate && (!best_found || distance < best_distance)) begin
+                    step     <= STEP_CENTRE;
+                    target_q <= estimate;
+                  end else if (best_found) begin
+                    step     <= STEP_CENTRE;
+                    target_q <= best_centre;
+                  end else begin
+                    flags[F_QSEARCH] <= 1'b1;
+                    flags[F_TIMEOUT]  <= 1'b1;
+                  end
+                  start_code  <= ref_code;
+                  seen_low    <= '0;
+                  walk_down   <= '0;
+                  fails       <= '0;
+                  slicer_done <= '0;
+                  state       <= (candidate || best_found) ? S_WALK : S_FINISH;
+                end else begin
+                  code     <= code + 6'd1;
+                  target_q <= code + 6'd1;
+                  state    <= S_WALK;
+                end
+              end
+
+              STEP_CENTRE: begin
+                ref_code    <= fine_ref;
+                edge_low    <= fine_low;
+                edge_high   <= fine_high;
+                seen_low    <= fine_found;
+                walk_down   <= fine_down;
+                fails       <= fine_fails;
+                slicer_done <= fine_done;
+                state       <= (&fine_done) ? S_CENTRE : S_WALK;
+              end
+
+              default: // STEP_LOCK
+                if (lock_found) begin
+                  if (!words_clean) flags[F_LOCK] <= 1'b1;
+                  else              step <= STEP_DONE;
+                  state <= S_FINISH;
+                end else if (marker_found) begin
+                  lock_found  <= 1'b1;
+                  tx_pattern  <= PAT_PRBS7;
+                  settle_long <= 1'b1;
+                  state       <= S_WALK;
+                end else if ({phase, slip} == 6'd63) begin
+                  flags[F_LOCK]    <= 1'b1;
+                  flags[F_TIMEOUT] <= 1'b1;
+                  state            <= S_FINISH;
+                end else begin
+                  {phase, slip} <= {phase, slip} + 6'd1;
+                  settle_short  <= 1'b1;
+                  state         <= S_SETTLE;
+                end
+            endcase
+          end
+
+        S_CENTRE: begin
+          for (int s = 0; s < 4; s++)
+            if (!centre_bad[s]) ref_code[s] <= centre[s];
+          if (step == STEP_TRIM) begin
+            untrimmable <= centre_bad;
+            if (centre_bad != '0) begin
+              flags[F_TRIM]    <= 1'b1;
+              flags[F_TIMEOUT] <= 1'b1;
+              state            <= S_FINISH;
+            end else begin
+              step         <= STEP_I;
+              code         <= '0;
+              target_i     <= '0;
+              sweep_phase  <= P_START;
+              sweep_fails  <= '0;
+              state        <= S_WALK;
+            end
+          end else begin
+            untrimmable <= centre_bad;
+            if (centre_bad != '0 || centre_narrow != '0) begin
+              flags[F_CENTRE] <= 1'b1;
+              if (centre_bad != '0) flags[F_TIMEOUT] <= 1'b1;
+              state <= S_FINISH;
+            end else begin
+              step        <= STEP_LOCK;
+              slip        <= '0;
+              phase       <= 1'b0;
+              lock_found  <= 1'b0;
+              tx_pattern  <= PAT_MARKER;
+              settle_long <= 1'b1;
+              state       <= S_WALK;
+            end
+          end
+        end
+
+        S_RETURN: begin
+          // references also come back one step at a time
+          if (ref_code[scan_sel] < home_ref)      ref_code[scan_sel] <= ref_code[scan_sel] + 6'd1;
+          else if (ref_code[scan_sel] > home_ref) ref_code[scan_sel] <= ref_code[scan_sel] - 6'd1;
+          if (scan_sel[0]) target_q <= home_delay;
+          else             target_i <= home_delay;
+          if (ref_code[scan_sel] == home_ref && walk_idle
+              && (scan_sel[0] ? target_q : target_i) == home_delay) begin
+            scan_active <= 1'b0;
+            tx_override <= 1'b0;
+            state       <= S_IDLE;
+          end
+        end
+
+        default: begin // S_FINISH
+          train_active <= 1'b0;
+          tx_override  <= 1'b0;
+          trained      <= (flags == '0);
+          flagged      <= (flags != '0);
+          state        <= S_IDLE;
+        end
+      endcase
+
+      // STEP TIME-OUT
+      if (step != step_seen) begin
+        step_seen  <= step;
+        step_timer <= '0;
+      end else if (train_active && state != S_IDLE && state != S_FINISH) begin
+        if (step_timer == 14'(STEP_LIMIT)) begin
+          flags[step - 3'd1] <= 1'b1;
+          flags[F_TIMEOUT]   <= 1'b1;
+          state              <= S_FINISH;
+        end else begin
+          step_timer <= step_timer + 14'd1;
+        end
+      end
+    end
+endmodule

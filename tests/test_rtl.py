@@ -1,0 +1,185 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from caylo import reset_test
+from caylo.prbs import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+FAULTS = Path(__file__).parent / "faults"
+
+TRANSMIT_BENCH = """
+`timescale 1ps/1ps
+module tb_transmit;
+  logic clk_1g = 0, clk_500 = 0, rst_n = 0, reg_write = 0, reg_read = 0;
+  logic [11:0] reg_addr = 0;
+  logic [31:0] reg_wdata = 0, reg_rdata;
+  logic [15:0] tx_data, rx_data = 0;
+  logic rx_clk = 0;
+  logic [23:0] ref_code;
+  logic [11:0] delay_code;
+  caylo_slice #(.LANES(1)) dut (.*);
+  always #500 clk_1g = ~clk_1g;
+  always #1000 clk_500 = ~clk_500;
+  always #500 rx_clk = ~rx_clk;
+  initial begin
+    repeat (10) @(posedge clk_1g);
+    rst_n = 1;
+    for (int pattern = 0; pattern < 4; pattern++) begin
+      @(posedge clk_1g) #1 reg_write = 1; reg_addr = 1; reg_wdata = pattern << 2;
+      @(posedge clk_1g) #1 reg_write = 0;
+      repeat (20) @(posedge clk_1g);
+      for (int i = 0; i < 200; i++) @(posedge clk_1g) #1 $display("pattern %0d %h", pattern, tx_data);
+    end
+    @(posedge clk_1g) #1 reg_read = 1; reg_addr = 0;
+    @(posedge clk_1g) #1 reg_read = 0;
+    @(posedge clk_1g) #1 $display("id %h", reg_rdata);
+    $finish;
+  end
+endmodule
+"""
+
+
+WALK_BENCH = """
+module tb_walk;
+  logic clk = 0, rst_n = 0, idle;
+  logic [5:0] target = 0, code;
+  caylo_delay_walk #(.GAP(GAP)) walk (.*);
+  always #1 clk = ~clk;
+  int cycle = 0;
+  always @(posedge clk) cycle++;
+  always @(code) $display("code %0d %0d", cycle, code);
+  initial begin
+    #5 rst_n = 1;
+    @(posedge clk) target = 20;
+    wait (idle) @(posedge clk) target = 3;
+    wait (idle) repeat (20) @(posedge clk);
+    $finish;
+  end
+endmodule
+"""
+
+
+def simulate(folder, bench, top):
+    (folder / "bench.sv").write_text(bench)
+    sources = [str(path) for path in sorted(RTL.glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-o", "sim.vvp", "-s", top, "bench.sv"] + sources,
+                   cwd=folder, check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", "sim.vvp"], cwd=folder, check=True,
+                         capture_output=True, text=True)
+    return run.stdout + run.stderr
+
+
+@pytest.fixture(scope="module")
+def transmitted(tmp_path_factory):
+    output = simulate(tmp_path_factory.mktemp("transmit"), TRANSMIT_BENCH, "tb_transmit")
+    words = {pattern: [] for pattern in range(4)}
+    identity = None
+    for line in output.splitlines():
+        fields = line.split()
+        if fields[0] == "pattern":
+            words[int(fields[1])].append(int(fields[2], 16))
+        elif fields[0] == "id":
+            identity = int(fields[1], 16)
+    return words, identity
+
+
+def serial(words):
+    return [(word >> bit) & 1 for word in words for bit in range(16)]
+
+
+def test_prbs7_goes_out_bit_0_first(transmitted):
+    bits = serial(transmitted[0][0])
+    sequence = "".join(map(str, prbs(7, 127 * 2)))
+    assert "".join(map(str, bits[:127])) in sequence
+    reversed_bits = serial([int(f"{word:016b}"[::-1], 2) for word in transmitted[0][0]])
+    assert "".join(map(str, reversed_bits[:127])) not in sequence
+
+
+def test_prbs31_follows_its_polynomial(transmitted):
+    bits = serial(transmitted[0][1])
+    assert all(bits[n] == bits[n - 31] ^ bits[n - 28] for n in range(31, len(bits)))
+    assert 0.4 < sum(bits) / len(bits) < 0.6
+
+
+def test_marker_low_half_first_and_idle_is_zero(transmitted):
+    words = transmitted[0][2]
+    assert set(words[0::2]) | set(words[1::2]) == {0x1D4C, 0xD5A9}
+    assert set(words[0::2]) != set(words[1::2])
+    first = words.index(0x1D4C)
+    assert words[first + 1] == 0xD5A9
+    assert set(transmitted[0][3]) == {0}
+
+
+def test_identity_register(transmitted):
+    assert transmitted[1] == 0xCA710001
+
+
+def walk(folder, gap):
+    output = simulate(folder, WALK_BENCH.replace("GAP(GAP)", f"GAP({gap})"), "tb_walk")
+    changes = [tuple(map(int, line.split()[1:])) for line in output.splitlines()
+               if line.startswith("code ")]
+    return changes[1:], output
+
+
+def test_delay_code_walks_one_step_every_12_cycles(tmp_path):
+    changes, output = walk(tmp_path, 12)
+    codes = [code for _, code in changes]
+    assert codes == list(range(1, 21)) + list(range(19, 2, -1))
+    assert min(b[0] - a[0] for a, b in zip(changes, changes[1:])) == 12
+    assert "ERROR" not in output
+
+
+def test_delay_code_rule_is_checked_in_the_rtl(tmp_path):
+    _, output = walk(tmp_path, 4)
+    assert "fewer than 8" in output
+
+
+def copy_rtl(folder):
+    shutil.copytree(RTL, folder / "rtl")
+    return folder / "rtl"
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    figures, seconds = reset_test.reset_test(tmp_path / "run", rtl)
+    assert figures == {"reset_unknowns": 0, "reset_outputs": 16 * (16 + 24 + 12) + 32}
+    assert seconds > 0
+
+
+def test_reset_counts_a_register_without_reset(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    patch = FAULTS / "reset_missing.patch"
+    assert patch.read_text().lower().startswith("deliberate test bug")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    figures, _ = reset_test.reset_test(tmp_path / "run", rtl)
+    assert figures["reset_unknowns"] == 16 * 24
+
+
+def test_missing_rtl_folder_fails(tmp_path, capsys):
+    assert reset_test.main([str(tmp_path / "run"), "--rtl", str(tmp_path / "no_rtl")]) != 0
+    assert "reset_unknowns" not in capsys.readouterr().out
+
+
+def test_unparsed_output_fails():
+    with pytest.raises(reset_test.ResetTestError):
+        reset_test.parse("reset_unknowns = 0\n")
+    with pytest.raises(reset_test.ResetTestError):
+        reset_test.parse("reset_unknowns = 0\nreset_unknowns = 0\nreset_outputs = 10\n")
+    with pytest.raises(reset_test.ResetTestError):
+        reset_test.parse("reset_unknowns = 0\nreset_outputs = 0\n")
+
+
+def test_yosys_synthesises_the_slice(tmp_path):
+    # the whole slice takes minutes in Yosys, so the top is built with one lane
+    sources = " ".join(str(path) for path in sorted(RTL.glob("*.sv")))
+    script = f"read_slang -G LANES=1 --top caylo_slice {sources}; synth -top caylo_slice; stat"
+    run = subprocess.run(["yosys", "-q", "-l", "synth.log", "-p", script], cwd=tmp_path,
+                         capture_output=True, text=True)
+    log = (tmp_path / "synth.log").read_text()
+    assert run.returncode == 0, run.stderr[-2000:]
+    assert "ERROR" not in log
+    assert "caylo_slice" in log and "cells" in log
