@@ -14,19 +14,10 @@ module caylo_bit_check (
   logic       mismatch;
 
   // Every m-sequence decimated by four is the same sequence, so each slicer checks x^7 + x^6 + 1 alone.
-  function automatic logic [7:0] advance(input logic [6:0] start, input logic [3:0] incoming);
-    logic [6:0] last;
-    logic       wrong;
-    last  = start;
-    wrong = 1'b0;
-    for (int k = 0; k < 4; k++) begin
-      wrong = wrong | (incoming[k] ^ last[6] ^ last[5]);
-      last  = {last[5:0], incoming[k]};
-    end
-    return {wrong, last};
-  endfunction
-
-  assign {mismatch, history_next} = advance(history, bits);
+  // four steps of the recursion written out, since a function loop runs slowly in simulation
+  assign history_next = {history[2:0], bits[0], bits[1], bits[2], bits[3]};
+  assign mismatch     = (bits[0] ^ history[6] ^ history[5]) | (bits[1] ^ history[5] ^ history[4])
+                      | (bits[2] ^ history[4] ^ history[3]) | (bits[3] ^ history[3] ^ history[2]);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -27,10 +27,7 @@ module caylo_word_check (
   assign expected = poly31 ? next31 : next7;
   assign zero     = poly31 ? (state == '0) : (state[6:0] == '0);
 
-  always_comb begin
-    count = '0;
-    for (int i = 0; i < 32; i++) count = count + 6'(word[i] ^ expected[i]);
-  end
+  assign count = 6'($countones(word ^ expected));
 
   // LOCK AND COMPARE
   // Once locked the state runs free, so a bit error is counted once and not three times.
