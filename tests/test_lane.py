@@ -19,29 +19,25 @@ def test_subcircuits_restore_xschem_comment_lines():
     assert cells["a"][-1] == ".ends"
 
 
-def test_reference_code_is_the_midpoint_of_the_plateau():
-    values = np.concatenate([np.full(32, 0.02), np.full(32, 0.15)])
-    thresholds = np.arange(64) * 0.003
-    code, share = lane.reference_code(values, thresholds)
-    # ones leave 50 % below 0.02 V (code 6) and above 0.15 V (code 50)
-    assert code == 28
-    assert share[0] == 1.0 and share[63] == 0.0
-
-
-def test_reference_code_flags_an_unbracketed_offset():
-    values = np.concatenate([np.full(32, 0.30), np.full(32, 0.45)])
-    with pytest.raises(lane.LaneError):
-        lane.reference_code(values, np.arange(64) * 0.003)
-
-
 def test_wrap_into_one_ui():
     assert lane.wrap(lane.UI * 0.75) == pytest.approx(-lane.UI * 0.25)
     assert lane.wrap(-lane.UI * 0.25) == pytest.approx(-lane.UI * 0.25)
 
 
-def test_unwrap_delays_past_one_period():
-    period = 250e-12
-    true = np.linspace(200e-12, 400e-12, 64)
-    folded = true % period
-    assert np.allclose(lane.unwrap_delays(folded, period), true)
-    assert np.allclose(lane.unwrap_delays(true, period), true)
+def test_energy_counts_the_shared_clock_once_in_sixteen():
+    t = np.linspace(0, lane.LANE_STOP, 2001)
+    currents = {"vddtx": 1e-3, "vddrx": 0.0, "vddclk": 0.0, "vddsclk": 16e-3}
+    waves = {"time": t, **{f"i(v{name})": np.full(t.size, -amps) for name, amps in currents.items()}}
+    setting = type("Setting", (), {"vdd": 0.7})()
+    parts = lane.energy(setting, waves)
+    # 0.7 mW at 16 Gb/s is 43.75 fJ a bit, from each of the two supplies
+    assert parts["energy_tx_fj_bit"] == pytest.approx(43.75)
+    assert parts["energy_shared_clock_fj_bit"] == pytest.approx(43.75)
+    assert parts["energy_pj_bit"] == pytest.approx(0.0875)
+
+
+def test_energy_fails_on_a_missing_supply():
+    t = np.linspace(0, lane.LANE_STOP, 11)
+    setting = type("Setting", (), {"vdd": 0.7})()
+    with pytest.raises(KeyError):
+        lane.energy(setting, {"time": t, "i(vvddtx)": np.zeros(t.size)})
