@@ -1,0 +1,105 @@
+// Testbench wrapper that clocks caylo_slice and carries each lane's receive words from cocotb.
+`timescale 1ps / 1ps
+
+module caylo_bench #(
+  parameter int LANES = 16,
+  parameter int BATCH = 4       // receive words in one bank
+) ();
+
+  // BENCH CLOCKS
+  // Both clocks toggle in the active region of the same time step, so their rising edges are
+  // aligned with no delta cycle between them.
+  logic clk_1g = 1'b0;
+  logic clk_500 = 1'b0;
+
+  always #500 clk_1g = ~clk_1g;
+
+  initial begin
+    #500;
+    forever begin
+      clk_500 = ~clk_500;
+      #1000;
+    end
+  end
+
+  // DRIVEN FROM COCOTB
+  // rst_n starts unknown, so that cocotb's first write is a falling edge for every asynchronous
+  // reset, whether or not its clock runs.
+  logic        rst_n;
+  logic        reg_write = 1'b0;
+  logic        reg_read = 1'b0;
+  logic [11:0] reg_addr = '0;
+  logic [31:0] reg_wdata = '0;
+
+  // SLICE
+  logic [31:0]          reg_rdata;
+  logic [LANES*16-1:0]  tx_data;
+  logic [LANES-1:0]     rx_clk;
+  logic [LANES*16-1:0]  rx_data;
+  logic [LANES*24-1:0]  ref_code;
+  logic [LANES*12-1:0]  delay_code;
+
+  caylo_slice #(.LANES(LANES)) slice (
+    .clk_1g, .clk_500, .rst_n,
+    .reg_write, .reg_read, .reg_addr, .reg_wdata, .reg_rdata,
+    .tx_data, .rx_clk, .rx_data, .ref_code, .delay_code
+  );
+
+  // RECEIVE WORD CLOCKS
+  // Each word clock keeps its own period and absorbs a phase change in the low half that
+  // follows it, the way a delay line moves an edge that is already running. Its words come from
+  // two banks of BATCH words, one word on each falling edge. cocotb refills a bank as soon as it
+  // has been read, so the model is read up to 2 * BATCH words ahead of the receive clock, which
+  // its latency covers.
+  for (genvar k = 0; k < LANES; k++) begin : lane
+    logic [16*BATCH-1:0] bank [2];
+    logic [15:0] word = '0;
+    logic [9:0]  phase = '0;     // rising edge after clk_1g, ps
+    logic        run = 1'b0;     // low stops the word clock
+    logic        clock = 1'b0;
+    logic        drained = 1'b0; // toggles when a bank has been read out
+    logic        reading = 1'b0;
+    logic [31:0] edges = '0;     // falling edges since time 0
+    int          slot = 0;
+
+    assign rx_data[16*k +: 16] = word;
+    assign rx_clk[k] = clock;
+
+    initial begin
+      bank[0] = '0;
+      bank[1] = '0;
+    end
+
+    always @(negedge clock) begin
+      edges = edges + 1;
+      word = bank[reading][16*slot +: 16];
+      if (slot == BATCH - 1) begin
+        slot = 0;
+        reading = ~reading;
+        drained = ~drained;
+      end else begin
+        slot = slot + 1;
+      end
+    end
+
+    initial begin : generator
+      int now;
+      int shift;
+      forever begin
+        wait (run);
+        @(posedge clk_1g);
+        now = int'(phase);
+        #(now);
+        while (run) begin
+          clock = 1'b1;
+          #500;
+          clock = 1'b0;
+          shift = ((int'(phase) - now + 1500) % 1000) - 500;
+          now = int'(phase);
+          #(500 + shift);
+        end
+      end
+    end
+  end
+
+endmodule

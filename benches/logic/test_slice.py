@@ -1,0 +1,8 @@
+import cocotb
+
+from caylo import cosim
+
+
+@cocotb.test()
+async def job(dut):
+    await cosim.run_job(dut)

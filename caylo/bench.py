@@ -1,0 +1,198 @@
+"""Model and lane benches: block figures at the corner, training by the logic on the model, then the
+transistor lane on the codes that the logic found."""
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import cosim, lane, measure, raw, spice
+from .characterise import CharacteriseError, characterise
+from .figures import SLICERS, UI, FiguresError
+from .model import Link, ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+SLICE_LANES = 16
+LINK_SEED = 1                # offsets, skews, dividers and neighbour streams of the model's slice
+TRAIN_SEED = 1               # noise and jitter draws inside the co-simulation
+LANE_SEED = 7                # the one-lane link that stands for the transistor lane
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def note(text):
+    print(f"# {text}")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report_figures(figures):
+    note(f"DAC {figures.dac[0] * 1e3:.1f} to {figures.dac[63] * 1e3:.1f} mV, "
+         f"code 28 at {figures.dac[28] * 1e3:.1f} mV")
+    note(f"slicer offset {figures.slicer_offset * 1e3:.2f} mV, sigma {figures.slicer_sigma * 1e3:.2f} mV, "
+         f"noise {figures.slicer_noise * 1e3:.2f} mV rms ({figures.sources.get('slicer_noise', 'no source')}), "
+         f"aperture {figures.slicer_aperture * 1e12:.1f} ps")
+    note(f"deskew {figures.delay[0] * 1e12:.1f} to {figures.delay[63] * 1e12:.1f} ps; "
+         f"driver {figures.tx_ohms:.1f} ohm")
+    figure("characterise_cpu_s", figures.cpu_seconds)
+
+
+def train_codes(result, index):
+    return lane.Codes(reference=[int(code) for code in result.references[index]],
+                      delay_i=int(result.delay_i[index]), delay_q=int(result.delay_q[index]))
+
+
+# MODEL BENCH
+def model_bench(setting):
+    figures = characterise(setting)
+    report_figures(figures)
+
+    link = Link(figures, lanes=SLICE_LANES, seed=LINK_SEED)
+    note(f"slice of {SLICE_LANES} lanes, seed {LINK_SEED}: slicer offsets "
+         f"{link.offsets.min() * 1e3:.1f} to {link.offsets.max() * 1e3:.1f} mV, skews "
+         f"{link.skews.min() * 1e12:.1f} to {link.skews.max() * 1e12:.1f} ps")
+    result = cosim.train(figures, lanes=SLICE_LANES, offsets=link.offsets, skews=link.skews,
+                         seed=TRAIN_SEED, folder=setting.folder / "cosim")
+    trained = [k for k in range(result.lanes) if result.lane_trained(k)]
+    for k in range(result.lanes):
+        codes = train_codes(result, k)
+        note(f"lane {k}: {result.status[k]}; references {codes.reference}, "
+             f"delay I {codes.delay_i}, Q {codes.delay_q}")
+    if not result.finished:
+        raise BenchError("the training did not finish inside the bench's limit")
+    if result.violations:
+        raise BenchError(f"delay-code steps broke the one-step rule: {result.violations[:3]}")
+    figure("train_us", result.train_us)
+    figure("lanes_trained", len(trained))
+    figure("train_cpu_s", result.cpu_s)
+
+    eye = link.eye()
+    figure("eye_height_mv", eye.height * 1e3)
+    figure("eye_width_ui", eye.width)
+    tub = link.bathtub()
+    for line in tub.lines():
+        note(line)
+    figure("margin_1e12_ui", tub.opening)
+
+
+# LANE BENCH
+def model_eye_on_lane(link, waves, sent_bits, transistor_eye):
+    """The model's eye at the receive pad for the deck's bits and neighbours, on the deck's time base.
+
+    The serializer's latency is a whole number of UI, taken from the transistors' eye centre;
+    whatever is left over is the model's own timing error.
+    """
+    t = waves["time"]
+    window = (lane.SETTLE, t[-1] - UI)
+    trial = link.pad_waveform(sent_bits, t, lane.FIRST_EDGE)
+    first = measure.eye(t, trial, sent_bits, UI, np.arange(0, 4e-9, 0.5e-12), *window)
+    latency = int(round((transistor_eye.centre - first.centre) / UI))
+    launch = lane.FIRST_EDGE + latency * UI
+    wave = link.pad_waveform(sent_bits, t, launch)
+    eye = measure.eye(t, wave, sent_bits, UI, first.centre + latency * UI + np.arange(-8, 8.5, 0.5) * 1e-12,
+                      *window)
+    return eye, launch, latency
+
+
+def lane_bench(setting):
+    figures = characterise(setting)
+    report_figures(figures)
+
+    # the transistor lane's slicers are nominal devices: each carries the measured offset
+    offsets = np.full((1, SLICERS), figures.slicer_offset)
+    result = cosim.train(figures, lanes=1, offsets=offsets, skews=[0.0], seed=TRAIN_SEED,
+                         folder=setting.folder / "cosim")
+    codes = train_codes(result, 0)
+    note(f"training on the model: {result.status[0]}")
+    note(f"codes: references {codes.reference}, delay I {codes.delay_i}, Q {codes.delay_q}")
+    if not result.finished:
+        raise BenchError("the training did not finish inside the bench's limit")
+    figure("trained", int(result.lane_trained(0)))
+    figure("train_us", result.train_us)
+    for slicer in range(SLICERS):
+        figure(f"reference_code{slicer}", codes.reference[slicer])
+    figure("delay_code_i", codes.delay_i)
+    figure("delay_code_q", codes.delay_q)
+
+    # the transistor lane on those codes
+    load = figures.sources.get("cdelayin")
+    if load is None:
+        raise BenchError("the block figures hold no delay-line input capacitance for the trunk")
+    cells, includes = lane.cell_file(setting)
+    _, sent_bits = lane.sent_stream(lane.LANE_STOP)
+    waves, deck_cpu = lane.run_lane(setting, cells, includes, codes, lane.LANE_STOP, "lane", float(load))
+    t = waves["time"]
+    alignment, _ = lane.received(setting, waves, sent_bits)
+    figure("errors", alignment.errors)
+    figure("bits", alignment.bits)
+    figure("word_slip", alignment.word_slip)
+    figure("align_runner_up_errors", alignment.second_best_errors)
+
+    pad = measure.eye(t, waves["v(xlane.padrx)"], sent_bits, UI, np.arange(0, 4e-9, 0.5e-12),
+                      lane.SETTLE, t[-1] - UI)
+    figure("eye_height_mv", pad.height * 1e3)
+    figure("eye_width_ui", pad.width)
+
+    # the model on the same bits and neighbours
+    link = Link(figures, lanes=1, seed=LANE_SEED, offsets=offsets, skews=[0.0])
+    model_pad, launch, latency = model_eye_on_lane(link, waves, sent_bits, pad)
+    note(f"serializer latency {latency} UI; model eye centre {(model_pad.centre - pad.centre) * 1e12:.1f} ps "
+         f"from the transistors'")
+    figure("model_eye_height_mv", model_pad.height * 1e3)
+    figure("model_eye_width_ui", model_pad.width)
+    figure("model_height_error_pct", 100 * abs(model_pad.height - pad.height) / pad.height)
+    figure("model_width_error_pct", 100 * abs(model_pad.width - pad.width) / pad.width)
+
+    # each slicer's sampling point against its own eye centre, transistors and model (DR-01)
+    model_centre = np.mod(model_pad.centre - launch - link.pad.crossing, UI)
+    model_offsets = link.sampling_from_centre(0, codes.delay_i, codes.delay_q, model_centre)
+    for slicer, clock in enumerate(lane.SLICER_CLOCKS):
+        sample = lane.sampling_times(waves, clock, lane.SETTLE, t[-1] - UI, setting.vdd,
+                                     figures.slicer_aperture)
+        figure(f"sample_from_centre{slicer}_ps", np.mean(lane.wrap(sample - pad.centre)) * 1e12)
+        figure(f"model_sample_from_centre{slicer}_ps", model_offsets[slicer] * 1e12)
+
+    parts = lane.energy(setting, waves)
+    for name, value in parts.items():
+        figure(name, value)
+    figure("deck_cpu_s", deck_cpu)
+    np.savez_compressed(setting.folder / "lane_eye.npz", t=t, pad=waves["v(xlane.padrx)"],
+                        centre=pad.centre, bits=sent_bits)
+
+
+class BenchError(Exception):
+    pass
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", "lane"])
+    parser.add_argument("--corner", default="tt", help="corner when run outside the sign-off command")
+    parser.add_argument("--folder", default=None, help="run folder outside the sign-off command")
+    args = parser.parse_args(argv)
+    try:
+        setting = spice.from_signoff()
+        if setting is None:
+            folder = Path(args.folder or ROOT / "build" / args.bench / args.corner)
+            folder.mkdir(parents=True, exist_ok=True)
+            setting = spice.standalone(args.corner, folder, lane.standalone_netlist(folder))
+        (model_bench if args.bench == "model" else lane_bench)(setting)
+    except (BenchError, CharacteriseError, FiguresError, ModelError, cosim.CosimError, lane.LaneError,
+            spice.SpiceError, raw.RawError, measure.MeasureError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        figure("cpu_s", cpu_seconds())
+        return 1
+    figure("cpu_s", cpu_seconds())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

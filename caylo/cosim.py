@@ -1,0 +1,1193 @@
+import argparse
+import importlib
+import json
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .figures import UI, BlockFigures, FiguresError
+from .figures import load as load_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCH = ROOT / "benches" / "logic"
+CASES = ROOT / "tests" / "cases"
+TOP = "caylo_bench"
+TEST_MODULE = "test_slice"
+LINK = "caylo.model:Link"
+SLICE_LANES = 16
+
+# REGISTER MAP
+ID = 0x000
+CONTROL = 0x001
+LANE_ENABLE = 0x002
+SCAN_CONFIG = 0x003
+TRAINED = 0x004
+FLAGGED = 0x005
+BUSY = 0x006
+LANE_BASE = 0x100
+STATUS, REFERENCE, DELAY, ERRORS, WORDS = range(5)
+SCAN_MAP = 0x400
+SLICE_ID = 0xCA710001
+MARKER = 0xD5A91D4C          # word-lock marker of the transmitter, bit 0 first
+
+TRAIN = 1 << 0
+SCAN = 1 << 1
+CLEAR = 1 << 4
+CHECK = 1 << 5
+PATTERNS = {"prbs7": 0, "prbs31": 1, "marker": 2, "idle": 3}
+SCAN_BUSY = 1 << 16
+SCAN_DONE = 1 << 17
+
+STEPS = ["idle", "signal check", "threshold trim", "I sweep", "Q search", "eye-centre trim",
+         "word lock", "done"]
+FLAG_BITS = {8: "signal", 9: "trim", 10: "I sweep", 11: "Q search", 12: "centre", 13: "word lock",
+             14: "time-out", 15: "clock lost"}
+
+# BENCH TIMING
+WORD_NS = 1.0
+RESET_CYCLES = 24
+POLL_CYCLES = 16
+TRAIN_LIMIT_NS = 100_000     # well past the 50 us row, so a slow training still ends
+SCAN_LIMIT_NS = 400_000
+SETTLE_NS = 200              # checkers relock after a pattern change before counting
+MIN_STEP_CYCLES = 8          # word clocks between two delay-code steps
+BATCH = 4                    # receive words in one bank of the bench wrapper
+
+
+class CosimError(Exception):
+    pass
+
+
+def integer(signal):
+    """A signal's value as an integer, or None while any bit is unknown."""
+    try:
+        return int(signal.value)
+    except ValueError:
+        return None
+
+
+def lane_address(lane, offset):
+    return LANE_BASE + 16 * lane + offset
+
+
+def unpack(value, lanes, width):
+    mask = (1 << width) - 1
+    return [(value >> (width * lane)) & mask for lane in range(lanes)]
+
+
+def references_of(word):
+    return [(word >> (6 * slicer)) & 63 for slicer in range(4)]
+
+
+@dataclass
+class LaneStatus:
+    word: int
+
+    @property
+    def step(self):
+        return STEPS[self.word & 7]
+
+    @property
+    def trained(self):
+        return bool(self.word >> 3 & 1)
+
+    @property
+    def busy(self):
+        return bool(self.word >> 4 & 1)
+
+    @property
+    def clock_active(self):
+        return bool(self.word >> 5 & 1)
+
+    @property
+    def flags(self):
+        return [name for bit, name in FLAG_BITS.items() if self.word >> bit & 1]
+
+    @property
+    def untrimmable(self):
+        return self.word >> 16 & 15
+
+    @property
+    def bit_slip(self):
+        return self.word >> 20 & 31
+
+    @property
+    def gearbox_phase(self):
+        return self.word >> 25 & 1
+
+    def __str__(self):
+        flags = ", ".join(self.flags) or "no flag"
+        text = f"{self.step}, {'trained' if self.trained else 'not trained'}, {flags}"
+        if self.untrimmable:
+            text += f", untrimmable slicers {self.untrimmable:04b}"
+        return text
+
+
+def step_violations(changes, minimum=MIN_STEP_CYCLES):
+    """Breaches of the one-step rule in one delay line's history.
+
+    changes[k] is (code, word clocks since change k - 1, time in ns); the first entry is the code
+    at reset release. Where the word clock stopped in between, the count is None and clk_1g
+    cycles stand in for it.
+    """
+    found = []
+    for k in range(1, len(changes)):
+        code, elapsed, at = changes[k]
+        step = code - changes[k - 1][0]
+        if abs(step) != 1:
+            found.append(f"step of {step:+d} at {at:.0f} ns")
+        if elapsed is None:
+            elapsed = int((at - changes[k - 1][2]) / WORD_NS)
+        if k > 1 and elapsed < minimum:
+            found.append(f"{elapsed} word clocks between steps at {at:.0f} ns")
+    return found
+
+
+# RESULTS
+@dataclass
+class TrainResult:
+    references: np.ndarray           # (lanes, 4) codes read back through the register port
+    delay_i: np.ndarray
+    delay_q: np.ndarray
+    status: list                     # LaneStatus of every lane
+    trained: int                     # masks of the TRAINED and FLAGGED registers
+    flagged: int
+    train_us: float                  # TRAIN write to the last lane trained or flagged
+    finished: bool
+    cpu_s: float = 0.0
+    violations: list = field(default_factory=list)
+    unknown_bits: int = 0
+    trace: dict = field(default_factory=dict)
+
+    @property
+    def lanes(self):
+        return len(self.status)
+
+    def lane_trained(self, lane):
+        return bool(self.trained >> lane & 1) and not self.flagged >> lane & 1
+
+
+@dataclass
+class PrbsResult:
+    errors: np.ndarray
+    words: np.ndarray
+    cpu_s: float = 0.0
+
+    @property
+    def bits(self):
+        return self.words * 32
+
+
+@dataclass
+class ScanResult:
+    lane: int
+    slicer: int
+    low: np.ndarray
+    high: np.ndarray
+    passed: np.ndarray
+    codes_before: dict
+    codes_after: dict
+    finished: bool
+    cpu_s: float = 0.0
+
+
+def train_result(record, cpu=0.0, violations=(), unknown=0, trace=None):
+    status = [LaneStatus(word) for word in record["status"]]
+    return TrainResult(references=np.array([references_of(w) for w in record["reference"]], dtype=int),
+                       delay_i=np.array([w & 63 for w in record["delay"]], dtype=int),
+                       delay_q=np.array([w >> 6 & 63 for w in record["delay"]], dtype=int),
+                       status=status, trained=record["trained"], flagged=record["flagged"],
+                       train_us=record["train_ns"] / 1000, finished=record["finished"], cpu_s=cpu,
+                       violations=list(violations), unknown_bits=unknown, trace=trace or {})
+
+
+def scan_result(record, cpu=0.0):
+    words = record["map"]
+    return ScanResult(lane=record["lane"], slicer=record["slicer"],
+                      low=np.array([w & 63 for w in words]), high=np.array([w >> 6 & 63 for w in words]),
+                      passed=np.array([bool(w >> 12 & 1) for w in words]),
+                      codes_before=record["before"], codes_after=record["after"],
+                      finished=record["finished"], cpu_s=cpu)
+
+
+# BUILD AND RUN
+def rtl_sources(rtl=RTL):
+    rtl = Path(rtl)
+    if not rtl.is_dir():
+        raise CosimError(f"no RTL folder {rtl}")
+    sources = sorted(rtl.glob("*.sv"))
+    if not sources:
+        raise CosimError(f"no SystemVerilog in {rtl}")
+    return sources
+
+
+def build(folder, lanes, rtl=RTL):
+    """Compile the slice inside the bench wrapper; returns the simulation file and CPU seconds."""
+    from cocotb_tools.runner import get_runner
+
+    if shutil.which("iverilog") is None:
+        raise CosimError("iverilog is not on PATH")
+    sources = rtl_sources(rtl) + [BENCH / "caylo_bench.sv"]
+    build_dir = Path(folder) / f"build{lanes}"
+    build_dir.mkdir(parents=True, exist_ok=True)
+    log = build_dir / "build.log"
+    runner = get_runner("icarus")
+    before = os.times()
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, parameters={"LANES": lanes}, always=True,
+                     build_dir=build_dir, build_args=["-Wno-timescale"], log_file=log)
+    except (RuntimeError, SystemExit) as error:
+        tail = log.read_text()[-2000:] if log.exists() else ""
+        raise CosimError(f"Icarus build failed: {error}\n{tail}") from error
+    after = os.times()
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    sim = build_dir / "sim.vvp"
+    if not sim.exists():
+        raise CosimError(f"the build left no {sim}")
+    return sim, cpu
+
+
+def simulation_environment(test_dir, seed):
+    import cocotb_tools.config
+    import find_libpython
+
+    libpython = find_libpython.find_libpython()
+    if libpython is None:
+        raise CosimError("libpython not found for cocotb")
+    env = dict(os.environ)
+    env["PATH"] = env.get("PATH", "") + os.pathsep + str(cocotb_tools.config.libs_dir)
+    env["PYTHONPATH"] = os.pathsep.join([str(BENCH), str(ROOT)] + sys.path)
+    env["PYGPI_PYTHON_BIN"] = sys.executable
+    env["GPI_USERS"] = f"{libpython};{cocotb_tools.config.pygpi_entry_point()}"
+    env["COCOTB_TOPLEVEL"] = TOP
+    env["COCOTB_TEST_MODULES"] = TEST_MODULE
+    env["TOPLEVEL_LANG"] = "verilog"
+    env["COCOTB_RANDOM_SEED"] = str(seed)
+    env["COCOTB_RESULTS_FILE"] = str(Path(test_dir) / "results.xml")
+    command = ["vvp", "-m", cocotb_tools.config.lib_entry("vpi", "icarus")]
+    return env, command
+
+
+def simulate(sim, job, test_dir):
+    """Run one job in Icarus; returns the harness's record and the CPU seconds of the run."""
+    test_dir = Path(test_dir)
+    test_dir.mkdir(parents=True, exist_ok=True)
+    job_path = test_dir / "job.json"
+    record_path = test_dir / "record.json"
+    record_path.unlink(missing_ok=True)
+    job = dict(job, record=str(record_path))
+    job_path.write_text(json.dumps(job, indent=1) + "\n")
+
+    env, command = simulation_environment(test_dir, job.get("seed", 1))
+    env["CAYLO_JOB"] = str(job_path)
+    with open(test_dir / "sim.log", "w") as log:
+        process = subprocess.Popen(command + [str(sim), "-none"], cwd=test_dir, env=env,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    if not record_path.exists():
+        lines = (test_dir / "sim.log").read_text().splitlines()
+        errors = [line.strip() for line in lines if "Error" in line or "error" in line]
+        cause = errors[-1] if errors else f"exit {process.returncode}"
+        raise CosimError(f"the simulation in {test_dir} left no record ({cause})")
+    record = json.loads(record_path.read_text())
+    if record.get("error"):
+        raise CosimError(f"the harness failed in {test_dir}: {record['error']}")
+    return record, cpu
+
+
+def prepare(figures, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if isinstance(figures, BlockFigures):
+        path = folder / "figures.json"
+        figures.save(path)
+    else:
+        path = Path(figures)
+        load_figures(path)
+    return path.resolve()
+
+
+def run(figures, actions, lanes=SLICE_LANES, offsets=None, skews=None, seed=1, folder=None,
+        name="job", link=LINK, rtl=RTL, **options):
+    """Build if needed, then run actions on the slice against the link model.
+
+    options: stuck {lane: {slicer: 0|1}}, idle [lanes], slips {lane: bits of added delay},
+    remap {lane: {I code: I code the model samples instead}}, stopped [lanes held without a word
+    clock from reset], trace [lanes], enable mask.
+    """
+    folder = Path(folder or ROOT / "build" / "cosim")
+    job = {"figures": str(prepare(figures, folder)), "lanes": lanes, "seed": seed, "link": link,
+           "offsets": None if offsets is None else np.asarray(offsets, float).tolist(),
+           "skews": None if skews is None else np.asarray(skews, float).tolist(),
+           "actions": actions}
+    for key, value in options.items():
+        job[key] = value
+    sim, build_cpu = build(folder, lanes, rtl)
+    record, cpu = simulate(sim, job, folder / name)
+    record["cpu_s"] = cpu + build_cpu
+    return record
+
+
+def train(figures, lanes=SLICE_LANES, offsets=None, skews=None, seed=1, folder=None, **options):
+    """Train every lane on the model; codes, masks and flags come back through the register port."""
+    record = run(figures, [{"do": "train"}], lanes, offsets, skews, seed, folder, "train", **options)
+    return train_result(record["results"][0], record["cpu_s"], record["violations"],
+                        record["unknown_bits"], record.get("trace"))
+
+
+def prbs_check(figures, lanes=SLICE_LANES, offsets=None, skews=None, seed=1, folder=None, ns=2000,
+               **options):
+    """Training, then PRBS31 whole-word checking of every lane for ns."""
+    actions = [{"do": "train"}, {"do": "prbs", "ns": ns}]
+    record = run(figures, actions, lanes, offsets, skews, seed, folder, "prbs", **options)
+    trained = train_result(record["results"][0], record["cpu_s"], record["violations"])
+    check = record["results"][1]
+    return trained, PrbsResult(np.array(check["errors"]), np.array(check["words"]), record["cpu_s"])
+
+
+def margin_scan(figures, lane, slicer=0, lanes=SLICE_LANES, offsets=None, skews=None, seed=1,
+                folder=None, delay_stride=0, reference_stride=0, **options):
+    """Training, then a margin scan of one lane and slicer."""
+    actions = [{"do": "train"}, {"do": "scan", "lane": lane, "slicer": slicer,
+                                 "delay_stride": delay_stride, "reference_stride": reference_stride}]
+    record = run(figures, actions, lanes, offsets, skews, seed, folder, "scan", **options)
+    trained = train_result(record["results"][0], record["cpu_s"], record["violations"])
+    return trained, scan_result(record["results"][1], record["cpu_s"])
+
+
+# HARNESS (runs inside the simulator)
+class Harness:
+    def __init__(self, dut, job):
+        self.dut = dut
+        self.job = job
+        self.lanes = job["lanes"]
+        figures = load_figures(job["figures"])
+        module, name = job.get("link", LINK).split(":")
+        model = getattr(importlib.import_module(module), name)
+        self.link = model(figures, lanes=self.lanes, seed=job["seed"], offsets=job.get("offsets"),
+                          skews=job.get("skews"))
+        for lane, slicers in job.get("stuck", {}).items():
+            for slicer, level in slicers.items():
+                self.link.stuck[int(lane)][int(slicer)] = level
+
+        self.idle = set(job.get("idle", []))
+        self.slips = {int(lane): bits for lane, bits in job.get("slips", {}).items()}
+        self.carry = [0] * self.lanes
+        self.remap = {int(lane): {int(code): int(other) for code, other in codes.items()}
+                      for lane, codes in job.get("remap", {}).items()}
+        self.substitute = {}
+
+        self.references = [[0] * 4 for _ in range(self.lanes)]
+        self.delay_i = [0] * self.lanes
+        self.delay_q = [0] * self.lanes
+        self.stops = [0] * self.lanes
+        self.running = [False] * self.lanes
+        self.changes = {(lane, line): [] for lane in range(self.lanes) for line in "iq"}
+        self.trace = {int(lane): [] for lane in job.get("trace", [])}
+        self.unknown = 0
+        self.checking = False
+
+    # CLOCKS AND DATA
+    def lane_scope(self, lane):
+        return self.dut.lane[lane]
+
+    def set_phase(self, lane):
+        code = self.delay_i[lane]
+        phase = self.link.word_clock_phase(lane, code)
+        self.lane_scope(lane).phase.value = int(round(phase * 1e12)) % 1000
+
+    def start_clock(self, lane):
+        if not self.running[lane]:
+            self.set_phase(lane)
+            self.running[lane] = True
+            self.lane_scope(lane).run.value = 1
+
+    def stop_clock(self, lane):
+        if self.running[lane]:
+            self.running[lane] = False
+            self.stops[lane] += 1
+            self.lane_scope(lane).run.value = 0
+
+    async def transmit(self):
+        from cocotb.triggers import RisingEdge
+        mask = (1 << 16) - 1
+        while True:
+            await RisingEdge(self.dut.clk_1g)
+            value = integer(self.dut.tx_data)
+            if value is None:
+                self.unknown += self.checking
+                value = 0
+            words = unpack(value, self.lanes, 16)
+            for lane, word in enumerate(words):
+                # A receiver whose word clock is stopped takes nothing in, so its stream pauses too.
+                if not self.running[lane]:
+                    continue
+                if lane in self.idle:
+                    word = 0
+                if lane in self.substitute:
+                    word = self.substitute_word(lane, word)
+                if lane in self.slips:
+                    stream = self.carry[lane] | (word << self.slips[lane])
+                    word, self.carry[lane] = stream & mask, stream >> 16
+                self.link.send(lane, word)
+
+    def substitute_word(self, lane, word):
+        """Each marker word pair leaves as one random 32-bit word, low half first."""
+        state = self.substitute[lane]
+        if word == MARKER & 0xFFFF:
+            value = int(state["generator"].integers(0, 1 << 32))
+            state["sent"].append(value)
+            state["high"] = value >> 16
+            return value & 0xFFFF
+        if word == MARKER >> 16 and state["high"] is not None:
+            word, state["high"] = state["high"], None
+        return word
+
+    def refill(self, lane, bank):
+        words = 0
+        remap = self.remap.get(lane, {})
+        for slot in range(BATCH):
+            delay_i = remap.get(self.delay_i[lane], self.delay_i[lane])
+            word = self.link.receive(lane, self.references[lane], delay_i, self.delay_q[lane])
+            words |= word << (16 * slot)
+        self.lane_scope(lane).bank[bank].value = words
+
+    async def receive(self, lane):
+        from cocotb.triggers import ValueChange
+        scope = self.lane_scope(lane)
+        self.refill(lane, 0)
+        self.refill(lane, 1)
+        bank = 0
+        while True:
+            await ValueChange(scope.drained)
+            self.refill(lane, bank)
+            bank ^= 1
+
+    def word_clocks(self, lane):
+        return integer(self.lane_scope(lane).edges) or 0
+
+    async def watch_codes(self):
+        from cocotb.simtime import get_sim_time
+        from cocotb.triggers import First, ValueChange
+        while True:
+            await First(ValueChange(self.dut.delay_code), ValueChange(self.dut.ref_code))
+            now = get_sim_time("ns")
+            delay, reference = integer(self.dut.delay_code), integer(self.dut.ref_code)
+            if delay is None or reference is None:
+                self.unknown += self.checking
+                continue
+            delays = unpack(delay, self.lanes, 12)
+            references = unpack(reference, self.lanes, 24)
+            for lane in range(self.lanes):
+                code_i, code_q = delays[lane] & 63, delays[lane] >> 6
+                refs = references_of(references[lane])
+                if self.checking:
+                    for line, old, new in (("i", self.delay_i[lane], code_i), ("q", self.delay_q[lane], code_q)):
+                        if new != old:
+                            self.note_change(lane, line, new, now)
+                if lane in self.trace and (code_i, code_q, refs) != (self.delay_i[lane], self.delay_q[lane],
+                                                                     self.references[lane]):
+                    self.trace[lane].append([now, code_i, code_q] + refs)
+                moved = code_i != self.delay_i[lane]
+                self.delay_i[lane], self.delay_q[lane] = code_i, code_q
+                self.references[lane] = refs
+                if moved and self.running[lane]:
+                    self.set_phase(lane)
+
+    def note_change(self, lane, line, code, now):
+        history = self.changes[(lane, line)]
+        count = self.word_clocks(lane)
+        elapsed = None
+        if history and self.running[lane] and history[-1][3] == self.stops[lane]:
+            elapsed = count - history[-1][1]
+        history.append((code, count, now, self.stops[lane], elapsed))
+
+    def violations(self):
+        found = []
+        for (lane, line), history in self.changes.items():
+            changes = [(code, elapsed, at) for code, _, at, _, elapsed in history]
+            found += [f"lane {lane} {line.upper()}: {text}" for text in step_violations(changes)]
+        return found
+
+    # REGISTER PORT
+    async def write(self, address, value):
+        from cocotb.triggers import FallingEdge
+        await FallingEdge(self.dut.clk_1g)
+        self.dut.reg_addr.value = address
+        self.dut.reg_wdata.value = value
+        self.dut.reg_write.value = 1
+        await FallingEdge(self.dut.clk_1g)
+        self.dut.reg_write.value = 0
+
+    async def read(self, address):
+        from cocotb.triggers import FallingEdge
+        await FallingEdge(self.dut.clk_1g)
+        self.dut.reg_addr.value = address
+        self.dut.reg_read.value = 1
+        await FallingEdge(self.dut.clk_1g)
+        self.dut.reg_read.value = 0
+        value = integer(self.dut.reg_rdata)
+        if value is None:
+            # an unknown read is the design's failure, judged through unknown_bits
+            self.unknown += 1
+            return 0
+        return value
+
+    async def cycles_1g(self, count):
+        from cocotb.triggers import ClockCycles
+        await ClockCycles(self.dut.clk_1g, count)
+
+    def now(self):
+        from cocotb.simtime import get_sim_time
+        return get_sim_time("ns")
+
+    # ACTIONS
+    async def reset(self):
+        import cocotb
+        dut = self.dut
+        dut.rst_n.value = 0
+        stopped = set(self.job.get("stopped", []))
+        for lane in range(self.lanes):
+            if lane not in stopped:
+                self.start_clock(lane)
+        cocotb.start_soon(self.transmit())
+        for lane in range(self.lanes):
+            cocotb.start_soon(self.receive(lane))
+        cocotb.start_soon(self.watch_codes())
+        await self.cycles_1g(RESET_CYCLES)
+        dut.rst_n.value = 1
+        await self.cycles_1g(RESET_CYCLES)
+        now = self.now()
+        for lane in range(self.lanes):
+            self.note_change(lane, "i", self.delay_i[lane], now)
+            self.note_change(lane, "q", self.delay_q[lane], now)
+            if lane in self.trace:
+                self.trace[lane].append([now, self.delay_i[lane], self.delay_q[lane]] + self.references[lane])
+        self.checking = True
+        self.unknown += self.count_unknown()
+        identity = await self.read(ID)
+        if identity != SLICE_ID:
+            raise CosimError(f"ID reads {identity:#010x}")
+        if "enable" in self.job:
+            await self.write(LANE_ENABLE, self.job["enable"])
+
+    async def enabled(self):
+        return await self.read(LANE_ENABLE) & ((1 << self.lanes) - 1)
+
+    async def lane_registers(self):
+        status, reference, delay = [], [], []
+        for lane in range(self.lanes):
+            status.append(await self.read(lane_address(lane, STATUS)))
+            reference.append(await self.read(lane_address(lane, REFERENCE)))
+            delay.append(await self.read(lane_address(lane, DELAY)))
+        return status, reference, delay
+
+    async def train(self, action):
+        mask = await self.enabled()
+        start = self.now()
+        await self.write(CONTROL, TRAIN)
+        limit = start + action.get("limit_ns", TRAIN_LIMIT_NS)
+        finished = False
+        while self.now() < limit:
+            await self.cycles_1g(POLL_CYCLES)
+            busy = await self.read(BUSY) & mask
+            done = (await self.read(TRAINED) | await self.read(FLAGGED)) & mask
+            if busy == 0 and done == mask:
+                finished = True
+                break
+        end = self.now()
+        status, reference, delay = await self.lane_registers()
+        return {"do": "train", "finished": finished, "train_ns": end - start, "start_ns": start, "enabled": mask,
+                "trained": await self.read(TRAINED), "flagged": await self.read(FLAGGED),
+                "status": status, "reference": reference, "delay": delay,
+                "outputs": {"reference": [list(r) for r in self.references],
+                            "delay_i": list(self.delay_i), "delay_q": list(self.delay_q)}}
+
+    async def prbs(self, action):
+        pattern = PATTERNS[action.get("pattern", "prbs31")] << 2
+        await self.write(CONTROL, pattern | CHECK)
+        await self.cycles_1g(SETTLE_NS)
+        await self.write(CONTROL, pattern | CHECK | CLEAR)
+        await self.cycles_1g(int(action.get("ns", 2000)))
+        errors = [await self.read(lane_address(lane, ERRORS)) for lane in range(self.lanes)]
+        words = [await self.read(lane_address(lane, WORDS)) for lane in range(self.lanes)]
+        return {"do": "prbs", "errors": errors, "words": words}
+
+    async def scan(self, action):
+        lane, slicer = action["lane"], action.get("slicer", 0)
+        before = self.codes(lane)
+        config = lane | slicer << 4 | action.get("delay_stride", 0) << 6 | action.get("reference_stride", 0) << 8
+        await self.write(SCAN_CONFIG, config)
+        pattern = PATTERNS[action.get("pattern", "prbs31")] << 2
+        start = self.now()
+        await self.write(CONTROL, pattern | SCAN)
+        limit = start + action.get("limit_ns", SCAN_LIMIT_NS)
+        finished = False
+        while self.now() < limit:
+            await self.cycles_1g(4 * POLL_CYCLES)
+            busy = await self.read(BUSY)
+            if busy & SCAN_DONE and not busy & SCAN_BUSY:
+                finished = True
+                break
+        scan_ns = self.now() - start
+        words = [await self.read(SCAN_MAP + code) for code in range(64)]
+        return {"do": "scan", "lane": lane, "slicer": slicer, "finished": finished, "scan_ns": scan_ns,
+                "map": words, "before": before, "after": self.codes(lane)}
+
+    async def collect(self, lane, count, limit_ns):
+        from cocotb.triggers import RisingEdge
+        receive = self.dut.slice.lanes[lane].lane_logic.rx
+        clock = self.lane_scope(lane).clock
+        words = []
+        end = self.now() + limit_ns
+        while len(words) < count and self.now() < end:
+            await RisingEdge(clock)
+            if integer(receive.gear_valid) == 1:
+                words.append(integer(receive.gear_word))
+        return words
+
+    async def words(self, action):
+        """Non-PRBS words through the trained lanes, compared with the receive gearbox's words."""
+        import cocotb
+        lanes = action.get("lanes", list(range(self.lanes)))
+        count = action.get("count", 48)
+        await self.write(CONTROL, PATTERNS["marker"] << 2)
+        await self.cycles_1g(64)
+        generator = np.random.default_rng(self.job["seed"] + 1000)
+        for lane in lanes:
+            self.substitute[lane] = {"generator": np.random.default_rng(generator.integers(1 << 31)),
+                                     "sent": [], "high": None}
+        tasks = {lane: cocotb.start_soon(self.collect(lane, count + 32, 40 * (count + 32)))
+                 for lane in lanes}
+        received = {lane: await task for lane, task in tasks.items()}
+        sent = {lane: self.substitute.pop(lane)["sent"] for lane in lanes}
+        return {"do": "words", "sent": {str(k): v for k, v in sent.items()},
+                "received": {str(k): v for k, v in received.items()}}
+
+    def codes(self, lane):
+        return {"reference": list(self.references[lane]), "delay_i": self.delay_i[lane],
+                "delay_q": self.delay_q[lane]}
+
+    async def stop_later(self, lanes, delay_ns):
+        from cocotb.triggers import Timer
+        await Timer(delay_ns, "ns")
+        for lane in lanes:
+            self.stop_clock(lane)
+
+    async def perform(self, action):
+        import cocotb
+        kind = action["do"]
+        if kind == "train":
+            return await self.train(action)
+        if kind == "prbs":
+            return await self.prbs(action)
+        if kind == "scan":
+            return await self.scan(action)
+        if kind == "words":
+            return await self.words(action)
+        if kind == "wait":
+            await self.cycles_1g(int(action["ns"]))
+            return {"do": "wait"}
+        if kind == "stop":
+            cocotb.start_soon(self.stop_later(action["lanes"], action.get("after_ns", 0)))
+            return {"do": "stop"}
+        if kind == "start":
+            for lane in action["lanes"]:
+                self.start_clock(lane)
+            return {"do": "start"}
+        if kind == "status":
+            status, reference, delay = await self.lane_registers()
+            return {"do": "status", "status": status, "reference": reference, "delay": delay}
+        raise CosimError(f"unknown action {kind}")
+
+    def count_unknown(self):
+        count = 0
+        for signal in (self.dut.tx_data, self.dut.ref_code, self.dut.delay_code, self.dut.reg_rdata):
+            text = str(signal.value).lower()
+            count += sum(text.count(c) for c in "xzuw-")
+        return count
+
+    async def run(self):
+        await self.reset()
+        results = []
+        for action in self.job["actions"]:
+            results.append(await self.perform(action))
+            self.unknown += self.count_unknown()
+        return {"results": results, "violations": self.violations(), "unknown_bits": self.unknown,
+                "changes": sum(len(c) for c in self.changes.values()), "sim_ns": self.now(),
+                "trace": {str(lane): rows for lane, rows in self.trace.items()}}
+
+
+async def run_job(dut):
+    """Entry point of the cocotb test module: run the job named by CAYLO_JOB and write its record."""
+    job = json.loads(Path(os.environ["CAYLO_JOB"]).read_text())
+    try:
+        record = await Harness(dut, job).run()
+    except Exception as error:
+        import traceback
+        record = {"error": f"{type(error).__name__}: {error}", "traceback": traceback.format_exc()}
+    Path(job["record"]).write_text(json.dumps(record) + "\n")
+
+
+# LOGIC BENCH
+CORNERS = ("tt", "ss", "ff")
+BENCH_SEED = 1
+PRBS_NS = 1000
+TRIM_TOLERANCE = 4           # codes between a trimmed reference and the eye's mid level plus offset
+FLICKER_LIMIT = 0.2          # UI from the eye centre that the trained I code may sample
+
+
+@dataclass
+class Job:
+    name: str
+    corner: str
+    lanes: int
+    actions: list
+    offsets: object = None
+    skews: object = None
+    options: dict = field(default_factory=dict)
+
+
+@dataclass
+class Case:
+    name: str
+    job: object                  # a job's name, or a tuple of names whose records are judged together
+    judge: object                # record(s) -> (passed, reason)
+
+
+class Geometry:
+    """Where each slicer samples against the model's eye at one corner, for placing skews."""
+
+    def __init__(self, figures):
+        from .model import Link
+
+        link = Link(figures, lanes=1, seed=BENCH_SEED, offsets=np.zeros((1, 4)), skews=[0.0])
+        eye = link.lane_eye(0)
+        self.figures = figures
+        self.centre = float(np.mod(eye.centre - link.pad.crossing, UI))
+        self.width = float(eye.width)
+        self.middle = link.pad.low + (link.pad.high - link.pad.low) / 2
+        self.sampling = np.asarray(figures.sampling, dtype=float)
+
+    def skew(self, slicer, code, fraction):
+        """Skew that puts the slicer's sample at this code fraction of a UI after the eye centre."""
+        return float(np.mod(self.centre + fraction * UI - self.sampling[slicer, code], UI))
+
+    def phase(self, slicer, code, skew):
+        """Sample less the eye centre, wrapped into half a UI each way."""
+        offset = self.sampling[slicer, code] + skew - self.centre
+        return float(np.mod(offset + UI / 2, UI) - UI / 2)
+
+    def reference(self, offset):
+        """Code whose DAC level, plus the slicer's offset, is nearest the eye's mid level."""
+        return int(np.argmin(np.abs(self.figures.dac + offset - self.middle)))
+
+
+def verdict(condition, passed, failed):
+    return (True, passed) if condition else (False, failed)
+
+
+def bench_jobs(figures, geometry):
+    """Jobs of the logic bench and the cases judged on them."""
+    jobs, cases = [], []
+    tt, ss, ff = (figures[c] for c in CORNERS)
+
+    # NORMAL TRAINING, PRBS31 AND WORD LOCK AT EVERY BIT SLIP
+    # Two slices of 16 lanes train with the model's own slicer offsets and one common skew, so that
+    # their streams differ only by the model's divider start (4 bits a state). Added delays take
+    # that out and step the stream over 32 bit offsets, half of them a 16-bit word later, so that
+    # word lock meets every bit slip and both gearbox phases.
+    from .model import Link
+    dividers = Link(tt, lanes=16, seed=BENCH_SEED).dividers
+    lock_skew = geometry["tt"].skew(0, 24, 0.0)
+    for part in range(2):
+        slips = {}
+        for lane in range(16):
+            target = 16 * part + lane
+            slips[str(lane)] = int(target + 32 * (target % 2) + 4 * dividers[lane])
+        actions = [{"do": "train"}, {"do": "prbs", "ns": PRBS_NS}, {"do": "words"}]
+        jobs.append(Job(f"lock{part}", "tt", 16, actions, skews=[lock_skew] * 16, options={"slips": slips}))
+
+    def normal(record):
+        result = train_result(record["results"][0])
+        missing = [k for k in range(16) if not result.lane_trained(k)]
+        return verdict(result.finished and not missing,
+                       f"16 of 16 lanes trained in {result.train_us:.2f} us",
+                       f"lanes {missing} not trained ({'; '.join(str(result.status[k]) for k in missing[:3])})")
+    cases.append(Case("normal_training", "lock0", normal))
+
+    def prbs31(records):
+        errors = np.concatenate([record["results"][1]["errors"] for record in records])
+        words = np.concatenate([record["results"][1]["words"] for record in records])
+        least = int(0.8 * PRBS_NS / 2)
+        return verdict(errors.sum() == 0 and words.min() >= least,
+                       f"0 errors in {words.sum()} words of 32 bits on 32 lanes, at least {words.min()} a lane",
+                       f"errors {errors.tolist()}, words {words.tolist()} (at least {least} expected)")
+    cases.append(Case("prbs31_after_training", ("lock0", "lock1"), prbs31))
+
+    def word_lock(records):
+        slips, problems = set(), []
+        for part, record in enumerate(records):
+            result = train_result(record["results"][0])
+            words = record["results"][2]
+            for lane in range(16):
+                if not result.lane_trained(lane):
+                    problems.append(f"lock{part} lane {lane} {result.status[lane]}")
+                    continue
+                slips.add(result.status[lane].bit_slip)
+                matched, reason = words_as_sent(words["sent"][str(lane)], words["received"][str(lane)])
+                if not matched:
+                    problems.append(f"lock{part} lane {lane}: {reason}")
+        missing = sorted(set(range(32)) - slips)
+        if missing:
+            problems.append(f"bit slips {missing} never reached")
+        return verdict(not problems, "32 lanes locked at all 32 bit slips, both word phases, "
+                       "random words arrived as sent", "; ".join(problems[:4]))
+    cases.append(Case("word_lock_every_slip", ("lock0", "lock1"), word_lock))
+
+    # DELAY STEPS AND MARGIN SCAN
+    scan = {"do": "scan", "lane": 0, "slicer": 0, "delay_stride": 2, "reference_stride": 2}
+    jobs.append(Job("scan", "tt", 1, [{"do": "train"}, scan]))
+
+    def one_step(record):
+        violations = record["violations"]
+        return verdict(not violations and record["changes"] > 20,
+                       f"{record['changes']} delay-code changes through training and a scan, each one step "
+                       f"after at least {MIN_STEP_CYCLES} word clocks",
+                       f"{len(violations)} breaches: {'; '.join(violations[:3])}" if violations
+                       else f"only {record['changes']} delay-code changes seen")
+    cases.append(Case("delay_one_step", "scan", one_step))
+
+    def margin(record):
+        result = train_result(record["results"][0])
+        done = scan_result(record["results"][1])
+        rows = np.nonzero(done.passed)[0]
+        if not result.lane_trained(0) or not done.finished or rows.size == 0:
+            return False, f"lane {result.status[0]}, scan finished {done.finished}, {rows.size} passing rows"
+        home = done.codes_before
+        back = done.codes_after == home
+        nearest = rows[np.argmin(np.abs(rows - home["delay_i"]))]
+        inside = done.low[nearest] <= home["reference"][0] <= done.high[nearest]
+        return verdict(back and inside and not record["violations"],
+                       f"{rows.size} delay rows pass, trained reference {home['reference'][0]} inside "
+                       f"{done.low[nearest]} to {done.high[nearest]} at code {nearest}, codes back one step at a time",
+                       f"codes after the scan {done.codes_after}, before {home}; row {nearest} "
+                       f"{done.low[nearest]} to {done.high[nearest]}; {len(record['violations'])} step breaches")
+    cases.append(Case("margin_scan_return", "scan", margin))
+
+    # OFFSETS, CROSSINGS AND THE SIGNAL CHECK, SLOW CORNER
+    nominal = ss.slicer_offset
+    centre, crossing = geometry["ss"].skew(0, 0, 0.0), geometry["ss"].skew(0, 0, 0.5)
+    placements = []
+    for offset, must_trim in ((0.045, True), (-0.065, True), (0.100, False), (-0.110, False)):
+        for where, skew, slicer in (("centre", centre, 0), ("crossing", crossing, 3)):
+            placements.append((offset, must_trim, where, skew, slicer))
+    offsets = np.full((len(placements) + 2, 4), nominal)
+    skews = []
+    for lane, (offset, _, _, skew, slicer) in enumerate(placements):
+        offsets[lane, slicer] = offset
+        skews.append(skew)
+    start_lane, low_lane = len(placements), len(placements) + 1
+    offsets[low_lane, 0] = -0.040
+    skews += [crossing, crossing]
+    jobs.append(Job("offsets", "ss", len(skews), [{"do": "train"}], offsets, skews))
+
+    for lane, (offset, must_trim, where, _, slicer) in enumerate(placements):
+        name = f"offset_{'p' if offset > 0 else 'm'}{abs(offset) * 1e3:.0f}mv_{where}"
+
+        def judge(record, lane=lane, offset=offset, must_trim=must_trim, slicer=slicer):
+            result = train_result(record["results"][0])
+            status = result.status[lane]
+            if must_trim:
+                expected = geometry["ss"].reference(offset)
+                code = int(result.references[lane][slicer])
+                return verdict(result.lane_trained(lane) and abs(code - expected) <= TRIM_TOLERANCE,
+                               f"trained, slicer {slicer} at code {code} for {expected} expected",
+                               f"{status}, slicer {slicer} at code {code} for {expected} expected")
+            flagged = (result.finished and not result.lane_trained(lane) and "trim" in status.flags
+                       and "time-out" in status.flags and status.untrimmable >> slicer & 1)
+            return verdict(flagged, f"flagged: {status}", f"{status}, finished {result.finished}")
+        cases.append(Case(name, "offsets", judge))
+
+    def start_on_crossing(record):
+        result = train_result(record["results"][0])
+        return verdict(result.lane_trained(start_lane), "trained from a start delay on a data crossing",
+                       f"{result.status[start_lane]}")
+    cases.append(Case("start_delay_on_crossing", "offsets", start_on_crossing))
+
+    def low_slicer(record):
+        result = train_result(record["results"][0])
+        status = result.status[low_lane]
+        return verdict(result.lane_trained(low_lane), "trained with slicer 0 40 mV low at a crossing",
+                       f"{status}")
+    cases.append(Case("slicer_40mv_low_at_crossing", "offsets", low_slicer))
+
+    # DEAD SLICERS AND AN IDLE TRANSMITTER
+    jobs.append(Job("dead", "tt", 3, [{"do": "train"}],
+                    options={"stuck": {"0": {"2": 0}, "1": {"1": 1}}, "idle": [2]}))
+    for lane, name in enumerate(("slicer_stuck_at_0", "slicer_stuck_at_1", "idle_transmitter")):
+        def judge(record, lane=lane):
+            result = train_result(record["results"][0])
+            caught = result.finished and not result.lane_trained(lane) and result.flagged >> lane & 1
+            return verdict(caught, f"flagged: {result.status[lane]}", f"{result.status[lane]}")
+        cases.append(Case(name, "dead", judge))
+
+    # STOPPED RECEIVE CLOCKS
+    jobs.append(Job("clock", "tt", 3, [{"do": "stop", "lanes": [1], "after_ns": 2000}, {"do": "train"},
+                                       {"do": "start", "lanes": [0, 1]}, {"do": "wait", "ns": 200},
+                                       {"do": "train"}], options={"stopped": [0]}))
+    for lane, name in ((0, "clock_stopped_at_reset"), (1, "clock_stopped_in_training")):
+        def judge(record, lane=lane):
+            result = train_result(trainings(record)[0])
+            status = result.status[lane]
+            caught = (result.finished and "clock lost" in status.flags and not result.lane_trained(lane)
+                      and record["unknown_bits"] == 0)
+            return verdict(caught, f"{status}; no unknown output bit",
+                           f"{status}, finished {result.finished}, {record['unknown_bits']} unknown bits")
+        cases.append(Case(name, "clock", judge))
+
+    def restart(record):
+        result = train_result(trainings(record)[1])
+        every = all(result.lane_trained(k) for k in range(3))
+        return verdict(result.finished and every, "all three lanes trained after the clocks restarted",
+                       "; ".join(f"lane {k} {result.status[k]}" for k in range(3)))
+    cases.append(Case("clock_restart_retrains", "clock", restart))
+
+    # I AND Q AT THE JUMP OF THE CHOSEN OPENING, SLOW CORNER
+    jump = geometry["ss"].skew(0, 1, 0.5)
+    jump_skews = [float(np.mod(jump + step * 1e-12, UI)) for step in (-6, -3, 0, 3, 6)]
+    jobs.append(Job("jump", "ss", len(jump_skews), [{"do": "train"}, {"do": "prbs", "ns": PRBS_NS}],
+                    np.full((len(jump_skews), 4), nominal), jump_skews))
+
+    def iq_jump(record):
+        result = train_result(record["results"][0])
+        check = record["results"][1]
+        sampling = geometry["ss"].sampling
+        problems = []
+        for k in range(len(jump_skews)):
+            if not result.lane_trained(k):
+                problems.append(f"lane {k} {result.status[k]}")
+                continue
+            gap = sampling[1, result.delay_q[k]] - sampling[0, result.delay_i[k]]
+            gap = np.mod(gap + 2 * UI, 4 * UI) - 2 * UI
+            if abs(gap - UI) > UI / 2:
+                problems.append(f"lane {k} Q {gap / UI:+.2f} UI from I")
+            if check["errors"][k] or check["words"][k] == 0:
+                problems.append(f"lane {k} {check['errors'][k]} errors in {check['words'][k]} words")
+        return verdict(not problems, f"{len(jump_skews)} skews across the jump: Q one UI after I, "
+                       f"PRBS31 clean", "; ".join(problems))
+    cases.append(Case("iq_opening_jump", "jump", iq_jump))
+
+    # A FLICKERING CODE AT AN OPENING'S EDGE, SLOW CORNER
+    # Windows near a crossing pass or fail at random. The model is made to read a crossing at the
+    # codes below the opening and the opening's centre at one of them, so that the sweep sees
+    # fail, pass, fail, pass, pass (lane 0) or fail, pass, fail, fail, pass (lane 1). Lane 2 has no
+    # flicker.
+    flicker_geometry = geometry["ss"]
+    skew = flicker_geometry.skew(0, 8, 0.5)
+    distance = [abs(flicker_geometry.phase(0, code, skew)) for code in range(64)]
+    centre_code = 9 + int(np.argmin(distance[9:40]))
+    first = 8 + int(np.argmax([d < flicker_geometry.width * UI / 2 for d in distance[8:]]))
+    remaps = [{first - 3: 8, first - 2: 8, first - 1: centre_code, first: 8},
+              {first - 3: 8, first - 2: centre_code, first - 1: 8, first: 8}]
+    jobs.append(Job("flicker", "ss", 3, [{"do": "train"}], np.full((3, 4), nominal), [skew] * 3,
+                    {"remap": {str(lane): {str(c): o for c, o in remap.items()} for lane, remap in enumerate(remaps)}}))
+
+    def flickering(record):
+        result = train_result(record["results"][0])
+        if not all(result.lane_trained(k) for k in range(3)):
+            return False, "; ".join(f"lane {k} {result.status[k]}" for k in range(3))
+        offsets = [flicker_geometry.phase(0, int(result.delay_i[k]), skew) for k in range(3)]
+        text = ", ".join(f"I {result.delay_i[k]} at {offsets[k] * 1e12:+.1f} ps" for k in range(3))
+        return verdict(max(abs(x) for x in offsets) <= FLICKER_LIMIT * UI,
+                       f"{text} from the eye centre", f"{text}: a sliver was taken for an opening")
+    cases.append(Case("flickering_edge_code", "flicker", flickering))
+
+    # FULL UI OF STARTING SKEWS, FAST CORNER
+    ff_skews = [UI * k / 16 for k in range(16)]
+    jobs.append(Job("skews", "ff", 16, [{"do": "train"}], skews=ff_skews))
+
+    def every_skew(record):
+        result = train_result(record["results"][0])
+        missing = [k for k in range(16) if not result.lane_trained(k)]
+        return verdict(result.finished and not missing, f"16 skews over one UI all trained at ff",
+                       f"skews {[round(ff_skews[k] * 1e12, 1) for k in missing]} ps not trained: "
+                       f"{'; '.join(str(result.status[k]) for k in missing[:3])}")
+    cases.append(Case("start_skew_full_ui_ff", "skews", every_skew))
+    return jobs, cases
+
+
+def words_as_sent(sent, received):
+    """The sent words must appear in order, each whole, somewhere in the received ones."""
+    if len(sent) < 16:
+        return False, f"only {len(sent)} words sent"
+    if sent[0] not in received:
+        return False, "the first word sent never arrived whole"
+    start = received.index(sent[0])
+    span = min(len(sent), len(received) - start)
+    wrong = sum(a != b for a, b in zip(sent[:span], received[start:start + span]))
+    if span < 16 or wrong:
+        return False, f"{wrong} of {span} words differ"
+    return True, f"{span} words as sent"
+
+
+# BENCH RUN
+def job_dict(job, figures_path):
+    data = {"figures": str(figures_path), "lanes": job.lanes, "seed": BENCH_SEED, "link": LINK,
+            "offsets": None if job.offsets is None else np.asarray(job.offsets, float).tolist(),
+            "skews": None if job.skews is None else np.asarray(job.skews, float).tolist(),
+            "actions": job.actions}
+    data.update(job.options)
+    return data
+
+
+def trainings(record):
+    return [result for result in record["results"] if result["do"] == "train"]
+
+
+def judge_case(case, records):
+    names = case.job if isinstance(case.job, tuple) else (case.job,)
+    missing = [name for name in names if name not in records]
+    if missing:
+        return False, f"job {', '.join(missing)} did not run", True
+    chosen = [records[name] for name in names]
+    try:
+        passed, reason = case.judge(chosen if isinstance(case.job, tuple) else chosen[0])
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        return False, f"the judge could not read its job: {type(error).__name__}: {error}", True
+    return bool(passed), reason, False
+
+
+def reset_test(folder, rtl):
+    """The Icarus reset test, run as its own command; returns unknowns and CPU seconds."""
+    command = [sys.executable, "-m", "caylo.reset_test", str(folder), "--rtl", str(rtl)]
+    before = children_cpu()
+    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output, errors = process.stdout, process.stderr
+    usage = children_cpu() - before
+    if process.returncode != 0:
+        raise CosimError(f"the reset test failed ({process.returncode}): {errors.strip()[-500:]}")
+    found = [line.split("=", 1)[1].strip() for line in output.splitlines()
+             if line.startswith("reset_unknowns =")]
+    if len(found) != 1:
+        raise CosimError("the reset test printed no single reset_unknowns figure")
+    return int(found[0]), usage
+
+
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def run_bench(folder, cases_dir=CASES, rtl=RTL, workers=1, only=None):
+    """Run the logic bench; prints every case and the figures, returns the exit code."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    started = os.times()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    figures, paths = {}, {}
+    for corner in CORNERS:
+        path = Path(cases_dir) / f"figures_{corner}.json"
+        figures[corner] = load_figures(path)
+        paths[corner] = path.resolve()
+    geometry = {corner: Geometry(figures[corner]) for corner in CORNERS}
+    jobs, cases = bench_jobs(figures, geometry)
+    if only:
+        unknown = set(only) - {case.name for case in cases}
+        if unknown:
+            raise CosimError(f"no case {', '.join(sorted(unknown))}")
+        cases = [case for case in cases if case.name in only]
+        wanted = {name for case in cases for name in (case.job if isinstance(case.job, tuple) else (case.job,))}
+        jobs = [job for job in jobs if job.name in wanted]
+
+    cpu = 0.0
+    sims = {}
+    for lanes in sorted({job.lanes for job in jobs}):
+        sims[lanes], seconds = build(folder, lanes, rtl)
+        cpu += seconds
+
+    def execute(job):
+        try:
+            record, seconds = simulate(sims[job.lanes], job_dict(job, paths[job.corner]), folder / job.name)
+            return job, record, seconds, None
+        except (CosimError, OSError, ValueError) as error:
+            return job, None, 0.0, str(error)
+
+    records, crashed = {}, []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for job, record, seconds, error in pool.map(execute, jobs):
+            cpu += seconds
+            if error:
+                crashed.append(job.name)
+                print(f"# job {job.name}: could not run: {error.splitlines()[0]}")
+                continue
+            records[job.name] = record
+            print(f"# job {job.name}: {job.lanes} lanes at {job.corner}, {record['sim_ns'] / 1000:.1f} us "
+                  f"simulated, {len(record['violations'])} delay-step breaches, {record['unknown_bits']} "
+                  f"unknown output bits, {seconds:.1f} CPU s")
+
+    failures = []
+    for case in cases:
+        passed, reason, broken = judge_case(case, records)
+        if broken:
+            crashed.append(case.name)
+        if not passed:
+            failures.append(case.name)
+        print(f"# case {case.name}: {'pass' if passed else 'FAIL'} ({reason})")
+
+    unknowns = None
+    try:
+        unknowns, seconds = reset_test(folder / "reset", rtl)
+        cpu += seconds
+        print(f"# reset test: {unknowns} unknown output bits after reset")
+    except CosimError as error:
+        crashed.append("reset test")
+        print(f"# reset test could not run: {error}")
+
+    ended = os.times()
+    cpu += ended.user + ended.system - started.user - started.system
+    print(f"checks = {len(cases)}")
+    print(f"failures = {len(failures)}")
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns}")
+    print(f"cpu_s = {cpu:.1f}")
+    if failures:
+        print(f"# failing cases: {', '.join(failures)}")
+    if crashed:
+        print(f"# could not run: {', '.join(crashed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m caylo.cosim",
+                                     description="The logic's cocotb bench on Icarus around the link model.")
+    parser.add_argument("--bench", action="store_true", help="run the logic bench")
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR or build/logic)")
+    parser.add_argument("--cases", default=str(CASES), help="folder of figures_{tt,ss,ff}.json")
+    parser.add_argument("--rtl", default=str(RTL), help="folder of the RTL sources")
+    parser.add_argument("--workers", type=int, default=1,
+                        help="simulations run at once; the sign-off command gives a bench one core")
+    parser.add_argument("--only", nargs="*", help="run only these cases")
+    args = parser.parse_args(argv)
+    if not args.bench:
+        parser.error("nothing to do without --bench")
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    try:
+        return run_bench(folder, args.cases, args.rtl, args.workers, args.only)
+    except (CosimError, FiguresError) as error:
+        print(f"cosim: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
