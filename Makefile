@@ -17,11 +17,12 @@ $(VENV)/done: pyproject.toml
 	touch $@
 
 netlists: $(NETLISTS)
-build/circuits/%.spice: circuits/%.sch $(wildcard circuits/finfet/*.sym) caylo/netlist.py | $(VENV)/done
+# netlisting needs only the standard library, so a planted fault's copy rebuilds without the venv
+build/circuits/%.spice: circuits/%.sch $(wildcard circuits/finfet/*.sym) caylo/netlist.py
 	@mkdir -p $(HOME)/.xschem
-	$(PY) -m caylo.netlist $< $@
+	$(PYTHON) -m caylo.netlist $< $@
 
-lane: netlists
+lane: venv netlists
 	signoff sim signoff/caylo.toml lane --corner $(CORNER)
 
 bist: venv

@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A
-second reading of the plan and the specification added DR-13 to DR-16. Nothing in either reading
-was simulated. Each case below names the test or run that covers it and its present status.
+second reading of the plan and the specification added DR-13 to DR-16, and a review of training,
+the model and the first lane as built added DR-17 to DR-22. Nothing in these readings was
+simulated. Each case below names the test or run that covers it and its present status.
 
 Status words: *run* means the named run exists and is part of CI; *open* means the part that
-must carry the fix is not built yet, so the case stands in ``signoff/pending``.
+must carry the fix is not built yet, so the case stands in ``signoff/pending``. Logic bench cases
+are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
 
 .. list-table::
    :header-rows: 1
@@ -23,42 +25,42 @@ must carry the fix is not built yet, so the case stands in ``signoff/pending``.
      - The model knew only the delay line's table. The amplifier, buffers and the slicer's
        clock-to-sample move by about a factor of two from ss to ff, so codes trained on the
        model sampled 15 ps or more from where the transistors do.
-     - The receive clock path is characterised whole, as sampling time against a data edge at
-       the pad. Until the model exists, the lane's stand-in search takes the clock edges at the
-       slicers from a calibration run of the whole transistor lane and adds the slicer's
-       aperture from its own bench.
-     - ``lane`` bench: ``lane.sample_from_centre0_ps`` to ``3_ps`` printed at every corner.
-       The model's figure beside it comes with the model.
-     - run (stand-in); model open
+     - The receive clock path is characterised whole (``caylo/characterise.py``): clock
+       drivers, channels, amplifiers, trunk and the lane's delay lines with their real loads at
+       one code, the line's table at every code, and the slicer's aperture, as sampling times
+       against a data edge at the receive pad. The lane aligns words itself.
+     - ``lane`` bench: ``lane.sample_from_centre0_ps`` to ``3_ps`` beside
+       ``lane.model_sample_from_centre0_ps`` to ``3_ps`` at every corner
+     - run
    * - DR-02
      - blocking
      - I and Q swept alone can settle one UI apart when the line spans two UI. Two slots are
        then sampled twice, and PRBS7 decimated by four still passes each slicer's checker.
-     - Q accepts only the opening nearest one UI after I. The lane's stand-in search uses the
-       same rule.
-     - logic bench case at the jump of the chosen opening
-     - open (logic)
+     - Q accepts only the opening nearest the I code; a whole-word PRBS check after word lock
+       flags the lane otherwise.
+     - logic bench case ``iq_opening_jump``; planted fault ``q_search_first_opening``
+     - run
    * - DR-03
      - blocking
      - A first trim at a nominal delay that samples a crossing finds no passing reference and
        flags a good lane.
      - The first trim searches the 50 %-ones code, which is the mid level plus the offset at
        any phase.
-     - logic bench case with the nominal delay on a crossing
-     - open (logic)
+     - logic bench case ``start_delay_on_crossing``
+     - run
    * - DR-04
      - serious
      - A slicer whose passing range only touched a DAC end was flagged, about a third of
        slices at worst.
      - Flag only when the 50 %-ones code lies beyond codes 0 to 63.
-     - logic bench cases at +45, +100 and -110 mV offset
-     - open (logic)
+     - logic bench cases at +45, -65, +100 and -110 mV, at the eye centre and at a crossing
+     - run
    * - DR-05
      - blocking
      - A self-seeding checker locks on all zeros, so a stuck slicer or idle transmitter passes.
      - A window passes only with a non-zero checker state and at least 32 ones and 32 zeros.
      - logic bench cases: stuck at 0, stuck at 1, idle transmitter
-     - open (logic)
+     - run
    * - DR-06
      - serious
      - A delay code written in one jump shortens the clock phase in flight and can slip the
@@ -67,15 +69,18 @@ must carry the fix is not built yet, so the case stands in ``signoff/pending``.
        change moves each switch at most once.
      - ``clk_delay`` bench steps the code from 63 to 0 with the clock running and prints the
        narrowest phase (121 ps at every corner) and the largest cut (3.0 ps at ss, 1.2 steps);
-       ``rx_deserializer`` stepped bench and the logic's assertion to follow
-     - run (delay line); open (deserializer, logic)
+       the logic's procedural check in ``caylo_delay_walk`` and the logic bench's monitor, case
+       ``delay_one_step`` through training and a margin scan. A deserializer bench that steps the
+       code with the clock running is not built.
+     - run (delay line, logic); open (deserializer)
    * - DR-07
      - serious
      - Time-outs on the receive word clock stop with the forwarded clock, so training neither
        ends nor flags.
      - Time-outs and status run on the 1 GHz bench clock, with an activity detector.
-     - logic bench case stopping the receive clock
-     - open (logic)
+     - logic bench cases stopping the receive clock at reset and during training, and
+       ``clock_restart_retrains``
+     - run
    * - DR-08
      - minor
      - VOH from the reference current through an ideal resistor spreads 20 % with ``rscale``.
@@ -101,8 +106,8 @@ must carry the fix is not built yet, so the case stands in ``signoff/pending``.
      - minor
      - The UI budget's sum was wrong and left out crosstalk on the forwarded clocks.
      - Budget corrected; the model puts crosstalk on the clock channels too.
-     - ``model`` bench margin at 1e-12
-     - open (model)
+     - ``model`` bench, ``model.margin_1e12_ui`` (stretch row ``timing_margin_1e12``)
+     - run
    * - DR-12
      - not taken
      - Use the sign-off command's own mismatch samples for the slicer rows.
@@ -117,17 +122,17 @@ must carry the fix is not built yet, so the case stands in ``signoff/pending``.
      - After the PRBS check, a repeated 32-bit marker whose rotations all differ is sent, and
        the bit slip and gearbox phase move until it matches. The transistor lane compares with
        the words sent, at the one offset inside a PRBS7 period that fits, and prints the slip.
-     - logic bench comparing non-PRBS words; ``lane.word_slip`` in the lane bench
-     - open (logic)
+     - logic bench case ``word_lock_every_slip``; ``lane.word_slip`` in the lane bench
+     - run
    * - DR-14
      - serious
      - With 65 ps of range and a 40 ps opening, about 60 % of starting skews at ff show no
        complete opening, so a good lane fails training.
      - The deskew line must reach one UI plus the widest opening at ff (102.5 ps) with every
        step within 4 ps.
-     - ``delay`` bench, project row ``delay_range_full_opening`` at ff (151.6 ps in the block
-       run); training at ff over a full UI of skews comes with the logic
-     - run (range); open (training)
+     - ``delay`` bench, project row ``delay_range_full_opening`` at ff; logic bench case
+       ``start_skew_full_ui_ff`` (16 skews over one UI)
+     - run
    * - DR-15
      - serious
      - In an open eye every code from about 17 to 40 gives 64 or 65 ones in 128, so a binary
@@ -135,14 +140,66 @@ must carry the fix is not built yet, so the case stands in ``signoff/pending``.
        there.
      - Find the codes where the ones count leaves 50 % clearly, above and below, and take their
        midpoint; flag the slicer when that midpoint is outside the DAC.
-     - the lane's stand-in search uses this rule (``reference_code`` in ``caylo/lane.py`` and
-       its test); logic bench and slicer bench to follow
-     - run (stand-in); logic open
+     - the training logic's threshold trim; logic bench offset cases. The slicer bench that
+       applies the same rule to each mismatch seed is not built.
+     - run (logic); open (slicer bench)
    * - DR-16
      - serious
      - The signal check at code 28 rejects a slicer 40 mV low when sampling at a crossing (97 of
        128 ones), and reports a slicer beyond the DAC range as a dead transmitter.
      - Report a dead transmitter only when none of the four slicers sees 20 to 80 % ones, and
        let every slicer go on to the threshold trim, which judges its offset.
-     - logic bench cases
-     - open (logic)
+     - logic bench case ``slicer_40mv_low_at_crossing``
+     - run
+   * - DR-17
+     - serious
+     - Sampling near the eye centre, a +45 mV and a +100 mV slicer both show 50 % ones from code 0
+       up to an upper edge, so the midpoint rule cannot tell a trimmable slicer from one that is
+       not, and the fallback had the wrong sign at code 63.
+     - Where one edge is hidden, the centre is the visible edge moved by half the opening the
+       lane's other slicers see, toward the hidden end; flag only when that centre lies outside
+       codes 0 to 63, or when no slicer sees both edges.
+     - logic bench cases at +45, -65, +100 and -110 mV, at the eye centre and at a crossing
+     - run
+   * - DR-18
+     - serious
+     - Near a crossing a window passes or fails at random, so a sweep can keep a one-code
+       sliver as the first opening.
+     - An opening counts only when at least 8 codes wide; a crossing needs two failing codes in
+       a row. The model carries noise, jitter and its own seed for every aggressor.
+     - logic bench case ``flickering_edge_code``
+     - run
+   * - DR-19
+     - serious
+     - The CI run did not fit its time: the lane deck and its calibration run cost about 950 CPU s
+       a corner, and a slicer bench running the logic's search on transistors would cost
+       16,000 CPU s.
+     - Short block decks, no calibration run of the whole lane, one simulation at a time in a
+       bench; every bench prints its CPU seconds and ``.ci/run`` prints the whole run's.
+     - ``*.cpu_s`` of every command bench; the CPU line at the end of ``.ci/run``
+     - run
+   * - DR-20
+     - minor
+     - With the receive clock stopped at reset, word-clock registers with a synchronous reset
+       stay unknown in Icarus, the activity detector's toggle among them.
+     - Every word-clock register is reset asynchronously and released synchronously.
+     - Icarus reset test (``logic.reset_unknowns``, two lanes without a clock); logic bench
+       cases with the clock stopped
+     - run
+   * - DR-21
+     - minor
+     - ngspice's devices are silent in transient, so no slicer noise can come from a transient
+       bench, and a noise-free model hides the flicker of DR-18.
+     - The slicer noise is an assumed 1.0 mV rms, with its reason in the block figures (a
+       ``.noise`` run has no valid operating point for the integrating phase). The model prints
+       it and the 1 ps rms random jitter beside every estimate.
+     - ``model`` bench notes
+     - run
+   * - DR-22
+     - minor
+     - Icarus rejects concurrent assertions, so a one-step rule written as ``assert property``
+       does not run.
+     - A procedural check with ``$error`` in ``caylo_delay_walk`` and a cocotb monitor on the
+       delay codes.
+     - logic bench case ``delay_one_step``; ``tests/test_rtl.py``
+     - run

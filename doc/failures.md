@@ -128,3 +128,41 @@ Each entry is a failure met while designing, with its cause and the fix.
   steps at ss and ff (DR-06).
 - The bench aborted with "timestep too small" on the pins driven through 50 Ω. It now sets vntol to
   1e-4 and a 3 ps maximum step.
+
+## Block characterisation
+
+- The whole receive clock path started from a supply ramp had not settled by 2.7 ns at ss. The deck
+  now starts at full supply with vgu and the clock amplifier's bias near their settled values, and
+  fails when a clock edge still drifts by more than 0.25 ps a period.
+- Stepping the delay code inside one line during a run put the table 1.4 ps off a line held at each
+  code. The table now has one line for each code.
+- Maximum steps above 3 ps stopped the delay table with "timestep too small".
+- The stand-in search measured the slicer's offset against the reference as it moved while clocked,
+  which hid about 3.3 mV of DAC kickback at tt. The offset is now measured against the DAC's
+  operating point, so the kickback is part of it.
+
+## Link model
+
+- Jitter moved each sample along the local slope of the pad voltage only, which undercounted errors
+  at the early edge of the eye by up to 2.4 times against a bit-by-bit count. The curvature is now
+  taken as well, and a test compares the two near both edges.
+
+## Training logic and its bench
+
+- A lane whose receive clock was stopped and restarted received words thousands of words old from
+  the model. The bench now pauses a lane's transmit stream into the model while its clock is
+  stopped.
+- The slicer and word checkers were loops inside functions, and Icarus spent half of the logic
+  bench's CPU on them. They are now written out, which halved the bench's run time.
+- With the I and Q codes exactly half a UI apart, the Q search can tie between two openings and take
+  the wrong one. Word lock then fails its whole-word check and flags the lane, so the lane is never
+  trained wrong (DR-02).
+
+## Lane bench
+
+- The bench ran four ngspice processes at once for the delay table while the sign-off command had
+  given it one core, so a CI run held 16 processes on 8 cores. Every command bench now runs one
+  simulation at a time.
+- The lane bench took 40 minutes on a machine 1.85 times slower than ours and timed out. The
+  calibration run of the whole lane is gone; the receive clock path is characterised in a shorter
+  deck without the serializer, and the lane deck runs once.
