@@ -7,7 +7,10 @@ ground into 50 Ω, across 12 mm of package trace with switching neighbours. The 
 forwarded through copies of the data driver. At the receiver, AC-coupled inverter amplifiers square
 them up, a per-lane delay line deskews them, and four PMOS-input StrongARM slicers, each with its own
 6-bit R-2R reference DAC, sample the pad for a 4:16 deserializer. There is no equaliser. The
-reference codes cancel each slicer's offset and the delay codes centre the sampling.
+reference codes cancel each slicer's offset and the delay codes centre the sampling. SystemVerilog
+logic finds both codes: it trains each lane on a bit-by-bit Python model of the link, whose
+parameters come from block simulations at the same corner, and the transistor lane then runs on the
+codes that the logic found.
 
 ```
  words d0..d15, 1 GHz                                       bench: clk1g, ph0..ph3 (4 GHz), iref, aggressors
@@ -22,31 +25,51 @@ reference codes cancel each slicer's offset and the delay codes centre the sampl
 ## Results
 
 Every figure below is from a schematic simulation (transistors of the kit with ideal resistors and
-capacitors, 0.15 fF on every local net), printed by the run named beside it.
+capacitors, 0.15 fF on every local net) or from the link model on block figures of that corner, as
+tagged, and each names the run that printed it.
 
-### Lane
+### Lane on trained codes
 
-Figures of the whole transistor lane, printed by the `lane` bench of `signoff/caylo.toml` in the CI
-run `signoff run signoff/caylo.toml` (schematic). The bench compares every received bit with the
-bits sent, after its own word alignment.
+Figures of the `lane` bench of `signoff/caylo.toml` in the CI run `signoff run signoff/caylo.toml`.
+At each corner the bench characterises the blocks, the training logic trains one lane on the model
+whose slicers carry the transistor slicer's measured offset, and the transistor lane then runs
+PRBS7 on the codes that the logic read back through its registers. Both neighbours of the data, I
+and Q channels switch. The bench compares every received bit with the bits sent, after its own word
+alignment.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| PRBS7 bits compared (`lane.bits`) | 144 | 144 | 128 | ≥ 127 |
-| Bit errors (`lane.errors`) | 0 | 0 | 0 | 0 |
-| Word slip found by the alignment (bits) | 9 | 15 | 7 | |
-| Eye height at the receiver pad, this run (mV) | 102.7 | 78.2 | 112.9 | |
-| Eye width at the receiver pad, this run (UI) | 0.88 | 0.83 | 0.90 | |
-| Sampling offset from the eye centre, slicers 0 to 3 (ps) | −0.8, −1.8, 0.4, 0.0 | −1.4, 0.0, 0.1, 2.7 | 0.8, −0.1, 1.7, 1.2 | |
-| Lane energy (pJ/bit) | 0.297 | 0.246 | 0.382 | ≤ 0.6 at tt |
-| of which transmit / receive / lane clock / shared clock ÷ 16 (fJ/bit) | 250 / 10.5 / 6.6 / 29.8 | 206 / 8.9 / 5.8 / 24.7 | 323 / 13.3 / 7.0 / 38.6 | |
-| Reference codes / delay codes I, Q (stand-in search) | 30 / 29, 29 | 30 / 35, 36 | 30 / 8, 8 | |
-| CPU seconds of the lane deck (calibration deck) | 630 (321) | 626 (308) | 640 (323) | |
+@@LANE_TABLE@@
 
 ![Eye at the receiver pad, tt](doc/lane_eye.png)
 
-The eye figures here come from the lane's own pad waveform with the codes and aggressors of that
-run. They are not the specification's eye rows, which need the eye bench (pending).
+The eye figures come from the lane's own pad waveform with the aggressors of that run. They are
+not the specification's eye rows, which need the eye bench (pending). The model's eye is computed
+for the same bits and the same neighbour streams on the same time base.
+
+### Training on the model
+
+Figures of the `model` bench in the same CI run (model, on block figures that the bench
+characterised at the corner). A slice of 16 lanes with slicer offsets drawn from the measured
+mismatch sigma and starting skews spread over one UI, both from fixed seeds, is trained by the
+logic in Icarus through cocotb.
+
+@@MODEL_TABLE@@
+
+The margin is an estimate from the model's statistical bathtub. It assumes 1 ps rms random jitter
+(the specification's figure) and 1.0 mV rms slicer noise, an assumed value because ngspice's devices
+are silent in transient and the slicer's `.noise` run has no operating point that represents its
+integrating phase. Crosstalk is on the data and on both forwarded clocks. No low error rate is
+proven by simulation.
+
+### Logic
+
+The `logic` bench runs the slice logic in Icarus against the model on the committed block figures
+of `tests/cases` (no transistor corner bears on it), then the Icarus reset test.
+
+@@LOGIC_TABLE@@
+
+![Training codes of lane 5, tt](doc/bist_training.png) ![Margin map of lane 5, tt](doc/bist_margin.png)
+
+The two plots are written by `make bist LANE=5` (model, tt).
 
 ### Blocks
 
@@ -85,10 +108,7 @@ of the divider's four start states, and ramps the data edges to find its capture
 | rx_deserializer | word clock duty-cycle error (ps) | 0.52 | 1.32 | 0.16 | |
 | rx_deserializer | power (µW) | 41.0 | 35.3 | 49.3 | |
 
-The CI run on a clean clone ended in SIGNOFF OPEN: 12 of the 26 rows were met (the lane's PRBS and
-bit-count rows at every corner, lane energy, the delay rows and the project's bias and driver rows),
-and every row that failed stands in `signoff/pending`. Rows not met, and parts of the specification
-not built yet, are listed there, and CI prints the list at the end of every run.
+@@CI_SUMMARY@@
 
 ## Design notes
 
@@ -104,55 +124,116 @@ not built yet, are listed there, and CI prints the list at the end of every run.
   the binary LSBs inside the segment that is filling, so a one-step code change moves each switch
   at most once.
 
+### Training
+
+Each lane trains in six steps on the always-present 1 GHz clock, each with a time-out and a flag:
+
+1. Signal check at reference code 28. The transmitter is reported dead only when none of the four
+   slicers sees 20 to 80 % ones in a 128-bit window.
+2. Threshold trim. All four references sweep the DAC together, and each reference is the midpoint of
+   the two codes where the slicer's ones count leaves 50 % by more than an eighth of the window.
+   That point is the mid level plus the slicer's offset at any sampling phase, so it works before
+   deskew. Where a DAC end hides one edge, the visible edge is moved by half the opening that the
+   lane's other slicers see, toward the hidden end; a slicer is flagged only when that centre lies
+   outside the DAC.
+3. I sweep. Slicers 0 and 2 judge the I delay codes one step at a time, and the centre of the first
+   complete opening is kept. An opening counts only when at least 8 codes wide, and a crossing is
+   called after two failing codes in a row.
+4. Q search. Slicers 1 and 3 accept only the opening whose centre is nearest the I code, so that I
+   and Q sit in adjacent UIs.
+5. Eye-centre trim. Each reference moves to the middle of its passing range.
+6. Word lock. The lane sends the marker 0xD5A91D4C, whose 32 rotations all differ, and moves bit slip
+   and gearbox phase until it matches, then checks whole 32-bit PRBS7 words across all four slicers.
+
+A window passes only with a non-zero checker state, no error and at least 32 ones and 32 zeros in
+its 128 bits, so a stuck slicer or an idle transmitter never passes. Delay codes walk one step at a
+time with 12 clock cycles between steps, returns included. Every register of the receive word clock
+domain is reset asynchronously and released synchronously, and an activity detector flags a stopped
+word clock.
+
+### Link model
+
+The model (`caylo/model.py`) runs bit by bit on block figures that `caylo/characterise.py` measures
+at the corner in short decks: the driver's rising and falling edges into 50 Ω and its output
+resistance, the DAC at 64 codes, the slicer's offset on its own DAC, its aperture, input capacitance
+and mismatch sigma (8 fixed seeds of `delvtrand`), and the receive clock path. The clock path is
+characterised whole at one code (clock drivers, channels, amplifiers, the trunk loaded by the other
+15 lanes, the lane's delay lines with their slicers, DACs and deserializer), and the delay line alone
+at every code, so that each slicer's sampling time is known against a data edge at the receive pad.
+The channel comes from scikit-rf on the same RLGC definition that generates `circuits/channel.sp`.
+The pad voltage is a superposition of rising and falling edge responses through the channel, with
+crosstalk from both neighbours on the data channel and, as timing error, on both clock channels.
+
 ## Getting started
 
-The project needs `ngspice` 45, `xschem` 3.4.7, Python 3.11 and the sign-off command `signoff`, all on
-the PATH, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a verdict
+The project needs `ngspice` 45, `xschem` 3.4.7, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11
+and the sign-off command `signoff`, all on the PATH, and the ASAP7 kit under `$PDK_ROOT`. The Python
+packages (numpy, scipy, scikit-rf, matplotlib, cocotb, pytest) are pinned in `pyproject.toml`. `signoff` is the project's sign-off: only a verdict
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the Python environment and the netlists, then runs the transistor lane at `CORNER=tt` (or `ss`, `ff`) through `signoff sim` and prints the bits compared (`lane.bits`) and the errors (`lane.errors`) |
+| `make lane` | builds the Python environment and the netlists, then runs the lane bench at `CORNER=tt` (or `ss`, `ff`) through `signoff sim`: block characterisation, training on the model, and the transistor lane on the trained codes; it prints the bits compared (`lane.bits`) and the errors (`lane.errors`) |
 | `make test` | builds the same, then runs the tests with pytest |
 
-`.ci/run` runs both of these steps, then `signoff run signoff/caylo.toml` whole, and prints
-`signoff/pending`.
+Further targets:
+
+| Command | What it does |
+|---|---|
+| `make bist LANE=5 CORNER=tt` | trains the slice on the model at the corner's committed block figures, checks PRBS31 on every lane, scans the margin map of one lane, prints the training result, the error count and the map, and writes `doc/bist_training.png` and `doc/bist_margin.png` |
+| `make channel` | writes `circuits/channel.sp` and `doc/channel.png` from the channel's definition |
+
+`.ci/run` runs the two set-up steps, then `signoff run signoff/caylo.toml` whole, prints
+`signoff/pending`, and ends with the CPU seconds of the whole run. `signoff` hands every bench one
+core, and every command bench runs one simulation at a time.
 
 ## How the lane is run
 
-The lane bench is a command bench of `signoff/caylo.toml` (`python -m caylo.lane`). It writes its
-own decks around the corner's header and the netlists of the eight leaf cells that the sign-off
-command hands it, and it fails on any ngspice error, a transient that stops early or a measurement
-that cannot be made.
+The `model` and `lane` benches are command benches of `signoff/caylo.toml` (`python -m caylo.bench
+model` and `python -m caylo.bench lane`). They write their own decks around the corner's header and
+the netlists of the eight leaf cells that the sign-off command hands them, and they fail on any
+ngspice error, a transient that stops early or a measurement that cannot be made. They share no
+results and write no cache.
 
-1. The deck starts from a supply ramp, because the operating point of the bistable latches does not
-   converge at full supply. Nothing is read during the first 4 ns.
-2. The bench drives PRBS7 words at 1 GHz, ph0..ph3 at 4 GHz, clk1g and 20 µA reference currents,
-   each through 50 Ω (or a 1 MΩ shunt) with 10 ps edges. Both neighbours of each of the three
-   channels (data, I and Q) carry their own PRBS at the lane's swing behind 50 Ω. Transmit, receive,
-   lane clock and shared clock have their own supply sources.
-3. The other 15 lanes of the slice load the clock trunk with the input capacitance of their delay
-   lines, which the bench measures on the transistor netlist at the same corner.
-4. The words are read at the falling edge of the receive word clock. The divider starts in any
+1. The blocks are characterised at the corner (about 250 CPU s).
+2. The logic is built in Icarus and trains on the model through cocotb. The lane bench trains one
+   lane whose slicers carry the measured offset of the nominal slicer; the model bench trains 16.
+3. The lane deck starts from a supply ramp, because the operating point of the bistable latches does
+   not converge at full supply. Nothing is read during the first 4 ns.
+4. The deck drives PRBS7 words at 1 GHz, ph0..ph3 at 4 GHz, clk1g and 20 µA reference currents,
+   each through 50 Ω (or a 1 MΩ shunt) with 10 ps edges, and the trained codes. Both neighbours of
+   each of the three channels carry their own PRBS at the lane's swing behind 50 Ω. Transmit,
+   receive, lane clock and shared clock have their own supply sources.
+5. The other 15 lanes of the slice load the clock trunk with the input capacitance of their delay
+   lines, measured in the characterisation.
+6. The words are read at the falling edge of the receive word clock. The divider starts in any
    state, so the bench finds the offset of the received stream in the sent one. The lane's latency
    is below one PRBS7 period, so exactly one offset fits, and the word slip is printed.
+7. The model's pad waveform for the same bits and neighbour streams gives the model's eye, and each
+   slicer's sampling point is printed against the eye centre from the transistors and from the model.
 
-### Stand-in for the training logic
+## Registers
 
-The logic that trains the codes on the model is not built yet. Until it is, the lane script picks
-the codes itself with a stand-in search on the transistor blocks at the same corner:
+The slice logic (`rtl/caylo_slice.sv`) has a synchronous register port on the 1 GHz clock, with
+32-bit words and read data one cycle after the read.
 
-- Blocks: the DAC's output at all 64 codes, the slicer's offset on its own DAC (a slow ramp), the
-  slicer's sampling instant after its clock edge (a bisection on a step), and the delay line's delay
-  at all 64 codes.
-- A calibration run of the whole transistor lane at reference code 28 and delay code 32 gives the
-  pad waveform and the clock edges at each slicer, so the sampling point comes from the whole
-  receive clock path, from the clock driver to the slicer. Each line's code moves its slicers to the
-  eye centre, and Q takes the opening one UI after I.
-- Each reference is the midpoint of the two codes where the ones count leaves 50 % clearly, above and
-  below, on the calibration run's pad samples at the new sampling phase.
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x000 | ID | ro | 0xCA710001 |
+| 0x001 | CONTROL | rw | [0] start training, self-clearing; [1] start scan, self-clearing; [3:2] pattern (0 PRBS7, 1 PRBS31, 2 marker, 3 idle); [4] clear error counters, self-clearing; [5] whole-word PRBS check |
+| 0x002 | LANE_ENABLE | rw | [15:0] one bit a lane, reset 0xFFFF |
+| 0x003 | SCAN_CONFIG | rw | [3:0] lane; [5:4] slicer; [7:6] delay stride, log2; [9:8] reference stride, log2 |
+| 0x004 | TRAINED | ro | [15:0] lanes trained without a flag |
+| 0x005 | FLAGGED | ro | [15:0] lanes that ended training with a flag |
+| 0x006 | BUSY | ro | [15:0] lanes training; [16] scan busy; [17] scan done |
+| 0x100 + 16k | LANE_STATUS | ro | [2:0] step; [3] trained; [4] busy; [5] word clock active; [8] dead transmitter; [9] trim; [10] I sweep; [11] Q search; [12] eye-centre trim; [13] word lock; [14] time-out; [15] word clock lost; [19:16] untrimmable slicers; [24:20] bit slip; [25] gearbox phase |
+| 0x101 + 16k | LANE_REF | rw | reference codes, 6 bits a slicer from bit 0; writes are ignored while the lane is busy |
+| 0x102 + 16k | LANE_DELAY | rw | [5:0] I, [11:6] Q; a write sets a target that the codes walk to one step at a time |
+| 0x103 + 16k | LANE_ERRORS | ro | whole-word PRBS bit errors since the last clear, saturating |
+| 0x104 + 16k | LANE_WORDS | ro | 32-bit words checked since the last clear, saturating |
+| 0x400 + c | SCAN_MAP | ro | delay code c of the last scan: [5:0] lowest and [11:6] highest passing reference code; [12] a code passed |
 
 ## Repository
 
@@ -161,11 +242,12 @@ the codes itself with a stand-in search on the transistor blocks at the same cor
 | `circuits/*.sch` | the eight leaf blocks, xschem schematics on the project's FinFET symbols (`circuits/finfet`) |
 | `circuits/*.sp` | levels above the leaves (`tx_lane`, `rx_lane`, `clk_rx`, `lane`) and the generated channel |
 | `circuits/behavioural` | models of the leaves used while the lane was first closed; never in a signed run |
-| `benches` | block testbenches, plain ngspice decks |
-| `caylo` | netlisting, channel model, lane script and measurements |
+| `rtl` | the slice logic, synthesisable SystemVerilog, one module a file |
+| `benches` | block testbenches (plain ngspice decks), the cocotb logic bench (`benches/logic`) and the Icarus reset test (`benches/reset`) |
+| `caylo` | netlisting, channel, block characterisation, link model, co-simulation, lane deck, benches and measurements |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
 | `doc` | design review, failure notes and plots |
-| `tests` | pytest tests; inputs written by the project in `tests/cases` |
+| `tests` | pytest tests; inputs written by the project in `tests/cases`, among them the block figures of each corner written by `python -m caylo.characterise --corner X --write tests/cases/figures_X.json`; planted faults in `tests/faults` |
 
 The channel is the project's own RLGC model, generated with `python -m caylo.channel`, which writes
 `circuits/channel.sp` and `doc/channel.png` from one definition. No compliance with any standard is
