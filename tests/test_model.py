@@ -167,7 +167,8 @@ def test_neighbours_switch_as_in_the_lane_deck():
     # full coupling of an ideal line: the pad shows half of na0's source voltage, delayed, read on the
     # flat parts and at the middle of each edge, which the line's band leaves in place
     setting = SimpleNamespace(vdd=0.7, corner="tt", header="header.sp")
-    deck = lane.lane_deck(setting, "cells.sp", [], lane.Codes(), 3e-9, "lane.raw", 1e-15)
+    deck = lane.lane_deck(setting, "cells.sp", [], lane.Codes([28] * 4, 32, 32), 3e-9,
+                          "lane.raw", 1e-15)
     line = next(text for text in deck.splitlines() if text.startswith("vna0 "))
     points = np.array(line[line.index("pwl(") + 4:-1].split(), dtype=float).reshape(-1, 2)
     model = link(matched(), through(coupling=1.0, band=150e9))
