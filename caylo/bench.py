@@ -1,6 +1,3 @@
-"""Model and lane benches: block figures at the corner, training by the logic on the model, then the
-transistor lane on the codes that the logic found."""
-
 import argparse
 import resource
 import sys
@@ -173,7 +170,7 @@ class BenchError(Exception):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m caylo.bench")
     parser.add_argument("bench", choices=["model", "lane"])
     parser.add_argument("--corner", default="tt", help="corner when run outside the sign-off command")
     parser.add_argument("--folder", default=None, help="run folder outside the sign-off command")

@@ -73,8 +73,11 @@ The two plots are written by `make bist LANE=5` (model, tt).
 
 ### Blocks
 
-Each block's own bench, run with `signoff sim signoff/caylo.toml BENCH --corner X` (schematic).
-The delay, bias and driver rows are also judged in every CI run.
+Each block's own bench, run with `signoff sim signoff/caylo.toml BENCH --corner X` (schematic) when
+the block was designed; the deskew line's bench is named `delay`. Every block bench
+also runs in each CI run, where the delay, bias and driver rows are judged. The reference DAC has
+since lost its unused `iref` port and the diode that loaded it, which carried no current into the
+ladder.
 
 | Block | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|---|
