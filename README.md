@@ -37,7 +37,22 @@ PRBS7 on the codes that the logic read back through its registers. Both neighbou
 and Q channels switch. The bench compares every received bit with the bits sent, after its own word
 alignment.
 
-@@LANE_TABLE@@
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 bits compared (`lane.bits`, schematic) | 144 | 144 | 144 | ≥ 127 |
+| Bit errors (`lane.errors`, schematic) | 0 | 0 | 0 | 0 |
+| Word slip found by the alignment (bits) | 9 | 14 | 8 | |
+| Reference codes, slicers 0 to 3 (trained by the logic on the model) | 28, 28, 27, 27 | 28, 28, 28, 27 | 28, 28, 28, 28 | |
+| Delay codes I, Q (trained by the logic on the model) | 29, 29 | 13, 14 | 34, 34 | |
+| Training time of the one lane (model, µs) | 9.64 | 7.10 | 10.08 | |
+| Eye height at the receiver pad, schematic / model (mV) | 102.7 / 103.0 | 77.9 / 80.5 | 112.9 / 114.6 | |
+| Eye width at the receiver pad, schematic / model (UI) | 0.880 / 0.928 | 0.832 / 0.884 | 0.896 / 0.936 | |
+| Model against schematic, height / width (%) | 0.3 / 5.5 | 3.4 / 6.3 | 1.5 / 4.5 | ≤ 20 |
+| Sampling offset from the eye centre, slicers 0 to 3, schematic (ps) | −1.0, −2.0, 0.2, −0.1 | −1.0, 0.3, 0.7, 3.1 | −0.6, −1.4, −0.6, −1.1 | |
+| The same from the model (ps) | −2.3, −3.3, −0.8, −1.2 | −3.0, −1.3, −0.8, 1.6 | −1.5, −2.4, −1.6, −2.2 | |
+| Lane energy (schematic, pJ/bit) | 0.297 | 0.245 | 0.384 | ≤ 0.6 at tt |
+| of which transmit / receive / lane clock / shared clock ÷ 16 (fJ/bit) | 250 / 10.8 / 6.6 / 29.8 | 206 / 8.9 / 5.1 / 24.7 | 323 / 13.0 / 8.6 / 38.6 | |
+| CPU seconds: characterisation / lane deck / whole bench | 257 / 635 / 903 | 265 / 612 / 885 | 256 / 636 / 903 | |
 
 ![Eye at the receiver pad, tt](doc/lane_eye.png)
 
@@ -52,7 +67,14 @@ characterised at the corner). A slice of 16 lanes with slicer offsets drawn from
 mismatch sigma and starting skews spread over one UI, both from fixed seeds, is trained by the
 logic in Icarus through cocotb.
 
-@@MODEL_TABLE@@
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lanes trained without a flag (`model.lanes_trained`) | 16 | 16 | 16 | 16 (project row) |
+| Training time of 16 lanes, offset and deskew (`model.train_us`, µs) | 11.34 | 9.39 | 11.24 | ≤ 50 |
+| Eye at the receiver pad, worst lane, height (mV) / width (UI) | 100.5 / 0.916 | 77.7 / 0.844 | 111.6 / 0.928 | |
+| Timing margin at an estimated 1e-12 error rate (UI) | 0.670 | 0.555 | 0.710 | ≥ 0.3 (stretch) |
+| Slicer offset sigma from 8 mismatch seeds, schematic (mV) | 10.4 | 10.7 | 10.0 | |
+| CPU seconds: characterisation / co-simulation / whole bench | 259 / 93 / 360 | 263 / 77 / 347 | 248 / 96 / 353 | |
 
 The margin is an estimate from the model's statistical bathtub. It assumes 1 ps rms random jitter
 (the specification's figure) and 1.0 mV rms slicer noise, an assumed value because ngspice's devices
@@ -65,7 +87,24 @@ proven by simulation.
 The `logic` bench runs the slice logic in Icarus against the model on the committed block figures
 of `tests/cases` (no transistor corner bears on it), then the Icarus reset test.
 
-@@LOGIC_TABLE@@
+| Figure | Value | Limit |
+|---|---|---|
+| Cases run (`logic.checks`) | 24 | ≥ 8 |
+| Cases failed (`logic.failures`) | 0 | 0 |
+| Unknown output bits after reset, of 864 compared (`logic.reset_unknowns`) | 0 | 0 |
+| CPU seconds of the bench | 419 | |
+
+The cases are normal training of 16 lanes; PRBS31 checking after training (0 errors in 16,563
+words); word lock at all 32 bit slips and both word phases with random words arriving as sent;
+the one-step delay rule through training and a margin scan (214 changes); a margin scan whose codes
+return one step at a time; slicer offsets of +45 and −65 mV (trimmed) and +100 and −110 mV (flagged
+with a time-out), each sampling at the eye centre and at a crossing; a start delay on a crossing; a
+slicer 40 mV low at a crossing; a slicer stuck at 0 and at 1 and an idle transmitter (flagged); the
+receive clock stopped at reset and during training (flagged, no unknown output) and restarted; I and
+Q skews across the point where the chosen opening jumps; a flickering code at the edge of an
+opening; and 16 starting skews over one UI at ff. Two planted faults, a Q search that keeps the
+first opening and a slipped decimal point in the DAC's output divider, were caught in the same run
+(the logic bench and the model bench at every corner, where no lane trained).
 
 ![Training codes of lane 5, tt](doc/bist_training.png) ![Margin map of lane 5, tt](doc/bist_margin.png)
 
@@ -74,8 +113,9 @@ The two plots are written by `make bist LANE=5` (model, tt).
 ### Blocks
 
 Each block's own bench, run with `signoff sim signoff/caylo.toml BENCH --corner X` (schematic) when
-the block was designed; the deskew line's bench is named `delay`. Every block bench
-also runs in each CI run, where the delay, bias and driver rows are judged. The reference DAC has
+the block was designed; the deskew line's bench is named `delay`. The sign-off run simulates
+the benches whose figures its rows judge, so the `delay`, `tx_bias` and `tx_driver` benches also run
+in every CI run, and the other block benches run on demand. The reference DAC has
 since lost its unused `iref` port and the diode that loaded it, which carried no current into the
 ladder.
 
@@ -111,7 +151,12 @@ of the divider's four start states, and ramps the data edges to find its capture
 | rx_deserializer | word clock duty-cycle error (ps) | 0.52 | 1.32 | 0.16 | |
 | rx_deserializer | power (µW) | 41.0 | 35.3 | 49.3 | |
 
-@@CI_SUMMARY@@
+The CI run on a clean clone ended in SIGNOFF OPEN: 19 of the 27 binding rows were met, among them
+every lane, energy, model, training and logic row at every corner they name. The stretch row
+`timing_margin_1e12` was printed as met, 0.555 UI at ss at the least.
+The eight rows that failed have no bench yet (eye, slicer and flow) and stand in `signoff/pending`,
+with the parts of the specification not built yet. CI prints the list at the end of every run.
+The whole run, tests included, took 6,001 CPU seconds (1.67 CPU hours) and 27 minutes on 8 cores.
 
 ## Design notes
 

@@ -166,3 +166,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 - The lane bench took 40 minutes on a machine 1.85 times slower than ours and timed out. The
   calibration run of the whole lane is gone; the receive clock path is characterised in a shorter
   deck without the serializer, and the lane deck runs once.
+
+## Planted faults
+
+- A first circuit fault for the model bench tapped the deskew line's inverted output one stage
+  early. The clock then no longer swung rail to rail in the characterisation, which stopped with an
+  error instead of carrying the fault into the model, and a bench that stops is no catch. The fault
+  is now a slipped decimal point in the DAC's output divider, which the characterisation measures
+  and the training flags at every corner.
