@@ -68,8 +68,8 @@ class CharacteriseError(Exception):
 
 
 # MEASUREMENTS
-def crossing(t, v, level, rising=True, after=None, before=None):
-    """First crossing of level in one direction inside (after, before)."""
+def crossings_inside(t, v, level, rising=True, after=None, before=None):
+    """Crossings of level in one direction inside (after, before); none is an error."""
     try:
         times = measure.crossings(t, v, level, rising)
     except measure.MeasureError as error:
@@ -81,21 +81,15 @@ def crossing(t, v, level, rising=True, after=None, before=None):
     if times.size == 0:
         direction = "rising" if rising else "falling"
         raise CharacteriseError(f"no {direction} crossing of {level:.4g} V in the window")
-    return float(times[0])
+    return times
+
+
+def crossing(t, v, level, rising=True, after=None, before=None):
+    return float(crossings_inside(t, v, level, rising, after, before)[0])
 
 
 def last_crossing(t, v, level, rising=True, after=None, before=None):
-    try:
-        times = measure.crossings(t, v, level, rising)
-    except measure.MeasureError as error:
-        raise CharacteriseError(str(error)) from error
-    if after is not None:
-        times = times[times > after]
-    if before is not None:
-        times = times[times < before]
-    if times.size == 0:
-        raise CharacteriseError(f"no crossing of {level:.4g} V in the window")
-    return float(times[-1])
+    return float(crossings_inside(t, v, level, rising, after, before)[-1])
 
 
 def _window(t, start, stop):
