@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 LEAVES := tx_serializer tx_driver tx_bias rx_slicer rx_dac rx_deserializer clk_amp clk_delay
 NETLISTS := $(patsubst circuits/%.sch,build/circuits/%.spice,$(wildcard circuits/*.sch))
 
-.PHONY: all venv netlists lane bist channel test clean
+.PHONY: all venv netlists lane lane-all wireload crossings bist channel test clean
 all: netlists
 
 venv: $(VENV)/done
@@ -24,6 +24,16 @@ build/circuits/%.spice: circuits/%.sch $(wildcard circuits/finfet/*.sym) caylo/n
 
 lane: venv netlists
 	signoff sim signoff/caylo.toml lane --corner $(CORNER)
+
+# sweeps outside CI, each written to its record under doc/
+lane-all: venv netlists
+	$(PY) -m caylo.records lane-all
+
+wireload: venv netlists
+	$(PY) -m caylo.records wireload
+
+crossings: venv netlists
+	$(PY) -m caylo.crossings
 
 bist: venv
 	$(PY) -m caylo.bist --lane $(LANE) --corner $(CORNER)

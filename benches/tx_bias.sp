@@ -50,9 +50,9 @@ x3 clock_q0 clock_q1 clock_q2 clock_q3 ph0 ph1 ph2 ph3 vgu pad_clock vdd 0 tx_dr
 
 * PAD LOADS
 rpad_data pad_data 0 {50*rscale}
-cpad_data pad_data 0 150f
+cpad_data pad_data 0 {150f*cscale}
 rpad_clock pad_clock 0 {50*rscale}
-cpad_clock pad_clock 0 150f
+cpad_clock pad_clock 0 {150f*cscale}
 
 .control
 

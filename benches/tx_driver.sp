@@ -41,8 +41,9 @@ rq3 qs3 q3 50
 vforce qf 0 0
 
 * LOAD
-rload pad 0 50
-cload pad 0 150f
+* the receiver's termination and pad, with the passives' spread as in the lane
+rload pad 0 {50*rscale}
+cload pad 0 {150f*cscale}
 iprobe pad 0 0
 
 x1 q0 q1 q2 q3 ph0 ph1 ph2 ph3 vgu pad vdd 0 tx_driver
@@ -121,10 +122,11 @@ let late = dmax - dmean
 let early = dmean - dmin
 let crossing_error_ps = 1e12 * ((late ge early) * late + (late lt early) * early)
 let delay_ps = 1e12 * dmean
+let rload_ohm = @rload[resistance]
 let rpar = (vup1 - vup2) / 1m
-let rup_ohm = 1 / (1 / rpar - 1 / 50)
+let rup_ohm = 1 / (1 / rpar - 1 / rload_ohm)
 let rpar = (vdn1 - vdn2) / 1m
-let rdn_ohm = 1 / (1 / rpar - 1 / 50)
+let rdn_ohm = 1 / (1 / rpar - 1 / rload_ohm)
 let power_uw = 1e6 * psup_avg
 echo "vgu_mv = $&vgu_mv"
 echo "voh_mv = $&voh_mv"

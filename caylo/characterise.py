@@ -293,13 +293,17 @@ def lane_without_serializer(text):
     return renamed(lines, "lane_path", LEG_PORTS + ports[17:])
 
 
-def seed_slicer(lines, seed):
-    """The slicer with a threshold shift of its own on every device, drawn from a fixed seed."""
-    generator = np.random.default_rng(seed)
-    name = f"rx_slicer_seed{seed}"
-    head = lines[0].split()
-    if head[:2] != [".subckt", "rx_slicer"]:
-        raise CharacteriseError("the slicer netlist does not start with its .subckt line")
+def seed_cell(lines, seed, generator=None):
+    """A cell with a threshold shift of its own on every device, drawn from a fixed seed.
+
+    A generator passed in carries on from earlier draws, so that two cells of one seed
+    (a slicer and its DAC) get independent shifts.
+    """
+    generator = np.random.default_rng(seed) if generator is None else generator
+    head = lines[0].split() if lines else []
+    if len(head) < 2 or head[0].lower() != ".subckt":
+        raise CharacteriseError("the netlist does not start with its .subckt line")
+    name = f"{head[1]}_seed{seed}"
     out = [" ".join([".subckt", name] + head[2:])]
     devices = 0
     for line in lines[1:-1]:
@@ -312,8 +316,14 @@ def seed_slicer(lines, seed):
             devices += 1
         out.append(line)
     if devices == 0:
-        raise CharacteriseError("the slicer has no device lines")
+        raise CharacteriseError(f"{head[1]} has no device lines")
     return out + [f".ends {name}"]
+
+
+def seed_slicer(lines, seed):
+    if not lines or lines[0].split()[:2] != [".subckt", "rx_slicer"]:
+        raise CharacteriseError("the slicer netlist does not start with its .subckt line")
+    return seed_cell(lines, seed)
 
 
 # STIMULUS
