@@ -99,7 +99,7 @@ def read_runs(out, bench):
 
 def simulate(bench, out, at, corners=CORNERS):
     """One signoff sim of a bench over the corners and swept values; its own failures are recorded."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--out", str(out),
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--out", str(out.relative_to(ROOT)),
                "-j", str(os.cpu_count() or 1)]
     for key, values in at.items():
         command += ["--at", f"{key}=" + ",".join(f"{v:g}" for v in values)]
@@ -111,11 +111,10 @@ def simulate(bench, out, at, corners=CORNERS):
 
 
 # TABLES
-def cell(run, name, digits=3):
+def cell(run, name, form=".1f"):
     if name not in run.figures:
         return "missing"
-    value = run.figures[name]
-    return f"{value:.0f}" if value == int(value) and abs(value) < 1e6 else f"{value:.{digits}g}"
+    return format(run.figures[name], form)
 
 
 def table(header, rows):
@@ -128,11 +127,12 @@ def lane_rows(runs):
     rows = []
     for run in runs:
         ok = not run.failed and run.figures.get("errors") == 0 and run.figures.get("bits", 0) >= 127
-        refs = ", ".join(cell(run, f"reference_code{s}") for s in range(4))
-        rows.append([run.corner, f"{run.setting.get('temp', float('nan')):g}", cell(run, "bits"),
-                     cell(run, "errors"), cell(run, "eye_height_mv"), cell(run, "eye_width_ui"),
-                     refs, f"{cell(run, 'delay_code_i')}, {cell(run, 'delay_code_q')}",
-                     cell(run, "energy_pj_bit"), cell(run, "cpu_s", 4),
+        refs = ", ".join(cell(run, f"reference_code{s}", ".0f") for s in range(4))
+        rows.append([run.corner, f"{run.setting.get('temp', float('nan')):g}", cell(run, "bits", ".0f"),
+                     cell(run, "errors", ".0f"), cell(run, "eye_height_mv"), cell(run, "eye_width_ui", ".3f"),
+                     refs, f"{cell(run, 'delay_code_i', '.0f')}, {cell(run, 'delay_code_q', '.0f')}",
+                     f"{cell(run, 'model_height_error_pct')} / {cell(run, 'model_width_error_pct')}",
+                     cell(run, "energy_pj_bit", ".3f"), cell(run, "cpu_s", ".0f"),
                      "pass" if ok else "FAIL" + (f" ({run.error})" if run.error else "")])
     return rows
 
@@ -150,7 +150,8 @@ def lane_record(runs, command, status):
              f"Command: `{command}` (exit status {status}).",
              ""]
     lines += table(["Corner", "Temp (C)", "Bits", "Errors", "Eye height (mV)", "Eye width (UI)",
-                    "Reference codes", "Delay I, Q", "Energy (pJ/bit)", "CPU (s)", "Result"], lane_rows(runs))
+                    "Reference codes", "Delay I, Q", "Model error, height / width (%)", "Energy (pJ/bit)",
+                    "CPU (s)", "Result"], lane_rows(runs))
     failed = [run for run in runs if run.failed or run.figures.get("errors") != 0]
     lines += ["", "## Failures", ""]
     lines += [f"- {run.folder}: {run.error or 'errors in the compared bits'}" for run in failed] or ["None."]
@@ -168,16 +169,17 @@ def wireload_record(eye_runs, slicer_runs, commands, statuses):
              "given are the specification's, which hold at the nominal wire load; at doubled load only the "
              "stretch row on eye width (0.45 UI at ss) applies.",
              ""]
-    lines += [f"Commands: `{c}` (exit status {s})." for c, s in zip(commands, statuses)]
+    lines += ["Commands, with their exit status:", ""]
+    lines += [f"- `{c}` ({s})" for c, s in zip(commands, statuses)]
     lines += ["", "## Eye at the receive pad", ""]
-    rows = [[run.corner, cell(run, "height_mv"), cell(run, "width_ui"), cell(run, "quiet_height_mv"),
-             cell(run, "xtalk_loss_mv"), cell(run, "bits"), cell(run, "cpu_s", 4),
+    rows = [[run.corner, cell(run, "height_mv"), cell(run, "width_ui", ".3f"), cell(run, "quiet_height_mv"),
+             cell(run, "xtalk_loss_mv"), cell(run, "bits", ".0f"), cell(run, "cpu_s", ".0f"),
              "FAIL (" + run.error + ")" if run.failed else "ran"] for run in eye_runs]
     lines += table(["Corner", "Height (mV)", "Width (UI)", "Quiet height (mV)", "Crosstalk loss (mV)",
                     "Bits", "CPU (s)", "Run"], rows)
     lines += ["", "## Slicer offset", ""]
-    rows = [[run.corner, cell(run, "raw_offset_mv"), cell(run, "residual_offset_mv"), cell(run, "sigma_mv"),
-             cell(run, "seeds"), cell(run, "cpu_s", 4),
+    rows = [[run.corner, cell(run, "raw_offset_mv"), cell(run, "residual_offset_mv", ".2f"), cell(run, "sigma_mv"),
+             cell(run, "seeds", ".0f"), cell(run, "cpu_s", ".0f"),
              "FAIL (" + run.error + ")" if run.failed else "ran"] for run in slicer_runs]
     lines += table(["Corner", "Raw offset, worst (mV)", "Residual after trim, worst (mV)", "Sigma (mV)",
                     "Seeds", "CPU (s)", "Run"], rows)

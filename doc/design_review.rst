@@ -67,12 +67,13 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        word clock by four bits.
      - Codes move one step per update with eight word-clock cycles between steps; a one-step
        change moves each switch at most once.
-     - ``clk_delay`` bench steps the code from 63 to 0 with the clock running and prints the
-       narrowest phase (121 ps at every corner) and the largest cut (3.0 ps at ss, 1.2 steps);
-       the logic's procedural check in ``caylo_delay_walk`` and the logic bench's monitor, case
-       ``delay_one_step`` through training and a margin scan. A deserializer bench that steps the
-       code with the clock running is not built.
-     - run (delay line, logic); open (deserializer)
+     - ``delay`` bench steps the code from 63 to 0 with the clock running and prints the
+       narrowest phase and the largest cut; ``delay_walk`` bench walks the code one step a word
+       from 40 to 24 through the mid-scale hand-over with the deserializer on the line and counts
+       its word-clock edges (row ``deserializer_code_walk``, at ss and ff); the logic's procedural
+       check in ``caylo_delay_walk`` and the logic bench's monitor, case ``delay_one_step``
+       through training and a margin scan
+     - run
    * - DR-07
      - serious
      - Time-outs on the receive word clock stop with the forwarded clock, so training neither
@@ -113,8 +114,8 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
      - Use the sign-off command's own mismatch samples for the slicer rows.
      - None. The command has no mismatch models for ASAP7, so the slicer bench loops over 20
        fixed seeds of ``delvtrand`` itself.
-     - ``slicer`` bench
-     - open (slicer bench)
+     - ``slicer`` bench: 20 fixed seeds at tt, ss and ff, ``slicer.seeds`` (row ``slicer_seeds``)
+     - run
    * - DR-13
      - blocking
      - PRBS7's period of 127 is odd, so a self-seeded checker passes at every bit slip and at
@@ -140,9 +141,11 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        there.
      - Find the codes where the ones count leaves 50 % clearly, above and below, and take their
        midpoint; flag the slicer when that midpoint is outside the DAC.
-     - the training logic's threshold trim; logic bench offset cases. The slicer bench that
-       applies the same rule to each mismatch seed is not built.
-     - run (logic); open (slicer bench)
+     - the training logic's threshold trim; logic bench offset cases; the ``slicer`` bench
+       applies steps 2 and 5 of the same rule (``caylo/trim.py``, a copy of the logic's
+       arithmetic) to each seed's own DAC table and measures the residual on transistors
+       (row ``slicer_residual_offset``)
+     - run
    * - DR-16
      - serious
      - The signal check at code 28 rejects a slicer 40 mV low when sampling at a crossing (97 of

@@ -129,6 +129,13 @@ Each entry is a failure met while designing, with its cause and the fix.
 - The bench aborted with "timestep too small" on the pins driven through 50 Ω. It now sets vntol to
   1e-4 and a 3 ps maximum step.
 
+- At the crossing of the slow process with resistors and capacitors at their low ends, the
+  mid-scale change from code 32 to 31 cut a clock phase by 3.14 ps while the line's largest step is
+  3.01 ps, in a run with a 3 ps time step. At a 1 ps step the cut is 3.00 ps against 3.03 ps. The
+  hand-over between the second and third thermometer segments is not make-before-break. It is not
+  mended and stands in `signoff/pending`; the deserializer on a walking code shows no word-clock
+  slip at ss and ff.
+
 ## Block characterisation
 
 - The whole receive clock path started from a supply ramp had not settled by 2.7 ns at ss. The deck
@@ -166,6 +173,39 @@ Each entry is a failure met while designing, with its cause and the fix.
 - The lane bench took 40 minutes on a machine 1.85 times slower than ours and timed out. The
   calibration run of the whole lane is gone; the receive clock path is characterised in a shorter
   deck without the serializer, and the lane deck runs once.
+
+## Eye bench
+
+- With plain PRBS7 in both windows, the quiet window put the same patterns on other driver legs than
+  the switching window. Leg-to-leg differences of about 2 mV then read as crosstalk (4.1 mV at ss,
+  −2.0 mV at ff). The victim stream now repeats itself one window and guard later, so both windows
+  carry the same bits on the same legs and word slots.
+- The deserializer on the slicer outputs doubled the deck's CPU. Each slicer output is loaded with
+  the deserializer's input capacitance instead, measured at the corner in a short run.
+- Crosstalk can open the eye slightly at a corner (−2.0 mV of loss at ff), and the sign-off command
+  rejects a negative figure against a lone maximum as a missing unit prefix. The bench lists the
+  loss under `as_printed`.
+
+## Slicer bench
+
+- One operating point of all 1344 seeded DAC copies ran for more than 10 minutes, because every
+  operating point of these models falls back to gmin stepping. The DACs now run in decks of 16
+  copies a seed, each started from the nominal DAC's node voltages with `.nodeset`, in 14 s.
+- Search decks with a maximum step of 5 or 10 ps stopped with "timestep too small" at start-up. They
+  run at 2 ps.
+
+## Driver and bias benches
+
+- The driver bench loaded the pad with a fixed 50 Ω and 150 fF, and the bias bench its pads with a
+  fixed 150 fF, while the lane's termination and pads spread with `rscale` and `cscale`. The loads
+  now spread as in the lane, and the driver's impedance is computed against the load's actual value.
+
+## Deserializer on a stepping line
+
+- The deserializer added to the deskew line's whole 64-code sweep cost 760 to 880 CPU s a corner,
+  and moved the line's table by 0.8 ps through the extra clock load. The line's own bench stays as
+  it was, and a separate short deck walks the code through the mid-scale hand-over with the
+  deserializer on the line (DR-06).
 
 ## Planted faults
 
