@@ -227,14 +227,7 @@ def eye_deck(setting, cells, spans, raw_name, output_load):
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
 
     saved = ["v(padrx)", "v(xtx.vgu)"] + [f"v({clock})" for clock in lane.SLICER_CLOCKS]
-    lines += ["", "* RUN",
-              f".tran 1p {spans.stop:.4e} 0 {MAX_STEP} uic",
-              ".control",
-              "set filetype=binary",
-              "run",
-              f"write {raw_name} " + " ".join(saved),
-              ".endc",
-              ".end"]
+    lines += lane.run_control(spans.stop, raw_name, saved, MAX_STEP)
     return "\n".join(lines) + "\n"
 
 
@@ -381,7 +374,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m caylo.eye")
     parser.add_argument("--corner", default="tt", help="corner when run outside the sign-off command")
     parser.add_argument("--folder", default=None, help="run folder outside the sign-off command")
+    parser.add_argument("--plot", nargs=2, metavar=("RUN", "PNG"), help="plot a run's saved eye instead")
     args = parser.parse_args(argv)
+    if args.plot:
+        run, png = (Path(x) for x in args.plot)
+        saved = run / FILE if run.is_dir() else run
+        if not saved.is_file():
+            print(f"eye: {saved}: no saved eye", file=sys.stderr)
+            return 1
+        plot(saved, png)
+        return 0
     try:
         setting = spice.from_signoff()
         if setting is None:

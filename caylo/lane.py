@@ -208,15 +208,20 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
     saved += [f"v(xlane.xrx.{clock})" for clock in SLICER_CLOCKS]
     saved += [f"v(xlane.xrx.ref{s})" for s in range(4)]
     saved += [f"i(v{name})" for name in ("vddtx", "vddrx", "vddclk", "vddsclk")]
-    lines += ["", "* RUN",
-              f".tran 1p {stop:.4e} 0 {MAX_STEP} uic",
-              ".control",
-              "set filetype=binary",
-              "run",
-              f"write {raw_name} " + " ".join(saved),
-              ".endc",
-              ".end"]
+    lines += run_control(stop, raw_name, saved)
     return "\n".join(lines) + "\n"
+
+
+def run_control(stop, raw_name, saved, step=MAX_STEP):
+    """The transient from rest and the write of the saved vectors."""
+    return ["", "* RUN",
+            f".tran 1p {stop:.4e} 0 {step} uic",
+            ".control",
+            "set filetype=binary",
+            "run",
+            f"write {raw_name} " + " ".join(saved),
+            ".endc",
+            ".end"]
 
 
 def run_lane(setting, cells, includes, codes, stop, name, load):

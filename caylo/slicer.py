@@ -8,8 +8,8 @@ import numpy as np
 
 from . import lane, raw, spice
 from .bench import cpu_seconds, figure, note
-from .characterise import (SEARCH_RATIO, SEARCH_START, CharacteriseError, Waves, code_levels, mismatch_sigma,
-                           seed_cell)
+from .characterise import (SEARCH_RATIO, SEARCH_START, CharacteriseError, Characterisation, Waves, code_levels,
+                           mismatch_sigma, seed_cell)
 from .figures import CODES, UI
 from .trim import BalancedEye, TrimError, train
 
@@ -82,12 +82,8 @@ class Decks:
         self.library = self.folder / "slicer_cells.spice"
         self.library.write_text("\n".join(seeded_cells(cells)) + "\n")
 
-    def run(self, name, title, body):
-        text = "\n".join([title, f".include {self.setting.header}", f".include {self.library}", *body,
-                          ".end"]) + "\n"
-        log, cpu = spice.run(text, self.folder, name)
-        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
-        return log
+    # the characterisation's runner, on this bench's own library and folder
+    run = Characterisation.run
 
     def dac_outputs(self, cell, codes, guesses=None):
         """Operating point of one copy of a DAC at each code: {code: (output, node voltages)}."""

@@ -260,3 +260,8 @@ def test_plot_draws_a_small_eye(tmp_path):
     eye.plot(tmp_path / "eye.npz", tmp_path / "eye.png")
     height, width = matplotlib.image.imread(tmp_path / "eye.png").shape[:2]
     assert 150 < height < 400 and 300 < width < 800
+
+
+def test_plot_of_a_missing_run_fails(tmp_path):
+    assert eye.main(["--plot", str(tmp_path), str(tmp_path / "eye.png")]) == 1
+    assert not (tmp_path / "eye.png").exists()
