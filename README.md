@@ -52,13 +52,77 @@ alignment.
 | The same from the model (ps) | −2.3, −3.3, −0.8, −1.2 | −3.0, −1.3, −0.8, 1.6 | −1.5, −2.4, −1.6, −2.2 | |
 | Lane energy (schematic, pJ/bit) | 0.297 | 0.245 | 0.384 | ≤ 0.6 at tt |
 | of which transmit / receive / lane clock / shared clock ÷ 16 (fJ/bit) | 250 / 10.8 / 6.6 / 29.8 | 206 / 8.9 / 5.1 / 24.7 | 323 / 13.0 / 8.6 / 38.6 | |
-| CPU seconds: characterisation / lane deck / whole bench | 257 / 635 / 903 | 265 / 612 / 885 | 256 / 636 / 903 | |
+| CPU seconds: characterisation / lane deck / whole bench | 279 / 703 / 993 | 282 / 678 / 970 | 274 / 738 / 1023 | |
 
 ![Eye at the receiver pad, tt](doc/lane_eye.png)
 
-The eye figures come from the lane's own pad waveform with the aggressors of that run. They are
-not the specification's eye rows, which need the eye bench (pending). The model's eye is computed
-for the same bits and the same neighbour streams on the same time base.
+The eye figures come from the lane's own pad waveform with the aggressors of that run. The
+specification's eye rows are judged on the shorter `eye` bench below, which agrees with them within
+1.4 mV and 0.004 UI. The model's eye is computed for the same bits and the same neighbour streams on
+the same time base.
+
+### Receiver eye
+
+Figures of the `eye` bench in the same CI run (schematic). The transmit lane drives the data channel
+with both neighbours switching, then again with them held low, into the termination and the four
+slicers. Each window holds 128 bits of PRBS7. The sign-off run repeats the bench at ss with every wire
+load doubled for the stretch row.
+
+| Figure | tt | ss | ff | ss, wire loads doubled | Limit |
+|---|---|---|---|---|---|
+| Eye height, neighbours switching (`eye.height_mv`, mV) | 102.7 | 79.3 | 112.9 | 78.4 | ≥ 60 at ss |
+| Eye width, neighbours switching (`eye.width_ui`, UI) | 0.880 | 0.836 | 0.896 | 0.828 | ≥ 0.55 at ss; ≥ 0.45 doubled (stretch) |
+| Eye height, neighbours quiet (mV) | 104.3 | 85.4 | 110.9 | 84.3 | |
+| Height lost to crosstalk (`eye.xtalk_loss_mv`, mV) | 1.6 | 6.1 | −2.0 | 5.9 | ≤ 30 |
+| Bits in each window | 128 | 128 | 128 | 128 | |
+| CPU seconds of the bench | 289 | 280 | 298 | 276 | |
+
+At ff the switching neighbours happened to lower the worst zero by more than they lowered the worst
+one, so the loss is slightly negative.
+
+![Eye at the receiver pad, ss, schematic](doc/eye_ss.png)
+
+### Slicer offset
+
+Figures of the `slicer` bench in the same CI run (schematic), 20 fixed mismatch seeds at each corner.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Residual offset after trim, worst seed (`slicer.residual_offset_mv`, mV) | 2.77 | 2.03 | 3.36 | ≤ 8 |
+| Offset before trim at code 28, worst seed (`slicer.raw_offset_mv`, mV) | 18.7 | 19.2 | 19.9 | reported (stretch) |
+| Sample deviation of the offsets before trim (mV) | 8.37 | 8.73 | 7.99 | |
+| Seeds (`slicer.seeds`) / flagged as untrimmable | 20 / 0 | 20 / 0 | 20 / 0 | ≥ 20 |
+| CPU seconds of the bench | 146 | 146 | 144 | |
+
+The residual is made of the DAC step of 3 mV, the rule's rounding of a half code, and the
+slicer's offset moving by 2 to 3 % of the reference's own change between code 28 and the trimmed code.
+
+![Slicer offsets before and after trim, schematic](doc/slicer_offsets.png)
+
+### Lane at both temperature ends
+
+`make lane-all` ran on a clean clone and wrote `doc/lane_all.md`: the lane bench at tt, ss and ff,
+each at −40 °C and at 125 °C (schematic, training on the model, then the transistor lane). Every run
+compared 144 bits of PRBS7 with no error. The pad eye was smallest at ss and 125 °C (77.9 mV,
+0.832 UI) and largest at ff and −40 °C (112.9 mV, 0.896 UI), and the model stayed within 3.4 % in
+height and 6.2 % in width. The six runs took 107 CPU minutes and 29 minutes on 8 cores.
+
+### Doubled wire loads and crossed corners
+
+Nothing analog is drawn on ASAP7, so the layout step is `make wireload`: the eye and slicer benches
+with `cwire` at 0.3 fF on every local net and the clock trunk's wire capacitance doubled with it. Its
+record, `doc/wireload.md`, has every limit of the two benches met at tt, ss and ff, with an eye of
+78.4 mV and 0.828 UI at ss and a worst residual offset of 2.7 mV.
+
+`make crossings` ran each block's own bench at the crossed corners that the specification's ranges
+allow (ss at −40 °C; ff at 125 °C and 0.665 V; ss with resistors and capacitors at their low ends; ff
+with them at their high ends) and wrote `doc/crossings.md`. Every block budget held except one. At ss
+with low passives, the deskew line's mid-scale change from code 32 to 31 cuts a clock phase by
+3.14 ps against its largest step of 3.01 ps, in a run with a 3 ps time step; at 1 ps the two are
+3.00 and 3.03 ps. It stands in `signoff/pending`. The sign-off command refuses `--at rscale` and
+`--at cscale` for a deck that does not name the parameter, so four benches were run at the passives
+crossings by the generator itself, behind its own corner header; that method matched `signoff sim`
+at ss within 0.004 %.
 
 ### Training on the model
 
@@ -102,9 +166,10 @@ with a time-out), each sampling at the eye centre and at a crossing; a start del
 slicer 40 mV low at a crossing; a slicer stuck at 0 and at 1 and an idle transmitter (flagged); the
 receive clock stopped at reset and during training (flagged, no unknown output) and restarted; I and
 Q skews across the point where the chosen opening jumps; a flickering code at the edge of an
-opening; and 16 starting skews over one UI at ff. Two planted faults, a Q search that keeps the
-first opening and a slipped decimal point in the DAC's output divider, were caught in the same run
-(the logic bench and the model bench at every corner, where no lane trained).
+opening; and 16 starting skews over one UI at ff. Three planted faults were caught in the same run:
+a Q search that keeps the first opening (logic bench), a slipped decimal point in the DAC's output
+divider (model bench, where no lane trained at any corner), and the transmit lane's driver taking its
+phases in the reverse rotation (eye bench at ss, where the eye closed).
 
 ![Training codes of lane 5, tt](doc/bist_training.png) ![Margin map of lane 5, tt](doc/bist_margin.png)
 
@@ -117,16 +182,17 @@ the block was designed; the deskew line's bench is named `delay`. The sign-off r
 the benches whose figures its rows judge, so the `delay`, `tx_bias` and `tx_driver` benches also run
 in every CI run, and the other block benches run on demand. The reference DAC has
 since lost its unused `iref` port and the diode that loaded it, which carried no current into the
-ladder.
+ladder. The driver's figures are from its bench with the pad's termination and capacitance spread by
+`rscale` and `cscale`, as in the lane.
 
 | Block | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|---|
 | tx_serializer | setup / hold margin on q (ps) | 55.5 / 57.5 | 42.5 / 63 | 63.5 / 54 | ≥ 0 / ≥ 0 |
 | tx_serializer | power (µW) | 18.1 | 16.7 | 20.3 | |
-| tx_driver | pull-up / pull-down (Ω) | 48.5 / 48.6 | 60.9 / 61.0 | 38.6 / 38.3 | 37.5 to 62.5 |
-| tx_driver | sag in a run of ones (mV) | 0.42 | 0.41 | 0.50 | ≤ 10 at ss |
-| tx_driver | mid-level crossing error (ps) | 0.47 | 0.95 | 1.09 | ≤ 2 at ss |
-| tx_driver | power (µW) | 3907 | 3386 | 4788 | |
+| tx_driver | pull-up / pull-down (Ω) | 48.5 / 48.6 | 62.1 / 61.0 | 37.6 / 38.3 | 37.5 to 62.5 |
+| tx_driver | sag in a run of ones (mV) | 0.42 | 0.38 | 0.55 | ≤ 10 at ss |
+| tx_driver | mid-level crossing error (ps) | 0.47 | 0.06 | 0.65 | ≤ 2 at ss |
+| tx_driver | power (µW) | 3907 | 3227 | 5090 | |
 | tx_bias | VOH (mV) | 169.5 | 161.1 | 177.8 | 153 to 187 |
 | tx_bias | settling after the supply ramp (ns) | 0.85 | 1.85 | 0.60 | |
 | rx_slicer | decision time at ±5 mV (ps) | 33.6 | 44.3 | 26.2 | ≤ 60 at ss |
@@ -140,6 +206,8 @@ ladder.
 | clk_delay | largest / smallest step (ps) | 2.71 / 2.18 | 3.24 / 2.40 | 2.58 / 2.15 | ≤ 4 / ≥ 0.1 |
 | clk_delay | range (ps) | 159.9 | 180.2 | 151.6 | ≥ 65; ≥ 102.5 at ff |
 | clk_delay | narrowest phase on a one-step change (ps) | 121.9 | 121.0 | 121.3 | |
+| clk_delay with rx_deserializer | word-clock edges gained or lost, code walking 40 to 24 one step a word (`delay_walk.word_clock_slips`) | | 0 | 0 | 0 at ss and ff |
+| clk_delay with rx_deserializer | narrowest word-clock phase / period in that walk (ps) | | 494.9 / 996.9 | 496.9 / 997.3 | |
 
 The deserializer's bench checks PRBS7 words with slicer decision delays of 20 and 60 ps, from each
 of the divider's four start states, and ramps the data edges to find its capture margin.
@@ -151,12 +219,14 @@ of the divider's four start states, and ramps the data edges to find its capture
 | rx_deserializer | word clock duty-cycle error (ps) | 0.52 | 1.32 | 0.16 | |
 | rx_deserializer | power (µW) | 41.0 | 35.3 | 49.3 | |
 
-The CI run on a clean clone ended in SIGNOFF OPEN: 19 of the 27 binding rows were met, among them
-every lane, energy, model, training and logic row at every corner they name. The stretch row
-`timing_margin_1e12` was printed as met, 0.555 UI at ss at the least.
-The eight rows that failed have no bench yet (eye, slicer and flow) and stand in `signoff/pending`,
-with the parts of the specification not built yet. CI prints the list at the end of every run.
-The whole run, tests included, took 6,001 CPU seconds (1.67 CPU hours) and 27 minutes on 8 cores.
+The CI run on a clean clone ended in SIGNOFF OPEN: 25 of the 28 binding rows were met, among them
+every eye, slicer, lane, energy, model, training, deskew and logic row at every corner they name, and
+the three planted faults were caught. The three rows that failed, the flow's slack and violations,
+have no bench yet and stand in `signoff/pending` with the other open items. CI prints the list at
+the end of every run. The stretch rows `eye_width_wire2` (0.828 UI) and
+`timing_margin_1e12` (0.555 UI at ss at the least) were printed as met, and `slicer_raw_offset`,
+which has no limit, as 19.9 mV at worst. The whole run, tests included, took 8,849 CPU seconds (2.46 CPU hours) and
+43 minutes on 8 cores, with `make lane-all` running beside it.
 
 ## Design notes
 
@@ -231,6 +301,9 @@ Further targets:
 | Command | What it does |
 |---|---|
 | `make bist LANE=5 CORNER=tt` | trains the slice on the model at the corner's committed block figures, checks PRBS31 on every lane, scans the margin map of one lane, prints the training result, the error count and the map, and writes `doc/bist_training.png` and `doc/bist_margin.png` |
+| `make lane-all` | runs the lane bench at tt, ss and ff, each at −40 °C and 125 °C with the corner's supply and passives, through one `signoff sim` on as many cores as the machine has, and writes the results, failures included, to `doc/lane_all.md` (about 100 CPU minutes) |
+| `make wireload` | runs the eye and slicer benches at tt, ss and ff with every wire load doubled (`cwire` = 0.3 fF, the clock trunk's wire capacitance with it) and writes `doc/wireload.md` (about 25 CPU minutes) |
+| `make crossings` | runs each block's own bench at the four crossed corners and writes `doc/crossings.md` (about an hour of CPU) |
 | `make channel` | writes `circuits/channel.sp` and `doc/channel.png` from the channel's definition |
 
 `.ci/run` runs the two set-up steps, then `signoff run signoff/caylo.toml` whole, prints
@@ -261,6 +334,22 @@ results and write no cache.
    is below one PRBS7 period, so exactly one offset fits, and the word slip is printed.
 7. The model's pad waveform for the same bits and neighbour streams gives the model's eye, and each
    slicer's sampling point is printed against the eye centre from the transistors and from the model.
+
+The `eye` bench (`python -m caylo.eye`) is a shorter deck for the receiver's own rows. It holds the
+transmit lane, the data channel with both neighbours driven by their own PRBS behind 50 Ω, and at the
+receive pad the termination and the four slicers on their DACs at code 28, clocked from the bench.
+Each slicer output carries the deserializer's input capacitance, measured at the corner. After 3 ns of
+start-up, 128 bits of PRBS7 are read with the neighbours switching, and after a 16-bit guard the
+same 128 bits again on the same driver legs with the neighbours held low. The eye at the pad in each
+window gives `eye.height_mv`, `eye.width_ui` and the crosstalk loss (quiet less switching height).
+
+The `slicer` bench (`python -m caylo.slicer`) draws `delvtrand` on every device of the slicer and of
+its own DAC from 20 fixed seeds (1 to 20), with a sigma of 25 mV over the square root of the
+device's fin count. Each seed's offset at code 28 comes from a successive-approximation search on a
+held input while the slicer is clocked. Steps 2 and 5 of the training rule (`caylo/trim.py`, the
+logic's integer arithmetic in Python) then pick the seed's code from its own DAC table, in an eye of
+the specification's least height (60 mV) centred on VOH/2. The residual is the seed's threshold
+measured again on transistors at that code, less the eye's middle.
 
 ## Registers
 
@@ -294,7 +383,7 @@ The slice logic (`rtl/caylo_slice.sv`) has a synchronous register port on the 1 
 | `benches` | block testbenches (plain ngspice decks), the cocotb logic bench (`benches/logic`) and the Icarus reset test (`benches/reset`) |
 | `caylo` | netlisting, channel, block characterisation, link model, co-simulation, lane deck, benches and measurements |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
-| `doc` | design review, failure notes and plots |
+| `doc` | design review, failure notes, plots, and the records of `make lane-all`, `make wireload` and `make crossings` (`lane_all.md`, `wireload.md`, `crossings.md`), each written by its generator |
 | `tests` | pytest tests; inputs written by the project in `tests/cases`, among them the block figures of each corner written by `python -m caylo.characterise --corner X --write tests/cases/figures_X.json`; planted faults in `tests/faults` |
 
 The channel is the project's own RLGC model, generated with `python -m caylo.channel`, which writes
