@@ -86,7 +86,8 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
      - minor
      - VOH from the reference current through an ideal resistor spreads 20 % with ``rscale``.
      - VOH and the DAC's full scale come from vdd dividers of the same kind.
-     - ``tx_bias`` bench at tt, ss and ff (row ``voh_every_corner``); ``rx_dac`` bench
+     - ``tx_bias`` bench at tt, ss and ff (row ``voh_every_corner``) and at the four crossed
+       corners (``make crossings``); ``rx_dac`` bench
      - run
    * - DR-09
      - minor
