@@ -25,6 +25,16 @@ def note(text):
     print(f"# {text}")
 
 
+def command_setting(name, corner, folder=None):
+    """The setting that the sign-off command hands a bench, or one of its own in build/NAME/CORNER."""
+    setting = spice.from_signoff()
+    if setting is None:
+        folder = Path(folder or ROOT / "build" / name / corner)
+        folder.mkdir(parents=True, exist_ok=True)
+        setting = spice.standalone(corner, folder, lane.standalone_netlist(folder))
+    return setting
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -176,11 +186,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=None, help="run folder outside the sign-off command")
     args = parser.parse_args(argv)
     try:
-        setting = spice.from_signoff()
-        if setting is None:
-            folder = Path(args.folder or ROOT / "build" / args.bench / args.corner)
-            folder.mkdir(parents=True, exist_ok=True)
-            setting = spice.standalone(args.corner, folder, lane.standalone_netlist(folder))
+        setting = command_setting(args.bench, args.corner, args.folder)
         (model_bench if args.bench == "model" else lane_bench)(setting)
     except (BenchError, CharacteriseError, FiguresError, ModelError, cosim.CosimError, lane.LaneError,
             spice.SpiceError, raw.RawError, measure.MeasureError) as error:

@@ -6,11 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from . import lane, measure, raw, spice
-from .bench import cpu_seconds, figure, note
+from .bench import command_setting, cpu_seconds, figure, note
 from .characterise import charge
 from .prbs import prbs, words_from_bits
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["tx_serializer", "tx_driver", "tx_bias", "rx_slicer", "rx_dac", "rx_deserializer"]
 HIERARCHY = ["channel.sp", "tx_lane.sp"]
 
@@ -385,11 +384,7 @@ def main(argv=None):
         plot(saved, png)
         return 0
     try:
-        setting = spice.from_signoff()
-        if setting is None:
-            folder = Path(args.folder or ROOT / "build" / "eye" / args.corner)
-            folder.mkdir(parents=True, exist_ok=True)
-            setting = spice.standalone(args.corner, folder, lane.standalone_netlist(folder))
+        setting = command_setting("eye", args.corner, args.folder)
         eye_bench(setting)
     except (EyeError, lane.LaneError, spice.SpiceError, raw.RawError, measure.MeasureError) as error:
         print(f"eye: {error}", file=sys.stderr)

@@ -7,13 +7,12 @@ from pathlib import Path
 import numpy as np
 
 from . import lane, raw, spice
-from .bench import cpu_seconds, figure, note
+from .bench import command_setting, cpu_seconds, figure, note
 from .characterise import (SEARCH_RATIO, SEARCH_START, CharacteriseError, Characterisation, Waves, code_levels,
                            mismatch_sigma, seed_cell)
 from .figures import CODES, UI
 from .trim import BalancedEye, TrimError, train
 
-ROOT = Path(__file__).resolve().parent.parent
 
 SEEDS = tuple(range(1, 21))
 MID_CODE = 28
@@ -318,11 +317,7 @@ def main(argv=None):
         return 0
 
     try:
-        setting = spice.from_signoff()
-        if setting is None:
-            folder = Path(args.folder or ROOT / "build" / "slicer" / args.corner)
-            folder.mkdir(parents=True, exist_ok=True)
-            setting = spice.standalone(args.corner, folder, lane.standalone_netlist(folder))
+        setting = command_setting("slicer", args.corner, args.folder)
         _, failures = slicer_bench(setting)
     except (SlicerError, CharacteriseError, TrimError, spice.SpiceError, raw.RawError, OSError) as error:
         print(f"slicer: {error}", file=sys.stderr)
