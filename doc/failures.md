@@ -214,3 +214,7 @@ Each entry is a failure met while designing, with its cause and the fix.
   error instead of carrying the fault into the model, and a bench that stops is no catch. The fault
   is now a slipped decimal point in the DAC's output divider, which the characterisation measures
   and the training flags at every corner.
+- A first circuit fault for the slicer bench, a 30 kΩ series resistor of the DAC's ladder entered
+  as 300 kΩ, left gaps of 14 mV in the DAC but moved the worst residual offset only to 8.7, 8.2 and
+  7.1 mV at tt, ss and ff, too close to the 8 mV limit to be a sure catch. The second circuit fault
+  is the transmit driver taking its phases in the reverse rotation, which closes the eye at ss.
