@@ -1,12 +1,13 @@
 CORNER ?= tt
 LANE ?= 5
+FLOW_THREADS ?= $(shell nproc)
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 LEAVES := tx_serializer tx_driver tx_bias rx_slicer rx_dac rx_deserializer clk_amp clk_delay
 NETLISTS := $(patsubst circuits/%.sch,build/circuits/%.spice,$(wildcard circuits/*.sch))
 
-.PHONY: all venv netlists lane lane-all wireload crossings bist channel test clean
+.PHONY: all venv netlists lane lane-all wireload crossings bist flow channel datasheet test clean
 all: netlists
 
 venv: $(VENV)/done
@@ -38,8 +39,19 @@ crossings: venv netlists
 bist: venv
 	$(PY) -m caylo.bist --lane $(LANE) --corner $(CORNER)
 
+# the slice logic through the stock OpenROAD flow, then again with the planted constraint fault;
+# a fault run that fails is recorded as not caught
+flow: venv
+	$(PY) -m caylo.flow run --work build/flow/clean --threads $(FLOW_THREADS)
+	-$(PY) -m caylo.flow run --work build/flow/fault --threads $(FLOW_THREADS) --lane-only --patch tests/faults/flow_crossing_bound_ns.patch
+	$(PY) -m caylo.flow record --plot doc/layout.png
+
 channel: venv
 	$(PY) -m caylo.channel
+
+# from the committed records only, so it runs on a fresh clone
+datasheet: venv
+	$(PY) -m caylo.datasheet
 
 test: venv netlists
 	$(PY) -m pytest -q tests

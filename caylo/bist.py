@@ -6,6 +6,7 @@ import numpy as np
 
 from . import cosim
 from .figures import FiguresError, load
+from .records import RecordError, checkout_state, escape, table
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -84,6 +85,89 @@ def print_report(lane, corner, trained, check, scan, delay_stride, record):
     print(f"cpu_s = {record['cpu_s']:.1f}")
 
 
+# RECORD
+def map_summary(scan, stride):
+    """Openings of the margin map around the codes that training chose."""
+    rows = map_rows(scan, stride)
+    passing = [row for row in rows if row[1] is not None]
+    home = scan.codes_before
+    delay = home["delay_q" if scan.slicer % 2 else "delay_i"]
+    reference = home["reference"][scan.slicer]
+    summary = {"map_slicer": scan.slicer, "map_delay_codes_scanned": len(rows),
+               "map_delay_codes_passing": len(passing)}
+    if passing:
+        widest = max(passing, key=lambda row: row[2] - row[1])
+        summary["map_widest_reference_opening"] = widest[2] - widest[1] + 1
+        summary["map_widest_at_delay_code"] = widest[0]
+
+    # opening through the trained point, at the nearest scanned delay code
+    nearest = min(range(len(rows)), key=lambda k: abs(rows[k][0] - delay))
+    code, low, high = rows[nearest]
+    summary["map_reference_opening_at_trained"] = 0 if low is None else high - low + 1
+    inside = [low is not None and low <= reference <= high for _, low, high in rows]
+    width = 0
+    if inside[nearest]:
+        first = last = nearest
+        while first > 0 and inside[first - 1]:
+            first -= 1
+        while last < len(rows) - 1 and inside[last + 1]:
+            last += 1
+        width = rows[last][0] - rows[first][0] + (1 << stride)
+    summary["map_delay_opening_at_trained"] = width
+    return summary
+
+
+def command_line(args):
+    words = ["python -m caylo.bist", f"--lane {args.lane}", f"--corner {args.corner}"]
+    if args.slicer:
+        words.append(f"--slicer {args.slicer}")
+    if args.delay_stride != 1:
+        words.append(f"--delay-stride {args.delay_stride}")
+    if args.reference_stride != 1:
+        words.append(f"--reference-stride {args.reference_stride}")
+    if Path(args.cases).resolve() != Path(cosim.CASES).resolve():
+        words.append(f"--cases {args.cases}")
+    return " ".join(words)
+
+
+def record_text(args, commit, clean, trained, check, scan, record):
+    lane = args.lane
+    status = trained.status[lane]
+    words = int(check["words"][lane])
+    figures = [("trained", int(trained.lane_trained(lane)), ""),
+               ("train_us", f"{trained.train_us:.3f}", "us"),
+               *[(f"reference_code{slicer}", int(code), "") for slicer, code in enumerate(trained.references[lane])],
+               ("delay_code_i", int(trained.delay_i[lane]), ""),
+               ("delay_code_q", int(trained.delay_q[lane]), ""),
+               ("bit_slip", status.bit_slip, ""),
+               ("gearbox_phase", status.gearbox_phase, ""),
+               ("prbs31_errors", int(check["errors"][lane]), ""),
+               ("prbs31_bits", 32 * words, ""),
+               *[(name, value, "") for name, value in map_summary(scan, args.delay_stride).items()],
+               ("delay_step_breaches", len(record["violations"]), ""),
+               ("cpu_s", f"{record['cpu_s']:.1f}", "s")]
+    step = 1 << args.delay_stride
+    lines = [f"# Built-in self-test of lane {lane} at {args.corner}",
+             "",
+             f"Written by `{command_line(args)}` (`make bist`). Do not edit by hand.",
+             "",
+             f"The slice logic ran in Icarus on the link model with the committed block figures of {args.corner}. "
+             f"Lane {lane} was enabled alone and trained, then checked PRBS31, then scanned the margin map of "
+             f"slicer {scan.slicer} every {step} delay codes and every {1 << args.reference_stride} reference codes. "
+             "Every figure is from the model. Openings are counted in codes of the scanned grid.",
+             "",
+             "## Run",
+             ""]
+    lines += table(["Item", "Value"], [["Command", f"`{command_line(args)}`"],
+                                       ["Commit", commit],
+                                       ["Tree", "clean" if clean else "modified"],
+                                       ["Training", escape(status)],
+                                       ["Scan", "finished" if scan.finished else "not finished"]])
+    lines += ["", "## Figures", ""]
+    lines += table(["Figure", "Value", "Unit"], [[f"bist.{name}", value, unit] for name, value, unit in figures])
+    return "\n".join(lines) + "\n"
+
+
 def plot_training(trace, out, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -140,15 +224,21 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(ROOT / "build" / "bist"))
     parser.add_argument("--cases", default=str(cosim.CASES), help="folder of figures_{tt,ss,ff}.json")
     parser.add_argument("--doc", default=str(DOC), help="folder of the two plots")
+    parser.add_argument("--record", help="record to write (default doc/records/bist_CORNER.md)")
     args = parser.parse_args(argv)
 
     try:
+        commit, clean = checkout_state(ROOT)
         trained, check, scan, trace, record = run_bist(args.lane, args.corner, args.folder, args.cases,
                                                        args.slicer, args.delay_stride, args.reference_stride)
-    except (cosim.CosimError, FiguresError) as error:
+    except (cosim.CosimError, FiguresError, RecordError) as error:
         print(f"bist: {error}", file=sys.stderr)
         return 1
     print_report(args.lane, args.corner, trained, check, scan, args.delay_stride, record)
+    target = Path(args.record or DOC / "records" / f"bist_{args.corner}.md")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(record_text(args, commit, clean, trained, check, scan, record))
+    print(f"# record written to {target}")
     doc = Path(args.doc)
     doc.mkdir(parents=True, exist_ok=True)
     if trace.ndim != 2 or len(trace) < 2:

@@ -2,10 +2,13 @@
 every wire load doubled."""
 
 import argparse
+import csv
+import json
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,6 +18,10 @@ CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 125)
 WIRE_DOUBLED = 3.0e-16
 FIGURE_LINE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$")
+SIGNOFF_RECORD = ROOT / "doc" / "records" / "signoff_run.md"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+CHECK_WORDS = {"pass": "passed", "open": "open", "fail": "failed", "n/a": "not applicable"}
 
 
 class RecordError(Exception):
@@ -206,6 +213,184 @@ def wireload_record(eye_runs, slicer_runs, commands, statuses):
     return "\n".join(lines) + "\n"
 
 
+# SIGN-OFF RUN
+def checkout_state(folder):
+    """Short commit of a checkout and whether its tree is clean."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        # no optional locks, so that reading a checkout never rewrites its index
+        changes = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain"], cwd=folder,
+                                 capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"{folder}: no git checkout ({error})") from None
+    if not commit:
+        raise RecordError(f"{folder}: git gave no commit")
+    return commit, not changes.strip()
+
+
+def signoff_config(checkout):
+    """The sign-off configuration with its included files: corners and [[spec]] rows, included rows first."""
+    path = Path(checkout) / CONFIG
+    try:
+        config = tomllib.loads(path.read_text())
+        included = config.get("include", [])
+        merged = {"corner": [], "spec": []}
+        for name in [included] if isinstance(included, str) else included:
+            part = tomllib.loads((Path(checkout) / name).read_text())
+            merged["corner"] += part.get("corner", [])
+            merged["spec"] += part.get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{path}: {error}") from None
+    merged["corner"] += config.get("corner", [])
+    merged["spec"] += config.get("spec", [])
+    if not merged["corner"] or not merged["spec"]:
+        raise RecordError(f"{path}: no corners or no [[spec]] rows")
+    return merged
+
+
+def escape(text):
+    return str(text).replace("|", "\\|").replace("\n", " ")
+
+
+def markdown_rows(path, header):
+    """Rows of the one table in a signoff table.md, checked against its header."""
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise RecordError(f"{path}: {error.strerror or error}") from None
+    if len(lines) < 2:
+        raise RecordError(f"{path}: no table")
+    found = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if found != header:
+        raise RecordError(f"{path}: header {found} is not {header}")
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if not line.startswith("|") or len(cells) != len(header):
+            raise RecordError(f"{path}: unparsed table line {line!r}")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def read_values(path):
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.reader(stream)
+            header = next(reader, None)
+            if header != VALUES_HEADER:
+                raise RecordError(f"{path}: header {header} is not {VALUES_HEADER}")
+            values = []
+            for line in reader:
+                if len(line) != len(VALUES_HEADER):
+                    raise RecordError(f"{path}: unparsed line {line}")
+                entry = dict(zip(VALUES_HEADER, line))
+                try:
+                    float(entry["value"])
+                except ValueError:
+                    raise RecordError(f"{path}: {entry['row']} at {entry['where']}: "
+                                      f"{entry['value']!r} is not a number") from None
+                values.append(entry)
+    except OSError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if not values:
+        raise RecordError(f"{path}: no values")
+    return values
+
+
+def read_report(path):
+    try:
+        report = json.loads(path.read_text())
+        verdict, release, checks = report["verdict"], report["release"], report["checks"]
+        not_run = report.get("not_run", [])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RecordError(f"{path}: {error}") from None
+    if verdict == "PARTIAL" or not_run:
+        raise RecordError(f"{path}: not a whole run (verdict {verdict}, not run: {not_run})")
+    for name, check in checks.items():
+        if not isinstance(check, dict) or "status" not in check or not isinstance(check.get("items"), list):
+            raise RecordError(f"{path}: check {name} has no status or items")
+    return report
+
+
+def signoff_text(folder, checkout, commit, clean):
+    """The record of the sign-off run whose output is in folder (build/signoff/NAME)."""
+    folder = Path(folder)
+    report = read_report(folder / "report.json")
+    values = read_values(folder / "spec" / "values.csv")
+    table_rows = markdown_rows(folder / "spec" / "table.md", TABLE_HEADER)
+    specs = signoff_config(checkout)["spec"]
+
+    # rows of table.md by name
+    names = {spec.get("about"): spec["name"] for spec in specs}
+    spec_items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
+    rows = []
+    for row in table_rows:
+        if row["Row"] not in names:
+            raise RecordError(f"{folder}/spec/table.md: row {row['Row']!r} is no [[spec]] row of {CONFIG}")
+        name = names[row["Row"]]
+        rows.append([f"`{name}`", escape(row["Limit"]), escape(row["Status"]),
+                     spec_items[name]["status"] if name in spec_items else ""])
+    if len(rows) != len(specs):
+        raise RecordError(f"{folder}/spec/table.md: {len(rows)} rows for {len(specs)} [[spec]] rows of {CONFIG}")
+    known = {spec["name"] for spec in specs}
+    for entry in values:
+        if entry["row"] not in known:
+            raise RecordError(f"{folder}/spec/values.csv: {entry['row']} is no [[spec]] row of {CONFIG}")
+    for name in spec_items:
+        if name not in known:
+            raise RecordError(f"{folder}/report.json: item {name} is no [[spec]] row of {CONFIG}")
+
+    # verdict and checks
+    groups = {}
+    for name, check in report["checks"].items():
+        groups.setdefault(check["status"], []).append(name)
+    order = [status for status in CHECK_WORDS if status in groups] + sorted(set(groups) - set(CHECK_WORDS))
+    summary = "; ".join(f"{CHECK_WORDS.get(status, status)}: {', '.join(groups[status])}" for status in order)
+    command = f"signoff run {CONFIG}" + (" --release" if report["release"] else "")
+    verdict = f"SIGNOFF {report['verdict']}" + ("" if report["verdict"] == "PASS" else " (not signed off)")
+    opened = [[escape(check), f"`{item['name']}`", item["status"], escape(item.get("text", "")),
+               escape(item.get("pending", ""))]
+              for check, content in report["checks"].items() for item in content["items"]
+              if item["status"] != "pass"]
+
+    lines = ["# Sign-off run",
+             "",
+             f"Written by `python -m caylo.records signoff` from the output of the last `{command}` "
+             "(report.json, spec/values.csv and spec/table.md). Do not edit by hand.",
+             "",
+             "## Run",
+             ""]
+    lines += table(["Item", "Value"], [["Command", f"`{command}`"],
+                                       ["Commit", commit],
+                                       ["Tree", "clean" if clean else "modified"],
+                                       ["signoff", escape(report.get("version", ""))],
+                                       ["Verdict", verdict],
+                                       ["Checks", escape(summary)]])
+    lines += ["", "The commit and the state of the tree are those of the checkout when the record was written.",
+              "", "## Checks", ""]
+    lines += table(["Check", "Status", "Items passed", "Seconds"],
+                   [[escape(name), check["status"],
+                     f"{sum(item['status'] == 'pass' for item in check['items'])} of {len(check['items'])}",
+                     f"{check.get('seconds', 0):.0f}"] for name, check in report["checks"].items()])
+    lines += ["", "## Rows", ""]
+    lines += table(["Row", "Limit", "Status", "Item"], rows)
+    lines += ["", "## Values", ""]
+    lines += table(["Row", "Where", "Value", "Unit", "Netlist"],
+                   [[f"`{entry['row']}`", escape(entry["where"]), entry["value"], escape(entry["unit"]),
+                     escape(entry["netlist"])] for entry in values])
+    lines += ["", "## Open items", ""]
+    lines += table(["Check", "Item", "Status", "Text", "Pending"], opened) if opened else ["None."]
+    return "\n".join(lines) + "\n"
+
+
+def signoff(build):
+    folder = Path(build) / "signoff" / Path(CONFIG).stem
+    checkout = Path(build).resolve().parent
+    commit, clean = checkout_state(checkout)
+    return signoff_text(folder, checkout, commit, clean)
+
+
 # COMMANDS
 def lane_all(write):
     out = ROOT / "build" / "records" / "lane-all"
@@ -233,9 +418,23 @@ def wireload(write):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m caylo.records")
-    parser.add_argument("sweep", choices=["lane-all", "wireload"])
-    parser.add_argument("--write", help="record file to write (default doc/lane_all.md or doc/wireload.md)")
+    parser.add_argument("sweep", choices=["lane-all", "wireload", "signoff"])
+    parser.add_argument("--write", help="record file to write (default doc/lane_all.md, doc/wireload.md or "
+                                        "doc/records/signoff_run.md)")
+    parser.add_argument("--from", dest="build", default=str(ROOT / "build"),
+                        help="build folder of the checkout that ran signoff (signoff only)")
     args = parser.parse_args(argv)
+    if args.sweep == "signoff":
+        target = Path(args.write or SIGNOFF_RECORD)
+        try:
+            text = signoff(args.build)
+        except RecordError as error:
+            print(f"records: {error}", file=sys.stderr)
+            return 1
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
+        print(f"written to {target}")
+        return 0
     target = Path(args.write or ROOT / "doc" / ("lane_all.md" if args.sweep == "lane-all" else "wireload.md"))
     try:
         text, runs = (lane_all if args.sweep == "lane-all" else wireload)(target)

@@ -4,10 +4,12 @@ Design review
 The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A
 second reading of the plan and the specification added DR-13 to DR-16, and a review of training,
 the model and the first lane as built added DR-17 to DR-22. Nothing in these readings was
-simulated. Each case below names the test or run that covers it and its present status.
+simulated. The first run of the slice logic through the stock flow added DR-23 and DR-24, each
+from that run's figures. Each case below names the test or run that covers it and its present status.
 
-Status words: *run* means the named run exists and is part of CI; *open* means the part that
-must carry the fix is not built yet, so the case stands in ``signoff/pending``. Logic bench cases
+Status words: *run* means the named run exists and is part of CI; *recorded* means it runs as a
+make target outside CI and its record is committed; *open* means the part that must carry the fix
+is not built yet, or the run still misses, so the case stands in ``signoff/pending``. Logic bench cases
 are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
 
 .. list-table::
@@ -207,3 +209,23 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        delay codes.
      - logic bench case ``delay_one_step``; ``tests/test_rtl.py``
      - run
+   * - DR-23
+     - blocking
+     - The slice logic missed 1 GHz at the kit's slow library (0.63 V, 100 °C) after placement:
+       the training sequencer's centre computation by 2476 ps, the receive results used straight
+       across the clock crossing by 1211 ps, the whole-word check by 530 ps and the recovery of the
+       slice-wide reset by 784 ps.
+     - Registered pipelines in the sequencer, the receive results captured on clk_1g at the
+       handshake, a two-stage word check, and reset synchronisers in every lane (failure notes,
+       slice logic timing).
+     - logic bench (all cases) and reset test; ``make flow``, record ``doc/flow.md``
+     - recorded
+   * - DR-24
+     - serious
+     - The flat flow of the whole slice spends over 2.5 CPU hours in the router's pin access alone,
+       so it cannot run beside the lane's benches within CI's 3 CPU hours.
+     - One lane is hardened once and placed sixteen times; the detailed router reuses global
+       routing's pin access. The flow still costs more than CI can carry, so it is a make target
+       with a committed record, and its rows stand in ``signoff/pending``.
+     - ``make flow``, record ``doc/flow.md``
+     - open

@@ -10,9 +10,19 @@ module caylo_delay_walk #(
 );
   logic [3:0] wait_count;
   logic       ready;
+  logic [5:0] code_up;
+  logic [5:0] code_down;
 
   assign ready = (wait_count == 4'(GAP - 1));
   assign idle  = (code == target);
+
+  // NEIGHBOUR CODES
+  // Both neighbours are registered a cycle after each step, so the compare with the target does
+  // not feed an adder. A GAP of 2 or more leaves them settled by the next step.
+  always_ff @(posedge clk) begin
+    code_up   <= code + 6'd1;
+    code_down <= code - 6'd1;
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -21,7 +31,7 @@ module caylo_delay_walk #(
     end else if (!ready) begin
       wait_count <= wait_count + 4'd1;
     end else if (code != target) begin
-      code       <= (target > code) ? code + 6'd1 : code - 6'd1;
+      code       <= (target > code) ? code_up : code_down;
       wait_count <= '0;
     end
 

@@ -1,13 +1,10 @@
 // One lane of the slice: transmit pattern, receive engine, delay codes and training.
-module caylo_lane #(
-  parameter int LANE = 0
-) (
+module caylo_lane (
   input  logic        clk_1g,
-  input  logic        rst_1g_n,
   input  logic        clk_500,
-  input  logic        rst_500_n,
-  input  logic        rst_n,            // slice reset for the receive domain
+  input  logic        rst_n,            // raw slice reset, synchronised here for each clock
   input  logic        middle,
+  input  logic [3:0]  lane_id,          // seeds the transmit patterns, so that neighbours differ
 
   // CONTROL
   input  logic [1:0]  pattern,
@@ -46,6 +43,9 @@ module caylo_lane #(
   logic            tx_override;
   logic [1:0]      tx_select;
 
+  logic            rst_1g_n;
+  logic            rst_500_n;
+
   logic            req;
   logic [1:0]      req_op;
   logic            req_poly31;
@@ -53,6 +53,10 @@ module caylo_lane #(
   logic            req_clear;
   logic            ack;
   logic            alive;
+  logic [31:0]     rx_ones;
+  logic [3:0]      rx_pass;
+  logic            rx_marker_found;
+  logic            rx_words_clean;
   logic [31:0]     ones;
   logic [3:0]      pass;
   logic            marker_found;
@@ -84,15 +88,19 @@ module caylo_lane #(
   assign busy      = training | scanning;
   assign tx_select = tx_override ? tx_pattern : pattern;
 
+  // RESETS
+  // Each lane releases its own reset on each clock, so no reset net crosses the slice.
+  caylo_reset_sync reset_1g  (.clk(clk_1g),  .rst_n(rst_n), .rst_sync_n(rst_1g_n));
+  caylo_reset_sync reset_500 (.clk(clk_500), .rst_n(rst_n), .rst_sync_n(rst_500_n));
+
   // TRANSMIT
-  caylo_tx #(
-    .SEED7 (7'h7F ^ 7'(LANE)),
-    .SEED31(31'h7FFF_FFFF ^ 31'(LANE << 11))
-  ) tx (
+  caylo_tx tx (
     .clk_500  (clk_500),
     .rst_500_n(rst_500_n),
     .clk_1g   (clk_1g),
     .rst_1g_n (rst_1g_n),
+    .seed7    (7'(lane_id)),
+    .seed31   (31'(lane_id) << 11),
     .middle   (middle),
     .pattern  (tx_select),
     .tx_data  (tx_data)
@@ -112,38 +120,46 @@ module caylo_lane #(
     .clear       (req_clear),
     .ack         (ack),
     .alive       (alive),
-    .ones        (ones),
-    .pass        (pass),
-    .marker_found(marker_found),
-    .words_clean (words_clean),
+    .ones        (rx_ones),
+    .pass        (rx_pass),
+    .marker_found(rx_marker_found),
+    .words_clean (rx_words_clean),
     .error_hold  (error_hold),
     .word_hold   (word_hold)
   );
 
   caylo_rx_port port (
-    .clk         (clk_1g),
-    .rst_n       (rst_1g_n),
-    .start       (port_start),
-    .start_op    (port_op),
-    .snapshots   (!busy),
-    .clear       (clear),
-    .poly31      (!busy && pattern == 2'd1),
-    .check_enable(!busy && check && enable),
-    .ready       (port_ready),
-    .done        (port_done),
-    .timeout     (port_timeout),
-    .active      (active),
-    .errors      (errors),
-    .words       (words),
-    .req         (req),
-    .req_op      (req_op),
-    .req_poly31  (req_poly31),
-    .req_check   (req_check),
-    .req_clear   (req_clear),
-    .ack         (ack),
-    .alive       (alive),
-    .error_hold  (error_hold),
-    .word_hold   (word_hold)
+    .clk            (clk_1g),
+    .rst_n          (rst_1g_n),
+    .start          (port_start),
+    .start_op       (port_op),
+    .snapshots      (!busy),
+    .clear          (clear),
+    .poly31         (!busy && pattern == 2'd1),
+    .check_enable   (!busy && check && enable),
+    .ready          (port_ready),
+    .done           (port_done),
+    .timeout        (port_timeout),
+    .active         (active),
+    .errors         (errors),
+    .words          (words),
+    .ones           (ones),
+    .pass           (pass),
+    .marker_found   (marker_found),
+    .words_clean    (words_clean),
+    .req            (req),
+    .req_op         (req_op),
+    .req_poly31     (req_poly31),
+    .req_check      (req_check),
+    .req_clear      (req_clear),
+    .ack            (ack),
+    .alive          (alive),
+    .error_hold     (error_hold),
+    .word_hold      (word_hold),
+    .rx_ones        (rx_ones),
+    .rx_pass        (rx_pass),
+    .rx_marker_found(rx_marker_found),
+    .rx_words_clean (rx_words_clean)
   );
 
   // DELAY CODES

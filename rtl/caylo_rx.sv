@@ -56,6 +56,10 @@ module caylo_rx (
   logic        dirty;
   logic        compared;
   logic [5:0]  guard;            // checked words still to skip after a restart
+  logic        check_late;       // check_q a cycle late, in step with the word check's results
+  logic        snap_due;         // a snapshot waits a cycle for the word check's last result
+  logic        snap_guard;
+  logic        snap_clear;
 
   logic [3:0][7:0] slicer_ones;
   logic [3:0]      slicer_error;
@@ -64,7 +68,17 @@ module caylo_rx (
   logic [5:0]      word_errors;
   logic [31:0]     error_count;
   logic [31:0]     word_count;
-  logic [32:0]     error_sum;
+  logic [6:0]      error_low;        // low six bits of the count plus the new errors
+  logic [25:0]     error_high;
+  logic            error_full;
+  logic            error_top;        // the upper 26 bits are all ones
+  logic [12:0]     error_next_low;   // bits 18:6 of the count plus one
+  logic [12:0]     error_next_high;  // bits 31:19 of the count plus one
+  logic            error_carry;      // bits 18:6 of the count are all ones
+  logic [12:0]     word_next_low;    // the same terms of the word count
+  logic [12:0]     word_next_high;
+  logic            word_carry;
+  logic            word_top;
 
   caylo_reset_sync reset_sync (.clk(rx_clk), .rst_n(rst_n), .rst_sync_n(rst_rx_n));
   caylo_sync req_sync_bit (.clk(rx_clk), .rst_n(rst_rx_n), .d(req), .q(req_sync));
@@ -117,7 +131,25 @@ module caylo_rx (
     .errors (word_errors)
   );
 
-  assign error_sum = {1'b0, error_count} + 33'(word_errors);
+  // COUNTER SUMS
+  // The new errors (32 at most) or the new word go into the low six bits, and their carry takes
+  // the upper bits incremented a cycle ahead. A carry leaves at most 31 in the low bits and a
+  // clear leaves 0, so no carry follows a change of the upper bits at once and the registered
+  // upper terms are always settled when a carry uses them.
+  assign error_low  = {1'b0, error_count[5:0]} + {1'b0, word_errors};
+  assign error_full = error_low[6] && error_top;
+  assign error_high = {error_carry ? error_next_high : error_count[31:19], error_next_low};
+
+  always_ff @(posedge rx_clk) begin
+    error_next_low  <= error_count[18:6] + 13'd1;
+    error_next_high <= error_count[31:19] + 13'd1;
+    error_carry     <= &error_count[18:6];
+    error_top       <= &error_count[31:6];
+    word_next_low   <= word_count[18:6] + 13'd1;
+    word_next_high  <= word_count[31:19] + 13'd1;
+    word_carry      <= &word_count[18:6];
+    word_top        <= &word_count[31:6];
+  end
 
   // REQUEST ENGINE
   always_ff @(posedge rx_clk or negedge rst_rx_n)
@@ -135,6 +167,10 @@ module caylo_rx (
       dirty        <= 1'b0;
       compared     <= 1'b0;
       guard        <= '0;
+      check_late   <= 1'b0;
+      snap_due     <= 1'b0;
+      snap_guard   <= 1'b0;
+      snap_clear   <= 1'b0;
       ack          <= 1'b0;
       ones         <= '0;
       pass         <= '0;
@@ -145,23 +181,43 @@ module caylo_rx (
       error_count  <= '0;
       word_count   <= '0;
     end else begin
-      restart <= 1'b0;
+      restart    <= 1'b0;
+      check_late <= check_q;
 
       // error counters
       // Words of the old pattern are still in the link when CHECK is set or the polynomial
-      // changes, so the first 32 checked words after that are not counted.
-      if (check_q && checked) begin
+      // changes, so the first 32 checked words after that are not counted. The word check
+      // reports a cycle after it takes a word, so the counters follow CHECK and the snapshot
+      // a cycle late as well and count exactly the words they counted before.
+      if (check_late && checked) begin
         if (guard != '0) begin
           guard <= guard - 6'd1;
         end else begin
-          error_count <= error_sum[32] ? '1 : error_sum[31:0];
-          if (word_count != '1) word_count <= word_count + 32'd1;
+          if (error_full)        error_count <= '1;
+          else if (error_low[6]) error_count <= {error_high, error_low[5:0]};
+          else                   error_count <= {error_count[31:6], error_low[5:0]};
+          if (&word_count[5:0]) begin
+            if (!word_top)
+              word_count <= {word_carry ? word_next_high : word_count[31:19], word_next_low, 6'd0};
+          end else begin
+            word_count[5:0] <= word_count[5:0] + 6'd1;
+          end
         end
       end
 
       case (state)
         S_IDLE:
-          if (req_sync != ack) begin
+          if (snap_due) begin
+            snap_due   <= 1'b0;
+            if (snap_guard) guard <= 6'd32;
+            error_hold <= error_count;
+            word_hold  <= word_count;
+            if (snap_clear) begin
+              error_count <= '0;
+              word_count  <= '0;
+            end
+            ack <= level_q;
+          end else if (req_sync != ack) begin
             op_q    <= op;
             slip_q  <= slip;
             phase_q <= phase;
@@ -170,17 +226,10 @@ module caylo_rx (
             level_q <= req_sync;
             if (op == OP_SNAP) begin
               // snapshots run back to back, so the checker keeps its lock unless its setup changed
-              if (poly31 != poly_q || (check_enable && !check_q)) begin
-                restart <= 1'b1;
-                guard   <= 6'd32;
-              end
-              error_hold <= error_count;
-              word_hold  <= word_count;
-              if (clear) begin
-                error_count <= '0;
-                word_count  <= '0;
-              end
-              ack <= req_sync;
+              restart    <= (poly31 != poly_q || (check_enable && !check_q));
+              snap_guard <= (poly31 != poly_q || (check_enable && !check_q));
+              snap_clear <= clear;
+              snap_due   <= 1'b1;
             end else begin
               restart  <= 1'b1;
               marker_hits  <= '0;
@@ -198,7 +247,7 @@ module caylo_rx (
             case (op_q)
               OP_WINDOW: count <= 7'd31;
               OP_MARKER: count <= 7'd7;
-              default:   count <= 7'd67;
+              default:   count <= 7'd68;   // one more for the word check's compare stage
             endcase
           end
         end

@@ -18,6 +18,10 @@ module caylo_rx_port #(
   output logic        active,         // the receive word clock is running
   output logic [31:0] errors,
   output logic [31:0] words,
+  output logic [31:0] ones,           // results of the last window, marker or word request
+  output logic [3:0]  pass,
+  output logic        marker_found,
+  output logic        words_clean,
 
   // RECEIVE ENGINE SIDE
   output logic        req,
@@ -28,7 +32,11 @@ module caylo_rx_port #(
   input  logic        ack,
   input  logic        alive,
   input  logic [31:0] error_hold,
-  input  logic [31:0] word_hold
+  input  logic [31:0] word_hold,
+  input  logic [31:0] rx_ones,
+  input  logic [3:0]  rx_pass,
+  input  logic        rx_marker_found,
+  input  logic        rx_words_clean
 );
   localparam logic [1:0] OP_SNAP = 2'd3;
 
@@ -58,6 +66,8 @@ module caylo_rx_port #(
     end
 
   // HANDSHAKE
+  // Every bus from the engine is held from its ack toggle until the next request, so it is
+  // captured here on clk_1g and the sequencer computes only on the captured copy.
   // After a time-out no new request is sent until the engine has answered the old one, because
   // a second toggle would bring req back to the stale ack level and look answered.
   assign ready = !waiting;
@@ -77,6 +87,10 @@ module caylo_rx_port #(
       timeout       <= 1'b0;
       errors        <= '0;
       words         <= '0;
+      ones          <= '0;
+      pass          <= '0;
+      marker_found  <= 1'b0;
+      words_clean   <= 1'b0;
     end else begin
       done    <= 1'b0;
       timeout <= 1'b0;
@@ -102,7 +116,11 @@ module caylo_rx_port #(
           words  <= word_hold;
           if (req_clear && !clear) clear_pending <= 1'b0;
         end else begin
-          done <= 1'b1;
+          ones         <= rx_ones;
+          pass         <= rx_pass;
+          marker_found <= rx_marker_found;
+          words_clean  <= rx_words_clean;
+          done         <= 1'b1;
         end
       end else if (wait_count == 8'(WAIT_CYCLES)) begin
         waiting <= 1'b0;

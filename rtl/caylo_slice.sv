@@ -82,13 +82,12 @@ module caylo_slice #(parameter int LANES = 16) (
 
   // LANES
   for (genvar k = 0; k < LANES; k++) begin : lanes
-    caylo_lane #(.LANE(k)) lane_logic (
+    caylo_lane lane_logic (
       .clk_1g           (clk_1g),
-      .rst_1g_n         (rst_1g_n),
       .clk_500          (clk_500),
-      .rst_500_n        (rst_500_n),
       .rst_n            (rst_n),
       .middle           (middle),
+      .lane_id          (4'(k)),
       .pattern          (pattern),
       .check            (check),
       .enable           (lane_enable[k]),

@@ -61,6 +61,7 @@ module caylo_train #(
   localparam logic [2:0] S_CENTRE  = 3'd4;
   localparam logic [2:0] S_RETURN  = 3'd5;
   localparam logic [2:0] S_FINISH  = 3'd6;
+  localparam logic [2:0] S_DECIDE  = 3'd7;
 
   localparam logic [2:0] STEP_SIGNAL = 3'd1;
   localparam logic [2:0] STEP_TRIM   = 3'd2;
@@ -93,16 +94,24 @@ module caylo_train #(
   // The request, its synchroniser and the two flushed words take 8 to 9 more cycles.
   localparam int REQUEST_AT = SETTLE - 8;
 
+  // Cycles that S_DECIDE and S_CENTRE wait for the sweep and centre pipelines to fill from
+  // registers that no longer change. Each is the pipeline depth plus one.
+  localparam logic [2:0] DECIDE_WAIT = 3'd5;
+  localparam logic [2:0] CENTRE_WAIT = 3'd7;
+
   localparam logic [7:0] TRIM_HIGH   = 8'd80;   // 50 % of 128 plus 1/8 of the window
   localparam logic [7:0] TRIM_LOW    = 8'd48;
   localparam logic [7:0] SIGNAL_LOW  = 8'd26;   // 20 % and 80 % of 128
   localparam logic [7:0] SIGNAL_HIGH = 8'd102;
 
   logic [2:0]       state;
+  logic [2:0]       hold;                   // pipeline cycles still to wait
   logic [5:0]       settle_count;
   logic             settle_short;
   logic             settle_long;            // the transmit pattern has just changed
   logic [13:0]      step_timer;
+  logic             step_expired;           // step_timer is at STEP_LIMIT
+  logic [6:0]       step_timer_high;        // upper bits of step_timer plus one
   logic [2:0]       step_seen;
   logic [5:0]       code;
 
@@ -154,77 +163,99 @@ module caylo_train #(
     assign slicer_ones[s] = ones[8*s +: 8];
   end
 
-  // SIGNAL CHECK
-  logic signal_seen;
+  // PIPELINES
+  // The registers below carry no reset. They are refilled from sequencer registers on every cycle
+  // of the states that wait on them, and read only after that wait. They hold still in the other
+  // states, which spares the simulator most of their work.
+  logic pipe_on;
 
-  always_comb begin
-    signal_seen = 1'b0;
-    for (int s = 0; s < 4; s++)
-      if (slicer_ones[s] >= SIGNAL_LOW && slicer_ones[s] <= SIGNAL_HIGH) signal_seen = 1'b1;
-  end
+  assign pipe_on = (state == S_DECIDE) || (state == S_CENTRE) || (state == S_RETURN);
 
-  // THRESHOLD TRIM EDGES
-  logic trim_complete;
+  // SIGNAL CHECK AND TRIM EDGES
+  logic       signal_seen;
+  logic       trim_complete;
+  logic [3:0] trim_high;                  // window at or above TRIM_HIGH
+  logic [3:0] trim_low;                   // window at or below TRIM_LOW
 
-  always_comb begin
-    trim_complete = 1'b1;
-    for (int s = 0; s < 4; s++)
-      if (!seen_high[s] && slicer_ones[s] > TRIM_LOW) trim_complete = 1'b0;
+  always_ff @(posedge clk) if (pipe_on) begin
+    signal_seen   <= 1'b0;
+    trim_complete <= 1'b1;
+    for (int s = 0; s < 4; s++) begin
+      if (slicer_ones[s] >= SIGNAL_LOW && slicer_ones[s] <= SIGNAL_HIGH) signal_seen <= 1'b1;
+      if (!seen_high[s] && slicer_ones[s] > TRIM_LOW) trim_complete <= 1'b0;
+      trim_high[s] <= (slicer_ones[s] >= TRIM_HIGH);
+      trim_low[s]  <= (slicer_ones[s] <= TRIM_LOW);
+    end
   end
 
   // CENTRE OF EACH REFERENCE
   // A slicer that sees one edge only takes the mean opening of those that see both, toward the
   // hidden end, and is untrimmable only when that centre falls outside the DAC.
+  // Six stages: visible edges and widths, pair sums, total, scaled terms, half opening, centre.
   logic [3:0]       visible_low;
   logic [3:0]       visible_high;
   logic [3:0]       both_edges;
+  logic [3:0][7:0]  width;
+  logic [3:0]       centre_narrow;
   logic [2:0]       both_count;
+  logic [1:0][7:0]  pair_sum;
   logic [7:0]       opening_sum;
-  logic [12:0]      opening_scaled;
+  logic [12:0]      scaled_high;            // 40 times the opening sum
+  logic [12:0]      scaled_low;             // 3 times the opening sum plus 128
+  logic [5:0]       half_one;
+  logic [5:0]       half_two;
   logic [5:0]       half_opening;
   logic [3:0][5:0]  centre;
   logic [3:0]       centre_bad;
-  logic [3:0]       centre_narrow;
 
-  always_comb begin
-    both_count  = '0;
-    opening_sum = '0;
+  always_ff @(posedge clk) if (pipe_on) begin
     for (int s = 0; s < 4; s++) begin
       if (step == STEP_TRIM) begin
-        visible_low[s]  = seen_low[s];
-        visible_high[s] = seen_high[s];
+        visible_low[s]  <= seen_low[s];
+        visible_high[s] <= seen_high[s];
+        both_edges[s]   <= seen_low[s] && seen_high[s];
+        centre_narrow[s] <= seen_low[s] && seen_high[s] && (edge_high[s] - edge_low[s] < 6'd7);
       end else begin
-        visible_low[s]  = seen_low[s] && edge_low[s] != 6'd0;
-        visible_high[s] = seen_low[s] && edge_high[s] != 6'd63;
+        visible_low[s]  <= seen_low[s] && edge_low[s] != 6'd0;
+        visible_high[s] <= seen_low[s] && edge_high[s] != 6'd63;
+        both_edges[s]   <= seen_low[s] && edge_low[s] != 6'd0 && edge_high[s] != 6'd63;
+        centre_narrow[s] <= seen_low[s] && edge_low[s] != 6'd0 && edge_high[s] != 6'd63
+                            && (edge_high[s] - edge_low[s] < 6'd7);
       end
-      both_edges[s] = visible_low[s] && visible_high[s];
-      if (both_edges[s]) begin
-        both_count  = both_count + 3'd1;
-        opening_sum = opening_sum + 8'(edge_high[s] - edge_low[s]);
-      end
+      width[s] <= 8'(edge_high[s] - edge_low[s]);
     end
 
-    opening_scaled = 13'(opening_sum) * 13'd43 + 13'd128;
+    both_count <= 3'(both_edges[0]) + 3'(both_edges[1]) + 3'(both_edges[2]) + 3'(both_edges[3]);
+    for (int p = 0; p < 2; p++)
+      pair_sum[p] <= (both_edges[2*p] ? width[2*p] : 8'd0) + (both_edges[2*p + 1] ? width[2*p + 1] : 8'd0);
+
+    opening_sum <= pair_sum[0] + pair_sum[1];
+
+    // 43/256 stands for 1/6, rounded to nearest
+    scaled_high <= (13'(opening_sum) << 5) + (13'(opening_sum) << 3);
+    scaled_low  <= (13'(opening_sum) << 1) + 13'(opening_sum) + 13'd128;
+    half_one    <= 6'((opening_sum + 8'd1) >> 1);
+    half_two    <= 6'((opening_sum + 8'd2) >> 2);
+
     case (both_count)
-      3'd1:    half_opening = 6'((opening_sum + 8'd1) >> 1);
-      3'd2:    half_opening = 6'((opening_sum + 8'd2) >> 2);
-      3'd3:    half_opening = 6'(opening_scaled >> 8);
-      default: half_opening = '0;
+      3'd1:    half_opening <= half_one;
+      3'd2:    half_opening <= half_two;
+      3'd3:    half_opening <= 6'((scaled_high + scaled_low) >> 8);
+      default: half_opening <= '0;
     endcase
 
     for (int s = 0; s < 4; s++) begin
-      centre[s]        = ref_code[s];
-      centre_bad[s]    = 1'b1;
-      centre_narrow[s] = both_edges[s] && (edge_high[s] - edge_low[s] < 6'd7);
+      centre[s]     <= ref_code[s];
+      centre_bad[s] <= 1'b1;
       if (both_edges[s]) begin
-        centre[s]     = 6'((7'(edge_low[s]) + 7'(edge_high[s])) >> 1);
-        centre_bad[s] = 1'b0;
+        centre[s]     <= 6'((7'(edge_low[s]) + 7'(edge_high[s])) >> 1);
+        centre_bad[s] <= 1'b0;
       end else if (visible_high[s]) begin
-        centre[s]     = edge_high[s] - half_opening;
-        centre_bad[s] = (both_count == '0) || (half_opening > edge_high[s]);
+        centre[s]     <= edge_high[s] - half_opening;
+        centre_bad[s] <= (both_count == '0) || (half_opening > edge_high[s]);
       end else if (visible_low[s]) begin
-        centre[s]     = edge_low[s] + half_opening;
-        centre_bad[s] = (both_count == '0) || (7'(edge_low[s]) + 7'(half_opening) > 7'd63);
+        centre[s]     <= edge_low[s] + half_opening;
+        centre_bad[s] <= (both_count == '0) || (7'(edge_low[s]) + 7'(half_opening) > 7'd63);
       end
     end
   end
@@ -238,6 +269,23 @@ module caylo_train #(
   logic [3:0]      fine_down;
   logic [3:0][1:0] fine_fails;
   logic [3:0]      fine_done;
+  logic [3:0][5:0] fine_ref_q;
+  logic [3:0][5:0] fine_low_q;
+  logic [3:0][5:0] fine_high_q;
+  logic [3:0]      fine_found_q;
+  logic [3:0]      fine_down_q;
+  logic [3:0][1:0] fine_fails_q;
+  logic [3:0]      fine_done_q;
+
+  always_ff @(posedge clk) if (pipe_on) begin
+    fine_ref_q   <= fine_ref;
+    fine_low_q   <= fine_low;
+    fine_high_q  <= fine_high;
+    fine_found_q <= fine_found;
+    fine_down_q  <= fine_down;
+    fine_fails_q <= fine_fails;
+    fine_done_q  <= fine_done;
+  end
 
   always_comb begin
     for (int s = 0; s < 4; s++) begin
@@ -280,6 +328,7 @@ module caylo_train #(
 
   // DELAY SWEEP
   // A crossing is called after two failing codes in a row, and an opening counts from 8 codes.
+  // Four stages: sweep update, opening and its estimate, distance to the I code, comparison.
   logic            pair_pass;
   logic [1:0]      sweep_phase_next;
   logic [1:0]      sweep_fails_next;
@@ -287,7 +336,15 @@ module caylo_train #(
   logic [5:0]      open_end_next;
   logic            open_clipped_next;
   logic            opening_closed;
+  logic [1:0]      sweep_phase_q;
+  logic [1:0]      sweep_fails_q;
+  logic [5:0]      open_start_q;
+  logic [5:0]      open_end_q;
+  logic            open_clipped_q;
+  logic            opening_closed_q;
   logic            opening_at_end;
+  logic            code_last;              // the sweep or trim code is at 63
+  logic [5:0]      code_next;
   logic [6:0]      opening_width;
   logic            candidate;
   logic            candidate_complete;
@@ -295,6 +352,8 @@ module caylo_train #(
   logic [6:0]      estimate_low;
   logic [6:0]      estimate_high;
   logic [6:0]      distance;
+  logic            estimate_above;         // estimate at or above the I code
+  logic            better;                 // a candidate nearer the I code than the best so far
 
   assign pair_pass = (step == STEP_I) ? (pass[0] && pass[2]) : (pass[1] && pass[3]);
 
@@ -330,23 +389,40 @@ module caylo_train #(
           opening_closed   = 1'b1;
         end
     endcase
+  end
 
-    opening_at_end     = (code == 6'd63) && (sweep_phase_next == P_OPEN);
-    opening_width      = 7'(open_end_next) - 7'(open_start_next) + 7'd1;
-    candidate          = (opening_closed || opening_at_end) && opening_width >= 7'd8;
-    candidate_complete = !open_clipped_next && !opening_at_end;
+  always_ff @(posedge clk) if (pipe_on) begin
+    sweep_phase_q    <= sweep_phase_next;
+    sweep_fails_q    <= sweep_fails_next;
+    open_start_q     <= open_start_next;
+    open_end_q       <= open_end_next;
+    open_clipped_q   <= open_clipped_next;
+    opening_closed_q <= opening_closed;
+    opening_at_end   <= (code == 6'd63) && (sweep_phase_next == P_OPEN);
+    code_last        <= (code == 6'd63);
+    code_next        <= code + 6'd1;
+  end
+
+  assign opening_width = 7'(open_end_q) - 7'(open_start_q) + 7'd1;
+  assign estimate_low  = 7'(open_end_q) - 7'(width_i >> 1);
+  assign estimate_high = 7'(open_start_q) + 7'(width_i >> 1);
+
+  always_ff @(posedge clk) if (pipe_on) begin
+    candidate          <= (opening_closed_q || opening_at_end) && opening_width >= 7'd8;
+    candidate_complete <= !open_clipped_q && !opening_at_end;
 
     // an opening cut by an end of the line is centred from its visible edge with the I width
-    estimate_low  = 7'(open_end_next) - 7'(width_i >> 1);
-    estimate_high = 7'(open_start_next) + 7'(width_i >> 1);
-    if (open_clipped_next && !opening_at_end)
-      estimate = (estimate_low > 7'd63) ? 6'd0 : 6'(estimate_low);
-    else if (opening_at_end && !open_clipped_next)
-      estimate = (estimate_high > 7'd63) ? 6'd63 : 6'(estimate_high);
+    if (open_clipped_q && !opening_at_end)
+      estimate <= (estimate_low > 7'd63) ? 6'd0 : 6'(estimate_low);
+    else if (opening_at_end && !open_clipped_q)
+      estimate <= (estimate_high > 7'd63) ? 6'd63 : 6'(estimate_high);
     else
-      estimate = 6'((7'(open_start_next) + 7'(open_end_next)) >> 1);
+      estimate <= 6'((7'(open_start_q) + 7'(open_end_q)) >> 1);
 
-    distance = (estimate >= target_i) ? 7'(estimate - target_i) : 7'(target_i - estimate);
+    estimate_above <= (estimate >= target_i);
+    distance       <= (estimate >= target_i) ? 7'(estimate - target_i) : 7'(target_i - estimate);
+
+    better <= candidate && (!best_found || distance < best_distance);
   end
 
   // MARGIN SCAN ROW
@@ -359,24 +435,47 @@ module caylo_train #(
   logic [6:0]  scan_ref_down;
   logic [6:0]  scan_delay_next;
 
-  always_comb begin
-    scan_pass     = pass[scan_sel];
-    scan_ref      = ref_code[scan_sel];
-    row_any_next  = row_any | scan_pass;
-    row_low_next  = (scan_pass && (!row_any || scan_ref < row_low))  ? scan_ref : row_low;
-    row_high_next = (scan_pass && (!row_any || scan_ref > row_high)) ? scan_ref : row_high;
-    scan_ref_up     = 7'(scan_ref) + 7'(scan_ref_step);
-    scan_ref_down   = 7'(scan_ref) - 7'(scan_ref_step);
-    scan_delay_next = 7'(scan_delay) + 7'(scan_delay_step);
+  logic        row_end;                  // the next reference code is off the DAC
+  logic [5:0]  scan_ref_next;
+  logic        ref_below;                // scanned reference under its home code
+  logic        ref_above;
+  logic [5:0]  scan_ref_increment;
+  logic [5:0]  scan_ref_decrement;
+
+  // Two stages: the scanned slicer's result and code, then the row update and the next code.
+  always_ff @(posedge clk) if (pipe_on) begin
+    scan_pass <= pass[scan_sel];
+    scan_ref  <= ref_code[scan_sel];
   end
+
+  assign scan_ref_up   = 7'(scan_ref) + 7'(scan_ref_step);
+  assign scan_ref_down = 7'(scan_ref) - 7'(scan_ref_step);
+
+  always_ff @(posedge clk) if (pipe_on) begin
+    row_any_next    <= row_any | scan_pass;
+    row_low_next    <= (scan_pass && (!row_any || scan_ref < row_low))  ? scan_ref : row_low;
+    row_high_next   <= (scan_pass && (!row_any || scan_ref > row_high)) ? scan_ref : row_high;
+    row_end         <= row_up ? scan_ref_up > 7'd63 : scan_ref_down[6];
+    scan_ref_next   <= row_up ? scan_ref_up[5:0] : scan_ref_down[5:0];
+    scan_delay_next <= 7'(scan_delay) + 7'(scan_delay_step);
+
+    ref_below          <= (scan_ref < home_ref);
+    ref_above          <= (scan_ref > home_ref);
+    scan_ref_increment <= scan_ref + 6'd1;
+    scan_ref_decrement <= scan_ref - 6'd1;
+  end
+
+  always_ff @(posedge clk) step_timer_high <= step_timer[13:7] + 7'd1;
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state         <= S_IDLE;
+      hold          <= '0;
       step          <= '0;
       step_seen     <= '0;
       step_timer    <= '0;
+      step_expired  <= 1'b0;
       settle_count  <= '0;
       settle_short  <= 1'b0;
       settle_long   <= 1'b0;
@@ -452,6 +551,7 @@ module caylo_train #(
             flags         <= '0;
             untrimmable   <= '0;
             step_timer    <= '0;
+            step_expired  <= 1'b0;
             step          <= STEP_SIGNAL;
             ref_code      <= {4{6'd28}};
             tx_override   <= 1'b1;
@@ -503,10 +603,19 @@ module caylo_train #(
           if (port_timeout) begin
             flags[F_CLOCK]   <= 1'b1;
             flags[F_TIMEOUT] <= 1'b1;
+            hold             <= 3'd2;
             state            <= scan_active ? S_RETURN : S_FINISH;
-          end else if (port_done && scan_active) begin
+          end else if (port_done) begin
+            hold  <= DECIDE_WAIT;
+            state <= S_DECIDE;
+          end
+
+        S_DECIDE:
+          if (hold != '0) begin
+            hold <= hold - 3'd1;
+          end else if (scan_active) begin
             // MARGIN SCAN
-            if (row_up ? scan_ref_up > 7'd63 : scan_ref_down[6]) begin
+            if (row_end) begin
               map_write   <= 1'b1;
               map_address <= scan_delay;
               map_data    <= row_any_next ? {1'b1, row_high_next, row_low_next} : 13'b0;
@@ -515,6 +624,7 @@ module caylo_train #(
               if (scan_delay_next > 7'd63) begin
                 if (scan_sel[0]) target_q <= home_delay;
                 else             target_i <= home_delay;
+                hold  <= 3'd2;
                 state <= S_RETURN;
               end else begin
                 scan_delay <= scan_delay_next[5:0];
@@ -526,10 +636,10 @@ module caylo_train #(
               row_any  <= row_any_next;
               row_low  <= row_low_next;
               row_high <= row_high_next;
-              ref_code[scan_sel] <= row_up ? scan_ref_up[5:0] : scan_ref_down[5:0];
+              ref_code[scan_sel] <= scan_ref_next;
               state <= S_WALK;
             end
-          end else if (port_done) begin
+          end else begin
             case (step)
               STEP_SIGNAL:
                 if (!signal_seen) begin
@@ -547,30 +657,31 @@ module caylo_train #(
               STEP_TRIM: begin
                 for (int s = 0; s < 4; s++)
                   if (!seen_high[s]) begin
-                    if (slicer_ones[s] >= TRIM_HIGH) begin
+                    if (trim_high[s]) begin
                       edge_low[s] <= code;
                       seen_low[s] <= 1'b1;
                     end
-                    if (slicer_ones[s] <= TRIM_LOW) begin
+                    if (trim_low[s]) begin
                       edge_high[s] <= code;
                       seen_high[s] <= 1'b1;
                     end
                   end
-                if (trim_complete || code == 6'd63) begin
+                if (trim_complete || code_last) begin
+                  hold  <= CENTRE_WAIT;
                   state <= S_CENTRE;
                 end else begin
-                  code     <= code + 6'd1;
-                  ref_code <= {4{code + 6'd1}};
+                  code     <= code_next;
+                  ref_code <= {4{code_next}};
                   state    <= S_WALK;
                 end
               end
 
               STEP_I: begin
-                sweep_phase  <= sweep_phase_next;
-                sweep_fails  <= sweep_fails_next;
-                open_start   <= open_start_next;
-                open_end     <= open_end_next;
-                open_clipped <= open_clipped_next;
+                sweep_phase  <= sweep_phase_q;
+                sweep_fails  <= sweep_fails_q;
+                open_start   <= open_start_q;
+                open_end     <= open_end_q;
+                open_clipped <= open_clipped_q;
                 if (candidate && candidate_complete) begin
                   step         <= STEP_Q;
                   width_i      <= opening_width;
@@ -581,31 +692,31 @@ module caylo_train #(
                   sweep_fails  <= '0;
                   best_found   <= 1'b0;
                   state        <= S_WALK;
-                end else if (code == 6'd63) begin
+                end else if (code_last) begin
                   flags[F_ISWEEP]  <= 1'b1;
                   flags[F_TIMEOUT]  <= 1'b1;
                   state             <= S_FINISH;
                 end else begin
-                  code     <= code + 6'd1;
-                  target_i <= code + 6'd1;
+                  code     <= code_next;
+                  target_i <= code_next;
                   state    <= S_WALK;
                 end
               end
 
               STEP_Q: begin
-                sweep_phase  <= sweep_phase_next;
-                sweep_fails  <= sweep_fails_next;
-                open_start   <= open_start_next;
-                open_end     <= open_end_next;
-                open_clipped <= open_clipped_next;
-                if (candidate && (!best_found || distance < best_distance)) begin
+                sweep_phase  <= sweep_phase_q;
+                sweep_fails  <= sweep_fails_q;
+                open_start   <= open_start_q;
+                open_end     <= open_end_q;
+                open_clipped <= open_clipped_q;
+                if (better) begin
                   best_found    <= 1'b1;
                   best_centre   <= estimate;
                   best_distance <= distance;
                 end
                 // openings further up only move away from the I code
-                if ((candidate && estimate >= target_i) || code == 6'd63) begin
-                  if (candidate && (!best_found || distance < best_distance)) begin
+                if ((candidate && estimate_above) || code_last) begin
+                  if (better) begin
                     step     <= STEP_CENTRE;
                     target_q <= estimate;
                   end else if (best_found) begin
@@ -622,21 +733,22 @@ module caylo_train #(
                   slicer_done <= '0;
                   state       <= (candidate || best_found) ? S_WALK : S_FINISH;
                 end else begin
-                  code     <= code + 6'd1;
-                  target_q <= code + 6'd1;
+                  code     <= code_next;
+                  target_q <= code_next;
                   state    <= S_WALK;
                 end
               end
 
               STEP_CENTRE: begin
-                ref_code    <= fine_ref;
-                edge_low    <= fine_low;
-                edge_high   <= fine_high;
-                seen_low    <= fine_found;
-                walk_down   <= fine_down;
-                fails       <= fine_fails;
-                slicer_done <= fine_done;
-                state       <= (&fine_done) ? S_CENTRE : S_WALK;
+                ref_code    <= fine_ref_q;
+                edge_low    <= fine_low_q;
+                edge_high   <= fine_high_q;
+                seen_low    <= fine_found_q;
+                walk_down   <= fine_down_q;
+                fails       <= fine_fails_q;
+                slicer_done <= fine_done_q;
+                hold        <= CENTRE_WAIT;
+                state       <= (&fine_done_q) ? S_CENTRE : S_WALK;
               end
 
               default: // STEP_LOCK
@@ -661,52 +773,61 @@ module caylo_train #(
             endcase
           end
 
-        S_CENTRE: begin
-          for (int s = 0; s < 4; s++)
-            if (!centre_bad[s]) ref_code[s] <= centre[s];
-          if (step == STEP_TRIM) begin
-            untrimmable <= centre_bad;
-            if (centre_bad != '0) begin
-              flags[F_TRIM]    <= 1'b1;
-              flags[F_TIMEOUT] <= 1'b1;
-              state            <= S_FINISH;
-            end else begin
-              step         <= STEP_I;
-              code         <= '0;
-              target_i     <= '0;
-              sweep_phase  <= P_START;
-              sweep_fails  <= '0;
-              state        <= S_WALK;
-            end
+        S_CENTRE:
+          if (hold != '0) begin
+            hold <= hold - 3'd1;
           end else begin
-            untrimmable <= centre_bad;
-            if (centre_bad != '0 || centre_narrow != '0) begin
-              flags[F_CENTRE] <= 1'b1;
-              if (centre_bad != '0) flags[F_TIMEOUT] <= 1'b1;
-              state <= S_FINISH;
+            for (int s = 0; s < 4; s++)
+              if (!centre_bad[s]) ref_code[s] <= centre[s];
+            if (step == STEP_TRIM) begin
+              untrimmable <= centre_bad;
+              if (centre_bad != '0) begin
+                flags[F_TRIM]    <= 1'b1;
+                flags[F_TIMEOUT] <= 1'b1;
+                state            <= S_FINISH;
+              end else begin
+                step         <= STEP_I;
+                code         <= '0;
+                target_i     <= '0;
+                sweep_phase  <= P_START;
+                sweep_fails  <= '0;
+                state        <= S_WALK;
+              end
             end else begin
-              step        <= STEP_LOCK;
-              slip        <= '0;
-              phase       <= 1'b0;
-              lock_found  <= 1'b0;
-              tx_pattern  <= PAT_MARKER;
-              settle_long <= 1'b1;
-              state       <= S_WALK;
+              untrimmable <= centre_bad;
+              if (centre_bad != '0 || centre_narrow != '0) begin
+                flags[F_CENTRE] <= 1'b1;
+                if (centre_bad != '0) flags[F_TIMEOUT] <= 1'b1;
+                state <= S_FINISH;
+              end else begin
+                step        <= STEP_LOCK;
+                slip        <= '0;
+                phase       <= 1'b0;
+                lock_found  <= 1'b0;
+                tx_pattern  <= PAT_MARKER;
+                settle_long <= 1'b1;
+                state       <= S_WALK;
+              end
             end
           end
-        end
 
         S_RETURN: begin
-          // references also come back one step at a time
-          if (ref_code[scan_sel] < home_ref)      ref_code[scan_sel] <= ref_code[scan_sel] + 6'd1;
-          else if (ref_code[scan_sel] > home_ref) ref_code[scan_sel] <= ref_code[scan_sel] - 6'd1;
+          // References also come back one step at a time. A step is taken every third cycle, so
+          // the two-stage comparisons with the home code are fresh when they are used.
           if (scan_sel[0]) target_q <= home_delay;
           else             target_i <= home_delay;
-          if (ref_code[scan_sel] == home_ref && walk_idle
-              && (scan_sel[0] ? target_q : target_i) == home_delay) begin
-            scan_active <= 1'b0;
-            tx_override <= 1'b0;
-            state       <= S_IDLE;
+          if (hold != '0) begin
+            hold <= hold - 3'd1;
+          end else begin
+            hold <= 3'd2;
+            if (ref_below)      ref_code[scan_sel] <= scan_ref_increment;
+            else if (ref_above) ref_code[scan_sel] <= scan_ref_decrement;
+            if (!ref_below && !ref_above && walk_idle
+                && (scan_sel[0] ? target_q : target_i) == home_delay) begin
+              scan_active <= 1'b0;
+              tx_override <= 1'b0;
+              state       <= S_IDLE;
+            end
           end
         end
 
@@ -721,15 +842,19 @@ module caylo_train #(
 
       // STEP TIME-OUT
       if (step != step_seen) begin
-        step_seen  <= step;
-        step_timer <= '0;
+        step_seen    <= step;
+        step_timer   <= '0;
+        step_expired <= 1'b0;
       end else if (train_active && state != S_IDLE && state != S_FINISH) begin
-        if (step_timer == 14'(STEP_LIMIT)) begin
+        if (step_expired) begin
           flags[step - 3'd1] <= 1'b1;
           flags[F_TIMEOUT]   <= 1'b1;
           state              <= S_FINISH;
         end else begin
-          step_timer <= step_timer + 14'd1;
+          // the upper half takes its increment from a register, since it moves once in 128 cycles
+          if (&step_timer[6:0]) step_timer <= {step_timer_high, 7'd0};
+          else                  step_timer[6:0] <= step_timer[6:0] + 7'd1;
+          step_expired <= (step_timer == 14'(STEP_LIMIT - 1));
         end
       end
     end

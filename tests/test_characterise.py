@@ -329,3 +329,43 @@ def test_missing_netlist_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(".subckt rx_dac a\n.ends\n")
     with pytest.raises(ch.CharacteriseError, match="no netlist of"):
         ch.Characterisation(setting)
+
+
+# SHARED CHARACTERISATION
+def shared_setting(tmp_path, header_text):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(header_text)
+    netlist.write_text(".subckt x a\n.ends\n")
+    return spice.Setting(header, netlist, tmp_path, "tt", 0.7, {})
+
+
+def test_shared_characterisation_runs_once_for_the_same_inputs(tmp_path, monkeypatch):
+    figures = ch.load_figures(Path(__file__).parent / "cases" / "figures_tt.json")
+    calls = []
+
+    def fake(setting):
+        calls.append(setting.header.read_text())
+        return figures
+
+    monkeypatch.setattr(ch, "characterise", fake)
+    store = tmp_path / "store"
+    first = ch.characterise_shared(shared_setting(tmp_path / "a", ".param vdd=0.7\n"), store)
+    second = ch.characterise_shared(shared_setting(tmp_path / "b", ".param vdd=0.7\n"), store)
+    assert len(calls) == 1 and "shared_from" not in first.sources
+    assert second.sources["shared_from"].startswith(str(store))
+    assert np.array_equal(second.delay, figures.delay) and second.dac[28] == figures.dac[28]
+
+    # another corner's header is another characterisation
+    ch.characterise_shared(shared_setting(tmp_path / "c", ".param vdd=0.665\n"), store)
+    assert calls == [".param vdd=0.7\n", ".param vdd=0.665\n"]
+
+
+def test_shared_characterisation_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch, "characterise", lambda setting: pytest.fail("characterised again"))
+    setting = shared_setting(tmp_path / "a", ".param vdd=0.7\n")
+    folder = tmp_path / "store" / ch.inputs_key(setting)
+    folder.mkdir(parents=True)
+    (folder / "figures.json").write_text("{not json")
+    with pytest.raises(ch.FiguresError):
+        ch.characterise_shared(setting, tmp_path / "store")

@@ -183,3 +183,106 @@ def test_yosys_synthesises_the_slice(tmp_path):
     assert run.returncode == 0, run.stderr[-2000:]
     assert "ERROR" not in log
     assert "caylo_slice" in log and "cells" in log
+
+
+WORD_CHECK_BENCH = """
+module tb_word_check;
+  logic clk = 0, rst_n = 0, restart = 0, poly31 = POLY, valid = 0, checked;
+  logic [31:0] word = 0;
+  logic [5:0] errors;
+  logic [31:0] words [WORDS];
+  caylo_word_check check (.*);
+  always #1 clk = ~clk;
+  int cycle = 0;
+  always @(posedge clk) begin
+    cycle++;
+    if (checked) $display("checked %0d %0d", cycle, errors);
+  end
+  initial begin
+    $readmemh("words.hex", words);
+    #5 rst_n = 1;
+    foreach (words[n]) begin
+      @(negedge clk) valid = 1; word = words[n];
+      @(negedge clk) valid = 0;
+    end
+    repeat (4) @(negedge clk);
+    $finish;
+  end
+endmodule
+"""
+
+
+def check_words(folder, words, order=7):
+    (folder / "words.hex").write_text("".join(f"{word:08x}\n" for word in words))
+    bench = WORD_CHECK_BENCH.replace("POLY", str(int(order == 31))).replace("WORDS", str(len(words)))
+    output = simulate(folder, bench, "tb_word_check")
+    return [tuple(map(int, line.split()[1:])) for line in output.splitlines()
+            if line.startswith("checked ")]
+
+
+def prbs_words(order, count):
+    bits = prbs(order, 32 * count)
+    return [sum(int(bit) << k for k, bit in enumerate(bits[32 * n:32 * n + 32])) for n in range(count)]
+
+
+@pytest.mark.parametrize("order", [7, 31])
+def test_word_check_counts_each_error_once(tmp_path, order):
+    words = prbs_words(order, 12)
+    words[4] ^= 0x0000_0001
+    words[6] ^= 0x8001_0100
+    words[8] ^= 0xF0F0_0000
+    checks = check_words(tmp_path, words, order)
+    # the first word seeds, and every later word is reported a cycle after it is taken
+    assert [errors for _, errors in checks] == [0, 0, 0, 1, 0, 3, 0, 8, 0, 0, 0]
+    assert all(b[0] - a[0] == 2 for a, b in zip(checks, checks[1:]))
+
+
+def test_word_check_reseeds_after_more_than_8_errors(tmp_path):
+    words = prbs_words(7, 10)
+    words[3] ^= 0x0000_01FF
+    checks = check_words(tmp_path, words)
+    # nine errors drop the lock, so word 4 seeds and word 5 is the next one compared
+    assert [errors for _, errors in checks] == [0, 0, 9, 0, 0, 0, 0, 0]
+    assert checks[3][0] - checks[2][0] == 4
+
+
+SEED_BENCH = """
+module tb_seed;
+  logic clk_500 = 0, clk_1g = 0, rst_n = 0, middle = 0;
+  logic [15:0] data [0:3];
+  always #1 clk_1g = ~clk_1g;
+  always #2 clk_500 = ~clk_500;
+  always @(posedge clk_1g) middle <= rst_n ? ~middle : 1'b0;
+  for (genvar k = 0; k < 4; k++) begin : lanes
+    caylo_tx tx (.clk_500, .rst_500_n(rst_n), .clk_1g, .rst_1g_n(rst_n), .seed7(7'(3 * k)),
+                 .seed31(31'(3 * k) << 11), .middle, .pattern(PATTERN), .tx_data(data[k]));
+  end
+  initial begin
+    #9 rst_n = 1;
+    repeat (40) begin
+      @(negedge clk_1g);
+      $display("%h %h %h %h", data[0], data[1], data[2], data[3]);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("pattern, length, taps, start", [(0, 7, (7, 6), 0x7F), (1, 31, (31, 28), 0x7FFF_FFFF)])
+def test_each_lane_starts_its_pattern_from_its_own_seed(tmp_path, pattern, length, taps, start):
+    output = simulate(tmp_path, SEED_BENCH.replace("PATTERN", f"2'd{pattern}"), "tb_seed")
+    columns = list(zip(*(line.split() for line in output.splitlines() if len(line.split()) == 4)))
+    first_bits = []
+    for k, column in enumerate(columns):
+        bits = serial([int(word, 16) for word in column])
+        seed = start ^ ((3 * k) << (0 if length == 7 else 11))
+        state = [(seed >> bit) & 1 for bit in range(length)]        # oldest bit first
+        for _ in range(64):
+            state.append(state[-taps[0]] ^ state[-taps[1]])
+        expected = state[length:length + 64]
+        # the first word follows the zeros held in reset, at a word boundary
+        found = [offset for offset in range(0, len(bits) - 64, 16) if bits[offset:offset + 64] == expected]
+        assert found and all(bit == 0 for bit in bits[:found[0]]), f"lane {k}"
+        first_bits.append(tuple(expected))
+    assert len(set(first_bits)) == 4

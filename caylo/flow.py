@@ -1,0 +1,457 @@
+import argparse
+import json
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .bench import cpu_seconds, figure, note
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+PLATFORM = "asap7"
+THREADS = 2
+LANES = 16
+LANES_PER_ROW = 8
+LANE_GAP = 8.0               # um between lanes, for the slice's wires to the lane pins
+MIDDLE_CHANNEL = 30.0        # um between the rows, for the register block
+DIE_MARGIN = 5.0             # um from die to core, for the pins
+CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
+FIGURE_LINE = re.compile(r"^(\w+) = (-?[\d.]+)$")
+SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)$")
+DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
+SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.?$", re.MULTILINE)
+
+
+class FlowError(Exception):
+    pass
+
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not name the OpenROAD flow's folder")
+    return Path(home)
+
+
+@dataclass
+class Design:
+    """One run of the stock flow: the lane macro or the slice around it."""
+    name: str
+    tree: Path                # checkout whose rtl/ and flow/ the run reads
+    work: Path
+    variables: dict = field(default_factory=dict)
+
+    @property
+    def folder(self):
+        return self.tree / "flow" / ("lane" if self.name == "lane" else "")
+
+    @property
+    def config(self):
+        return self.folder / "config.mk"
+
+    @property
+    def sdc(self):
+        return self.folder / "constraint.sdc"
+
+    @property
+    def results(self):
+        return self.work / "results" / PLATFORM / self.nickname / "base"
+
+    @property
+    def reports(self):
+        return self.work / "reports" / PLATFORM / self.nickname / "base"
+
+    @property
+    def nickname(self):
+        return "caylo_lane" if self.name == "lane" else "caylo"
+
+    def make(self, home, threads, *targets):
+        settings = {"DESIGN_CONFIG": self.config, "WORK_HOME": self.work, "CAYLO_RTL": self.tree / "rtl",
+                    "CAYLO_FLOW": self.tree / "flow", "NUM_CORES": threads, **self.variables}
+        return ["make", "-C", str(home), *(f"{key}={value}" for key, value in settings.items()), *targets]
+
+
+def run(command, log, env=None):
+    with open(log, "w") as out:
+        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env)
+    if done.returncode:
+        tail = Path(log).read_text().splitlines()[-15:]
+        raise FlowError(f"{shlex.join(str(c) for c in command[:3])} ... failed ({done.returncode}); "
+                        f"end of {log}:\n" + "\n".join(tail))
+
+
+def platform_libraries(home, design):
+    """The Liberty files of each corner, as the flow's platform lists them."""
+    libraries = {}
+    for corner, variable in CORNERS.items():
+        done = subprocess.run(design.make(home, 1, f"print-{variable}") + ["-s"], capture_output=True, text=True)
+        found = re.search(rf"^{variable}: (.+)$", done.stdout, re.MULTILINE)
+        if done.returncode or not found:
+            raise FlowError(f"the flow does not list {variable}: {done.stderr.strip()[-300:]}")
+        libraries[corner] = found.group(1).split()
+    return libraries
+
+
+def macro_size(lef):
+    """Width and height in um of the macro in a LEF abstract."""
+    if not lef.is_file():
+        raise FlowError(f"the lane has no abstract ({lef})")
+    found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef.read_text(), re.MULTILINE)
+    if not found:
+        raise FlowError(f"{lef}: no SIZE")
+    return float(found.group(1)), float(found.group(2))
+
+
+def slice_die(width, height):
+    """Die and core of the slice: two rows of eight lanes with a middle channel for the registers."""
+    core_width = LANES_PER_ROW * (width + LANE_GAP) + LANE_GAP
+    core_height = 2 * (height + LANE_GAP) + MIDDLE_CHANNEL
+    core = (DIE_MARGIN, DIE_MARGIN, DIE_MARGIN + core_width, DIE_MARGIN + core_height)
+    die = (0, 0, core[2] + DIE_MARGIN, core[3] + DIE_MARGIN)
+    return " ".join(f"{value:.2f}" for value in die), " ".join(f"{value:.2f}" for value in core)
+
+
+# REPORTS
+def constraint_gaps(text):
+    """What check_setup found missing in the constraints: unclocked registers, unconstrained
+    endpoints, loops and the like, one line each."""
+    if "constraints checked" not in text:
+        raise FlowError("the constraint check did not finish")
+    return [f"{count} {what}" for count, what in SETUP_WARNING.findall(text)]
+
+
+def parse_report(text, corner):
+    """Worst setup and hold slack (ps) and the figures that report.tcl prints."""
+    slack, values = {}, {}
+    for line in text.splitlines():
+        line = line.strip()
+        if found := SLACK_LINE.match(line):
+            try:
+                value = float(found.group(2))
+            except ValueError:
+                value = math.nan
+            # no constrained path gives an infinite slack, which is no figure
+            if not math.isfinite(value):
+                raise FlowError(f"{corner}: slack is not a number: {line!r}")
+            slack[found.group(1)] = value
+        elif found := FIGURE_LINE.match(line):
+            values[found.group(1)] = float(found.group(2))
+    missing = [kind for kind in ("max", "min") if kind not in slack]
+    missing += [name for name in ("cells", "cell_area_um2", "core_area_um2") if name not in values]
+    if missing:
+        raise FlowError(f"{corner}: the report has no {', '.join(missing)}")
+    return slack, values
+
+
+def count_violations(drc_report):
+    if not drc_report.is_file():
+        raise FlowError(f"the router wrote no violation report ({drc_report})")
+    return len(DRC_ENTRY.findall(drc_report.read_text()))
+
+
+def worst_slacks(reports):
+    """Worst setup and hold slack in ns over the corners, with the corner that sets each."""
+    setup = min(((slack["max"], corner) for corner, (slack, _) in reports.items()), key=lambda item: item[0])
+    hold = min(((slack["min"], corner) for corner, (slack, _) in reports.items()), key=lambda item: item[0])
+    return (setup[0] / 1000, setup[1]), (hold[0] / 1000, hold[1])
+
+
+# FLOW
+def check_constraints(design, libraries):
+    """Stops before placement when the constraints leave part of the netlist untimed."""
+    log = design.work / "constraints.log"
+    env = dict(os.environ, RESULTS=str(design.results), SDC=str(design.sdc), LIBS=" ".join(libraries))
+    run(["openroad", "-exit", "-no_init", "-threads", "1", str(design.tree / "flow" / "constraints.tcl")], log,
+        env=env)
+    gaps = constraint_gaps(log.read_text())
+    if gaps:
+        raise FlowError(f"the constraints leave parts of the {design.name} untimed: " + "; ".join(gaps))
+
+
+def harden(design, home, threads, libraries):
+    design.work.mkdir(parents=True, exist_ok=True)
+    run(design.make(home, threads, "synth"), design.work / "synth.log")
+    check_constraints(design, libraries["slow"])
+    run(design.make(home, threads, "finish"), design.work / "flow.log")
+    for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
+        if not (design.results / name).is_file():
+            raise FlowError(f"the {design.name} flow wrote no {name}")
+
+
+def corner_reports(design, libraries):
+    reports = {}
+    for corner, corner_libraries in libraries.items():
+        log = design.work / f"report_{corner}.log"
+        env = dict(os.environ, RESULTS=str(design.results), SDC=str(design.sdc), LIBS=" ".join(corner_libraries))
+        run(["openroad", "-exit", "-no_init", "-threads", "1", str(design.tree / "flow" / "report.tcl")], log,
+            env=env)
+        slack, values = parse_report(log.read_text(), f"{design.name} {corner}")
+        note(f"{design.name} at {corner}: worst setup slack {slack['max']:.1f} ps, hold {slack['min']:.1f} ps")
+        reports[f"{design.name} {corner}"] = (slack, values)
+    return reports
+
+
+def flow_run(tree, work, threads, lane_only=False):
+    """The lane macro and the slice around it through the stock flow; the figures and the notes.
+    With lane_only the run stops after the lane, whose slack bounds the slice's from above."""
+    home = flow_home()
+    notes = []
+
+    # LANE MACRO
+    lane = Design("lane", tree, work / "lane")
+    libraries = platform_libraries(home, lane)
+    harden(lane, home, threads, libraries)
+    run(lane.make(home, threads, "generate_abstract"), lane.work / "abstract.log")
+    views = {"CAYLO_LANE_LEF": lane.results / "caylo_lane.lef",
+             "CAYLO_LANE_SLOW": lane.results / "caylo_lane_slow.lib",
+             "CAYLO_LANE_FAST": lane.results / "caylo_lane_fast.lib",
+             "CAYLO_LANE_GDS": lane.results / "6_final.gds"}
+    for path in views.values():
+        if not path.is_file():
+            raise FlowError(f"the lane's abstract has no {path.name}")
+
+    if lane_only:
+        reports = corner_reports(lane, libraries)
+        (setup, setup_at), (hold, hold_at) = worst_slacks(reports)
+        figures = {"setup_slack_ns": setup, "hold_slack_ns": hold,
+                   "route_violations": count_violations(lane.reports / "5_route_drc.rpt")}
+        return figures, [f"the lane alone: setup set by the {setup_at} corner, hold by the {hold_at} corner"]
+
+    # SLICE
+    die, core = slice_die(*macro_size(views["CAYLO_LANE_LEF"]))
+    top = Design("slice", tree, work / "slice", {**views, "DIE_AREA": die, "CORE_AREA": core,
+                                                 "CAYLO_LANE_GAP": LANE_GAP})
+    top_libraries = {"slow": libraries["slow"] + [str(views["CAYLO_LANE_SLOW"])],
+                     "fast": libraries["fast"] + [str(views["CAYLO_LANE_FAST"])]}
+    harden(top, home, threads, top_libraries)
+
+    # FIGURES
+    reports = corner_reports(lane, libraries)
+    reports.update(corner_reports(top, top_libraries))
+    (setup, setup_at), (hold, hold_at) = worst_slacks(reports)
+    lane_violations = count_violations(lane.reports / "5_route_drc.rpt")
+    top_violations = count_violations(top.reports / "5_route_drc.rpt")
+    lane_size, top_size = reports["lane slow"][1], reports["slice slow"][1]
+    figures = {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": lane_violations + top_violations,
+               "cells": LANES * lane_size["cells"] + top_size["cells"],
+               "cell_area_um2": LANES * lane_size["cell_area_um2"] + top_size["cell_area_um2"],
+               "core_area_um2": top_size["core_area_um2"],
+               "lane_core_area_um2": lane_size["core_area_um2"], "lane_cells": lane_size["cells"],
+               "slice_level_cells": top_size["cells"],
+               "lane_violations": lane_violations, "slice_violations": top_violations}
+    for where, (slack, _) in reports.items():
+        figures[f"{where.replace(' ', '_')}_setup_ps"] = slack["max"]
+        figures[f"{where.replace(' ', '_')}_hold_ps"] = slack["min"]
+    notes.append(f"setup set by the {setup_at} corner, hold by the {hold_at} corner")
+    return figures, notes
+
+
+def patched_tree(patch, folder):
+    """A copy of the checkout, tracked and new files, with a planted fault applied."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    listed = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
+                            capture_output=True, check=True).stdout
+    for name in filter(None, listed.decode().split("\0")):
+        target = folder / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target)
+    done = subprocess.run(["patch", "-p1", "-i", str(Path(patch).resolve())], cwd=folder, capture_output=True,
+                          text=True)
+    if done.returncode:
+        raise FlowError(f"{patch} does not apply: {done.stdout.strip()} {done.stderr.strip()}")
+    return folder
+
+
+def plot(work, png):
+    """The routed layout of a finished run as a small PNG, drawn by KLayout."""
+    gds = Path(work) / "slice" / "results" / PLATFORM / "caylo" / "base" / "6_final.gds"
+    if not gds.is_file():
+        raise FlowError(f"no routed layout in {work}")
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        raise FlowError("PYTHON_EXE does not name a Python with klayout")
+    layers = flow_home() / "platforms" / PLATFORM / "KLayout" / "asap7.lyp"
+    run([python, str(FLOW / "layout_png.py"), str(gds), str(layers), str(png)], work / "plot.log")
+
+
+# RECORD
+RECORD = ROOT / "doc" / "flow.md"
+RUNS = ROOT / "build" / "flow"
+FAULT = "tests/faults/flow_crossing_bound_ns.patch"
+ROWS = {"flow_setup_slack": "setup_slack_ns", "flow_hold_slack": "hold_slack_ns",
+        "flow_violations": "route_violations"}
+
+
+def checkout_commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changes = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain", "rtl", "flow"], cwd=ROOT,
+                             capture_output=True, text=True)
+    if done.returncode or changes.returncode or not done.stdout.strip():
+        raise FlowError("git gives no commit for the checkout")
+    return done.stdout.strip() + ("" if not changes.stdout.strip() else " with changes to rtl/ or flow/")
+
+
+def save_run(work, result):
+    (work / "run.json").write_text(json.dumps(result, indent=1) + "\n")
+
+
+def load_run(work):
+    path = Path(work) / "run.json"
+    try:
+        result = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise FlowError(f"{path}: {error}") from None
+    for key in ("commit", "patch", "threads", "cpu_s", "figures", "notes", "error"):
+        if key not in result:
+            raise FlowError(f"{path}: no {key}")
+    if not result["error"]:
+        missing = [name for name in ROWS.values() if name not in result["figures"]]
+        if missing:
+            raise FlowError(f"{path}: no {', '.join(missing)}")
+    return result
+
+
+def flow_limits():
+    limits = tomllib.loads((ROOT / "signoff" / "caylo.limits.toml").read_text())
+    found = {spec["name"]: spec for spec in limits.get("spec", []) if spec["name"] in ROWS}
+    if set(found) != set(ROWS):
+        raise FlowError(f"the limits lack the rows {sorted(set(ROWS) - set(found))}")
+    return found
+
+
+def within(spec, value):
+    return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    return " and ".join(([f"≥ {spec['min']:g}{unit}"] if "min" in spec else [])
+                        + ([f"≤ {spec['max']:g}{unit}"] if "max" in spec else []))
+
+
+def record_text(clean, fault):
+    limits = flow_limits()
+    lines = ["# Slice logic through the stock flow",
+             "",
+             "Written by `python -m caylo.flow record` (`make flow`) from the runs in `build/flow`. Do not edit by "
+             "hand.",
+             "",
+             "The slice logic goes through the kit's stock OpenROAD flow in two levels. One lane (`caylo_lane`) "
+             "is synthesised, placed, routed and abstracted once, and the slice (`caylo_slice`) places sixteen "
+             "copies of it in two rows of eight around the register block and routes the whole. Each level is "
+             "timed alone at the kit's slow and fast libraries, with the 5 % derate of its constraints, after "
+             "extraction. Every figure below comes from the routed layout.",
+             "",
+             f"The flow does not run in CI. The clean run below took {clean['cpu_s'] / 3600:.1f} CPU hours, most of "
+             "it in the detailed router's pin access and first pass over the asap7 cells, which would not fit "
+             "beside the lane's benches in CI's budget of 3 CPU hours. The flow rows stand in `signoff/pending` "
+             "with the figures below.",
+             "",
+             "## Runs",
+             ""]
+    runs = [("clean", clean)] + ([("fault", fault)] if fault else [])
+    lines += ["| Run | Commit | Planted fault | Threads | CPU (s) | Result |", "|---|---|---|---|---|---|"]
+    for name, result in runs:
+        outcome = f"failed: {result['error']}" if result["error"] else "finished"
+        lines.append(f"| {name} | {result['commit']} | {result['patch'] or 'none'} | {result['threads']} | "
+                     f"{result['cpu_s']:.0f} | {outcome} |")
+    if clean["error"]:
+        raise FlowError(f"the clean run failed: {clean['error']}")
+    figures = clean["figures"]
+    lines += ["", "## Rows", "", "| Row | Figure | Value | Limit | Result |", "|---|---|---|---|---|"]
+    for row, name in ROWS.items():
+        spec = limits[row]
+        value = figures[name]
+        lines.append(f"| `{row}` | `flow.{name}` | {value:.4g} | {limit_text(spec)} | "
+                     f"{'met' if within(spec, value) else '**not met**'} |")
+    lines += ["", "## Size", "", "| Figure | Value |", "|---|---|",
+              f"| Standard cells in the slice, sixteen lanes included | {figures['cells']:.0f} |",
+              f"| Cell area (µm²) | {figures['cell_area_um2']:.0f} |",
+              f"| Core area of the slice (µm²) | {figures['core_area_um2']:.0f} |",
+              f"| Cells of one lane / of the slice level | {figures['lane_cells']:.0f} / "
+              f"{figures['slice_level_cells']:.0f} |",
+              f"| Core area of one lane (µm²) | {figures['lane_core_area_um2']:.0f} |",
+              f"| Routing violations in the lane / at the slice level | {figures['lane_violations']:.0f} / "
+              f"{figures['slice_violations']:.0f} |",
+              "", "## Slack by level and corner", "",
+              "| Level | Corner | Worst setup slack (ps) | Worst hold slack (ps) |", "|---|---|---|---|"]
+    for level in ("lane", "slice"):
+        for corner in CORNERS:
+            lines.append(f"| {level} | {corner} | {figures[f'{level}_{corner}_setup_ps']:.1f} | "
+                         f"{figures[f'{level}_{corner}_hold_ps']:.1f} |")
+    lines += ["", *[f"- {note}" for note in clean["notes"]], "", "## Planted fault", ""]
+    if not fault:
+        lines.append("The planted fault was not run.")
+    elif fault["error"]:
+        lines.append(f"`{fault['patch']}` was not caught: the flow failed ({fault['error']}).")
+    else:
+        spec = limits["flow_setup_slack"]
+        caught = not within(spec, fault["figures"]["setup_slack_ns"])
+        where = "of the lane, where the run stopped," if fault.get("lane_only") else "of the slice"
+        lines.append(f"With `{fault['patch']}` applied to a copy, the worst setup slack {where} was "
+                     f"{fault['figures']['setup_slack_ns']:.4g} ns, so the row `flow_setup_slack` "
+                     f"{'caught it' if caught else 'did not catch it'}.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m caylo.flow")
+    commands = parser.add_subparsers(dest="command", required=True)
+    flow = commands.add_parser("run", help="run the flow and keep its figures in the work folder")
+    flow.add_argument("--work", default=str(RUNS / "clean"))
+    flow.add_argument("--threads", type=int, default=THREADS)
+    flow.add_argument("--patch", help="plant this fault in a copy of the checkout first")
+    flow.add_argument("--lane-only", action="store_true", help="stop after the lane macro")
+    record = commands.add_parser("record", help="write the record from the runs, running nothing")
+    record.add_argument("--runs", default=str(RUNS))
+    record.add_argument("--write", default=str(RECORD))
+    record.add_argument("--plot", metavar="PNG", help="also draw the clean run's routed slice")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "record":
+            clean = load_run(Path(args.runs) / "clean")
+            fault_folder = Path(args.runs) / "fault"
+            fault = load_run(fault_folder) if (fault_folder / "run.json").exists() else None
+            text = record_text(clean, fault)
+            Path(args.write).write_text(text)
+            if args.plot:
+                plot(Path(args.runs) / "clean", Path(args.plot).resolve())
+            print(f"written to {args.write}")
+            return 0
+
+        work = Path(args.work).resolve()
+        work.mkdir(parents=True, exist_ok=True)
+        result = {"commit": checkout_commit(), "patch": args.patch, "threads": args.threads, "figures": {},
+                  "notes": [], "error": "", "lane_only": args.lane_only}
+        try:
+            tree = patched_tree(args.patch, work / "tree") if args.patch else ROOT
+            result["figures"], result["notes"] = flow_run(tree, work, args.threads, args.lane_only)
+        except FlowError as error:
+            result["error"] = str(error).splitlines()[0]
+            raise
+        finally:
+            result["cpu_s"] = cpu_seconds()
+            save_run(work, result)
+        for note_text in result["notes"]:
+            note(note_text)
+        for name, value in result["figures"].items():
+            if name in (*ROWS.values(), "cells", "cell_area_um2", "core_area_um2"):
+                figure(name, value)
+        figure("cpu_s", result["cpu_s"])
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+# Slice logic of CAYLO through the stock OpenROAD flow on asap7: the register block and sixteen copies
+# of the lane macro that flow/lane/config.mk hardens. caylo/flow.py sets CAYLO_RTL, CAYLO_FLOW, the
+# lane's views (CAYLO_LANE_*) and the die, which follows from the lane's size.
+
+export PLATFORM        = asap7
+export DESIGN_NAME     = caylo_slice
+export DESIGN_NICKNAME = caylo
+
+export VERILOG_FILES      = $(sort $(wildcard $(CAYLO_RTL)/*.sv))
+export SDC_FILE           = $(CAYLO_FLOW)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# LANE MACRO
+export ADDITIONAL_LEFS = $(CAYLO_LANE_LEF)
+export ADDITIONAL_LIBS = $(CAYLO_LANE_SLOW)
+export ADDITIONAL_GDS  = $(CAYLO_LANE_GDS)
+export MACRO_PLACEMENT_TCL = $(CAYLO_FLOW)/macros.tcl
+export CAYLO_LANE_GAP
+export MACRO_PLACE_HALO    = 2 2
+export PDN_TCL             = $(PLATFORM_DIR)/openRoad/pdn/BLOCKS_grid_strategy.tcl
+
+# CORNERS
+# Synthesis maps on the slow library; placement, the clock tree and routing repair both corners.
+export CORNER            = WC
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES) $(CAYLO_LANE_SLOW)
+export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES) $(CAYLO_LANE_FAST)
+export HOLD_SLACK_MARGIN = 10
+
+# FLOORPLAN
+export PLACE_DENSITY = 0.50
+
+# RUN TIME
+export ABC_AREA                = 1
+export REMOVE_ABC_BUFFERS      = 1
+export GPL_TIMING_DRIVEN       = 0
+export GPL_ROUTABILITY_DRIVEN  = 0
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP          = 1
+export TNS_END_PERCENT         = 5
+export SKIP_REPORT_METRICS     = 1
+# the router reuses the pin access that global routing made, which is a third of its time on asap7
+export DETAILED_ROUTE_ARGS     = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

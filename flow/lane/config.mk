@@ -1,0 +1,37 @@
+# One lane of the slice logic, hardened once as a macro. caylo/flow.py sets CAYLO_RTL and CAYLO_FLOW.
+
+export PLATFORM        = asap7
+export DESIGN_NAME     = caylo_lane
+export DESIGN_NICKNAME = caylo_lane
+
+export VERILOG_FILES      = $(sort $(wildcard $(CAYLO_RTL)/*.sv))
+export SDC_FILE           = $(CAYLO_FLOW)/lane/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+export CORNER            = WC
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 10
+
+# FLOORPLAN
+export CORE_UTILIZATION = 50
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY    = 0.60
+export PLACE_PINS_ARGS  = -min_distance 1 -min_distance_in_tracks
+# M6 and above belong to the slice, whose M6 straps cross the lane onto its M5 straps
+export PDN_TCL           = $(CAYLO_FLOW)/lane/pdn.tcl
+export MAX_ROUTING_LAYER = M5
+
+# RUN TIME
+export ABC_AREA                = 1
+export REMOVE_ABC_BUFFERS      = 1
+export GPL_TIMING_DRIVEN       = 0
+export GPL_ROUTABILITY_DRIVEN  = 0
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP          = 1
+export TNS_END_PERCENT         = 5
+export SKIP_REPORT_METRICS     = 1
+# the router reuses the pin access that global routing made, which is a third of its time on asap7
+export DETAILED_ROUTE_ARGS     = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

@@ -1,0 +1,154 @@
+import subprocess
+
+import pytest
+
+from caylo import flow
+from caylo.flow import FlowError
+
+REPORT = """OpenROAD 26Q2
+[WARNING STA-1212] something the libraries say
+worst slack max {setup}
+worst slack min {hold}
+tns max -0.0000
+max slew
+
+Pin                                    Limit    Slew   Slack
+cells = 131502
+cell_area_um2 = 21876.5
+core_area_um2 = 44120.3
+"""
+
+
+def report(setup="152.40", hold="8.10"):
+    return REPORT.format(setup=setup, hold=hold)
+
+
+# REPORTS
+def test_report_gives_slack_in_ps_and_the_size():
+    slack, values = flow.parse_report(report(), "slow")
+    assert slack == {"max": 152.4, "min": 8.1}
+    assert values == {"cells": 131502, "cell_area_um2": 21876.5, "core_area_um2": 44120.3}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_slack_is_the_least_of_the_corners_in_either_order(order):
+    reports = {"slow": ({"max": 152.4, "min": 31.0}, {}), "fast": ({"max": 512.0, "min": -4.5}, {})}
+    reports = dict(list(reports.items())[::order])
+    (setup, setup_corner), (hold, hold_corner) = flow.worst_slacks(reports)
+    assert setup == pytest.approx(0.1524) and setup_corner == "slow"
+    assert hold == pytest.approx(-0.0045) and hold_corner == "fast"
+
+
+@pytest.mark.parametrize("text", [
+    report().replace("worst slack min 8.10\n", ""),
+    report().replace("cells = 131502\n", ""),
+    report(setup="INF"),
+    "",
+])
+def test_report_without_a_figure_fails(text):
+    with pytest.raises(FlowError):
+        flow.parse_report(text, "fast")
+
+
+def test_constraint_gaps_are_listed():
+    text = ("Warning: There are 3064 unclocked register/latch pins.\n  lanes[10].lane_logic.rx.ack/CLK\n"
+            "Warning: There are 3072 unconstrained endpoints.\n  lanes[10].x/D\nconstraints checked\n")
+    assert flow.constraint_gaps(text) == ["3064 unclocked register/latch pins", "3072 unconstrained endpoints"]
+    assert flow.constraint_gaps("[INFO] read\nconstraints checked\n") == []
+    with pytest.raises(FlowError):
+        flow.constraint_gaps("Warning: There is 1 combinational loop in the design.\n")
+
+
+def test_violations_are_counted_from_the_router_report(tmp_path):
+    drc = tmp_path / "5_route_drc.rpt"
+    drc.write_text("violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer M2\n"
+                   "violation type: Metal Spacing\n\tsrcs: net3\n\tbbox = ( 5, 6 ) - ( 7, 8 ) on Layer M3\n")
+    assert flow.count_violations(drc) == 2
+    drc.write_text("")
+    assert flow.count_violations(drc) == 0
+    with pytest.raises(FlowError):
+        flow.count_violations(tmp_path / "missing.rpt")
+
+
+# RECORD
+def run_result(setup=0.0875, hold=0.0112, violations=0, error="", patch=None):
+    figures = {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": violations, "cells": 1000,
+               "cell_area_um2": 100.0, "core_area_um2": 300.0, "lane_core_area_um2": 20.0, "lane_cells": 50,
+               "slice_level_cells": 200, "lane_violations": violations, "slice_violations": 0}
+    for level in ("lane", "slice"):
+        for corner in ("slow", "fast"):
+            figures[f"{level}_{corner}_setup_ps"] = setup * 1000
+            figures[f"{level}_{corner}_hold_ps"] = hold * 1000
+    return {"commit": "abc1234", "patch": patch, "threads": 2, "cpu_s": 3600.0,
+            "figures": {} if error else figures, "notes": [], "error": error}
+
+
+def test_record_judges_each_row_in_both_directions():
+    text = flow.record_text(run_result(), None)
+    assert "| `flow_setup_slack` | `flow.setup_slack_ns` | 0.0875 | ≥ 0 ns | met |" in text
+    assert "| `flow_violations` | `flow.route_violations` | 0 | ≤ 0 | met |" in text
+    text = flow.record_text(run_result(setup=-0.02, hold=0.004, violations=3), None)
+    assert "| `flow_setup_slack` | `flow.setup_slack_ns` | -0.02 | ≥ 0 ns | **not met** |" in text
+    assert "| `flow_hold_slack` | `flow.hold_slack_ns` | 0.004 | ≥ 0 ns | met |" in text
+    assert "| `flow_violations` | `flow.route_violations` | 3 | ≤ 0 | **not met** |" in text
+    assert "The planted fault was not run." in text
+
+
+def test_record_tells_whether_the_fault_was_caught():
+    patch = "tests/faults/flow_crossing_bound_ns.patch"
+    caught = flow.record_text(run_result(), run_result(setup=-0.4, patch=patch))
+    assert "worst setup slack of the slice was -0.4 ns, so the row `flow_setup_slack` caught it." in caught
+    lane_only = flow.record_text(run_result(), dict(run_result(setup=-0.4, patch=patch), lane_only=True))
+    assert "worst setup slack of the lane, where the run stopped, was -0.4 ns" in lane_only
+    missed = flow.record_text(run_result(), run_result(setup=0.05, patch=patch))
+    assert "did not catch it" in missed
+    crashed = flow.record_text(run_result(), run_result(error="the lane flow wrote no 6_final.odb", patch=patch))
+    assert "was not caught: the flow failed" in crashed
+
+
+def test_record_of_a_failed_clean_run_fails():
+    with pytest.raises(FlowError):
+        flow.record_text(run_result(error="synthesis failed"), None)
+
+
+def test_saved_run_without_a_key_fails(tmp_path):
+    result = run_result()
+    flow.save_run(tmp_path, result)
+    assert flow.load_run(tmp_path)["figures"]["setup_slack_ns"] == 0.0875
+    del result["figures"]["hold_slack_ns"]
+    flow.save_run(tmp_path, result)
+    with pytest.raises(FlowError):
+        flow.load_run(tmp_path)
+    (tmp_path / "run.json").write_text("{")
+    with pytest.raises(FlowError):
+        flow.load_run(tmp_path)
+
+
+def test_die_holds_two_rows_of_eight_lanes():
+    die, core = flow.slice_die(40.0, 50.0)
+    x0, y0, x1, y1 = (float(value) for value in core.split())
+    assert x1 - x0 == pytest.approx(8 * (40.0 + flow.LANE_GAP) + flow.LANE_GAP)
+    assert y1 - y0 == pytest.approx(2 * (50.0 + flow.LANE_GAP) + flow.MIDDLE_CHANNEL)
+    assert die.split()[2] == f"{x1 + flow.DIE_MARGIN:.2f}"
+
+
+def test_macro_size_is_read_from_the_abstract(tmp_path):
+    lef = tmp_path / "caylo_lane.lef"
+    lef.write_text("MACRO caylo_lane\n  CLASS BLOCK ;\n  SIZE 46.656 BY 45.36 ;\nEND caylo_lane\n")
+    assert flow.macro_size(lef) == (46.656, 45.36)
+    lef.write_text("MACRO caylo_lane\nEND caylo_lane\n")
+    with pytest.raises(FlowError):
+        flow.macro_size(lef)
+
+
+def test_planted_fault_applies_to_the_lane_constraints(tmp_path):
+    root = flow.ROOT
+    (tmp_path / "flow" / "lane").mkdir(parents=True)
+    sdc = tmp_path / "flow" / "lane" / "constraint.sdc"
+    sdc.write_text((root / "flow" / "lane" / "constraint.sdc").read_text())
+    patch = (root / flow.FAULT).read_text()
+    assert patch.splitlines()[0].startswith("Deliberate test bug")
+    done = subprocess.run(["patch", "-p1"], input=patch, cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "set crossing_bound 1.0\n" in sdc.read_text()
+    assert "set crossing_bound 1000\n" in (root / "flow" / "lane" / "constraint.sdc").read_text()

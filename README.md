@@ -300,7 +300,9 @@ Further targets:
 
 | Command | What it does |
 |---|---|
-| `make bist LANE=5 CORNER=tt` | trains the slice on the model at the corner's committed block figures, checks PRBS31 on every lane, scans the margin map of one lane, prints the training result, the error count and the map, and writes `doc/bist_training.png` and `doc/bist_margin.png` |
+| `make bist LANE=5 CORNER=tt` | trains the slice on the model at the corner's committed block figures, checks PRBS31 on every lane, scans the margin map of one lane, prints the training result, the error count and the map, and writes `doc/bist_training.png`, `doc/bist_margin.png` and the record `doc/records/bist_tt.md` |
+| `make flow` | hardens one lane of the slice logic with the kit's stock OpenROAD flow, places sixteen copies around the register block and routes the slice, then repeats the run with the planted constraint fault, and writes `doc/flow.md` and `doc/layout.png` (`FLOW_THREADS` threads, all cores by default; about an hour of CPU a run) |
+| `make datasheet` | writes `doc/datasheet.md` from the committed records: the sign-off run (`doc/records/signoff_run.md`, written by `python -m caylo.records signoff` after a sign-off run), `make lane-all`, `make wireload`, `make crossings`, `make bist` and `make flow`; it fails on a missing or garbled record |
 | `make lane-all` | runs the lane bench at tt, ss and ff, each at −40 °C and 125 °C with the corner's supply and passives, through one `signoff sim` on as many cores as the machine has, and writes the results, failures included, to `doc/lane_all.md` (about 100 CPU minutes) |
 | `make wireload` | runs the eye and slicer benches at tt, ss and ff with every wire load doubled (`cwire` = 0.3 fF, the clock trunk's wire capacitance with it) and writes `doc/wireload.md` (about 25 CPU minutes) |
 | `make crossings` | runs each block's own bench at the four crossed corners and writes `doc/crossings.md` (about an hour of CPU) |
@@ -383,7 +385,8 @@ The slice logic (`rtl/caylo_slice.sv`) has a synchronous register port on the 1 
 | `benches` | block testbenches (plain ngspice decks), the cocotb logic bench (`benches/logic`) and the Icarus reset test (`benches/reset`) |
 | `caylo` | netlisting, channel, block characterisation, link model, co-simulation, lane deck, benches and measurements |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
-| `doc` | design review, failure notes, plots, and the records of `make lane-all`, `make wireload` and `make crossings` (`lane_all.md`, `wireload.md`, `crossings.md`), each written by its generator |
+| `flow` | the OpenROAD flow's configuration and constraints for the lane macro (`flow/lane`) and the slice, with the scripts that check the constraints and report slack and size |
+| `doc` | the datasheet, design review, failure notes, plots, and the records of `make lane-all`, `make wireload`, `make crossings` and `make flow` (`lane_all.md`, `wireload.md`, `crossings.md`, `flow.md`), of `make bist` and of the sign-off run (`doc/records`), each written by its generator |
 | `tests` | pytest tests; inputs written by the project in `tests/cases`, among them the block figures of each corner written by `python -m caylo.characterise --corner X --write tests/cases/figures_X.json`; planted faults in `tests/faults` |
 
 The channel is the project's own RLGC model, generated with `python -m caylo.channel`, which writes

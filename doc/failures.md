@@ -218,3 +218,62 @@ Each entry is a failure met while designing, with its cause and the fix.
   as 300 kΩ, left gaps of 14 mV in the DAC but moved the worst residual offset only to 8.7, 8.2 and
   7.1 mV at tt, ss and ff, too close to the 8 mV limit to be a sure catch. The second circuit fault
   is the transmit driver taking its phases in the reverse rotation, which closes the eye at ss.
+
+## Slice logic timing
+
+The placed slice missed 1 GHz at the slow corner (0.63 V, 100 °C, slow NLDM libraries) before any
+timing repair. We found four causes, and the RTL now closes before placement.
+
+- The training sequencer computed the reference centre in one clk_1g cycle: edge widths, their sum,
+  a multiply by 43, the half opening, the centre and the state decision, about 60 cells (−2476 ps).
+  The eye-centre search and the delay sweep (estimate, distance to the I code) were nearly as long.
+  These cones are now registered pipelines, six stages for the centre and four for the sweep,
+  that refill from the sequencer's own registers while it waits for them in S_CENTRE and in a new
+  S_DECIDE state. A measurement takes 5 to 7 cycles more.
+- The window results of the receive engine went straight from the rx_clk domain into that logic
+  and missed the one-period crossing bound by 1211 ps. The receive port now captures them on clk_1g
+  at the handshake, as it already did for the error counters.
+- The whole-word check compared 32 bits, counted the errors and decided the lock in one rx_clk
+  cycle (−530 ps). The expected word is now registered ahead, the byte counts are registered with
+  the word, and their sum and the lock decision follow a cycle later, still ahead of the next word.
+  The error and word counters follow CHECK and the snapshot one cycle late as well, so they count
+  exactly the words they counted before. A word request runs one cycle longer for the same reason.
+- The clk_1g reset synchroniser of the slice reached every lane through 15 buffers (recovery
+  −784 ps). Each lane now releases its own clk_1g and clk_500 resets from the raw reset, and the
+  slice's synchronisers serve only the slice's own flops and the register block.
+
+Icarus miscounts `$countones` of a part-select indexed by a loop variable, which the first
+pipelined word check ran into. Each byte count is now a separate elaborated instance.
+
+Worst setup slack at the slow corner (ps), synthesis netlist without wires:
+
+| Path group | Lane before | Lane after | Slice before | Slice after |
+|---|---|---|---|---|
+| clk_1g | −1941 | +271 | −1909 | +198 |
+| clk_500 | +530 | +444 | +498 | +495 |
+| rx_clk (worst lane) | −492 | +217 | −411 | +158 |
+| rx_clk and clk_1g crossings | −649 | +602 | −784 | +536 |
+
+The slice netlist varies by about 40 ps from one synthesis to the next, and its worst rx_clk path
+is the lock decision of one lane. After placement without repair, with estimated wire parasitics,
+the lane keeps +76 ps on clk_1g, +52 ps on rx_clk and +480 ps of recovery on its local reset nets,
+so the flow's timing repair still has work to do on the sequencer's state decode and the counters.
+
+## Slice logic through the flow
+
+The first run put the whole slice through the stock flow flat, with the RTL of the earlier
+sign-off (commit bb0415e). Synthesis at the slow corner gave 115,800 cells, 15,300 of them
+flip-flops, and the flow added a tie cell for every flip-flop's unused asynchronous set. Placement
+took about 2,500 CPU s. Global routing then spent 40 minutes on two threads in the router's pin
+access alone and had covered 40,000 of its instance groups, at about 75 CPU ms a group, so pin
+access for the slice would have cost over 2.5 CPU hours before any wire was drawn. The run was
+stopped there, and its placement gave the slack figures of the timing note above.
+
+The slice now goes through the flow in two levels. One lane is hardened once as a macro, which
+needed the lanes to be one module: the per-lane PRBS seeds came in as a parameter, so each lane
+was a module of its own. The seed is now an input, and the pattern registers hold the state XOR
+the seed, so they still reset to a constant. An Icarus comparison of 16 lanes over 800 words of
+PRBS7 and PRBS31 found the new transmitter equal to the old one word for word. The detailed router
+now takes the pin access that global routing made, which saves a second pass of about 8 CPU
+minutes on the lane. Even so the lane macro's first routing pass alone took about 17 CPU
+minutes, so the flow stays a make target with its record (`doc/flow.md`) and does not run in CI.

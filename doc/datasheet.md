@@ -1,0 +1,228 @@
+# CAYLO datasheet
+
+Written by `make datasheet` (`python -m caylo.datasheet`) from the committed records of its runs. Do not edit by hand.
+
+CAYLO is one 16 Gb/s data lane of a die-to-die PHY slice on the ASAP7 predictive FinFET kit at 0.7 V. A slice holds 16 lanes and a forwarded I/Q clock pair. The transmitter is quarter-rate, with a 16:4 serializer into a 4:1 N-over-N driver, and sends single-ended, ground-referenced symbols of 170 mV into 50 Ω across 12 mm of package trace. The receiver samples the pad with four StrongARM slicers, each on its own 6-bit reference DAC, clocked from the forwarded clocks through a per-lane deskew line, and a 4:16 deserializer hands 16-bit words to the slice logic. There is no equaliser. The slice logic trains every lane by setting each slicer's reference, which also cancels its offset, and the two deskew codes, and it checks PRBS7 and PRBS31 and scans a margin map.
+
+Every figure is tagged by what produced it. A `model` figure comes from the link model on block figures measured at the corner, or from the slice logic in Icarus around that model. A `schematic` figure comes from kit transistors with ideal resistors and capacitors and 0.15 fF on every local net. A `layout` figure comes from the logic after the place-and-route flow. Each table names the run that made its figures, and the runs are listed at the end.
+
+## Ports
+
+### Slice logic
+
+| Port | Direction | Range | Width (LANES = 16) | Description |
+|---|---|---|---|---|
+| `clk_1g` | input |  | 1 | 1 GHz clock, always present (transmit words, registers, time-outs and status) |
+| `clk_500` | input |  | 1 | 500 MHz clock, divided from clk_1g (gearboxes) |
+| `rst_n` | input |  | 1 | reset, asserted low, released synchronously in each domain |
+| `reg_write` | input |  | 1 | register write strobe (clk_1g) |
+| `reg_read` | input |  | 1 | register read strobe (clk_1g) |
+| `reg_addr` | input | `[11:0]` | 12 | register address (clk_1g) |
+| `reg_wdata` | input | `[31:0]` | 32 | register write data (clk_1g) |
+| `reg_rdata` | output | `[31:0]` | 32 | register read data, one cycle after the read (clk_1g) |
+| `tx_data` | output | `[LANES*16-1:0]` | 256 | transmit word of each lane to its serializer, 16 bits a lane (clk_1g) |
+| `rx_clk` | input | `[LANES-1:0]` | 16 | receive word clock of each lane, from its deserializer |
+| `rx_data` | input | `[LANES*16-1:0]` | 256 | received word of each lane, 16 bits a lane (rx_clk of the lane) |
+| `ref_code` | output | `[LANES*24-1:0]` | 384 | reference DAC codes, four slicers of 6 bits a lane |
+| `delay_code` | output | `[LANES*12-1:0]` | 192 | deskew codes I and Q, 6 bits each a lane |
+
+### Lane
+
+The analog pins of one lane as the lane's netlist orders them. Pins marked bench end the neighbour traces of the package model, where a testbench drives its aggressors.
+
+| Pins | Count | Kind | Description |
+|---|---|---|---|
+| d0 to d15 | 16 | input | transmit word, 16 bits at 1 GHz |
+| clk1g | 1 | input | 1 GHz word clock of the serializer |
+| ph0 to ph3 | 4 | input | 4 GHz transmit phases, 90° apart |
+| ireftx | 1 | input | 20 µA reference current of the data driver's bias |
+| irefclk | 1 | input | 20 µA reference current of the forwarded clock drivers' bias |
+| r0c0 to r0c5 | 6 | input | reference DAC code of slicer 0 |
+| r1c0 to r1c5 | 6 | input | reference DAC code of slicer 1 |
+| r2c0 to r2c5 | 6 | input | reference DAC code of slicer 2 |
+| r3c0 to r3c5 | 6 | input | reference DAC code of slicer 3 |
+| di0 to di5 | 6 | input | deskew code of the I clock |
+| dq0 to dq5 | 6 | input | deskew code of the Q clock |
+| na0, na2 | 2 | bench | neighbour traces of the data channel, transmit end |
+| nb0, nb2 | 2 | bench | neighbour traces of the data channel, receive end |
+| ia0, ia2 | 2 | bench | neighbour traces of the I clock channel, transmit end |
+| ib0, ib2 | 2 | bench | neighbour traces of the I clock channel, receive end |
+| qa0, qa2 | 2 | bench | neighbour traces of the Q clock channel, transmit end |
+| qb0, qb2 | 2 | bench | neighbour traces of the Q clock channel, receive end |
+| rxd0 to rxd15 | 16 | output | received word, 16 bits |
+| clk1g_rx | 1 | output | receive word clock, the delayed I clock divided by 4 |
+| vddtx | 1 | supply | transmitter |
+| vddrx | 1 | supply | slicers, DACs and deserializer |
+| vddclk | 1 | supply | the lane's deskew lines |
+| vddsclk | 1 | supply | shared clock path (clock drivers, amplifiers and trunk) |
+| vss | 1 | ground | common ground |
+
+## Registers
+
+The slice logic (`rtl/caylo_slice.sv`) has a synchronous register port on the 1 GHz clock, with 32-bit words and read data one cycle after the read.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x000 | ID | ro | 0xCA710001 |
+| 0x001 | CONTROL | rw | [0] start training, self-clearing; [1] start scan, self-clearing; [3:2] pattern (0 PRBS7, 1 PRBS31, 2 marker, 3 idle); [4] clear error counters, self-clearing; [5] whole-word PRBS check |
+| 0x002 | LANE_ENABLE | rw | [15:0] one bit a lane, reset 0xFFFF |
+| 0x003 | SCAN_CONFIG | rw | [3:0] lane; [5:4] slicer; [7:6] delay stride, log2; [9:8] reference stride, log2 |
+| 0x004 | TRAINED | ro | [15:0] lanes trained without a flag |
+| 0x005 | FLAGGED | ro | [15:0] lanes that ended training with a flag |
+| 0x006 | BUSY | ro | [15:0] lanes training; [16] scan busy; [17] scan done |
+| 0x100 + 16k | LANE_STATUS | ro | [2:0] step; [3] trained; [4] busy; [5] word clock active; [8] dead transmitter; [9] trim; [10] I sweep; [11] Q search; [12] eye-centre trim; [13] word lock; [14] time-out; [15] word clock lost; [19:16] untrimmable slicers; [24:20] bit slip; [25] gearbox phase |
+| 0x101 + 16k | LANE_REF | rw | reference codes, 6 bits a slicer from bit 0; writes are ignored while the lane is busy |
+| 0x102 + 16k | LANE_DELAY | rw | [5:0] I, [11:6] Q; a write sets a target that the codes walk to one step at a time |
+| 0x103 + 16k | LANE_ERRORS | ro | whole-word PRBS bit errors since the last clear, saturating |
+| 0x104 + 16k | LANE_WORDS | ro | 32-bit words checked since the last clear, saturating |
+| 0x400 + c | SCAN_MAP | ro | delay code c of the last scan: [5:0] lowest and [11:6] highest passing reference code; [12] a code passed |
+
+## Results
+
+### Specification rows
+
+Each row of the sign-off configuration is shown with its limit, its figures and its outcome in the sign-off run bb0415e, which ended in SIGNOFF OPEN (not signed off). Met and unmet are that run's own outcome; a row is met when its figure is inside the limit at every corner the row names. A stretch row is printed with its result but binds nothing.
+
+| Row | Figure | Limit | tt | ss | ff | Tag | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| `eye_height` | Eye height at the receiver pad, neighbours switching | ≥ 60 mV |  | 79.32 |  | schematic | sign-off bb0415e | met |
+| `eye_width` | Eye width at the receiver pad, neighbours switching | ≥ 0.55 UI |  | 0.836 |  | schematic | sign-off bb0415e | met |
+| `xtalk_height_loss` | Eye-height loss, neighbours switching against quiet | ≤ 30 mV | 1.633 | 6.086 | -1.989 | schematic | sign-off bb0415e | met |
+| `eye_width_wire2` | Eye width with every wire load doubled (cwire = 3e-16) | ≥ 0.45 UI |  | 0.828 |  | schematic | sign-off bb0415e | stretch, met |
+| `slicer_residual_offset` | Slicer residual offset after trim, worst of the fixed-seed mismatch run | ≤ 8 mV | 2.772 | 2.027 | 3.359 | schematic | sign-off bb0415e | met |
+| `slicer_raw_offset` | Slicer offset before trim, worst of the fixed-seed mismatch run | no limit | 18.7 | 19.19 | 19.89 | schematic | sign-off bb0415e | stretch, measured |
+| `slicer_seeds` | Mismatch seeds in the slicer run | ≥ 20 | 20 | 20 | 20 | schematic | sign-off bb0415e | met |
+| `delay_step` | Largest delay step of the deskew line | ≤ 4 ps | 2.71 | 3.24 | 2.58 | schematic | sign-off bb0415e | met |
+| `delay_range` | Delay range of the deskew line | ≥ 65 ps | 159.9 | 180.2 | 151.6 | schematic | sign-off bb0415e | met |
+| `delay_monotonic` | Smallest delay step of the deskew line; below 0.1 ps a step counts as flat | ≥ 0.1 ps | 2.18 | 2.4 | 2.15 | schematic | sign-off bb0415e | met |
+| `lane_energy` | Lane energy: transmit, receive and per-lane clock receive, shared clock path as 1/16 | ≤ 0.6 pJ/bit | 0.2969 |  |  | schematic | sign-off bb0415e | met |
+| `training_time` | Training of 16 lanes, offset and deskew, by the logic on the model | ≤ 50 us | 11.34 | 9.389 | 11.24 | model | sign-off bb0415e | met |
+| `timing_margin_1e12` | Timing margin at an estimated 1e-12 error rate, 1 ps rms random jitter and crosstalk | ≥ 0.3 UI | 0.67 | 0.5554 | 0.7095 | model | sign-off bb0415e | stretch, met |
+| `lane_prbs_tt` | PRBS7 errors through the transistor lane at the typical corner | ≤ 0 | 0 |  |  | schematic | sign-off bb0415e | met |
+| `lane_bits_tt` | Bits compared in the transistor lane at the typical corner | ≥ 127 | 144 |  |  | schematic | sign-off bb0415e | met |
+| `lane_prbs` | PRBS7 errors through the transistor lane, with the codes that the logic trained on the model | ≤ 0 | 0 | 0 | 0 | schematic | sign-off bb0415e | met |
+| `lane_bits` | Bits compared in the transistor lane | ≥ 127 | 144 | 144 | 144 | schematic | sign-off bb0415e | met |
+| `model_eye_height` | Model against transistors, eye height at the receiver pad | ≤ 20 % | 0.3367 | 3.39 | 1.479 | schematic | sign-off bb0415e | met |
+| `model_eye_width` | Model against transistors, eye width at the receiver pad | ≤ 20 % | 5.455 | 6.25 | 4.464 | schematic | sign-off bb0415e | met |
+| `logic_failures` | Failed checks in the logic's self-checking bench around the model | ≤ 0 | 0 |  |  | model | sign-off bb0415e | met |
+| `logic_checks` | Checks run by the logic's bench, the calibration-failure case among them | ≥ 8 | 24 |  |  | model | sign-off bb0415e | met |
+| `reset_unknowns` | Unknown outputs after reset in the Icarus reset test | ≤ 0 | 0 |  |  | model | sign-off bb0415e | met |
+| `flow_setup_slack` | Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns |  |  |  | layout | sign-off bb0415e | **unmet, not measured** |
+| `flow_hold_slack` | Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns |  |  |  | layout | sign-off bb0415e | **unmet, not measured** |
+| `flow_violations` | Routing violations of the logic after the stock flow | ≤ 0 |  |  |  | layout | sign-off bb0415e | **unmet, not measured** |
+| `delay_range_full_opening` | Delay range at the fast corner, one UI plus the widest opening, so that training always sees a complete opening | ≥ 102.5 ps |  |  | 151.6 | schematic | sign-off bb0415e | met |
+| `voh_every_corner` | VOH of the driver set by its bias, 170 mV within 10 % | 153 to 187 mV | 169.5 | 161.1 | 177.8 | schematic | sign-off bb0415e | met |
+| `driver_sag_ss` | Sag of the pad inside a run of ones | ≤ 10 mV |  | 0.3819 |  | schematic | sign-off bb0415e | met |
+| `driver_crossing_ss` | Mid-level crossing error of a 1010 pattern against the UI grid | ≤ 2 ps |  | 0.0565 |  | schematic | sign-off bb0415e | met |
+| `lanes_trained_every_corner` | Lanes of the slice that the logic trained on the model, without a flag | ≥ 16 | 16 | 16 | 16 | model | sign-off bb0415e | met |
+| `deserializer_code_walk` | Word-clock edges gained or lost while the deskew code walks one step a word with the clock running | ≤ 0 |  | 0 | 0 | schematic | sign-off bb0415e | met |
+
+### Unmet rows
+
+- `flow_setup_slack` (≥ 0 ns) is unmet with no figure, because the run did not measure it. The run reports that there is no [[bench]] named flow yet, and the open item reads: the logic has no flow script yet.
+- `flow_hold_slack` (≥ 0 ns) is unmet with no figure, because the run did not measure it. The run reports that there is no [[bench]] named flow yet, and the open item reads: the logic has no flow script yet.
+- `flow_violations` (≤ 0) is unmet with no figure, because the run did not measure it. The run reports that there is no [[bench]] named flow yet, and the open item reads: the logic has no flow script yet.
+
+### Slice logic after place and route
+
+The sign-off run had no flow bench, so no figure of the routed logic is given.
+
+## Recorded sweeps
+
+These sweeps run outside CI. Each figure below is taken from the record that its generator wrote.
+
+### Lane at both temperature ends
+
+The lane bench ran at every corner at -40 °C and 125 °C with the corner's supply and passives (`make lane-all`, record "Lane at both temperature ends"). A run passes when it compared at least 127 bits with no error.
+
+| Corner | Temperature (°C) | Bits | Errors | Eye height (mV) | Eye width (UI) | Model error, height / width (%) | Energy (pJ/bit) | Tag | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 144 | 0 | 105.4 | 0.888 | 0.8 / 5.0 | 0.291 | schematic | pass |
+| tt | 125 | 144 | 0 | 96.5 | 0.872 | 0.5 / 5.0 | 0.317 | schematic | pass |
+| ss | -40 | 144 | 0 | 91.9 | 0.868 | 0.5 / 6.0 | 0.227 | schematic | pass |
+| ss | 125 | 144 | 0 | 77.9 | 0.832 | 3.4 / 6.2 | 0.245 | schematic | pass |
+| ff | -40 | 144 | 0 | 112.9 | 0.896 | 1.5 / 4.5 | 0.384 | schematic | pass |
+| ff | 125 | 144 | 0 | 107.4 | 0.884 | 0.7 / 4.5 | 0.415 | schematic | pass |
+
+Every run passed.
+
+### Doubled wire loads
+
+The eye and slicer benches ran with cwire at 0.3 fF on every local net, and the clock trunk's wire capacitance doubled with it (`make wireload`, record "Wire loads doubled"). Nothing analog is drawn on ASAP7, so this stands for the layout of the lane.
+
+| Corner | Eye height (mV) | Eye width (UI) | Crosstalk loss (mV) | Residual offset, worst (mV) | Raw offset, worst (mV) | Tag | Run |
+|---|---|---|---|---|---|---|---|
+| tt | 101.6 | 0.884 | 1.8 | 2.40 | 17.7 | schematic | ran |
+| ss | 78.4 | 0.828 | 5.9 | 2.03 | 16.9 | schematic | ran |
+| ff | 112.6 | 0.900 | -2.0 | 2.74 | 19.9 | schematic | ran |
+
+All 8 checks of the record against the limits were met.
+
+### Crossed corners
+
+Each block's own bench ran once at four crossings of the specification's ranges (`make crossings`, record "Block benches at crossed corners").
+
+| Crossing | Process | vdd (V) | Temperature (°C) | rscale | cscale |
+|---|---|---|---|---|---|
+| slow_cold | ss | 0.665 | -40 | 1.2 | 1.1 |
+| fast_hot_low | ff | 0.665 | 125 | 0.8 | 0.9 |
+| passives_low_ss | ss | 0.665 | 125 | 0.8 | 0.9 |
+| passives_high_ff | ff | 0.735 | -40 | 1.2 | 1.1 |
+
+Where the sign-off command refuses a passives crossing, the generator runs the deck itself behind its own corner header. Those runs were checked against signoff sim at ss: rx_dac pass (0.00323 %), tx_serializer pass (0.0024 %), delay pass (0.000555 %).
+
+| Block | Figure | Budget | Over the crossings | Tag | Result |
+|---|---|---|---|---|---|
+| tx_serializer | setup_margin_ps | ≥ 0 | 45 to 62.5 | schematic | pass |
+| tx_serializer | hold_margin_ps | ≥ 0 | 54.5 to 62 | schematic | pass |
+| tx_serializer | errors | ≤ 0 | 0 to 0 | schematic | pass |
+| tx_driver | rup_ohm | 37.5 to 62.5 | 41.88 to 56.08 | schematic | pass |
+| tx_driver | rdn_ohm | 37.5 to 62.5 | 41.33 to 57.21 | schematic | pass |
+| tx_driver | sag_mv | ≤ 10 at ss | 0.3471 to 0.5962 | schematic | pass |
+| tx_driver | crossing_error_ps | ≤ 2 at ss | 0.1683 to 1.283 | schematic | pass |
+| tx_bias | voh_mv | 153 to 187 | 161 to 177.7 | schematic | pass |
+| rx_slicer | decision_ps | ≤ 60 at ss | 26.16 to 44.37 | schematic | pass |
+| rx_slicer | input_ff | ≤ 5 | 1.501 to 2.271 | schematic | pass |
+| rx_dac | inl_lsb | ≤ 1 | 0.001261 to 0.1306 | schematic | pass |
+| rx_dac | settle_ns | ≤ 10 | 0.2584 to 1.75 | schematic | pass |
+| rx_dac | settle_full_ns | ≤ 10 | 3.995 to 6.517 | schematic | pass |
+| rx_deserializer | errors | ≤ 0 | 0 to 0 | schematic | pass |
+| rx_deserializer | start_states_ok | ≥ 4 | 4 to 4 | schematic | pass |
+| rx_deserializer | capture_margin_ps | ≥ 0 | 55 to 60 | schematic | pass |
+| clk_amp | duty_error_ps | -3 to 3 | -0.7401 to 1.435 | schematic | pass |
+| clk_amp | settle_ns | ≤ 2 | 0.5365 to 1.173 | schematic | pass |
+| clk_delay | step_max_ps | ≤ 4 | 2.57 to 3.01 | schematic | pass |
+| clk_delay | step_min_ps | ≥ 0.1 | 2.17 to 2.36 | schematic | pass |
+| clk_delay | range_ps | ≥ 65 | 151.5 to 180.2 | schematic | pass |
+| clk_delay | range_ps | ≥ 102.5 at ff | 151.5 to 180.2 | schematic | pass |
+| clk_delay | phase_cut_ps | ≤ step_max_ps | 2.29 to 3.14 | schematic | **FAIL at passives_low_ss** |
+
+- clk_delay at passives_low_ss: phase_cut_ps = 3.14, budget ≤ step_max_ps (3.01). Both figures come from a transient with a 3 ps time step, about the size of the step being judged. The same deck run at a 1 ps step gave phase_cut_ps 3.00 ps against step_max_ps 3.03 ps.
+
+### Built-in self-test
+
+`make bist` trains one lane of the slice on the model at tt, checks PRBS31 and scans one slicer's margin map (record "Built-in self-test of lane 5 at tt"). The lane's status after training reads "done, trained, no flag", and the scan finished.
+
+| Figure | Value | Tag |
+|---|---|---|
+| Lane trained without a flag | yes | model |
+| Training time (µs) | 9.725 | model |
+| Reference codes, slicers 0 to 3 | 27, 28, 23, 24 | model |
+| Delay codes I, Q | 26, 26 | model |
+| Bit slip, gearbox phase | 31, 0 | model |
+| PRBS31 errors / bits checked | 0 / 64480 | model |
+| Margin map of slicer 0, delay codes passing / scanned | 29 / 32 | model |
+| Reference opening at the trained delay code (codes) | 31 | model |
+| Delay opening at the trained reference code (codes) | 20 | model |
+| Breaches of the one-step delay rule | 0 | model |
+| CPU seconds | 198.1 | model |
+
+## Runs
+
+| Run | Command | Commit | Record |
+|---|---|---|---|
+| sign-off bb0415e | `signoff run signoff/caylo.toml` | bb0415e (clean tree) | Sign-off run |
+| make lane-all | `signoff sim signoff/caylo.toml lane --corner tt,ss,ff --out build/records/lane-all -j 8 --at temp=-40,125` | not recorded | Lane at both temperature ends |
+| make wireload | `signoff sim signoff/caylo.toml eye --corner tt,ss,ff --out build/records/wireload-eye -j 8 --at cwire=3e-16`<br>`signoff sim signoff/caylo.toml slicer --corner tt,ss,ff --out build/records/wireload-slicer -j 8 --at cwire=3e-16` | not recorded | Wire loads doubled |
+| make crossings | `python -m caylo.crossings` | not recorded | Block benches at crossed corners |
+| make bist | `python -m caylo.bist --lane 5 --corner tt` | bb0415e (modified tree) | Built-in self-test of lane 5 at tt |
