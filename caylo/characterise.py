@@ -1031,7 +1031,11 @@ def inputs_key(setting):
         named[str(path.relative_to(ROOT))] = path
     digest = hashlib.sha256()
     for name, path in named.items():
-        digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+        text = path.read_bytes()
+        if name in ("header", "cells"):
+            # the sign-off command names the bench in a comment line, which no simulation reads
+            text = b"\n".join(line for line in text.splitlines() if not line.lstrip().startswith(b"*"))
+        digest.update(name.encode() + b"\0" + text + b"\0")
     return digest.hexdigest()[:20]
 
 

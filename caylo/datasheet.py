@@ -828,13 +828,17 @@ def read_flow(root):
     size = {}
     for row in first_table(section(lines, "## Size", name), ["Figure", "Value"], name, "Size"):
         size[row["Figure"]] = row["Value"]
-    for figure in ("Standard cells in the slice, sixteen lanes included", "Cell area (µm²)",
-                   "Core area of the slice (µm²)"):
+    slice_figures = ("Standard cells in the slice, sixteen lanes included", "Cell area (µm²)",
+                     "Core area of the slice (µm²)")
+    lane_figures = ("Standard cells of one lane", "Cell area of one lane (µm²)", "Core area of one lane (µm²)")
+    wanted = slice_figures if slice_figures[0] in size else lane_figures
+    for figure in wanted:
         if figure not in size:
             raise DatasheetError(f"{name}: no size figure {figure!r}")
         number(size[figure], name, figure)
-    runs = first_table(section(lines, "## Runs", name), ["Run", "Commit", "Planted fault", "Threads", "CPU (s)",
-                                                          "Result"], name, "Runs")
+    size = {figure: size[figure] for figure in wanted}
+    runs = first_table(section(lines, "## Runs", name), ["Run", "Commit", "Planted fault", "Threads",
+                                                          "CPU of the steps (s)", "Result"], name, "Runs")
     clean = [run for run in runs if run["Run"] == "clean"]
     if not clean:
         raise DatasheetError(f"{name}: no clean run")
@@ -846,13 +850,12 @@ def flow_section(flow):
     run = f"make flow {commit}"
     lines = ["### Slice logic after place and route", "",
              f"The stock OpenROAD flow hardens one lane as a macro, places sixteen copies around the register "
-             f"block and routes the slice (`make flow`, record \"{title}\"). Slack is the worst of the lane and "
-             "the slice, each timed at the kit's slow and fast libraries with a 5 % derate. The flow runs outside "
-             "CI, so these rows are unmet in the sign-off run and stand in `signoff/pending`.", ""]
+             f"block and routes the slice (`make flow`, record \"{title}\"). Slack is the worst of the levels "
+             "that the record's clean run routed, each timed at the kit's slow and fast libraries with a 5 % "
+             "derate. The flow runs outside CI, so these rows are unmet in the sign-off run and stand in "
+             "`signoff/pending`.", ""]
     body = [[f"`{row}`", f"{value:.4g}", limit, "layout", run, result] for row, (value, limit, result) in rows.items()]
-    body += [[figure, value, "", "layout", run, ""] for figure, value in size.items()
-             if figure in ("Standard cells in the slice, sixteen lanes included", "Cell area (µm²)",
-                           "Core area of the slice (µm²)")]
+    body += [[figure, value, "", "layout", run, ""] for figure, value in size.items()]
     return lines + table(["Row or figure", "Value", "Limit", "Tag", "Run", "Result"], body)
 
 

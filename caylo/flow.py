@@ -22,6 +22,7 @@ LANES_PER_ROW = 8
 LANE_GAP = 8.0               # um between lanes, for the slice's wires to the lane pins
 MIDDLE_CHANNEL = 30.0        # um between the rows, for the register block
 DIE_MARGIN = 5.0             # um from die to core, for the pins
+TRACK_GRID = 0.576           # um, as flow/macros.tcl places the lanes
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[\d.]+)$")
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)$")
@@ -111,8 +112,9 @@ def macro_size(lef):
 
 def slice_die(width, height):
     """Die and core of the slice: two rows of eight lanes with a middle channel for the registers."""
-    core_width = LANES_PER_ROW * (width + LANE_GAP) + LANE_GAP
-    core_height = 2 * (height + LANE_GAP) + MIDDLE_CHANNEL
+    # each lane's origin is rounded up onto the track grid of flow/macros.tcl
+    core_width = LANES_PER_ROW * (width + LANE_GAP + TRACK_GRID) + LANE_GAP + TRACK_GRID
+    core_height = 2 * (height + LANE_GAP + TRACK_GRID) + MIDDLE_CHANNEL
     core = (DIE_MARGIN, DIE_MARGIN, DIE_MARGIN + core_width, DIE_MARGIN + core_height)
     die = (0, 0, core[2] + DIE_MARGIN, core[3] + DIE_MARGIN)
     return " ".join(f"{value:.2f}" for value in die), " ".join(f"{value:.2f}" for value in core)
@@ -220,8 +222,14 @@ def flow_run(tree, work, threads, lane_only=False):
     if lane_only:
         reports = corner_reports(lane, libraries)
         (setup, setup_at), (hold, hold_at) = worst_slacks(reports)
+        size = reports["lane slow"][1]
         figures = {"setup_slack_ns": setup, "hold_slack_ns": hold,
-                   "route_violations": count_violations(lane.reports / "5_route_drc.rpt")}
+                   "route_violations": count_violations(lane.reports / "5_route_drc.rpt"),
+                   "lane_cells": size["cells"], "lane_cell_area_um2": size["cell_area_um2"],
+                   "lane_core_area_um2": size["core_area_um2"]}
+        for where, (slack, _) in reports.items():
+            figures[f"{where.replace(' ', '_')}_setup_ps"] = slack["max"]
+            figures[f"{where.replace(' ', '_')}_hold_ps"] = slack["min"]
         return figures, [f"the lane alone: setup set by the {setup_at} corner, hold by the {hold_at} corner"]
 
     # SLICE
@@ -272,15 +280,19 @@ def patched_tree(patch, folder):
 
 
 def plot(work, png):
-    """The routed layout of a finished run as a small PNG, drawn by KLayout."""
-    gds = Path(work) / "slice" / "results" / PLATFORM / "caylo" / "base" / "6_final.gds"
-    if not gds.is_file():
+    """The routed layout of a finished run as a small PNG, drawn by KLayout: the slice, or the lane
+    macro when the run stopped there."""
+    work = Path(work)
+    found = [gds for gds in (work / "slice" / "results" / PLATFORM / "caylo" / "base" / "6_final.gds",
+                             work / "lane" / "results" / PLATFORM / "caylo_lane" / "base" / "6_final.gds")
+             if gds.is_file()]
+    if not found:
         raise FlowError(f"no routed layout in {work}")
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise FlowError("PYTHON_EXE does not name a Python with klayout")
     layers = flow_home() / "platforms" / PLATFORM / "KLayout" / "asap7.lyp"
-    run([python, str(FLOW / "layout_png.py"), str(gds), str(layers), str(png)], work / "plot.log")
+    run([python, str(FLOW / "layout_png.py"), str(found[0]), str(layers), str(png)], work / "plot.log")
 
 
 # RECORD
@@ -338,6 +350,19 @@ def limit_text(spec):
                         + ([f"≤ {spec['max']:g}{unit}"] if "max" in spec else []))
 
 
+CPU_LINE = re.compile(r"CPU time: user ([\d.]+) sys ([\d.]+)")
+
+
+def step_cpu_seconds(work, levels=("lane", "slice")):
+    """CPU seconds of every step of the flow that ran in a work folder, from the steps' own logs, so
+    that a run resumed in the same folder still counts the steps done before."""
+    total = 0.0
+    for log in (log for level in levels for log in (Path(work) / level).glob("logs/**/*.log")):
+        for user, system in CPU_LINE.findall(log.read_text(errors="replace")):
+            total += float(user) + float(system)
+    return total
+
+
 def record_text(clean, fault):
     limits = flow_limits()
     lines = ["# Slice logic through the stock flow",
@@ -349,9 +374,10 @@ def record_text(clean, fault):
              "is synthesised, placed, routed and abstracted once, and the slice (`caylo_slice`) places sixteen "
              "copies of it in two rows of eight around the register block and routes the whole. Each level is "
              "timed alone at the kit's slow and fast libraries, with the 5 % derate of its constraints, after "
-             "extraction. Every figure below comes from the routed layout.",
+             "extraction. Every figure below comes from a routed layout.",
              "",
-             f"The flow does not run in CI. The clean run below took {clean['cpu_s'] / 3600:.1f} CPU hours, most of "
+             f"The flow does not run in CI. The clean run below took {clean['cpu_s'] / 3600:.1f} CPU hours in the "
+             "flow's steps, most of "
              "it in the detailed router's pin access and first pass over the asap7 cells, which would not fit "
              "beside the lane's benches in CI's budget of 3 CPU hours. The flow rows stand in `signoff/pending` "
              "with the figures below.",
@@ -359,32 +385,49 @@ def record_text(clean, fault):
              "## Runs",
              ""]
     runs = [("clean", clean)] + ([("fault", fault)] if fault else [])
-    lines += ["| Run | Commit | Planted fault | Threads | CPU (s) | Result |", "|---|---|---|---|---|---|"]
+    lines += ["| Run | Commit | Planted fault | Threads | CPU of the steps (s) | Result |", "|---|---|---|---|---|---|"]
     for name, result in runs:
         outcome = f"failed: {result['error']}" if result["error"] else "finished"
+        if result.get("lane_only"):
+            outcome += ", lane macro only"
         lines.append(f"| {name} | {result['commit']} | {result['patch'] or 'none'} | {result['threads']} | "
                      f"{result['cpu_s']:.0f} | {outcome} |")
     if clean["error"]:
         raise FlowError(f"the clean run failed: {clean['error']}")
     figures = clean["figures"]
+    lane_only = clean.get("lane_only", False)
+    if lane_only:
+        lines += ["", "The clean run stopped after the lane macro, so its figures bound the slice's from one side "
+                  "only: a row that the lane misses, the slice misses too, and a row that the lane meets is not "
+                  "yet shown for the slice. The slice level was not routed in this record."]
     lines += ["", "## Rows", "", "| Row | Figure | Value | Limit | Result |", "|---|---|---|---|---|"]
     for row, name in ROWS.items():
         spec = limits[row]
         value = figures[name]
-        lines.append(f"| `{row}` | `flow.{name}` | {value:.4g} | {limit_text(spec)} | "
-                     f"{'met' if within(spec, value) else '**not met**'} |")
-    lines += ["", "## Size", "", "| Figure | Value |", "|---|---|",
-              f"| Standard cells in the slice, sixteen lanes included | {figures['cells']:.0f} |",
-              f"| Cell area (µm²) | {figures['cell_area_um2']:.0f} |",
-              f"| Core area of the slice (µm²) | {figures['core_area_um2']:.0f} |",
-              f"| Cells of one lane / of the slice level | {figures['lane_cells']:.0f} / "
-              f"{figures['slice_level_cells']:.0f} |",
-              f"| Core area of one lane (µm²) | {figures['lane_core_area_um2']:.0f} |",
-              f"| Routing violations in the lane / at the slice level | {figures['lane_violations']:.0f} / "
-              f"{figures['slice_violations']:.0f} |",
-              "", "## Slack by level and corner", "",
+        if not within(spec, value):
+            result = "**not met**"
+        else:
+            result = "met by the lane; the slice not routed" if lane_only else "met"
+        lines.append(f"| `{row}` | `flow.{name}` | {value:.4g} | {limit_text(spec)} | {result} |")
+    lines += ["", "## Size", "", "| Figure | Value |", "|---|---|"]
+    if lane_only:
+        lines += [f"| Standard cells of one lane | {figures['lane_cells']:.0f} |",
+                  f"| Cell area of one lane (µm²) | {figures['lane_cell_area_um2']:.0f} |",
+                  f"| Core area of one lane (µm²) | {figures['lane_core_area_um2']:.0f} |"]
+        levels = ("lane",)
+    else:
+        lines += [f"| Standard cells in the slice, sixteen lanes included | {figures['cells']:.0f} |",
+                  f"| Cell area (µm²) | {figures['cell_area_um2']:.0f} |",
+                  f"| Core area of the slice (µm²) | {figures['core_area_um2']:.0f} |",
+                  f"| Cells of one lane / of the slice level | {figures['lane_cells']:.0f} / "
+                  f"{figures['slice_level_cells']:.0f} |",
+                  f"| Core area of one lane (µm²) | {figures['lane_core_area_um2']:.0f} |",
+                  f"| Routing violations in the lane / at the slice level | {figures['lane_violations']:.0f} / "
+                  f"{figures['slice_violations']:.0f} |"]
+        levels = ("lane", "slice")
+    lines += ["", "## Slack by level and corner", "",
               "| Level | Corner | Worst setup slack (ps) | Worst hold slack (ps) |", "|---|---|---|---|"]
-    for level in ("lane", "slice"):
+    for level in levels:
         for corner in CORNERS:
             lines.append(f"| {level} | {corner} | {figures[f'{level}_{corner}_setup_ps']:.1f} | "
                          f"{figures[f'{level}_{corner}_hold_ps']:.1f} |")
@@ -419,8 +462,13 @@ def main(argv=None):
     try:
         if args.command == "record":
             clean = load_run(Path(args.runs) / "clean")
+            clean["cpu_s"] = step_cpu_seconds(Path(args.runs) / "clean",
+                                              ("lane",) if clean.get("lane_only") else ("lane", "slice"))
             fault_folder = Path(args.runs) / "fault"
             fault = load_run(fault_folder) if (fault_folder / "run.json").exists() else None
+            if fault:
+                fault["cpu_s"] = step_cpu_seconds(fault_folder, ("lane",) if fault.get("lane_only") else
+                                                  ("lane", "slice"))
             text = record_text(clean, fault)
             Path(args.write).write_text(text)
             if args.plot:
@@ -431,7 +479,8 @@ def main(argv=None):
         work = Path(args.work).resolve()
         work.mkdir(parents=True, exist_ok=True)
         result = {"commit": checkout_commit(), "patch": args.patch, "threads": args.threads, "figures": {},
-                  "notes": [], "error": "", "lane_only": args.lane_only}
+                  "notes": [], "error": "", "lane_only": args.lane_only,
+                  "command": shlex.join(["python", "-m", "caylo.flow", *(argv if argv is not None else sys.argv[1:])])}
         try:
             tree = patched_tree(args.patch, work / "tree") if args.patch else ROOT
             result["figures"], result["notes"] = flow_run(tree, work, args.threads, args.lane_only)

@@ -1,4 +1,6 @@
-# Sixteen lanes in two rows of eight, facing across a middle channel that holds the register block.
+# Sixteen lanes in two rows of eight, across a middle channel that holds the register block. Each
+# origin sits on a grid of 0.576 um, a common multiple of the track pitches of M3 to M7, so that the
+# lane's pins on M4 and M5 lie on the slice's tracks, and no lane is mirrored, for the same reason.
 set block [ord::get_db_block]
 set micron [$block getDbUnitsPerMicron]
 set core [$block getCoreArea]
@@ -13,6 +15,10 @@ set master [[lindex $lanes 0] getMaster]
 set width [expr {double([$master getWidth]) / $micron}]
 set height [expr {double([$master getHeight]) / $micron}]
 set gap $::env(CAYLO_LANE_GAP)
+set grid 0.576
+proc on_grid {value grid} {
+  return [expr {ceil($value / $grid - 1e-9) * $grid}]
+}
 set x0 [expr {double([$core xMin]) / $micron + $gap}]
 set y_low [expr {double([$core yMin]) / $micron + $gap}]
 set y_high [expr {double([$core yMax]) / $micron - $gap - $height}]
@@ -23,10 +29,7 @@ foreach inst $lanes {
     error "no lane index in [$inst getName]"
   }
   set column [expr {$k % 8}]
-  set x [expr {$x0 + $column * ($width + $gap)}]
-  if {$k < 8} {
-    place_macro -macro_name [$inst getName] -location [list $x $y_low] -orientation R0
-  } else {
-    place_macro -macro_name [$inst getName] -location [list $x $y_high] -orientation MX
-  }
+  set x [on_grid [expr {$x0 + $column * ($width + $gap + $grid)}] $grid]
+  set y [on_grid [expr {$k < 8 ? $y_low : $y_high - $grid}] $grid]
+  place_macro -macro_name [$inst getName] -location [list $x $y] -orientation R0
 }

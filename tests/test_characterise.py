@@ -332,11 +332,11 @@ def test_missing_netlist_fails(tmp_path):
 
 
 # SHARED CHARACTERISATION
-def shared_setting(tmp_path, header_text):
+def shared_setting(tmp_path, header_text, bench="model"):
     tmp_path.mkdir(parents=True, exist_ok=True)
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(header_text)
-    netlist.write_text(".subckt x a\n.ends\n")
+    netlist.write_text(f"* The cells of bench {bench}\n.subckt x a\n.ends\n")
     return spice.Setting(header, netlist, tmp_path, "tt", 0.7, {})
 
 
@@ -351,14 +351,17 @@ def test_shared_characterisation_runs_once_for_the_same_inputs(tmp_path, monkeyp
     monkeypatch.setattr(ch, "characterise", fake)
     store = tmp_path / "store"
     first = ch.characterise_shared(shared_setting(tmp_path / "a", ".param vdd=0.7\n"), store)
-    second = ch.characterise_shared(shared_setting(tmp_path / "b", ".param vdd=0.7\n"), store)
+    second = ch.characterise_shared(shared_setting(tmp_path / "b", ".param vdd=0.7\n", bench="lane"), store)
     assert len(calls) == 1 and "shared_from" not in first.sources
     assert second.sources["shared_from"].startswith(str(store))
     assert np.array_equal(second.delay, figures.delay) and second.dac[28] == figures.dac[28]
 
-    # another corner's header is another characterisation
+    # another corner's header is another characterisation, and so is another cell
     ch.characterise_shared(shared_setting(tmp_path / "c", ".param vdd=0.665\n"), store)
-    assert calls == [".param vdd=0.7\n", ".param vdd=0.665\n"]
+    changed = shared_setting(tmp_path / "d", ".param vdd=0.7\n")
+    changed.netlist.write_text("* The cells of bench model\n.subckt x a b\n.ends\n")
+    ch.characterise_shared(changed, store)
+    assert calls == [".param vdd=0.7\n", ".param vdd=0.665\n", ".param vdd=0.7\n"]
 
 
 def test_shared_characterisation_fails_on_a_garbled_record(tmp_path, monkeypatch):

@@ -127,8 +127,8 @@ def test_saved_run_without_a_key_fails(tmp_path):
 def test_die_holds_two_rows_of_eight_lanes():
     die, core = flow.slice_die(40.0, 50.0)
     x0, y0, x1, y1 = (float(value) for value in core.split())
-    assert x1 - x0 == pytest.approx(8 * (40.0 + flow.LANE_GAP) + flow.LANE_GAP)
-    assert y1 - y0 == pytest.approx(2 * (50.0 + flow.LANE_GAP) + flow.MIDDLE_CHANNEL)
+    assert x1 - x0 == pytest.approx(8 * (40.0 + flow.LANE_GAP + flow.TRACK_GRID) + flow.LANE_GAP + flow.TRACK_GRID, abs=0.01)
+    assert y1 - y0 == pytest.approx(2 * (50.0 + flow.LANE_GAP + flow.TRACK_GRID) + flow.MIDDLE_CHANNEL, abs=0.01)
     assert die.split()[2] == f"{x1 + flow.DIE_MARGIN:.2f}"
 
 
@@ -152,3 +152,26 @@ def test_planted_fault_applies_to_the_lane_constraints(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     assert "set crossing_bound 1.0\n" in sdc.read_text()
     assert "set crossing_bound 1000\n" in (root / "flow" / "lane" / "constraint.sdc").read_text()
+
+
+def test_record_of_a_lane_only_clean_run_says_so():
+    figures = {"setup_slack_ns": 0.071, "hold_slack_ns": 0.006, "route_violations": 0, "lane_cells": 8700,
+               "lane_cell_area_um2": 1040.0, "lane_core_area_um2": 2690.0, "lane_slow_setup_ps": 71.0,
+               "lane_fast_setup_ps": 190.0, "lane_slow_hold_ps": 40.0, "lane_fast_hold_ps": 6.0}
+    clean = dict(run_result(), figures=figures, lane_only=True)
+    text = flow.record_text(clean, None)
+    assert "| `flow_setup_slack` | `flow.setup_slack_ns` | 0.071 | ≥ 0 ns | met by the lane; the slice not routed |" in text
+    assert "| Standard cells of one lane | 8700 |" in text and "| lane | fast | 190.0 | 6.0 |" in text
+    assert "| slice |" not in text
+    clean["figures"] = dict(figures, setup_slack_ns=-0.05)
+    assert "| -0.05 | ≥ 0 ns | **not met** |" in flow.record_text(clean, None)
+
+
+def test_step_cpu_is_summed_from_the_level_logs(tmp_path):
+    for level, lines in (("lane", ["CPU time: user 100.5 sys 2.5 (99%)", "CPU time: user 10 sys 0"]),
+                         ("slice", ["CPU time: user 40 sys 1"])):
+        log = tmp_path / level / "logs" / "asap7" / "x" / "base" / "2_1_floorplan.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("\n".join(lines) + "\n")
+    assert flow.step_cpu_seconds(tmp_path) == pytest.approx(154.0)
+    assert flow.step_cpu_seconds(tmp_path, ("lane",)) == pytest.approx(113.0)
