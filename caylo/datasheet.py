@@ -849,11 +849,11 @@ def flow_section(flow):
     title, rows, size, commit = flow
     run = f"make flow {commit}"
     lines = ["### Slice logic after place and route", "",
-             f"The stock OpenROAD flow hardens one lane as a macro, places sixteen copies around the register "
-             f"block and routes the slice (`make flow`, record \"{title}\"). Slack is the worst of the levels "
-             "that the record's clean run routed, each timed at the kit's slow and fast libraries with a 5 % "
-             "derate. The flow runs outside CI, so these rows are unmet in the sign-off run and stand in "
-             "`signoff/pending`.", ""]
+             f"`make flow` hardens one lane as a macro with the stock OpenROAD flow, then places sixteen copies "
+             f"around the register block and routes the slice (record \"{title}\"). Slack is the worst of the "
+             "levels that the record's clean run routed, each timed at the kit's slow and fast libraries with a "
+             "5 % derate, and the Result column says which levels those were. The flow runs outside CI, so these "
+             "rows are unmet in the sign-off run and stand in `signoff/pending`.", ""]
     body = [[f"`{row}`", f"{value:.4g}", limit, "layout", run, result] for row, (value, limit, result) in rows.items()]
     body += [[figure, value, "", "layout", run, ""] for figure, value in size.items()]
     return lines + table(["Row or figure", "Value", "Limit", "Tag", "Run", "Result"], body)

@@ -4,8 +4,8 @@ Design review
 The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A
 second reading of the plan and the specification added DR-13 to DR-16, and a review of training,
 the model and the first lane as built added DR-17 to DR-22. Nothing in these readings was
-simulated. The first run of the slice logic through the stock flow added DR-23 and DR-24, each
-from that run's figures. Each case below names the test or run that covers it and its present status.
+simulated. The first runs of the slice logic through the stock flow added DR-23 to DR-25, each from
+those runs' figures. Each case below names the test or run that covers it and its present status.
 
 Status words: *run* means the named run exists and is part of CI; *recorded* means it runs as a
 make target outside CI and its record is committed; *open* means the part that must carry the fix
@@ -218,7 +218,8 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
      - Registered pipelines in the sequencer, the receive results captured on clk_1g at the
        handshake, a two-stage word check, and reset synchronisers in every lane (failure notes,
        slice logic timing).
-     - logic bench (all cases) and reset test; ``make flow``, record ``doc/flow.md``
+     - logic bench (all cases) and reset test; ``make flow``, record ``doc/flow.md``, where the
+       lane macro closes at +5.8 ps setup and +6.7 ps hold
      - recorded
    * - DR-24
      - serious
@@ -228,4 +229,14 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        routing's pin access. The flow still costs more than CI can carry, so it is a make target
        with a committed record, and its rows stand in ``signoff/pending``.
      - ``make flow``, record ``doc/flow.md``
+     - open
+   * - DR-25
+     - blocking
+     - The register block reads any of 16 lanes' registers in one 1 GHz cycle. Placed across the
+       480 um row of lanes, the read from reg_addr to reg_rdata misses setup at the slow library by
+       1311 ps and the margin map's write by about 660 ps, and the flow's timing repair cannot
+       close either.
+     - Not built: a read stage beside each lane and a read latency of two or three cycles, with
+       the logic bench and the model's register access following it.
+     - ``make flow`` on the slice level (failure notes, slice logic through the flow)
      - open

@@ -13,6 +13,9 @@ parameters come from block simulations at the same corner, and the transistor la
 codes that the logic found.
 
 ```
+ caylo_slice logic: register port, 16 x caylo_lane (PRBS7/31, training, margin scan, deskew walk)
+   | tx_data 16 b, 1 GHz            ^ rx_data 16 b, word clock      | ref codes 4 x 6 b, delay codes 2 x 6 b
+   v                                |                               v (to rx_dac and clk_delay)
  words d0..d15, 1 GHz                                       bench: clk1g, ph0..ph3 (4 GHz), iref, aggressors
    -> tx_serializer 16:4 --q0..q3--> tx_driver 4:1 --pad--+   (vgu from tx_bias)
                                                           |  channel: 12 mm, 3 coupled traces, 150 fF pads
@@ -24,13 +27,60 @@ codes that the logic found.
 
 ## Results
 
-Every figure below is from a schematic simulation (transistors of the kit with ideal resistors and
-capacitors, 0.15 fF on every local net) or from the link model on block figures of that corner, as
-tagged, and each names the run that printed it.
+Every row of the specification at each corner it names, from the release run `signoff run
+signoff/caylo.toml --release` on commit f4b1883 (schematic: kit transistors with ideal resistors and
+capacitors and 0.15 fF on every local net; model: the link model on block figures of that corner,
+or the logic in Icarus around it). The flow rows come from `make flow` (layout), which runs outside
+CI, so the release run had no figure for them. `doc/datasheet.md` holds the same table with the
+records of the longer sweeps, written by `make datasheet`.
+
+| Row | Limit | tt | ss | ff | Tag |
+|---|---|---|---|---|---|
+| Eye height at the receiver pad, neighbours switching (`eye_height`) | ≥ 60 mV |  | 79.3 |  | schematic |
+| Eye width at the receiver pad, neighbours switching (`eye_width`) | ≥ 0.55 UI |  | 0.836 |  | schematic |
+| Eye-height loss, neighbours switching against quiet (`xtalk_height_loss`) | ≤ 30 mV | 1.63 | 6.09 | −1.99 | schematic |
+| Eye width with every wire load doubled (`eye_width_wire2`) | ≥ 0.45 UI (stretch) |  | 0.828 |  | schematic |
+| Slicer residual offset after trim, worst of the fixed-seed mismatch run (`slicer_residual_offset`) | ≤ 8 mV | 2.77 | 2.03 | 3.36 | schematic |
+| Slicer offset before trim, worst of the fixed-seed mismatch run (`slicer_raw_offset`) | reported (stretch) | 18.7 | 19.2 | 19.9 | schematic |
+| Mismatch seeds in the slicer run (`slicer_seeds`) | ≥ 20 | 20 | 20 | 20 | schematic |
+| Largest delay step of the deskew line (`delay_step`) | ≤ 4 ps | 2.71 | 3.24 | 2.58 | schematic |
+| Delay range of the deskew line (`delay_range`) | ≥ 65 ps | 159.9 | 180.2 | 151.6 | schematic |
+| Smallest delay step of the deskew line; below 0.1 ps a step counts as flat (`delay_monotonic`) | ≥ 0.1 ps | 2.18 | 2.4 | 2.15 | schematic |
+| Lane energy: transmit, receive and per-lane clock receive, shared clock path as 1/16 (`lane_energy`) | ≤ 0.6 pJ/bit | 0.297 |  |  | schematic |
+| Training of 16 lanes, offset and deskew, by the logic on the model (`training_time`) | ≤ 50 µs | 11.55 | 10.42 | 11.97 | model |
+| Timing margin at an estimated 1e-12 error rate, 1 ps rms random jitter and crosstalk (`timing_margin_1e12`) | ≥ 0.3 UI (stretch) | 0.67 | 0.555 | 0.71 | model |
+| PRBS7 errors through the transistor lane at the typical corner (`lane_prbs_tt`) | ≤ 0 | 0 |  |  | schematic |
+| Bits compared in the transistor lane at the typical corner (`lane_bits_tt`) | ≥ 127 | 144 |  |  | schematic |
+| PRBS7 errors through the transistor lane, with the codes that the logic trained on the model (`lane_prbs`) | ≤ 0 | 0 | 0 | 0 | schematic |
+| Bits compared in the transistor lane (`lane_bits`) | ≥ 127 | 144 | 144 | 144 | schematic |
+| Model against transistors, eye height at the receiver pad (`model_eye_height`) | ≤ 20 % | 0.332 | 2.67 | 1.31 | schematic |
+| Model against transistors, eye width at the receiver pad (`model_eye_width`) | ≤ 20 % | 5.45 | 6.25 | 4.46 | schematic |
+| Failed checks in the logic's self-checking bench around the model (`logic_failures`) | ≤ 0 | 0 |  |  | model |
+| Checks run by the logic's bench, the calibration-failure case among them (`logic_checks`) | ≥ 8 | 24 |  |  | model |
+| Unknown outputs after reset in the Icarus reset test (`reset_unknowns`) | ≤ 0 | 0 |  |  | model |
+| Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_setup_slack`) | ≥ 0 ns |  |  |  | layout |
+| Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_hold_slack`) | ≥ 0 ns |  |  |  | layout |
+| Routing violations of the logic after the stock flow (`flow_violations`) | ≤ 0 |  |  |  | layout |
+| Delay range at the fast corner, one UI plus the widest opening, so that training always sees a complete opening (`delay_range_full_opening`) | ≥ 102.5 ps |  |  | 151.6 | schematic |
+| VOH of the driver set by its bias, 170 mV within 10 % (`voh_every_corner`) | ≥ 153 and ≤ 187 mV | 169.5 | 161.1 | 177.8 | schematic |
+| Sag of the pad inside a run of ones (`driver_sag_ss`) | ≤ 10 mV |  | 0.382 |  | schematic |
+| Mid-level crossing error of a 1010 pattern against the UI grid (`driver_crossing_ss`) | ≤ 2 ps |  | 0.0565 |  | schematic |
+| Lanes of the slice that the logic trained on the model, without a flag (`lanes_trained_every_corner`) | ≥ 16 | 16 | 16 | 16 | model |
+| Word-clock edges gained or lost while the deskew code walks one step a word with the clock running (`deserializer_code_walk`) | ≤ 0 |  | 0 | 0 | schematic |
+
+The flow rows stand open. `make flow` (record `doc/flow.md`, layout, commit 2b01403) hardened the
+lane macro with a worst setup slack of +5.8 ps at the slow library, a worst hold slack of +6.7 ps at
+the fast library and no routing violation, and its planted constraint fault drove the setup slack to
+−0.36 ns. The slice level around the sixteen lanes was placed but missed setup by about 1.3 ns on
+the register block's one-cycle read, so it was not routed. The release run ended SIGNOFF FAIL on
+exactly these three rows, with every other binding row met and the three planted faults caught.
+
+The sections below give each bench's figures in full, and each names the run that printed it.
 
 ### Lane on trained codes
 
-Figures of the `lane` bench of `signoff/caylo.toml` in the CI run `signoff run signoff/caylo.toml`.
+Figures of the `lane` bench of `signoff/caylo.toml` in the release run `signoff run signoff/caylo.toml
+--release` on commit f4b1883.
 At each corner the bench characterises the blocks, the training logic trains one lane on the model
 whose slicers carry the transistor slicer's measured offset, and the transistor lane then runs
 PRBS7 on the codes that the logic read back through its registers. Both neighbours of the data, I
@@ -42,17 +92,21 @@ alignment.
 | PRBS7 bits compared (`lane.bits`, schematic) | 144 | 144 | 144 | ≥ 127 |
 | Bit errors (`lane.errors`, schematic) | 0 | 0 | 0 | 0 |
 | Word slip found by the alignment (bits) | 9 | 14 | 8 | |
-| Reference codes, slicers 0 to 3 (trained by the logic on the model) | 28, 28, 27, 27 | 28, 28, 28, 27 | 28, 28, 28, 28 | |
-| Delay codes I, Q (trained by the logic on the model) | 29, 29 | 13, 14 | 34, 34 | |
-| Training time of the one lane (model, µs) | 9.64 | 7.10 | 10.08 | |
-| Eye height at the receiver pad, schematic / model (mV) | 102.7 / 103.0 | 77.9 / 80.5 | 112.9 / 114.6 | |
+| Reference codes, slicers 0 to 3 (trained by the logic on the model) | 27, 28, 28, 28 | 28, 27, 28, 27 | 28, 28, 28, 28 | |
+| Delay codes I, Q (trained by the logic on the model) | 29, 29 | 13, 13 | 34, 35 | |
+| Training time of the one lane (model, µs) | 10.84 | 7.90 | 11.43 | |
+| Eye height at the receiver pad, schematic / model (mV) | 102.7 / 103.0 | 78.5 / 80.5 | 113.1 / 114.6 | |
 | Eye width at the receiver pad, schematic / model (UI) | 0.880 / 0.928 | 0.832 / 0.884 | 0.896 / 0.936 | |
-| Model against schematic, height / width (%) | 0.3 / 5.5 | 3.4 / 6.3 | 1.5 / 4.5 | ≤ 20 |
-| Sampling offset from the eye centre, slicers 0 to 3, schematic (ps) | −1.0, −2.0, 0.2, −0.1 | −1.0, 0.3, 0.7, 3.1 | −0.6, −1.4, −0.6, −1.1 | |
-| The same from the model (ps) | −2.3, −3.3, −0.8, −1.2 | −3.0, −1.3, −0.8, 1.6 | −1.5, −2.4, −1.6, −2.2 | |
+| Model against schematic, height / width (%) | 0.3 / 5.5 | 2.7 / 6.3 | 1.3 / 4.5 | ≤ 20 |
+| Sampling offset from the eye centre, slicers 0 to 3, schematic (ps) | −1.0, −2.0, 0.2, −0.1 | −1.0, −2.5, 0.7, 0.4 | −0.6, 1.0, −0.6, 1.6 | |
+| The same from the model (ps) | −2.3, −3.3, −0.8, −1.2 | −3.0, −4.2, −0.8, −1.1 | −1.5, 0.0, −1.6, 0.4 | |
 | Lane energy (schematic, pJ/bit) | 0.297 | 0.245 | 0.384 | ≤ 0.6 at tt |
-| of which transmit / receive / lane clock / shared clock ÷ 16 (fJ/bit) | 250 / 10.8 / 6.6 / 29.8 | 206 / 8.9 / 5.1 / 24.7 | 323 / 13.0 / 8.6 / 38.6 | |
-| CPU seconds: characterisation / lane deck / whole bench | 279 / 703 / 993 | 282 / 678 / 970 | 274 / 738 / 1023 | |
+| of which transmit / receive / lane clock / shared clock ÷ 16 (fJ/bit) | 250 / 10.5 / 6.6 / 29.8 | 206 / 9.1 / 5.1 / 24.7 | 323 / 13.0 / 8.7 / 38.6 | |
+| CPU seconds: characterisation / lane deck / whole bench | 387 / 868 / 1271 | 378 / 825 / 1217 | 339 / 907 / 1264 | |
+
+The CPU seconds above were taken while the OpenROAD flow ran beside the release run, so they are
+higher than on a quiet machine, and in that run each bench still characterised its own corner. A
+sign-off run now characterises each corner once for the `model` and `lane` benches together.
 
 ![Eye at the receiver pad, tt](doc/lane_eye.png)
 
@@ -63,7 +117,7 @@ the same time base.
 
 ### Receiver eye
 
-Figures of the `eye` bench in the same CI run (schematic). The transmit lane drives the data channel
+Figures of the `eye` bench in the same release run (schematic). The transmit lane drives the data channel
 with both neighbours switching, then again with them held low, into the termination and the four
 slicers. Each window holds 128 bits of PRBS7. The sign-off run repeats the bench at ss with every wire
 load doubled for the stretch row.
@@ -75,7 +129,7 @@ load doubled for the stretch row.
 | Eye height, neighbours quiet (mV) | 104.3 | 85.4 | 110.9 | 84.3 | |
 | Height lost to crosstalk (`eye.xtalk_loss_mv`, mV) | 1.6 | 6.1 | −2.0 | 5.9 | ≤ 30 |
 | Bits in each window | 128 | 128 | 128 | 128 | |
-| CPU seconds of the bench | 289 | 280 | 298 | 276 | |
+| CPU seconds of the bench | 354 | 341 | 341 | 335 | |
 
 At ff the switching neighbours happened to lower the worst zero by more than they lowered the worst
 one, so the loss is slightly negative.
@@ -84,7 +138,8 @@ one, so the loss is slightly negative.
 
 ### Slicer offset
 
-Figures of the `slicer` bench in the same CI run (schematic), 20 fixed mismatch seeds at each corner.
+Figures of the `slicer` bench in the same release run (schematic), 20 fixed mismatch seeds at each
+corner.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -92,7 +147,7 @@ Figures of the `slicer` bench in the same CI run (schematic), 20 fixed mismatch 
 | Offset before trim at code 28, worst seed (`slicer.raw_offset_mv`, mV) | 18.7 | 19.2 | 19.9 | reported (stretch) |
 | Sample deviation of the offsets before trim (mV) | 8.37 | 8.73 | 7.99 | |
 | Seeds (`slicer.seeds`) / flagged as untrimmable | 20 / 0 | 20 / 0 | 20 / 0 | ≥ 20 |
-| CPU seconds of the bench | 146 | 146 | 144 | |
+| CPU seconds of the bench | 157 | 159 | 154 | |
 
 The residual is made of the DAC step of 3 mV, the rule's rounding of a half code, and the
 slicer's offset moving by 2 to 3 % of the reference's own change between code 28 and the trimmed code.
@@ -126,7 +181,7 @@ at ss within 0.004 %.
 
 ### Training on the model
 
-Figures of the `model` bench in the same CI run (model, on block figures that the bench
+Figures of the `model` bench in the same release run (model, on block figures that the bench
 characterised at the corner). A slice of 16 lanes with slicer offsets drawn from the measured
 mismatch sigma and starting skews spread over one UI, both from fixed seeds, is trained by the
 logic in Icarus through cocotb.
@@ -134,11 +189,11 @@ logic in Icarus through cocotb.
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lanes trained without a flag (`model.lanes_trained`) | 16 | 16 | 16 | 16 (project row) |
-| Training time of 16 lanes, offset and deskew (`model.train_us`, µs) | 11.34 | 9.39 | 11.24 | ≤ 50 |
+| Training time of 16 lanes, offset and deskew (`model.train_us`, µs) | 11.55 | 10.42 | 11.97 | ≤ 50 |
 | Eye at the receiver pad, worst lane, height (mV) / width (UI) | 100.5 / 0.916 | 77.7 / 0.844 | 111.6 / 0.928 | |
 | Timing margin at an estimated 1e-12 error rate (UI) | 0.670 | 0.555 | 0.710 | ≥ 0.3 (stretch) |
 | Slicer offset sigma from 8 mismatch seeds, schematic (mV) | 10.4 | 10.7 | 10.0 | |
-| CPU seconds: characterisation / co-simulation / whole bench | 259 / 93 / 360 | 263 / 77 / 347 | 248 / 96 / 353 | |
+| CPU seconds: characterisation / co-simulation / whole bench | 346 / 152 / 511 | 379 / 125 / 516 | 346 / 144 / 505 | |
 
 The margin is an estimate from the model's statistical bathtub. It assumes 1 ps rms random jitter
 (the specification's figure) and 1.0 mV rms slicer noise, an assumed value because ngspice's devices
@@ -156,7 +211,7 @@ of `tests/cases` (no transistor corner bears on it), then the Icarus reset test.
 | Cases run (`logic.checks`) | 24 | ≥ 8 |
 | Cases failed (`logic.failures`) | 0 | 0 |
 | Unknown output bits after reset, of 864 compared (`logic.reset_unknowns`) | 0 | 0 |
-| CPU seconds of the bench | 419 | |
+| CPU seconds of the bench | 699 | |
 
 The cases are normal training of 16 lanes; PRBS31 checking after training (0 errors in 16,563
 words); word lock at all 32 bit slips and both word phases with random words arriving as sent;
@@ -174,6 +229,36 @@ phases in the reverse rotation (eye bench at ss, where the eye closed).
 ![Training codes of lane 5, tt](doc/bist_training.png) ![Margin map of lane 5, tt](doc/bist_margin.png)
 
 The two plots are written by `make bist LANE=5` (model, tt).
+
+### Slice logic through the flow
+
+`make flow` puts the slice logic through the kit's stock OpenROAD flow in two levels and writes
+`doc/flow.md`. One lane (`caylo_lane`) is synthesised at the slow library, placed, given a clock tree
+repaired at the slow and fast libraries, routed, extracted and abstracted once. The slice then places
+sixteen copies of the macro in two rows of eight on the tracks of M3 to M7, with the register block
+between the rows. Constraints are in `flow/lane/constraint.sdc` and `flow/constraint.sdc` (ps, with
+a 5 % derate, 20 ps of uncertainty, and the clock-domain crossings bounded by one period with no
+hold check). Before placement each level's constraints are checked on the netlist, and a level
+with an untimed register or endpoint is not placed.
+
+| Figure (layout, commit 2b01403) | Lane macro | Limit |
+|---|---|---|
+| Worst setup slack, slow / fast library (ps) | +5.8 / +294.3 | ≥ 0 |
+| Worst hold slack, slow / fast library (ps) | +42.9 / +6.7 | ≥ 0 |
+| Routing violations | 0 | 0 |
+| Standard cells / cell area / core area (µm²) | 10,359 / 1,375 / 2,476 | |
+| CPU of the flow's steps (s) | 3,884 | |
+
+![Routed lane macro, M1 to M7](doc/layout.png)
+
+The planted fault `tests/faults/flow_crossing_bound_ns.patch` writes the lane's crossing bound in ns
+where the constraints count ps. The flow on that copy gave a worst setup slack of −0.36 ns, so the
+row `flow_setup_slack` catches it. Neither run is part of CI: the lane alone costs about 1.1 CPU
+hours, most of it in the detailed router on the asap7 cells, and the slice level as much again. The
+slice level was placed on commit f4b1883 and missed setup at the slow library by 1311 ps on the
+register read and by about 660 ps on the margin map's write, both across the full 480 µm row of
+lanes. Closing it needs a pipelined register read with a longer read latency, which is not built
+yet.
 
 ### Blocks
 
@@ -219,14 +304,24 @@ of the divider's four start states, and ramps the data edges to find its capture
 | rx_deserializer | word clock duty-cycle error (ps) | 0.52 | 1.32 | 0.16 | |
 | rx_deserializer | power (µW) | 41.0 | 35.3 | 49.3 | |
 
-The CI run on a clean clone ended in SIGNOFF OPEN: 25 of the 28 binding rows were met, among them
-every eye, slicer, lane, energy, model, training, deskew and logic row at every corner they name, and
-the three planted faults were caught. The three rows that failed, the flow's slack and violations,
-have no bench yet and stand in `signoff/pending` with the other open items. CI prints the list at
-the end of every run. The stretch rows `eye_width_wire2` (0.828 UI) and
-`timing_margin_1e12` (0.555 UI at ss at the least) were printed as met, and `slicer_raw_offset`,
-which has no limit, as 19.9 mV at worst. The whole run, tests included, took 8,849 CPU seconds (2.46 CPU hours) and
-43 minutes on 8 cores, with `make lane-all` running beside it.
+The release run `signoff run signoff/caylo.toml --release` on commit f4b1883 (clean clone) ended
+in SIGNOFF FAIL, as a release run must while anything is open. It failed only the three flow rows,
+which have no bench in the run, met the other 25 binding rows at every corner they name, and caught
+the three planted faults. It took 11,312 CPU seconds and 50 minutes on 8 cores while `make flow`
+ran beside it, and before the `model` and `lane` benches shared one characterisation of each corner.
+Its open items are those of `signoff/pending`:
+
+| Open item | State |
+|---|---|
+| `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | met by the lane macro in `make flow`; the slice level misses setup on its register read and was not routed |
+| `flow_bench` | the flow is a make target, not a bench of the sign-off run, because it costs more CPU than CI's 3 hours allow |
+| `fault_layout` | the planted constraint fault runs in `make flow` and is caught there, not as a `[[fault]]` of the run |
+| `crossing_phase_cut` | the deskew line's mid-scale change cuts a phase by 0.13 ps more than its largest step at ss with low passives |
+| `crossing_passives` | `tool:` signoff sim refuses `--at rscale` and `--at cscale` for decks that do not name them |
+| `driver_nmos_pullup` | the driver's pull-ups are PMOS stacks into an NMOS follower, not series NMOS stacks |
+
+CI runs the same sign-off without `--release` and ends SIGNOFF OPEN, printing `signoff/pending` and
+its own CPU seconds.
 
 ## Design notes
 

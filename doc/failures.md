@@ -277,3 +277,23 @@ PRBS7 and PRBS31 found the new transmitter equal to the old one word for word. T
 now takes the pin access that global routing made, which saves a second pass of about 8 CPU
 minutes on the lane. Even so the lane macro's first routing pass alone took about 17 CPU
 minutes, so the flow stays a make target with its record (`doc/flow.md`) and does not run in CI.
+
+The slice level failed twice before it was placed. The macro placement script read the lane index
+from an instance name that carries escaped brackets, and the lane's power straps were on M6, where
+the slice's grid could not reach them. The lane now has its own grid with straps and pins on M5
+and routes no signal above M5. A first slice run on an early abstract then stopped in global
+routing with no access point on any lane pin: the lanes sat off the slice's track grid. Each lane's
+origin is now placed on a 0.576 um grid, a common multiple of the pitches of M3 to M7, and no lane
+is mirrored.
+
+The slice level of the run on commit f4b1883 was placed but did not close. Timed after placement
+with estimated wires at the slow library, the register block missed setup by 1311 ps on the read
+path (reg_addr through the read multiplexer of all 16 lanes' status, code, error and word
+registers to reg_rdata) and by about 660 ps on the margin-scan map's write path from the selected
+lane. Both cross the whole 480 um row of lanes, where the wire and its repeaters alone take most of
+a 1 ns cycle at 0.63 V. The flow's timing repair after the clock tree worked on these endpoints
+for over ten minutes without gain and the run was stopped. A one-cycle register read over a slice
+of this width cannot close at 1 GHz on the slow library: the read needs a pipeline stage near each
+lane and a read latency of two or three cycles, which changes the register protocol, the logic
+bench and the model's register access. That is not done yet, so the flow rows stay open. The
+record of `make flow` holds the lane macro alone.

@@ -1,17 +1,17 @@
 # Sign-off run
 
-Written by `python -m caylo.records signoff` from the output of the last `signoff run signoff/caylo.toml` (report.json, spec/values.csv and spec/table.md). Do not edit by hand.
+Written by `python -m caylo.records signoff` from the output of the last `signoff run signoff/caylo.toml --release` (report.json, spec/values.csv and spec/table.md). Do not edit by hand.
 
 ## Run
 
 | Item | Value |
 |---|---|
-| Command | `signoff run signoff/caylo.toml` |
-| Commit | bb0415e |
+| Command | `signoff run signoff/caylo.toml --release` |
+| Commit | f4b1883 |
 | Tree | clean |
 | signoff | 1.6c |
-| Verdict | SIGNOFF OPEN (not signed off) |
-| Checks | passed: lock, faults; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
+| Verdict | SIGNOFF FAIL (not signed off) |
+| Checks | passed: lock, faults; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
 
 The commit and the state of the tree are those of the checkout when the record was written.
 
@@ -24,10 +24,10 @@ The commit and the state of the tree are those of the checkout when the record w
 | liberty | n/a | 0 of 0 | 0 |
 | arcs | n/a | 0 of 0 | 0 |
 | reference | n/a | 0 of 0 | 0 |
-| spec | open | 25 of 28 | 1368 |
+| spec | fail | 25 of 28 | 2226 |
 | rebuilt | n/a | 0 of 0 | 0 |
 | goals | n/a | 0 of 0 | 0 |
-| faults | pass | 3 of 3 | 772 |
+| faults | pass | 3 of 3 | 756 |
 
 ## Rows
 
@@ -93,10 +93,10 @@ The commit and the state of the tree are those of the checkout when the record w
 | `delay_monotonic` | tt | 2.18 | ps | schematic |
 | `delay_monotonic` | ss | 2.4 | ps | schematic |
 | `delay_monotonic` | ff | 2.15 | ps | schematic |
-| `lane_energy` | tt | 0.296883 | pJ/bit | schematic |
-| `training_time` | tt | 11.342 | us | schematic |
-| `training_time` | ss | 9.389 | us | schematic |
-| `training_time` | ff | 11.237 | us | schematic |
+| `lane_energy` | tt | 0.296653 | pJ/bit | schematic |
+| `training_time` | tt | 11.552 | us | schematic |
+| `training_time` | ss | 10.418 | us | schematic |
+| `training_time` | ff | 11.972 | us | schematic |
 | `timing_margin_1e12` | tt | 0.669977 | UI | schematic |
 | `timing_margin_1e12` | ss | 0.555406 | UI | schematic |
 | `timing_margin_1e12` | ff | 0.709539 | UI | schematic |
@@ -108,9 +108,9 @@ The commit and the state of the tree are those of the checkout when the record w
 | `lane_bits` | tt | 144.0 |  | schematic |
 | `lane_bits` | ss | 144.0 |  | schematic |
 | `lane_bits` | ff | 144.0 |  | schematic |
-| `model_eye_height` | tt | 0.336657 | % | schematic |
-| `model_eye_height` | ss | 3.39005 | % | schematic |
-| `model_eye_height` | ff | 1.47932 | % | schematic |
+| `model_eye_height` | tt | 0.332194 | % | schematic |
+| `model_eye_height` | ss | 2.6666 | % | schematic |
+| `model_eye_height` | ff | 1.31172 | % | schematic |
 | `model_eye_width` | tt | 5.45455 | % | schematic |
 | `model_eye_width` | ss | 6.25 | % | schematic |
 | `model_eye_width` | ff | 4.46429 | % | schematic |
@@ -133,10 +133,6 @@ The commit and the state of the tree are those of the checkout when the record w
 
 | Check | Item | Status | Text | Pending |
 |---|---|---|---|---|
-| spec | `flow_setup_slack` | fail | there is no [[bench]] named flow yet | the logic has no flow script yet |
-| spec | `flow_hold_slack` | fail | there is no [[bench]] named flow yet | the logic has no flow script yet |
-| spec | `flow_violations` | fail | there is no [[bench]] named flow yet | the logic has no flow script yet |
-
-## Flow
-
-None.
+| spec | `flow_setup_slack` | fail | there is no [[bench]] named flow yet | the flow runs as make flow outside CI (record doc/flow.md, layout): FLOW_SETUP |
+| spec | `flow_hold_slack` | fail | there is no [[bench]] named flow yet | the flow runs as make flow outside CI (record doc/flow.md, layout): FLOW_HOLD |
+| spec | `flow_violations` | fail | there is no [[bench]] named flow yet | the flow runs as make flow outside CI (record doc/flow.md, layout): FLOW_VIOLATIONS |

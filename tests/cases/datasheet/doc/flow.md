@@ -2,13 +2,13 @@
 
 Written by `python -m caylo.flow record` (`make flow`) from the runs in `build/flow`. Do not edit by hand.
 
-The slice logic goes through the kit's stock OpenROAD flow in two levels. One lane (`caylo_lane`) is synthesised, placed, routed and abstracted once, and the slice (`caylo_slice`) places sixteen copies of it in two rows of eight around the register block and routes the whole. Each level is timed alone at the kit's slow and fast libraries, with the 5 % derate of its constraints, after extraction. Every figure below comes from the routed layout.
+The slice logic goes through the kit's stock OpenROAD flow in two levels. One lane (`caylo_lane`) is synthesised, placed, routed and abstracted once, and the slice (`caylo_slice`) places sixteen copies of it in two rows of eight around the register block and routes the whole. Each level is timed alone at the kit's slow and fast libraries, with the 5 % derate of its constraints, after extraction. Every figure below comes from a routed layout.
 
-The flow does not run in CI. The clean run below took 1.1 CPU hours, most of it in the detailed router's pin access and first pass over the asap7 cells, which would not fit beside the lane's benches in CI's budget of 3 CPU hours. The flow rows stand in `signoff/pending` with the figures below.
+The flow does not run in CI. The clean run below took 1.1 CPU hours in the flow's steps, most of it in the detailed router's pin access and first pass over the asap7 cells, which would not fit beside the lane's benches in CI's budget of 3 CPU hours. The flow rows stand in `signoff/pending` with the figures below.
 
 ## Runs
 
-| Run | Commit | Planted fault | Threads | CPU (s) | Result |
+| Run | Commit | Planted fault | Threads | CPU of the steps (s) | Result |
 |---|---|---|---|---|---|
 | clean | abc1234 | none | 8 | 4100 | finished |
 | fault | abc1234 | tests/faults/flow_crossing_bound_ns.patch | 8 | 4300 | finished |
@@ -45,4 +45,4 @@ The flow does not run in CI. The clean run below took 1.1 CPU hours, most of it 
 
 ## Planted fault
 
-With `tests/faults/flow_crossing_bound_ns.patch` applied to a copy, the worst setup slack was -0.412 ns, so the row `flow_setup_slack` caught it.
+With `tests/faults/flow_crossing_bound_ns.patch` applied to a copy, the worst setup slack of the slice was -0.412 ns, so the row `flow_setup_slack` caught it.
