@@ -24,6 +24,10 @@ MIDDLE_CHANNEL = 30.0        # um between the rows, for the register block
 DIE_MARGIN = 5.0             # um from die to core, for the pins
 TRACK_GRID = 0.576           # um, as flow/macros.tcl places the lanes
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
+# A block whose setup slack after the clock tree lies further below zero than this is not routed: the
+# stock flow repairs no setup after the tree here, and routing took the lane's slack from -17 ps
+# estimated to +6 ps extracted, a small fraction of this.
+PLACED_STOP_NS = -0.1
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[\d.]+)$")
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)$")
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
@@ -32,6 +36,13 @@ SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.?$", re.MUL
 
 class FlowError(Exception):
     pass
+
+
+class NotRouted(FlowError):
+    """A block left unrouted because its placed setup slack cannot close."""
+    def __init__(self, message, slack_ns):
+        super().__init__(message)
+        self.slack_ns = slack_ns
 
 
 def flow_home():
@@ -177,11 +188,43 @@ def check_constraints(design, libraries):
         raise FlowError(f"the constraints leave parts of the {design.name} untimed: " + "; ".join(gaps))
 
 
+def placed_slack(text):
+    """Worst setup slack in ns from the report of placed.tcl."""
+    slack = []
+    for line in text.splitlines():
+        if (found := SLACK_LINE.match(line.strip())) and found.group(1) == "max":
+            try:
+                slack.append(float(found.group(2)))
+            except ValueError:
+                slack.append(math.nan)
+    if len(slack) != 1 or not math.isfinite(slack[0]):
+        raise FlowError("the placed block's report gives no worst setup slack")
+    return slack[0] / 1000
+
+
+def placed_setup_slack(design, home, libraries):
+    """Worst setup slack in ns of the placed block after its clock tree, at the slow libraries."""
+    log = design.work / "placed.log"
+    env = dict(os.environ, RESULTS=str(design.results), SDC=str(design.sdc), LIBS=" ".join(libraries),
+               RC=str(home / "platforms" / PLATFORM / "setRC.tcl"))
+    run(["openroad", "-exit", "-no_init", "-threads", "1", str(design.tree / "flow" / "placed.tcl")], log, env=env)
+    return placed_slack(log.read_text())
+
+
 def harden(design, home, threads, libraries):
     design.work.mkdir(parents=True, exist_ok=True)
     run(design.make(home, threads, "synth"), design.work / "synth.log")
     check_constraints(design, libraries["slow"])
-    run(design.make(home, threads, "finish"), design.work / "flow.log")
+    run(design.make(home, threads, "cts"), design.work / "flow.log")
+
+    # ROUTE ONLY WHAT CAN CLOSE
+    placed = placed_setup_slack(design, home, libraries["slow"])
+    note(f"{design.name} after the clock tree at slow, wires estimated: worst setup slack {placed * 1000:.1f} ps")
+    if placed < PLACED_STOP_NS:
+        raise NotRouted(f"the placed {design.name} misses setup by {-placed * 1000:.0f} ps after its clock tree, "
+                        f"more than routing was seen to move it ({-PLACED_STOP_NS * 1000:.0f} ps), so it was "
+                        "not routed", placed)
+    run(design.make(home, threads, "finish"), design.work / "route.log")
     for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
         if not (design.results / name).is_file():
             raise FlowError(f"the {design.name} flow wrote no {name}")
@@ -198,6 +241,21 @@ def corner_reports(design, libraries):
         note(f"{design.name} at {corner}: worst setup slack {slack['max']:.1f} ps, hold {slack['min']:.1f} ps")
         reports[f"{design.name} {corner}"] = (slack, values)
     return reports
+
+
+def lane_figures(lane, reports):
+    """The rows' figures and the size of the lane macro alone."""
+    (setup, setup_at), (hold, hold_at) = worst_slacks(reports)
+    size = reports["lane slow"][1]
+    figures = {"setup_slack_ns": setup, "hold_slack_ns": hold,
+               "route_violations": count_violations(lane.reports / "5_route_drc.rpt"),
+               "cells": size["cells"], "cell_area_um2": size["cell_area_um2"], "core_area_um2": size["core_area_um2"],
+               "lane_cells": size["cells"], "lane_cell_area_um2": size["cell_area_um2"],
+               "lane_core_area_um2": size["core_area_um2"]}
+    for where, (slack, _) in reports.items():
+        figures[f"{where.replace(' ', '_')}_setup_ps"] = slack["max"]
+        figures[f"{where.replace(' ', '_')}_hold_ps"] = slack["min"]
+    return figures, f"setup set by the {setup_at} corner, hold by the {hold_at} corner"
 
 
 def flow_run(tree, work, threads, lane_only=False):
@@ -220,17 +278,8 @@ def flow_run(tree, work, threads, lane_only=False):
             raise FlowError(f"the lane's abstract has no {path.name}")
 
     if lane_only:
-        reports = corner_reports(lane, libraries)
-        (setup, setup_at), (hold, hold_at) = worst_slacks(reports)
-        size = reports["lane slow"][1]
-        figures = {"setup_slack_ns": setup, "hold_slack_ns": hold,
-                   "route_violations": count_violations(lane.reports / "5_route_drc.rpt"),
-                   "lane_cells": size["cells"], "lane_cell_area_um2": size["cell_area_um2"],
-                   "lane_core_area_um2": size["core_area_um2"]}
-        for where, (slack, _) in reports.items():
-            figures[f"{where.replace(' ', '_')}_setup_ps"] = slack["max"]
-            figures[f"{where.replace(' ', '_')}_hold_ps"] = slack["min"]
-        return figures, [f"the lane alone: setup set by the {setup_at} corner, hold by the {hold_at} corner"]
+        figures, corners = lane_figures(lane, corner_reports(lane, libraries))
+        return figures, [f"the lane alone: {corners}"]
 
     # SLICE
     die, core = slice_die(*macro_size(views["CAYLO_LANE_LEF"]))
@@ -238,7 +287,13 @@ def flow_run(tree, work, threads, lane_only=False):
                                                  "CAYLO_LANE_GAP": LANE_GAP})
     top_libraries = {"slow": libraries["slow"] + [str(views["CAYLO_LANE_SLOW"])],
                      "fast": libraries["fast"] + [str(views["CAYLO_LANE_FAST"])]}
-    harden(top, home, threads, top_libraries)
+    try:
+        harden(top, home, threads, top_libraries)
+    except NotRouted as stop:
+        figures, corners = lane_figures(lane, corner_reports(lane, libraries))
+        figures["slice_placed_setup_ps"] = stop.slack_ns * 1000
+        figures["setup_slack_ns"] = min(figures["setup_slack_ns"], stop.slack_ns)
+        return figures, [f"the lane: {corners}", str(stop)]
 
     # FIGURES
     reports = corner_reports(lane, libraries)
@@ -395,8 +450,14 @@ def record_text(clean, fault):
     if clean["error"]:
         raise FlowError(f"the clean run failed: {clean['error']}")
     figures = clean["figures"]
-    lane_only = clean.get("lane_only", False)
-    if lane_only:
+    stopped = "slice_placed_setup_ps" in figures
+    lane_only = clean.get("lane_only", False) or stopped
+    if stopped:
+        lines += ["", f"The slice level was placed, but its worst setup slack after the clock tree was "
+                  f"{figures['slice_placed_setup_ps']:.0f} ps at the slow library with wires estimated, so it "
+                  "was not routed. The setup row takes that figure, and the other rows and the tables below are "
+                  "the lane macro's."]
+    elif lane_only:
         lines += ["", "The clean run stopped after the lane macro, so its figures bound the slice's from one side "
                   "only: a row that the lane misses, the slice misses too, and a row that the lane meets is not "
                   "yet shown for the slice. The slice level was not routed in this record."]

@@ -50,6 +50,19 @@ def test_report_without_a_figure_fails(text):
         flow.parse_report(text, "fast")
 
 
+def test_placed_slack_is_read_in_ns_with_its_sign():
+    text = "[WARNING STA-1212] a library line\nworst slack max -16.6288\n"
+    assert flow.placed_slack(text) == pytest.approx(-0.0166288)
+    assert flow.placed_slack("worst slack max 250.0\n") == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("text", ["", "worst slack min 3.0\n", "worst slack max INF\n",
+                                  "worst slack max 1.0\nworst slack max 2.0\n"])
+def test_placed_report_without_one_setup_slack_fails(text):
+    with pytest.raises(FlowError):
+        flow.placed_slack(text)
+
+
 def test_constraint_gaps_are_listed():
     text = ("Warning: There are 3064 unclocked register/latch pins.\n  lanes[10].lane_logic.rx.ack/CLK\n"
             "Warning: There are 3072 unconstrained endpoints.\n  lanes[10].x/D\nconstraints checked\n")
@@ -175,3 +188,14 @@ def test_step_cpu_is_summed_from_the_level_logs(tmp_path):
         log.write_text("\n".join(lines) + "\n")
     assert flow.step_cpu_seconds(tmp_path) == pytest.approx(154.0)
     assert flow.step_cpu_seconds(tmp_path, ("lane",)) == pytest.approx(113.0)
+
+
+def test_record_of_a_slice_stopped_after_placement_takes_its_slack():
+    figures = {"setup_slack_ns": -0.4, "hold_slack_ns": 0.006, "route_violations": 0, "lane_cells": 8700,
+               "lane_cell_area_um2": 1040.0, "lane_core_area_um2": 2690.0, "lane_slow_setup_ps": 71.0,
+               "lane_fast_setup_ps": 190.0, "lane_slow_hold_ps": 40.0, "lane_fast_hold_ps": 6.0,
+               "slice_placed_setup_ps": -400.0}
+    text = flow.record_text(dict(run_result(), figures=figures), None)
+    assert "after the clock tree was -400 ps" in text
+    assert "| `flow_setup_slack` | `flow.setup_slack_ns` | -0.4 | ≥ 0 ns | **not met** |" in text
+    assert "| `flow_hold_slack` | `flow.hold_slack_ns` | 0.006 | ≥ 0 ns | met by the lane; the slice not routed |" in text

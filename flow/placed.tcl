@@ -1,0 +1,12 @@
+# Worst setup slack of the placed block with its clock tree, wires estimated from placement, at one corner.
+# Environment: RESULTS, SDC, LIBS, RC (the platform's wire and via resistances and capacitances).
+
+foreach lib $::env(LIBS) {
+  read_liberty $lib
+}
+read_db $::env(RESULTS)/4_cts.odb
+read_sdc $::env(SDC)
+source $::env(RC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+report_worst_slack -max -digits 4
