@@ -53,6 +53,7 @@ FLAG_BITS = {8: "signal", 9: "trim", 10: "I sweep", 11: "Q search", 12: "centre"
 WORD_NS = 1.0
 RESET_CYCLES = 24
 POLL_CYCLES = 16
+READ_WAIT_CYCLES = 8         # clk_1g cycles waited for reg_rvalid (latency 3)
 TRAIN_LIMIT_NS = 100_000     # well past the 50 us row, so a slow training still ends
 SCAN_LIMIT_NS = 400_000
 SETTLE_NS = 200              # checkers relock after a pattern change before counting
@@ -534,6 +535,12 @@ class Harness:
         self.dut.reg_read.value = 1
         await FallingEdge(self.dut.clk_1g)
         self.dut.reg_read.value = 0
+        for _ in range(READ_WAIT_CYCLES):
+            if integer(self.dut.reg_rvalid) == 1:
+                break
+            await FallingEdge(self.dut.clk_1g)
+        else:
+            raise CosimError(f"no reg_rvalid within {READ_WAIT_CYCLES} cycles of the read of {address:#05x}")
         value = integer(self.dut.reg_rdata)
         if value is None:
             # an unknown read is the design's failure, judged through unknown_bits
@@ -710,7 +717,8 @@ class Harness:
 
     def count_unknown(self):
         count = 0
-        for signal in (self.dut.tx_data, self.dut.ref_code, self.dut.delay_code, self.dut.reg_rdata):
+        for signal in (self.dut.tx_data, self.dut.ref_code, self.dut.delay_code, self.dut.reg_rdata,
+                       self.dut.reg_rvalid):
             text = str(signal.value).lower()
             count += sum(text.count(c) for c in "xzuw-")
         return count

@@ -236,7 +236,12 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        480 um row of lanes, the read from reg_addr to reg_rdata misses setup at the slow library by
        1311 ps and the margin map's write by about 660 ps, and the flow's timing repair cannot
        close either.
-     - Not built: a read stage beside each lane and a read latency of two or three cycles, with
-       the logic bench and the model's register access following it.
-     - ``make flow`` on the slice level (failure notes, slice logic through the flow)
+     - The read is pipelined to a fixed latency of three cycles. The request is registered at
+       the port, a 32-bit register for each lane, meant to be placed beside it, holds that
+       lane's addressed field, and the 16:1 lane select then loads reg_rdata together with a
+       new reg_rvalid pulse. The selected lane's map write and the scan busy flag are
+       registered once before the map. The logic bench and the reset test follow the new port.
+       The slice level is to be run again in ``make flow``.
+     - ``make flow`` on the slice level (failure notes, slice logic through the flow); logic
+       bench (all cases); ``tests/test_rtl.py`` for back-to-back reads
      - open

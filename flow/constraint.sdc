@@ -22,7 +22,7 @@ set_timing_derate -late 1.05
 # PORTS
 set_false_path -from [get_ports rst_n]
 set_input_delay [expr {0.2 * $period_1g}] -clock clk_1g [get_ports {reg_write reg_read reg_addr* reg_wdata*}]
-set_output_delay [expr {0.2 * $period_1g}] -clock clk_1g [get_ports {reg_rdata* tx_data* ref_code* delay_code*}]
+set_output_delay [expr {0.2 * $period_1g}] -clock clk_1g [get_ports {reg_rdata* reg_rvalid tx_data* ref_code* delay_code*}]
 for {set k 0} {$k < $lanes} {incr k} {
   set bits {}
   for {set b [expr {16 * $k}]} {$b < 16 * ($k + 1)} {incr b} {

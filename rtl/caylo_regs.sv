@@ -11,6 +11,7 @@ module caylo_regs #(
   input  logic [11:0]         reg_addr,
   input  logic [31:0]         reg_wdata,
   output logic [31:0]         reg_rdata,
+  output logic                reg_rvalid,
 
   // CONTROL
   output logic [1:0]          pattern,
@@ -48,22 +49,37 @@ module caylo_regs #(
   logic [63:0][12:0] scan_map;
   logic              scan_done;
   logic              scan_seen;
-  logic [31:0]       read_data;
   logic [3:0]        page;
-  logic [7:0]        offset;
   logic [3:0]        lane;
   logic [3:0]        field;
-  logic [5:0]        map_index;
   logic              lane_hit;
-  logic              map_hit;
+
+  logic              request_valid;      // read stage 0
+  logic [11:0]       request_address;
+  logic [3:0]        request_page;
+  logic [7:0]        request_offset;
+  logic [3:0]        request_lane;
+  logic [3:0]        request_field;
+  logic [5:0]        request_index;
+  logic [31:0]       lane_field [LANES]; // read stage 1
+  logic [31:0]       slice_field;
+  logic [12:0]       map_field;
+  logic              field_valid;
+  logic [3:0]        field_lane;
+  logic              from_slice;
+  logic              from_lane;
+  logic              from_map;
 
   assign page      = reg_addr[11:8];
-  assign offset    = reg_addr[7:0];
   assign lane      = reg_addr[7:4];
   assign field     = reg_addr[3:0];
-  assign map_index = reg_addr[5:0];
   assign lane_hit  = (page == 4'h1) && (int'(lane) < LANES);
-  assign map_hit   = (page == 4'h4) && (offset[7:6] == 2'b00);
+
+  assign request_page   = request_address[11:8];
+  assign request_offset = request_address[7:0];
+  assign request_lane   = request_address[7:4];
+  assign request_field  = request_address[3:0];
+  assign request_index  = request_address[5:0];
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n)
@@ -130,35 +146,73 @@ module caylo_regs #(
       end
     end
 
-  // READS
-  always_comb begin
-    read_data = '0;
-    if (page == 4'h0) begin
-      case (offset)
-        8'h00: read_data = ID;
-        8'h01: read_data = {26'b0, check, 1'b0, pattern, 2'b0};
-        8'h02: read_data = 32'(lane_enable);
-        8'h03: read_data = {22'b0, scan_ref_stride, scan_delay_stride, scan_slicer, scan_lane};
-        8'h04: read_data = 32'(trained);
-        8'h05: read_data = 32'(flagged);
-        8'h06: read_data = {14'b0, scan_done, scan_busy, 16'(training)};
-        default: ;
-      endcase
-    end else if (lane_hit) begin
-      case (field)
-        4'd0: read_data = status[32*lane +: 32];
-        4'd1: read_data = 32'(ref_code[24*lane +: 24]);
-        4'd2: read_data = 32'(delay_code[12*lane +: 12]);
-        4'd3: read_data = errors[32*lane +: 32];
-        4'd4: read_data = words[32*lane +: 32];
-        default: ;
-      endcase
-    end else if (map_hit) begin
-      read_data = map_valid[map_index] ? 32'(scan_map[map_index]) : 32'b0;
-    end
-  end
-
+  // READ REQUEST
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)        reg_rdata <= '0;
-    else if (reg_read) reg_rdata <= read_data;
+    if (!rst_n) begin
+      request_valid   <= 1'b0;
+      request_address <= '0;
+    end else begin
+      request_valid <= reg_read;
+      if (reg_read) request_address <= reg_addr;
+    end
+
+  // FIELD SELECT
+  // Each lane's field register is meant to be placed beside its lane, so that only registered
+  // data crosses the row of lanes on its way to the lane select.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int k = 0; k < LANES; k++) lane_field[k] <= '0;
+      slice_field <= '0;
+      map_field   <= '0;
+      field_valid <= 1'b0;
+      field_lane  <= '0;
+      from_slice  <= 1'b0;
+      from_lane   <= 1'b0;
+      from_map    <= 1'b0;
+    end else begin
+      field_valid <= request_valid;
+      if (request_valid) begin
+        for (int k = 0; k < LANES; k++)
+          case (request_field)
+            4'd0:    lane_field[k] <= status[32*k +: 32];
+            4'd1:    lane_field[k] <= 32'(ref_code[24*k +: 24]);
+            4'd2:    lane_field[k] <= 32'(delay_code[12*k +: 12]);
+            4'd3:    lane_field[k] <= errors[32*k +: 32];
+            4'd4:    lane_field[k] <= words[32*k +: 32];
+            default: lane_field[k] <= '0;
+          endcase
+
+        case (request_offset)
+          8'h00:   slice_field <= ID;
+          8'h01:   slice_field <= {26'b0, check, 1'b0, pattern, 2'b0};
+          8'h02:   slice_field <= 32'(lane_enable);
+          8'h03:   slice_field <= {22'b0, scan_ref_stride, scan_delay_stride, scan_slicer, scan_lane};
+          8'h04:   slice_field <= 32'(trained);
+          8'h05:   slice_field <= 32'(flagged);
+          8'h06:   slice_field <= {14'b0, scan_done, scan_busy, 16'(training)};
+          default: slice_field <= '0;
+        endcase
+
+        map_field  <= map_valid[request_index] ? scan_map[request_index] : '0;
+        field_lane <= request_lane;
+        from_slice <= (request_page == 4'h0);
+        from_lane  <= (request_page == 4'h1) && (int'(request_lane) < LANES);
+        from_map   <= (request_page == 4'h4) && (request_offset[7:6] == 2'b00);
+      end
+    end
+
+  // READ DATA
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      reg_rdata  <= '0;
+      reg_rvalid <= 1'b0;
+    end else begin
+      reg_rvalid <= field_valid;
+      if (field_valid) begin
+        if (from_slice)     reg_rdata <= slice_field;
+        else if (from_lane) reg_rdata <= lane_field[field_lane];
+        else if (from_map)  reg_rdata <= 32'(map_field);
+        else                reg_rdata <= '0;
+      end
+    end
 endmodule

@@ -8,6 +8,7 @@ module caylo_slice #(parameter int LANES = 16) (
   input  logic [11:0]         reg_addr,
   input  logic [31:0]         reg_wdata,
   output logic [31:0]         reg_rdata,
+  output logic                reg_rvalid,
   output logic [LANES*16-1:0] tx_data,
   input  logic [LANES-1:0]    rx_clk,
   input  logic [LANES*16-1:0] rx_data,
@@ -118,10 +119,16 @@ module caylo_slice #(parameter int LANES = 16) (
     );
   end
 
-  // REGISTERS
+  // SCAN MAP WRITE
+  // The selected lane's map write is registered before the map's write decode. scan_busy takes
+  // the same stage, so the scan still cannot read as done before its last map write has landed.
   logic        map_write_sel;
   logic [5:0]  map_address_sel;
   logic [12:0] map_data_sel;
+  logic        map_write_reg;
+  logic [5:0]  map_address_reg;
+  logic [12:0] map_data_reg;
+  logic        scan_busy_reg;
 
   always_comb begin
     map_write_sel   = 1'b0;
@@ -135,6 +142,20 @@ module caylo_slice #(parameter int LANES = 16) (
       end
   end
 
+  always_ff @(posedge clk_1g or negedge rst_1g_n)
+    if (!rst_1g_n) begin
+      map_write_reg   <= 1'b0;
+      map_address_reg <= '0;
+      map_data_reg    <= '0;
+      scan_busy_reg   <= 1'b0;
+    end else begin
+      map_write_reg   <= map_write_sel;
+      map_address_reg <= map_address_sel;
+      map_data_reg    <= map_data_sel;
+      scan_busy_reg   <= |scanning;
+    end
+
+  // REGISTERS
   caylo_regs #(.LANES(LANES)) regs (
     .clk              (clk_1g),
     .rst_n            (rst_1g_n),
@@ -143,6 +164,7 @@ module caylo_slice #(parameter int LANES = 16) (
     .reg_addr         (reg_addr),
     .reg_wdata        (reg_wdata),
     .reg_rdata        (reg_rdata),
+    .reg_rvalid       (reg_rvalid),
     .pattern          (pattern),
     .check            (check),
     .lane_enable      (lane_enable),
@@ -163,9 +185,9 @@ module caylo_slice #(parameter int LANES = 16) (
     .training         (training),
     .trained          (trained),
     .flagged          (flagged),
-    .scan_busy        (|scanning),
-    .map_write        (map_write_sel),
-    .map_address      (map_address_sel),
-    .map_data         (map_data_sel)
+    .scan_busy        (scan_busy_reg),
+    .map_write        (map_write_reg),
+    .map_address      (map_address_reg),
+    .map_data         (map_data_reg)
   );
 endmodule

@@ -14,7 +14,7 @@ FAULTS = Path(__file__).parent / "faults"
 TRANSMIT_BENCH = """
 `timescale 1ps/1ps
 module tb_transmit;
-  logic clk_1g = 0, clk_500 = 0, rst_n = 0, reg_write = 0, reg_read = 0;
+  logic clk_1g = 0, clk_500 = 0, rst_n = 0, reg_write = 0, reg_read = 0, reg_rvalid;
   logic [11:0] reg_addr = 0;
   logic [31:0] reg_wdata = 0, reg_rdata;
   logic [15:0] tx_data, rx_data = 0;
@@ -36,7 +36,8 @@ module tb_transmit;
     end
     @(posedge clk_1g) #1 reg_read = 1; reg_addr = 0;
     @(posedge clk_1g) #1 reg_read = 0;
-    @(posedge clk_1g) #1 $display("id %h", reg_rdata);
+    repeat (2) @(posedge clk_1g);
+    #1 $display("id %h %b", reg_rdata, reg_rvalid);
     $finish;
   end
 endmodule
@@ -83,7 +84,7 @@ def transmitted(tmp_path_factory):
         if fields[0] == "pattern":
             words[int(fields[1])].append(int(fields[2], 16))
         elif fields[0] == "id":
-            identity = int(fields[1], 16)
+            identity = int(fields[1], 16), fields[2]
     return words, identity
 
 
@@ -115,7 +116,63 @@ def test_marker_low_half_first_and_idle_is_zero(transmitted):
 
 
 def test_identity_register(transmitted):
-    assert transmitted[1] == 0xCA710001
+    # the read strobe is sampled on the first edge and the data is out after the third
+    assert transmitted[1] == (0xCA710001, "1")
+
+
+READ_BENCH = """
+`timescale 1ps/1ps
+module tb_read;
+  logic [11:0] addresses [8] = '{12'h000, 12'h002, 12'h003, 12'h101, 12'h111, 12'h400, 12'h7FF, 12'h000};
+  logic clk_1g = 0, clk_500 = 0, rst_n = 0, reg_write = 0, reg_read = 0, reg_rvalid;
+  logic [11:0] reg_addr = 0;
+  logic [31:0] reg_wdata = 0, reg_rdata;
+  logic [31:0] tx_data, rx_data = 0;
+  logic [1:0] rx_clk = 0;
+  logic [47:0] ref_code;
+  logic [23:0] delay_code;
+  caylo_slice #(.LANES(2)) dut (.*);
+  always #500 clk_1g = ~clk_1g;
+  always #1000 clk_500 = ~clk_500;
+  always #500 rx_clk = ~rx_clk;
+  int cycle = 0;
+  always @(posedge clk_1g) cycle++;
+  always @(negedge clk_1g) if (reg_rvalid !== 1'b0) $display("data %0d %b %h", cycle, reg_rvalid, reg_rdata);
+  task automatic write(input logic [11:0] address, input logic [31:0] data);
+    @(posedge clk_1g) #1 reg_write = 1; reg_addr = address; reg_wdata = data;
+    @(posedge clk_1g) #1 reg_write = 0;
+  endtask
+  initial begin
+    repeat (10) @(posedge clk_1g);
+    rst_n = 1;
+    repeat (10) @(posedge clk_1g);
+    write(12'h003, 32'h2A5);
+    write(12'h111, 32'h0ABCDE);
+    repeat (4) @(posedge clk_1g);
+    #1;
+    foreach (addresses[n]) begin
+      reg_read = 1;
+      reg_addr = addresses[n];
+      $display("read %0d %h", cycle, reg_addr);
+      @(posedge clk_1g) #1;
+    end
+    reg_read = 0;
+    repeat (10) @(posedge clk_1g);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_back_to_back_reads_return_in_order(tmp_path):
+    output = simulate(tmp_path, READ_BENCH, "tb_read")
+    reads = [int(line.split()[1]) for line in output.splitlines() if line.startswith("read ")]
+    data = [line.split()[1:] for line in output.splitlines() if line.startswith("data ")]
+    assert len(reads) == 8 and reads == list(range(reads[0], reads[0] + 8))
+    assert [int(cycle) for cycle, _, _ in data] == [cycle + 3 for cycle in reads]
+    assert all(valid == "1" for _, valid, _ in data)
+    assert [int(word, 16) for _, _, word in data] == [0xCA710001, 0x3, 0x2A5, 0x71C71C, 0x0ABCDE, 0, 0,
+                                                      0xCA710001]
 
 
 def walk(folder, gap):
@@ -146,7 +203,7 @@ def copy_rtl(folder):
 def test_reset_leaves_no_unknown_output(tmp_path):
     rtl = copy_rtl(tmp_path)
     figures, seconds = reset_test.reset_test(tmp_path / "run", rtl)
-    assert figures == {"reset_unknowns": 0, "reset_outputs": 16 * (16 + 24 + 12) + 32}
+    assert figures == {"reset_unknowns": 0, "reset_outputs": 16 * (16 + 24 + 12) + 32 + 1}
     assert seconds > 0
 
 

@@ -33,6 +33,7 @@ module caylo_bench #(
 
   // SLICE
   logic [31:0]          reg_rdata;
+  logic                 reg_rvalid;
   logic [LANES*16-1:0]  tx_data;
   logic [LANES-1:0]     rx_clk;
   logic [LANES*16-1:0]  rx_data;
@@ -41,7 +42,7 @@ module caylo_bench #(
 
   caylo_slice #(.LANES(LANES)) slice (
     .clk_1g, .clk_500, .rst_n,
-    .reg_write, .reg_read, .reg_addr, .reg_wdata, .reg_rdata,
+    .reg_write, .reg_read, .reg_addr, .reg_wdata, .reg_rdata, .reg_rvalid,
     .tx_data, .rx_clk, .rx_data, .ref_code, .delay_code
   );
 

@@ -8,6 +8,7 @@ module caylo_slice #(parameter int LANES = 16) (
   input  logic [11:0]         reg_addr,
   input  logic [31:0]         reg_wdata,
   output logic [31:0]         reg_rdata,
+  output logic                reg_rvalid,
   output logic [LANES*16-1:0] tx_data,
   input  logic [LANES-1:0]    rx_clk,
   input  logic [LANES*16-1:0] rx_data,

@@ -257,8 +257,8 @@ row `flow_setup_slack` catches it. Neither run is part of CI: the lane alone cos
 hours, most of it in the detailed router on the asap7 cells, and the slice level as much again. The
 slice level was placed on commit f4b1883 and missed setup at the slow library by 1311 ps on the
 register read and by about 660 ps on the margin map's write, both across the full 480 µm row of
-lanes. Closing it needs a pipelined register read with a longer read latency, which is not built
-yet.
+lanes. The register read has since been pipelined to a latency of three cycles and the map write
+registered once more (see Registers). The slice level has not been through the flow again.
 
 ### Blocks
 
@@ -451,7 +451,9 @@ measured again on transistors at that code, less the eye's middle.
 ## Registers
 
 The slice logic (`rtl/caylo_slice.sv`) has a synchronous register port on the 1 GHz clock, with
-32-bit words and read data one cycle after the read.
+32-bit words. Read data comes three cycles after the read, together with a one-cycle pulse on
+`reg_rvalid`, and stays on `reg_rdata` until the next read returns. A read can be issued in every
+cycle, and reads return in the order they were issued.
 
 | Address | Name | Access | Fields |
 |---|---|---|---|

@@ -16,10 +16,11 @@ Every figure is tagged by what produced it. A `model` figure comes from the link
 | `clk_500` | input |  | 1 | 500 MHz clock, divided from clk_1g (gearboxes) |
 | `rst_n` | input |  | 1 | reset, asserted low, released synchronously in each domain |
 | `reg_write` | input |  | 1 | register write strobe (clk_1g) |
-| `reg_read` | input |  | 1 | register read strobe (clk_1g) |
+| `reg_read` | input |  | 1 | register read strobe, one read a cycle at most (clk_1g) |
 | `reg_addr` | input | `[11:0]` | 12 | register address (clk_1g) |
 | `reg_wdata` | input | `[31:0]` | 32 | register write data (clk_1g) |
-| `reg_rdata` | output | `[31:0]` | 32 | register read data, one cycle after the read (clk_1g) |
+| `reg_rdata` | output | `[31:0]` | 32 | register read data, three cycles after the read (clk_1g) |
+| `reg_rvalid` | output |  | 1 | read data valid, one cycle with each read's data (clk_1g) |
 | `tx_data` | output | `[LANES*16-1:0]` | 256 | transmit word of each lane to its serializer, 16 bits a lane (clk_1g) |
 | `rx_clk` | input | `[LANES-1:0]` | 16 | receive word clock of each lane, from its deserializer |
 | `rx_data` | input | `[LANES*16-1:0]` | 256 | received word of each lane, 16 bits a lane (rx_clk of the lane) |
@@ -59,7 +60,7 @@ The analog pins of one lane as the lane's netlist orders them. Pins marked bench
 
 ## Registers
 
-The slice logic (`rtl/caylo_slice.sv`) has a synchronous register port on the 1 GHz clock, with 32-bit words and read data one cycle after the read.
+The slice logic (`rtl/caylo_slice.sv`) has a synchronous register port on the 1 GHz clock, with 32-bit words. Read data comes three cycles after the read, together with a one-cycle pulse on `reg_rvalid`, and stays on `reg_rdata` until the next read returns. A read can be issued in every cycle, and reads return in the order they were issued.
 
 | Address | Name | Access | Fields |
 |---|---|---|---|

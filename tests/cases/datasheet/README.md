@@ -3,7 +3,9 @@
 ## Registers
 
 The slice logic (`rtl/caylo_slice.sv`) has a synchronous register port on the 1 GHz clock, with
-32-bit words and read data one cycle after the read.
+32-bit words. Read data comes three cycles after the read, together with a one-cycle pulse on
+`reg_rvalid`, and stays on `reg_rdata` until the next read returns. A read can be issued in every
+cycle, and reads return in the order they were issued.
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
