@@ -495,6 +495,12 @@ def record_text(clean, fault):
     lines += ["", *[f"- {note}" for note in clean["notes"]], "", "## Planted fault", ""]
     if not fault:
         lines.append("The planted fault was not run.")
+    elif fault.get("placed_setup_ns") is not None:
+        spec = limits["flow_setup_slack"]
+        caught = not within(spec, fault["placed_setup_ns"])
+        lines.append(f"With `{fault['patch']}` applied to a copy, the run stopped after the lane's clock tree with a "
+                     f"worst setup slack of {fault['placed_setup_ns']:.4g} ns at the slow library, wires estimated, "
+                     f"so the row `flow_setup_slack` {'caught it' if caught else 'did not catch it'}.")
     elif fault["error"]:
         lines.append(f"`{fault['patch']}` was not caught: the flow failed ({fault['error']}).")
     else:
@@ -547,6 +553,8 @@ def main(argv=None):
             result["figures"], result["notes"] = flow_run(tree, work, args.threads, args.lane_only)
         except FlowError as error:
             result["error"] = str(error).splitlines()[0]
+            if isinstance(error, NotRouted):
+                result["placed_setup_ns"] = error.slack_ns
             raise
         finally:
             result["cpu_s"] = cpu_seconds()

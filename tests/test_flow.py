@@ -117,6 +117,11 @@ def test_record_tells_whether_the_fault_was_caught():
     assert "did not catch it" in missed
     crashed = flow.record_text(run_result(), run_result(error="the lane flow wrote no 6_final.odb", patch=patch))
     assert "was not caught: the flow failed" in crashed
+    stopped = dict(run_result(error="the placed lane misses setup by 380 ps", patch=patch), placed_setup_ns=-0.38)
+    assert "clock tree with a worst setup slack of -0.38 ns" in flow.record_text(run_result(), stopped)
+    assert "caught it." in flow.record_text(run_result(), stopped)
+    stopped["placed_setup_ns"] = 0.01
+    assert "did not catch it" in flow.record_text(run_result(), stopped)
 
 
 def test_record_of_a_failed_clean_run_fails():
