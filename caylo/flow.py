@@ -432,10 +432,10 @@ def record_text(clean, fault):
              "extraction. Every figure below comes from a routed layout.",
              "",
              f"The flow does not run in CI. The clean run below took {clean['cpu_s'] / 3600:.1f} CPU hours in the "
-             "flow's steps, most of "
-             "it in the detailed router's pin access and first pass over the asap7 cells, which would not fit "
-             "beside the lane's benches in CI's budget of 3 CPU hours. The flow rows stand in `signoff/pending` "
-             "with the figures below.",
+             "flow's steps, most of it in the detailed router's pin access and first passes over the lane's asap7 "
+             "cells, and CI's budget of 3 CPU hours does not leave that much beside the lane's benches (failure "
+             "notes, flow inside the sign-off run). The flow rows stand in `signoff/pending` with the figures "
+             "below.",
              "",
              "## Runs",
              ""]

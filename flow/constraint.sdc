@@ -20,9 +20,15 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
+# The register host and the serializer sit on the same balanced clk_1g tree as the slice, so their
+# times count from the clock at a lane's clock pin, which carries the slice's own insertion delay.
+# The codes drive the DAC and the deskew line, which no clock samples, so they get one period from
+# their register's clock edge.
+set tree_pin [get_pins {lanes\[0\].lane_logic/clk_1g}]
 set_false_path -from [get_ports rst_n]
-set_input_delay [expr {0.2 * $period_1g}] -clock clk_1g [get_ports {reg_write reg_read reg_addr* reg_wdata*}]
-set_output_delay [expr {0.2 * $period_1g}] -clock clk_1g [get_ports {reg_rdata* reg_rvalid tx_data* ref_code* delay_code*}]
+set_input_delay [expr {0.2 * $period_1g}] -clock clk_1g -reference_pin $tree_pin [get_ports {reg_write reg_read reg_addr* reg_wdata*}]
+set_output_delay [expr {0.2 * $period_1g}] -clock clk_1g -reference_pin $tree_pin [get_ports {reg_rdata* reg_rvalid tx_data*}]
+set_max_delay $period_1g -ignore_clock_latency -to [get_ports {ref_code* delay_code*}]
 for {set k 0} {$k < $lanes} {incr k} {
   set bits {}
   for {set b [expr {16 * $k}]} {$b < 16 * ($k + 1)} {incr b} {

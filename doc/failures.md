@@ -295,5 +295,23 @@ a 1 ns cycle at 0.63 V. The flow's timing repair after the clock tree worked on 
 for over ten minutes without gain and the run was stopped. A one-cycle register read over a slice
 of this width cannot close at 1 GHz on the slow library: the read needs a pipeline stage near each
 lane and a read latency of two or three cycles, which changes the register protocol, the logic
-bench and the model's register access. That is not done yet, so the flow rows stay open. The
-record of `make flow` holds the lane macro alone.
+bench and the model's register access. The read has since been pipelined (see the record of
+`make flow` for how the slice level fared).
+
+## Flow inside the sign-off run
+
+The flow rows need the flow as a bench of the sign-off run, which hands every bench one core, and
+the whole CI run must stay within 3 CPU hours. We tried twice to make the lane macro cheap enough.
+
+- One thread instead of four (commit 25feae7, `python -m caylo.flow run --threads 1 --lane-only`):
+  3,260 CPU s and 55 minutes, with the same slack and no violations. The detailed router's first
+  two passes alone took 864 and 965 CPU s and its pin access in global routing 456 CPU s, so the
+  four-thread figure of 3,884 CPU s was not mostly thread overhead.
+- Core utilisation 35 % instead of 50 % (same commit, one thread): the router's first pass took
+  887 CPU s with 1,544 violations against 864 CPU s with 1,735, and the placed setup slack fell
+  from −17 to −50 ps on the longer output wires. The run was stopped there.
+
+CI without the flow took 9,218 CPU s (`.ci/run` on a clean clone of commit 25feae7), so the lane
+macro alone would take it to about 12,500 CPU s before the planted layout fault's run (about 210
+CPU s, since it now stops after the clock tree). The flow therefore stays a make target with its record, and `flow_bench` and `fault_layout` stay
+in `signoff/pending`.
