@@ -429,7 +429,8 @@ def record_text(clean, fault):
              "is synthesised, placed, routed and abstracted once, and the slice (`caylo_slice`) places sixteen "
              "copies of it in two rows of eight around the register block and routes the whole. Each level is "
              "timed alone at the kit's slow and fast libraries, with the 5 % derate of its constraints, after "
-             "extraction. Every figure below comes from a routed layout.",
+             "extraction. A level whose setup slack after its clock tree lies more than "
+             f"{-PLACED_STOP_NS * 1000:.0f} ps below zero is not routed.",
              "",
              f"The flow does not run in CI. The clean run below took {clean['cpu_s'] / 3600:.1f} CPU hours in the "
              "flow's steps, most of it in the detailed router's pin access and first passes over the lane's asap7 "
@@ -442,7 +443,14 @@ def record_text(clean, fault):
     runs = [("clean", clean)] + ([("fault", fault)] if fault else [])
     lines += ["| Run | Commit | Planted fault | Threads | CPU of the steps (s) | Result |", "|---|---|---|---|---|---|"]
     for name, result in runs:
-        outcome = f"failed: {result['error']}" if result["error"] else "finished"
+        if result.get("placed_setup_ns") is not None:
+            outcome = "stopped after the lane's clock tree"
+        elif result["error"]:
+            outcome = f"failed: {result['error']}"
+        elif "slice_placed_setup_ps" in result["figures"]:
+            outcome = "finished, the slice stopped after its clock tree"
+        else:
+            outcome = "finished"
         if result.get("lane_only"):
             outcome += ", lane macro only"
         lines.append(f"| {name} | {result['commit']} | {result['patch'] or 'none'} | {result['threads']} | "
@@ -456,7 +464,7 @@ def record_text(clean, fault):
         lines += ["", f"The slice level was placed, but its worst setup slack after the clock tree was "
                   f"{figures['slice_placed_setup_ps']:.0f} ps at the slow library with wires estimated, so it "
                   "was not routed. The setup row takes that figure, and the other rows and the tables below are "
-                  "the lane macro's."]
+                  "the lane macro's, each from its routed layout."]
     elif lane_only:
         lines += ["", "The clean run stopped after the lane macro, so its figures bound the slice's from one side "
                   "only: a row that the lane misses, the slice misses too, and a row that the lane meets is not "

@@ -130,12 +130,12 @@ Each row of the sign-off configuration is shown with its limit, its figures and 
 
 | Row or figure | Value | Limit | Tag | Run | Result |
 |---|---|---|---|---|---|
-| `flow_setup_slack` | 0.005797 | ≥ 0 ns | layout | make flow 2b01403 | met by the lane; the slice not routed |
-| `flow_hold_slack` | 0.006654 | ≥ 0 ns | layout | make flow 2b01403 | met by the lane; the slice not routed |
-| `flow_violations` | 0 | ≤ 0 | layout | make flow 2b01403 | met by the lane; the slice not routed |
-| Standard cells of one lane | 10359 |  | layout | make flow 2b01403 |  |
-| Cell area of one lane (µm²) | 1375 |  | layout | make flow 2b01403 |  |
-| Core area of one lane (µm²) | 2476 |  | layout | make flow 2b01403 |  |
+| `flow_setup_slack` | -0.4005 | ≥ 0 ns | layout | make flow 0bf9259 | not met |
+| `flow_hold_slack` | 0.006654 | ≥ 0 ns | layout | make flow 0bf9259 | met by the lane; the slice not routed |
+| `flow_violations` | 0 | ≤ 0 | layout | make flow 0bf9259 | met by the lane; the slice not routed |
+| Standard cells of one lane | 10359 |  | layout | make flow 0bf9259 |  |
+| Cell area of one lane (µm²) | 1375 |  | layout | make flow 0bf9259 |  |
+| Core area of one lane (µm²) | 2476 |  | layout | make flow 0bf9259 |  |
 
 ## Recorded sweeps
 
@@ -236,4 +236,4 @@ Where the sign-off command refuses a passives crossing, the generator runs the d
 | make wireload | `signoff sim signoff/caylo.toml eye --corner tt,ss,ff --out build/records/wireload-eye -j 8 --at cwire=3e-16`<br>`signoff sim signoff/caylo.toml slicer --corner tt,ss,ff --out build/records/wireload-slicer -j 8 --at cwire=3e-16` | not recorded | Wire loads doubled |
 | make crossings | `python -m caylo.crossings` | not recorded | Block benches at crossed corners |
 | make bist | `python -m caylo.bist --lane 5 --corner tt` | bb0415e (modified tree) | Built-in self-test of lane 5 at tt |
-| make flow 2b01403 | `make flow` | 2b01403 | Slice logic through the stock flow |
+| make flow 0bf9259 | `make flow` | 0bf9259 | Slice logic through the stock flow |
