@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A
 second reading of the plan and the specification added DR-13 to DR-16, and a review of training,
 the model and the first lane as built added DR-17 to DR-22. Nothing in these readings was
-simulated. The first runs of the slice logic through the stock flow added DR-23 to DR-25, each from
+simulated. The first runs of the slice logic through the stock flow added DR-23 to DR-26, each from
 those runs' figures. Each case below names the test or run that covers it and its present status.
 
 Status words: *run* means the named run exists and is part of CI; *recorded* means it runs as a
@@ -226,8 +226,10 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
      - The flat flow of the whole slice spends over 2.5 CPU hours in the router's pin access alone,
        so it cannot run beside the lane's benches within CI's 3 CPU hours.
      - One lane is hardened once and placed sixteen times; the detailed router reuses global
-       routing's pin access. The flow still costs more than CI can carry, so it is a make target
-       with a committed record, and its rows stand in ``signoff/pending``.
+       routing's pin access, and a level whose setup slack after its clock tree is beyond
+       recovery is not routed. The lane macro alone still costs 3,260 CPU s on one thread, and CI
+       without it 9,218 CPU s, so the flow is a make target with a committed record and its rows
+       stand in ``signoff/pending`` (failure notes, flow inside the sign-off run).
      - ``make flow``, record ``doc/flow.md``
      - open
    * - DR-25
@@ -241,7 +243,21 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        lane's addressed field, and the 16:1 lane select then loads reg_rdata together with a
        new reg_rvalid pulse. The selected lane's map write and the scan busy flag are
        registered once before the map. The logic bench and the reset test follow the new port.
-       The slice level is to be run again in ``make flow``.
-     - ``make flow`` on the slice level (failure notes, slice logic through the flow); logic
-       bench (all cases); ``tests/test_rtl.py`` for back-to-back reads
+       After the clock tree the final read stage meets setup by 342 ps and the map write by
+       260 ps, but the per-lane stage misses by 400 ps on the lane's output budget (DR-26).
+     - ``make flow`` on the slice level, record ``doc/flow.md`` (failure notes, slice logic
+       through the flow); logic bench (all cases); ``tests/test_rtl.py`` for back-to-back reads
+     - open
+   * - DR-26
+     - blocking
+     - The slice around the lane macros misses setup by 400 ps after its clock tree. Each lane's
+       port budgets give the macro 60 % of the period on either side, which leaves too little for
+       the wire to the register block. clk_500 gets its own tree and reaches the lanes about
+       300 ps before clk_1g, a skew that the macro's internal crossings between the two clocks
+       never see. The register block's reset misses recovery by 182 ps.
+     - Not built: lane ports registered at the macro's edge with budgets near a quarter of the
+       period, clk_500 balanced against clk_1g at every lane or made in the slice from clk_1g,
+       and a reset tree for the register block.
+     - ``make flow`` on the slice level, record ``doc/flow.md`` (failure notes, slice logic
+       through the flow)
      - open

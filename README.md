@@ -31,8 +31,11 @@ Every row of the specification at each corner it names, from the release run `si
 signoff/caylo.toml --release` on commit f4b1883 (schematic: kit transistors with ideal resistors and
 capacitors and 0.15 fF on every local net; model: the link model on block figures of that corner,
 or the logic in Icarus around it). The flow rows come from `make flow` (layout), which runs outside
-CI, so the release run had no figure for them. `doc/datasheet.md` holds the same table with the
-records of the longer sweeps, written by `make datasheet`.
+CI, so the release run had no figure for them. The register read was pipelined after that run
+(commit d0b45b2), which moved the training time of the logic bench's own cases by about 5 %. The
+rows that run the logic below are those of the release run, and no release run has been made since.
+`doc/datasheet.md` holds the same table with the records of the longer sweeps, written by
+`make datasheet`.
 
 | Row | Limit | tt | ss | ff | Tag |
 |---|---|---|---|---|---|
@@ -68,11 +71,11 @@ records of the longer sweeps, written by `make datasheet`.
 | Lanes of the slice that the logic trained on the model, without a flag (`lanes_trained_every_corner`) | ≥ 16 | 16 | 16 | 16 | model |
 | Word-clock edges gained or lost while the deskew code walks one step a word with the clock running (`deserializer_code_walk`) | ≤ 0 |  | 0 | 0 | schematic |
 
-The flow rows stand open. `make flow` (record `doc/flow.md`, layout, commit 2b01403) hardened the
+The flow rows stand open. `make flow` (record `doc/flow.md`, layout, commit 0bf9259) hardened the
 lane macro with a worst setup slack of +5.8 ps at the slow library, a worst hold slack of +6.7 ps at
-the fast library and no routing violation, and its planted constraint fault drove the setup slack to
-−0.36 ns. The slice level around the sixteen lanes was placed but missed setup by about 1.3 ns on
-the register block's one-cycle read, so it was not routed. The release run ended SIGNOFF FAIL on
+the fast library and no routing violation, and its planted constraint fault drove the lane's setup
+slack to −0.36 ns after its clock tree. The slice level around the sixteen lanes missed setup by
+0.40 ns after its clock tree, so it was not routed. The release run ended SIGNOFF FAIL on
 exactly these three rows, with every other binding row met and the three planted faults caught.
 
 The sections below give each bench's figures in full, and each names the run that printed it.
@@ -241,24 +244,34 @@ a 5 % derate, 20 ps of uncertainty, and the clock-domain crossings bounded by on
 hold check). Before placement each level's constraints are checked on the netlist, and a level
 with an untimed register or endpoint is not placed.
 
-| Figure (layout, commit 2b01403) | Lane macro | Limit |
-|---|---|---|
-| Worst setup slack, slow / fast library (ps) | +5.8 / +294.3 | ≥ 0 |
-| Worst hold slack, slow / fast library (ps) | +42.9 / +6.7 | ≥ 0 |
-| Routing violations | 0 | 0 |
-| Standard cells / cell area / core area (µm²) | 10,359 / 1,375 / 2,476 | |
-| CPU of the flow's steps (s) | 3,884 | |
+| Figure (layout, commit 0bf9259) | Lane macro | Slice level | Limit |
+|---|---|---|---|
+| Worst setup slack, slow / fast library (ps) | +5.8 / +294.3 | −400 at slow after the clock tree, wires estimated | ≥ 0 |
+| Worst hold slack, slow / fast library (ps) | +42.9 / +6.7 | not routed | ≥ 0 |
+| Routing violations | 0 | not routed | 0 |
+| Standard cells / cell area / core area (µm²) | 10,359 / 1,375 / 2,476 | | |
+
+The run took 4,761 CPU s in the flow's steps on six threads. A level whose setup slack after its
+clock tree lies more than 100 ps below zero is not routed, since routing moved the lane's slack by
+about 20 ps.
 
 ![Routed lane macro, M1 to M7](doc/layout.png)
 
 The planted fault `tests/faults/flow_crossing_bound_ns.patch` writes the lane's crossing bound in ns
-where the constraints count ps. The flow on that copy gave a worst setup slack of −0.36 ns, so the
-row `flow_setup_slack` catches it. Neither run is part of CI: the lane alone costs about 1.1 CPU
-hours, most of it in the detailed router on the asap7 cells, and the slice level as much again. The
-slice level was placed on commit f4b1883 and missed setup at the slow library by 1311 ps on the
-register read and by about 660 ps on the margin map's write, both across the full 480 µm row of
-lanes. The register read has since been pipelined to a latency of three cycles and the map write
-registered once more (see Registers). The slice level has not been through the flow again.
+where the constraints count ps. On that copy the lane missed setup by 363 ps after its clock tree
+and was not routed, so the row `flow_setup_slack` catches it.
+
+The register read is pipelined to three cycles and the margin map's write registered once more
+(see Registers), and both now meet setup in the placed slice. The slice still misses on three
+counts (DR-26 in the design review, failure notes):
+
+- the lanes' port budgets give the macro 60 % of the period on either side, so a lane's status
+  reaches the per-lane read stage 400 ps late and its scan_start input misses by 397 ps;
+- clk_500 gets a tree of its own that reaches the lanes about 300 ps before clk_1g;
+- the register block's reset misses recovery by 182 ps.
+
+Neither level runs in CI. The lane macro alone costs 3,260 CPU s on the one core that the sign-off
+run gives a bench, and CI without it took 9,218 CPU s of its 10,800.
 
 ### Blocks
 
@@ -313,7 +326,7 @@ Its open items are those of `signoff/pending`:
 
 | Open item | State |
 |---|---|
-| `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | met by the lane macro in `make flow`; the slice level misses setup on its register read and was not routed |
+| `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | met by the lane macro in `make flow`; the slice level misses setup by 0.40 ns after its clock tree (three recorded attempts) and was not routed |
 | `flow_bench` | the flow is a make target, not a bench of the sign-off run, because it costs more CPU than CI's 3 hours allow |
 | `fault_layout` | the planted constraint fault runs in `make flow` and is caught there, not as a `[[fault]]` of the run |
 | `crossing_phase_cut` | the deskew line's mid-scale change cuts a phase by 0.13 ps more than its largest step at ss with low passives |
@@ -396,7 +409,7 @@ Further targets:
 | Command | What it does |
 |---|---|
 | `make bist LANE=5 CORNER=tt` | trains the slice on the model at the corner's committed block figures, checks PRBS31 on every lane, scans the margin map of one lane, prints the training result, the error count and the map, and writes `doc/bist_training.png`, `doc/bist_margin.png` and the record `doc/records/bist_tt.md` |
-| `make flow` | hardens one lane of the slice logic with the kit's stock OpenROAD flow, places sixteen copies around the register block and routes the slice, then repeats the run with the planted constraint fault, and writes `doc/flow.md` and `doc/layout.png` (`FLOW_THREADS` threads, all cores by default; about an hour of CPU a run) |
+| `make flow` | hardens one lane of the slice logic with the kit's stock OpenROAD flow, places sixteen copies around the register block and routes the slice, then repeats the run with the planted constraint fault, and writes `doc/flow.md` and `doc/layout.png` (`FLOW_THREADS` threads, all cores by default; about 1.3 CPU hours a run) |
 | `make datasheet` | writes `doc/datasheet.md` from the committed records: the sign-off run (`doc/records/signoff_run.md`, written by `python -m caylo.records signoff` after a sign-off run), `make lane-all`, `make wireload`, `make crossings`, `make bist` and `make flow`; it fails on a missing or garbled record |
 | `make lane-all` | runs the lane bench at tt, ss and ff, each at −40 °C and 125 °C with the corner's supply and passives, through one `signoff sim` on as many cores as the machine has, and writes the results, failures included, to `doc/lane_all.md` (about 100 CPU minutes) |
 | `make wireload` | runs the eye and slicer benches at tt, ss and ff with every wire load doubled (`cwire` = 0.3 fF, the clock trunk's wire capacitance with it) and writes `doc/wireload.md` (about 25 CPU minutes) |

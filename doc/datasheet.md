@@ -216,16 +216,16 @@ Where the sign-off command refuses a passives crossing, the generator runs the d
 | Figure | Value | Tag |
 |---|---|---|
 | Lane trained without a flag | yes | model |
-| Training time (µs) | 9.725 | model |
-| Reference codes, slicers 0 to 3 | 27, 28, 23, 24 | model |
-| Delay codes I, Q | 26, 26 | model |
+| Training time (µs) | 10.91 | model |
+| Reference codes, slicers 0 to 3 | 27, 29, 23, 24 | model |
+| Delay codes I, Q | 25, 26 | model |
 | Bit slip, gearbox phase | 31, 0 | model |
-| PRBS31 errors / bits checked | 0 / 64480 | model |
-| Margin map of slicer 0, delay codes passing / scanned | 29 / 32 | model |
-| Reference opening at the trained delay code (codes) | 31 | model |
-| Delay opening at the trained reference code (codes) | 20 | model |
+| PRBS31 errors / bits checked | 0 / 65056 | model |
+| Margin map of slicer 0, delay codes passing / scanned | 28 / 32 | model |
+| Reference opening at the trained delay code (codes) | 29 | model |
+| Delay opening at the trained reference code (codes) | 22 | model |
 | Breaches of the one-step delay rule | 0 | model |
-| CPU seconds | 198.1 | model |
+| CPU seconds | 200.2 | model |
 
 ## Runs
 
@@ -235,5 +235,5 @@ Where the sign-off command refuses a passives crossing, the generator runs the d
 | make lane-all | `signoff sim signoff/caylo.toml lane --corner tt,ss,ff --out build/records/lane-all -j 8 --at temp=-40,125` | not recorded | Lane at both temperature ends |
 | make wireload | `signoff sim signoff/caylo.toml eye --corner tt,ss,ff --out build/records/wireload-eye -j 8 --at cwire=3e-16`<br>`signoff sim signoff/caylo.toml slicer --corner tt,ss,ff --out build/records/wireload-slicer -j 8 --at cwire=3e-16` | not recorded | Wire loads doubled |
 | make crossings | `python -m caylo.crossings` | not recorded | Block benches at crossed corners |
-| make bist | `python -m caylo.bist --lane 5 --corner tt` | bb0415e (modified tree) | Built-in self-test of lane 5 at tt |
+| make bist | `python -m caylo.bist --lane 5 --corner tt` | e0c09cf (clean tree) | Built-in self-test of lane 5 at tt |
 | make flow 0bf9259 | `make flow` | 0bf9259 | Slice logic through the stock flow |

@@ -295,8 +295,42 @@ a 1 ns cycle at 0.63 V. The flow's timing repair after the clock tree worked on 
 for over ten minutes without gain and the run was stopped. A one-cycle register read over a slice
 of this width cannot close at 1 GHz on the slow library: the read needs a pipeline stage near each
 lane and a read latency of two or three cycles, which changes the register protocol, the logic
-bench and the model's register access. The read has since been pipelined (see the record of
-`make flow` for how the slice level fared).
+bench and the model's register access.
+
+The third slice run (commit 0bf9259, record `doc/flow.md`) had the read pipelined to three cycles,
+with the request registered at the port, one 32-bit stage per lane and the final select into
+reg_rdata, and the scan map's write registered once after the lane select. Timed after the clock
+tree with estimated wires at the slow library, the final read stage now meets setup by 342 ps and
+the map write by 260 ps. The slice still missed by 400 ps, and the run stopped before routing.
+
+- The slice's clk_1g tree spans the two rows of lanes and reaches its registers 670 to 885 ps after
+  the port. With the register port timed from the ideal clock, the flow's hold repair at the fast
+  library put about fifty buffers on each reg_addr path and setup then failed by 677 ps. The port
+  times now count from the clock at lane 0's clock pin, and the codes to the DAC and deskew line,
+  which no clock samples, get one period from their register's edge.
+- The per-lane read stage misses by 400 ps. A lane's status leaves the macro up to 450 ps after its
+  clock pin, since the lane's constraints give its outputs 60 % of the period, and the wire to the
+  register block and the field select take the rest.
+- A lane's scan_start input misses by 397 ps for the same reason on the input side.
+- clk_500 has its own tree, which reaches the lanes about 300 ps before clk_1g does, so the pattern
+  setting written on clk_1g misses the lanes' clk_500 registers by 169 ps. The lane macro's own
+  crossings between the two clocks are timed with both clocks ideal at its pins, so this skew is
+  not seen inside the macro at all.
+- The slice-level reset of the register block, a buffer chain to about 1,600 flip-flops, misses
+  recovery by 182 ps.
+
+Closing the slice needs the lane's ports registered at its edge with budgets near a quarter of
+the period, clk_500 balanced against clk_1g at every lane (or made inside the slice from clk_1g),
+and a reset tree built for the register block. That is a new lane macro and a new slice run, which
+were not done.
+
+The attempts on the slice level's setup slack (`flow_setup_slack`), all at the slow library:
+
+| Attempt | Commit | What changed | Worst setup slack | Stage |
+|---|---|---|---|---|
+| 1 | bb0415e | flat slice | −2476 ps | placed, no repair; stopped in the router's pin access |
+| 2 | f4b1883 | RTL pipelined (slice logic timing), lane hardened as a macro | −1311 ps | placed, repair stopped |
+| 3 | 0bf9259 | register read pipelined, ports timed from a lane's clock pin | −400 ps | after the clock tree |
 
 ## Flow inside the sign-off run
 
@@ -313,5 +347,5 @@ the whole CI run must stay within 3 CPU hours. We tried twice to make the lane m
 
 CI without the flow took 9,218 CPU s (`.ci/run` on a clean clone of commit 25feae7), so the lane
 macro alone would take it to about 12,500 CPU s before the planted layout fault's run (about 210
-CPU s, since it now stops after the clock tree). The flow therefore stays a make target with its record, and `flow_bench` and `fault_layout` stay
-in `signoff/pending`.
+CPU s, since it now stops after the clock tree). The flow therefore stays a make target with its
+record, and `flow_bench` and `fault_layout` stay in `signoff/pending`.
