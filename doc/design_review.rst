@@ -228,8 +228,9 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
      - One lane is hardened once and placed sixteen times; the detailed router reuses global
        routing's pin access, and a level whose setup slack after its clock tree is beyond
        recovery is not routed. The lane macro alone still costs 3,260 CPU s on one thread, and CI
-       without it 9,218 CPU s, so the flow is a make target with a committed record and its rows
-       stand in ``signoff/pending`` (failure notes, flow inside the sign-off run).
+       without it 8,409 CPU s (``.ci/run`` on commit 82e3640), so the flow is a make target with
+       a committed record and its rows stand in ``signoff/pending`` (failure notes, flow inside
+       the sign-off run).
      - ``make flow``, record ``doc/flow.md``
      - open
    * - DR-25

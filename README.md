@@ -271,7 +271,7 @@ counts (DR-26 in the design review, failure notes):
 - the register block's reset misses recovery by 182 ps.
 
 Neither level runs in CI. The lane macro alone costs 3,260 CPU s on the one core that the sign-off
-run gives a bench, and CI without it took 9,218 CPU s of its 10,800.
+run gives a bench, and CI without it took 8,409 CPU s of its 10,800 (commit 82e3640).
 
 ### Blocks
 
@@ -334,7 +334,8 @@ Its open items are those of `signoff/pending`:
 | `driver_nmos_pullup` | the driver's pull-ups are PMOS stacks into an NMOS follower, not series NMOS stacks |
 
 CI runs the same sign-off without `--release` and ends SIGNOFF OPEN, printing `signoff/pending` and
-its own CPU seconds.
+its own CPU seconds. On a clean clone of commit 82e3640 it took 8,409 CPU seconds and 40 minutes
+on 8 cores.
 
 ## Design notes
 

@@ -345,7 +345,8 @@ the whole CI run must stay within 3 CPU hours. We tried twice to make the lane m
   887 CPU s with 1,544 violations against 864 CPU s with 1,735, and the placed setup slack fell
   from −17 to −50 ps on the longer output wires. The run was stopped there.
 
-CI without the flow took 9,218 CPU s (`.ci/run` on a clean clone of commit 25feae7), so the lane
-macro alone would take it to about 12,500 CPU s before the planted layout fault's run (about 210
-CPU s, since it now stops after the clock tree). The flow therefore stays a make target with its
+CI without the flow took 9,218 CPU s on a clean clone of commit 25feae7 and 8,409 CPU s on one of
+commit 82e3640 (`.ci/run`, whose CPU line counts every child process). The lane macro alone would
+take the later run to about 11,700 CPU s, before the planted layout fault's run (about 210 CPU s,
+since it now stops after the clock tree). The flow therefore stays a make target with its
 record, and `flow_bench` and `fault_layout` stay in `signoff/pending`.
