@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cosim, lane, measure, raw, spice
-from .characterise import CharacteriseError, characterise_shared
+from .characterise import CharacteriseError, characterise
 from .figures import SLICERS, UI, FiguresError
 from .model import Link, ModelError
 
@@ -49,11 +49,12 @@ def report_figures(figures):
          f"aperture {figures.slicer_aperture * 1e12:.1f} ps")
     note(f"deskew {figures.delay[0] * 1e12:.1f} to {figures.delay[63] * 1e12:.1f} ps; "
          f"driver {figures.tx_ohms:.1f} ohm")
-    if "shared_from" in figures.sources:
-        note(f"characterisation read from {figures.sources['shared_from']}, made by an earlier bench of this "
-             "corner on the same inputs")
-    else:
-        figure("characterise_cpu_s", figures.cpu_seconds)
+    figure("characterise_cpu_s", figures.cpu_seconds)
+
+
+def block_figures(setting, bench):
+    """The blocks characterised at the setting's corner, in the bench's own run folder."""
+    return characterise(setting, f"python -m caylo.bench {bench}")
 
 
 def train_codes(result, index):
@@ -63,7 +64,7 @@ def train_codes(result, index):
 
 # MODEL BENCH
 def model_bench(setting):
-    figures = characterise_shared(setting)
+    figures = block_figures(setting, "model")
     report_figures(figures)
 
     link = Link(figures, lanes=SLICE_LANES, seed=LINK_SEED)
@@ -114,7 +115,7 @@ def model_eye_on_lane(link, waves, sent_bits, transistor_eye):
 
 
 def lane_bench(setting):
-    figures = characterise_shared(setting)
+    figures = block_figures(setting, "lane")
     report_figures(figures)
 
     # the transistor lane's slicers are nominal devices: each carries the measured offset

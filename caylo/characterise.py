@@ -1,8 +1,6 @@
 """Block characterisation at one corner: the figures that the link model reads."""
 
 import argparse
-import fcntl
-import hashlib
 import re
 import sys
 from pathlib import Path
@@ -11,7 +9,6 @@ import numpy as np
 
 from . import lane, measure, raw, spice
 from .figures import CODES, SLICERS, UI, BlockFigures, FiguresError
-from .figures import load as load_figures
 from .netlist import PORTS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -1014,50 +1011,6 @@ def report(figures):
     rows.append(("char.cpu_s", figures.cpu_seconds))
     for name, value in rows:
         print(f"{name} = {value:.6g}")
-
-
-# SHARED RESULT
-SHARED = ROOT / "build" / "characterised"
-
-
-def inputs_key(setting):
-    """Digest of everything a characterisation reads: the corner header, the cells, the levels above
-    them, the built netlists and this package's code."""
-    package = Path(__file__).resolve().parent
-    named = {"header": Path(setting.header), "cells": Path(setting.netlist)}
-    for path in sorted(package.glob("*.py")) + sorted(CIRCUITS.rglob("*.sp")):
-        named[str(path.relative_to(ROOT))] = path
-    for path in sorted((ROOT / "build" / "circuits").glob("*.spice")):
-        named[str(path.relative_to(ROOT))] = path
-    digest = hashlib.sha256()
-    for name, path in named.items():
-        text = path.read_bytes()
-        if name in ("header", "cells"):
-            # the sign-off command names the bench in a comment line, which no simulation reads
-            text = b"\n".join(line for line in text.splitlines() if not line.lstrip().startswith(b"*"))
-        digest.update(name.encode() + b"\0" + text + b"\0")
-    return digest.hexdigest()[:20]
-
-
-def characterise_shared(setting, store=SHARED):
-    """Block figures at the setting's corner, characterised once for a given set of inputs.
-
-    The model and lane benches of one sign-off run characterise the same corner on the same cells,
-    so the second to ask waits for the first and reads its figures. Any change to an input gives a
-    new key, and so a new characterisation.
-    """
-    folder = Path(store) / inputs_key(setting)
-    folder.mkdir(parents=True, exist_ok=True)
-    saved = folder / "figures.json"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if saved.is_file():
-            figures = load_figures(saved)
-            figures.sources["shared_from"] = str(saved)
-            return figures
-        figures = characterise(setting)
-        figures.save(saved)
-        return figures
 
 
 def main(argv=None):

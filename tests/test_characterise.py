@@ -331,44 +331,59 @@ def test_missing_netlist_fails(tmp_path):
         ch.Characterisation(setting)
 
 
-# SHARED CHARACTERISATION
-def shared_setting(tmp_path, header_text, bench="model"):
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text(header_text)
-    netlist.write_text(f"* The cells of bench {bench}\n.subckt x a\n.ends\n")
-    return spice.Setting(header, netlist, tmp_path, "tt", 0.7, {})
+# OWN RUN FOLDERS
+OPENED = []
 
 
-def test_shared_characterisation_runs_once_for_the_same_inputs(tmp_path, monkeypatch):
-    figures = ch.load_figures(Path(__file__).parent / "cases" / "figures_tt.json")
-    calls = []
-
-    def fake(setting):
-        calls.append(setting.header.read_text())
-        return figures
-
-    monkeypatch.setattr(ch, "characterise", fake)
-    store = tmp_path / "store"
-    first = ch.characterise_shared(shared_setting(tmp_path / "a", ".param vdd=0.7\n"), store)
-    second = ch.characterise_shared(shared_setting(tmp_path / "b", ".param vdd=0.7\n", bench="lane"), store)
-    assert len(calls) == 1 and "shared_from" not in first.sources
-    assert second.sources["shared_from"].startswith(str(store))
-    assert np.array_equal(second.delay, figures.delay) and second.dac[28] == figures.dac[28]
-
-    # another corner's header is another characterisation, and so is another cell
-    ch.characterise_shared(shared_setting(tmp_path / "c", ".param vdd=0.665\n"), store)
-    changed = shared_setting(tmp_path / "d", ".param vdd=0.7\n")
-    changed.netlist.write_text("* The cells of bench model\n.subckt x a b\n.ends\n")
-    ch.characterise_shared(changed, store)
-    assert calls == [".param vdd=0.7\n", ".param vdd=0.665\n", ".param vdd=0.7\n"]
+def record_open(event, args):
+    if event == "open" and OPENED and isinstance(args[0], (str, Path)):
+        OPENED[-1].append(Path(args[0]).resolve())
 
 
-def test_shared_characterisation_fails_on_a_garbled_record(tmp_path, monkeypatch):
-    monkeypatch.setattr(ch, "characterise", lambda setting: pytest.fail("characterised again"))
-    setting = shared_setting(tmp_path / "a", ".param vdd=0.7\n")
-    folder = tmp_path / "store" / ch.inputs_key(setting)
-    folder.mkdir(parents=True)
-    (folder / "figures.json").write_text("{not json")
-    with pytest.raises(ch.FiguresError):
-        ch.characterise_shared(setting, tmp_path / "store")
+class FirstDeckDone(Exception):
+    pass
+
+
+def first_deck_only(monkeypatch):
+    """Let the DAC's operating point run in ngspice and stop the characterisation at its next deck."""
+    real = spice.run
+    decks = []
+
+    def run(deck, folder, name):
+        if decks:
+            raise FirstDeckDone(name)
+        decks.append(name)
+        return real(deck, folder, name)
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def test_benches_characterise_in_their_own_folders(tmp_path, monkeypatch):
+    import sys
+    from caylo import bench, lane
+
+    if not all((ROOT / "build" / "circuits" / f"{leaf}.spice").is_file() for leaf in lane.LEAVES):
+        pytest.fail("build the netlists first (make netlists)")
+    sys.addaudithook(record_open)
+    decks = first_deck_only(monkeypatch)
+    folders = {name: tmp_path / name for name in ("model", "lane")}
+    for name, folder in folders.items():
+        folder.mkdir()
+        decks.clear()
+        setting = spice.standalone("tt", folder, lane.standalone_netlist(folder))
+        OPENED.append([])
+        try:
+            with pytest.raises(FirstDeckDone):
+                bench.block_figures(setting, name)
+        finally:
+            opened = OPENED.pop()
+        assert folder / "dac.raw" in opened, f"the {name} bench did not read its own DAC run"
+        # sources and built netlists are shared, any other result is not
+        built = ROOT / "build"
+        outside = {path for path in opened if not path.is_relative_to(folder)
+                   and (path.is_relative_to(tmp_path)
+                        or (path.is_relative_to(built) and not path.is_relative_to(built / "circuits")))}
+        assert not outside, f"the {name} bench read {sorted(outside)}"
+        assert not (ROOT / "build" / "characterised").exists()
+    assert (folders["model"] / "dac.raw").is_file() and (folders["lane"] / "dac.raw").is_file()
