@@ -453,11 +453,10 @@ class Harness:
         return word
 
     def refill(self, lane, bank):
+        delay_i = self.remap.get(lane, {}).get(self.delay_i[lane], self.delay_i[lane])
+        received = self.link.receive_words(lane, self.references[lane], delay_i, self.delay_q[lane], BATCH)
         words = 0
-        remap = self.remap.get(lane, {})
-        for slot in range(BATCH):
-            delay_i = remap.get(self.delay_i[lane], self.delay_i[lane])
-            word = self.link.receive(lane, self.references[lane], delay_i, self.delay_q[lane])
+        for slot, word in enumerate(received):
             words |= word << (16 * slot)
         self.lane_scope(lane).bank[bank].value = words
 

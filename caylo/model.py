@@ -494,32 +494,40 @@ class Link:
         Jitter and the clock's crosstalk move each sample along the local slope and
         curvature of the pad voltage, which hold within a few ps.
         """
+        return self.receive_words(lane, references, delay_i, delay_q, 1)[0]
+
+    def receive_words(self, lane, references, delay_i, delay_q, count):
+        """The lane's next count words with the same codes, exactly as count calls of receive."""
         references = self._codes(references, delay_i, delay_q)
         state = self.lanes[self._check_lane(lane)]
         plan = self._plan(lane, delay_i, delay_q)
-        low = WORD_BITS * (state.received - self.latency_words) + plan.start
-        if low + plan.length > max(WORD_BITS * state.sent, 0) and low + plan.length > 0:
-            raise ModelError(f"lane {lane}: word {state.received} needs bits not sent yet; "
-                             f"receive runs more than {self.latency_words - 3} words ahead of send")
-        self._reach(state, low, low + plan.length)
-        state.received += 1
+        sums = np.empty((4, count, WORD_BITS))
+        for word in range(count):
+            low = WORD_BITS * (state.received - self.latency_words) + plan.start
+            if low + plan.length > max(WORD_BITS * state.sent, 0) and low + plan.length > 0:
+                raise ModelError(f"lane {lane}: word {state.received} needs bits not sent yet; "
+                                 f"receive runs more than {self.latency_words - 3} words ahead of send")
+            self._reach(state, low, low + plan.length)
+            state.received += 1
+            row = low - state.first
+            sums[:, word] = (plan.matrix @ state.store[row:row + plan.length].reshape(-1)).reshape(4, -1)
 
-        row = low - state.first
-        bits = state.store[row:row + plan.length].reshape(-1)
-        voltage, slope, bend, shift = (plan.matrix @ bits).reshape(4, -1)
-        jitter, noise = (self.generator.standard_normal(2 * WORD_BITS) * self.spread).reshape(2, -1)
+        # one draw for all words takes the same numbers as one draw a word
+        voltage, slope, bend, shift = sums
+        draws = self.generator.standard_normal((count, 2 * WORD_BITS)) * self.spread
+        jitter, noise = np.ascontiguousarray(draws.reshape(count, 2, WORD_BITS).transpose(1, 0, 2))
         shift += jitter
         voltage += shift * (slope + 0.5 * shift * bend) - noise
 
         offsets = self.offsets[lane].tolist()
         thresholds = [self.dac_levels[code] + offsets[slicer]
                       for slicer, code in enumerate(references)]
-        decisions = voltage.reshape(4, SLICERS) > thresholds
+        decisions = voltage.reshape(count, 4, SLICERS) > thresholds
         stuck = self.stuck[lane]
         for slicer in range(SLICERS):
             if stuck[slicer] is not None:
-                decisions[:, slicer] = bool(stuck[slicer])
-        return int(decisions.reshape(-1) @ POWERS)
+                decisions[:, :, slicer] = bool(stuck[slicer])
+        return (decisions.reshape(count, -1) @ POWERS).tolist()
 
     # PAD WAVEFORMS
     def _wave(self, rows, streams, count):

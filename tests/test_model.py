@@ -277,6 +277,23 @@ def test_stuck_slicers_override_their_decisions():
     assert np.all(received[:, 0::4] == 1) and np.all(received[:, 3::4] == 1)
 
 
+def test_words_read_together_are_the_words_read_one_at_a_time():
+    single, batched = link(lanes=2, seed=4), link(lanes=2, seed=4)
+    for model in (single, batched):
+        model.stuck[1][3] = 1
+    values = [int(v) for v in words_from_bits(prbs(31, 16 * 200)) @ (1 << np.arange(16))]
+    for start in range(0, 200, 4):
+        for value in values[start:start + 4]:
+            for lane in range(2):
+                single.send(lane, value)
+                batched.send(lane, value)
+        for lane in range(2):
+            codes = ([20 + lane, 28, 30, 26], start % 64, (start + 17) % 64)
+            one = [single.receive(lane, *codes) for _ in range(4)]
+            assert batched.receive_words(lane, *codes, 4) == one
+    assert single.generator.random() == batched.generator.random()
+
+
 @pytest.mark.parametrize("sigma", [3e-3, 6e-3])
 def test_slicer_noise_has_its_rms(sigma):
     model = link(matched(sampling=sampling_table(), slicer_noise=sigma), through())
