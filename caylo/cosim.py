@@ -271,6 +271,10 @@ def simulation_environment(test_dir, seed):
     env["TOPLEVEL_LANG"] = "verilog"
     env["COCOTB_RANDOM_SEED"] = str(seed)
     env["COCOTB_RESULTS_FILE"] = str(Path(test_dir) / "results.xml")
+    # No assertion rewriting. By default pytest rewrites every module imported after the test
+    # starts, and with bytecode writing off it recompiles numpy, scipy and scikit-rf in every
+    # simulation (about 2 CPU s). The harness reports through its record, not through asserts.
+    env["COCOTB_REWRITE_ASSERTION_FILES"] = ""
     command = ["vvp", "-m", cocotb_tools.config.lib_entry("vpi", "icarus")]
     return env, command
 

@@ -329,7 +329,7 @@ class Link:
         self.skews = self._per_lane(skews, drawn_skews, (self.lane_count,), "skews")
         self.stuck = [[None] * SLICERS for _ in range(self.lane_count)]
         self.lanes = [self._lane(seeds) for seeds in self.aggressor_seeds]
-        self.plans = [{} for _ in range(self.lane_count)]
+        self.plans = {}              # shared by lanes of one skew and divider state
         self.build_seconds = process_time() - started
 
     @staticmethod
@@ -460,12 +460,11 @@ class Link:
 
     def _plan(self, lane, delay_i, delay_q):
         key = (delay_i, delay_q, float(self.skews[lane]), int(self.dividers[lane]))
-        plans = self.plans[lane]
-        plan = plans.get(key)
+        plan = self.plans.get(key)
         if plan is None:
-            if len(plans) >= 256:
-                plans.clear()
-            plan = plans[key] = self._make_plan(lane, delay_i, delay_q)
+            if len(self.plans) >= 256 * self.lane_count:
+                self.plans.clear()
+            plan = self.plans[key] = self._make_plan(lane, delay_i, delay_q)
         return plan
 
     def _make_plan(self, lane, delay_i, delay_q):
