@@ -164,6 +164,21 @@ Each entry is a failure met while designing, with its cause and the fix.
 - With the I and Q codes exactly half a UI apart, the Q search can tie between two openings and take
   the wrong one. Word lock then fails its whole-word check and flags the lane, so the lane is never
   trained wrong (DR-02).
+- The PRBS step of the transmitter and of the word checker still made its 32 bits one at a time in
+  a loop. A plain Icarus run of 16 idle lanes for 4 µs spent about 70 % of its 13.6 CPU s there. The
+  step is now written out in slices of at most six bits inside the function (4.3 CPU s). Chained
+  continuous assignments of the same slices (5.4 CPU s) and one masked XOR reduction for each bit
+  (9.0 CPU s) were slower.
+- cocotb had pytest rewrite the asserts of every module imported after start-up. With bytecode
+  writing off, that recompiled numpy, scipy and scikit-rf in every simulation, about 2 CPU s a job.
+  The co-simulation now turns the rewriting off.
+- The model's receive spent more time in small numpy calls than in its matrix product. The harness
+  now reads the four words of a bank in one call, which draws the same random numbers in the same
+  order, and lanes of one skew and divider state share their sampling plans.
+- With these three changes every job of the logic bench kept its record. The bench (`signoff sim
+  signoff/caylo.toml logic`) took 359 CPU s on b887850 and 158 on b572bc6. The 16-lane training at
+  tt on `tests/cases/figures_tt.json` with link and training seed 1 took 88 and 49 CPU s, with the
+  same codes, status and training time of 12.77 µs.
 
 ## Lane bench
 
