@@ -271,6 +271,10 @@ def simulation_environment(test_dir, seed):
     env["TOPLEVEL_LANG"] = "verilog"
     env["COCOTB_RANDOM_SEED"] = str(seed)
     env["COCOTB_RESULTS_FILE"] = str(Path(test_dir) / "results.xml")
+    # No assertion rewriting. By default pytest rewrites every module imported after the test
+    # starts, and with bytecode writing off it recompiles numpy, scipy and scikit-rf in every
+    # simulation (about 2 CPU s). The harness reports through its record, not through asserts.
+    env["COCOTB_REWRITE_ASSERTION_FILES"] = ""
     command = ["vvp", "-m", cocotb_tools.config.lib_entry("vpi", "icarus")]
     return env, command
 
@@ -453,11 +457,10 @@ class Harness:
         return word
 
     def refill(self, lane, bank):
+        delay_i = self.remap.get(lane, {}).get(self.delay_i[lane], self.delay_i[lane])
+        received = self.link.receive_words(lane, self.references[lane], delay_i, self.delay_q[lane], BATCH)
         words = 0
-        remap = self.remap.get(lane, {})
-        for slot in range(BATCH):
-            delay_i = remap.get(self.delay_i[lane], self.delay_i[lane])
-            word = self.link.receive(lane, self.references[lane], delay_i, self.delay_q[lane])
+        for slot, word in enumerate(received):
             words |= word << (16 * slot)
         self.lane_scope(lane).bank[bank].value = words
 
