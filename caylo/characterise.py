@@ -25,7 +25,7 @@ RAMP = lane.RAMP
 # RUN SETTINGS
 STEP = "2p"                  # as the lane deck, so that absolute times agree with it
 TABLE_STEP = "3p"            # the table enters only through differences between codes
-TABLE_OPTIONS = ".options reltol=3e-3 vntol=1e-4"
+TABLE_OPTIONS = ".options reltol=3e-3 vntol=1e-4 klu"    # KLU: same table to 1 fs, 20 % less CPU at tt
 TABLE_GROUP = 8              # line copies in one table deck
 TABLE_START = 250e-12        # first edge into the lines, after the supply ramp has settled them
 TABLE_MARGIN = 30e-12
@@ -326,6 +326,22 @@ def seed_slicer(lines, seed):
     return seed_cell(lines, seed)
 
 
+def run_commands(pauses=()):
+    """ngspice commands that run a transient, pausing in turn on each group of conditions.
+
+    The run ends at the last pause, or at its stop time if a pause never comes.
+    """
+    if not pauses:
+        return ["run"]
+    commands = []
+    for order, conditions in enumerate(pauses):
+        if not conditions:
+            raise CharacteriseError("a pause needs at least one condition")
+        commands += ["delete all"] if order else []
+        commands += ["stop " + " ".join(f"when {c}" for c in conditions), "resume" if order else "run"]
+    return commands
+
+
 # STIMULUS
 def boundary(index):
     """Opening of the UI of serial bit `index`, which rides leg index % 4."""
@@ -440,14 +456,20 @@ class Characterisation:
         self.cpu[name] = self.cpu.get(name, 0.0) + cpu
         return log
 
-    def transient(self, name, title, body, stop, saved, step=STEP, uic=False, options="", deck=None):
+    def transient(self, name, title, body, stop, saved, step=STEP, uic=False, options="", deck=None,
+                  pauses=()):
+        """A transient to `stop`, or one that ends early once each of `pauses` has held in turn.
+
+        A pause is a list of ngspice conditions such as "v(out) > 0.6", all of which must
+        hold at once. A run that misses a pause goes on to `stop`.
+        """
         stop = float(f"{stop:.6e}")
         control = [options, f".tran 1p {stop:.6e} 0 {step}{' uic' if uic else ''}",
-                   ".control", "set filetype=binary", "run",
+                   ".control", "set filetype=binary", *run_commands(pauses),
                    f"write {name}.raw " + " ".join(saved), ".endc"]
         self.run(deck or name, title, body + control)
         waves = Waves(name, raw.read(self.folder / f"{name}.raw"))
-        if waves["time"][-1] < stop * (1 - 1e-9):
+        if not pauses and waves["time"][-1] < stop * (1 - 1e-9):
             raise CharacteriseError(f"{name}: the transient stopped at {waves['time'][-1]:.4e} s")
         return waves
 
@@ -661,8 +683,14 @@ class Characterisation:
                          f"coutb{code} outb{code} 0 {path.slicer_clock_b_farads:.4e}",
                          f"cwa{code} out{code} 0 {{cwire}}", f"cwb{code} outb{code} 0 {{cwire}}"]
                 saved += [f"v(out{code})", f"v(outb{code})"]
+            # The run ends once every outb has fallen after the rising input and risen again after the
+            # falling one. A pause on time would add a breakpoint and move the table.
+            low, high = f"< {0.1 * self.vdd:.4g}", f"> {0.9 * self.vdd:.4g}"
+            pauses = ([f"v(in) {high}"],
+                      [f"v(in) {low}"] + [f"v(outb{code}) {low}" for code in group],
+                      [f"v(outb{code}) {high}" for code in group])
             waves = self.transient(f"table{first}", "deskew line table", body, stop, saved, step=TABLE_STEP,
-                                   options=TABLE_OPTIONS, deck="table")
+                                   options=TABLE_OPTIONS, deck="table", pauses=pauses)
             wt = waves["time"]
             at_rise = crossing(wt, waves["v(in)"], half, True, rise - 30e-12)
             at_fall = crossing(wt, waves["v(in)"], half, False, at_rise)

@@ -148,6 +148,16 @@ def test_leg_sources_change_inside_each_idle_time():
             assert bits[index] != bits[index - 4]
 
 
+def test_run_commands_pause_in_order():
+    assert ch.run_commands() == ["run"]
+    commands = ch.run_commands([["v(in) > 0.63"], ["v(in) < 0.07", "v(outb3) < 0.07"], ["v(outb3) > 0.63"]])
+    assert commands == ["stop when v(in) > 0.63", "run",
+                        "delete all", "stop when v(in) < 0.07 when v(outb3) < 0.07", "resume",
+                        "delete all", "stop when v(outb3) > 0.63", "resume"]
+    with pytest.raises(ch.CharacteriseError):
+        ch.run_commands([["v(in) > 0.63"], []])
+
+
 def test_phase_sources_open_leg_zero_at_the_first_edge():
     line = ch.phase_sources()[0]
     fields = re.search(r"pulse\((.*)\)", line).group(1).split()
