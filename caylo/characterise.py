@@ -23,9 +23,12 @@ IREF = lane.IREF
 RAMP = lane.RAMP
 
 # RUN SETTINGS
+# KLU left the waveforms at tt as they were (crossings within 1 fs, levels within 0.1 uV) and took
+# less CPU on every deck but tx, for example path 83 to 76 s, search 22 to 18 s, DAC 3.8 to 0.8 s.
+SOLVER = ".options klu"
 STEP = "2p"                  # as the lane deck, so that absolute times agree with it
 TABLE_STEP = "3p"            # the table enters only through differences between codes
-TABLE_OPTIONS = ".options reltol=3e-3 vntol=1e-4 klu"    # KLU: same table to 1 fs, 20 % less CPU at tt
+TABLE_OPTIONS = ".options reltol=3e-3 vntol=1e-4"
 TABLE_GROUP = 8              # line copies in one table deck
 TABLE_START = 250e-12        # first edge into the lines, after the supply ramp has settled them
 TABLE_MARGIN = 30e-12
@@ -449,15 +452,15 @@ class Characterisation:
         self.library = self.folder / "characterise_cells.spice"
         self.library.write_text("\n".join(l for leaf in PORTS for l in self.cells[leaf]) + "\n")
 
-    def run(self, name, title, body):
-        text = "\n".join([title, f".include {self.setting.header}", f".include {self.library}", *body,
+    def run(self, name, title, body, solver=SOLVER):
+        text = "\n".join([title, f".include {self.setting.header}", f".include {self.library}", solver, *body,
                           ".end"]) + "\n"
         log, cpu = spice.run(text, self.folder, name)
         self.cpu[name] = self.cpu.get(name, 0.0) + cpu
         return log
 
     def transient(self, name, title, body, stop, saved, step=STEP, uic=False, options="", deck=None,
-                  pauses=()):
+                  pauses=(), solver=SOLVER):
         """A transient to `stop`, or one that ends early once each of `pauses` has held in turn.
 
         A pause is a list of ngspice conditions such as "v(out) > 0.6", all of which must
@@ -467,7 +470,7 @@ class Characterisation:
         control = [options, f".tran 1p {stop:.6e} 0 {step}{' uic' if uic else ''}",
                    ".control", "set filetype=binary", *run_commands(pauses),
                    f"write {name}.raw " + " ".join(saved), ".endc"]
-        self.run(deck or name, title, body + control)
+        self.run(deck or name, title, body + control, solver)
         waves = Waves(name, raw.read(self.folder / f"{name}.raw"))
         if not pauses and waves["time"][-1] < stop * (1 - 1e-9):
             raise CharacteriseError(f"{name}: the transient stopped at {waves['time'][-1]:.4e} s")
@@ -543,7 +546,7 @@ class Characterisation:
         body += [f"cwq{leg} q{leg} 0 {{cwire}}" for leg in range(4)]
         body.append(f"rload pad 0 {LOAD_OHMS:g}")
         waves = self.transient("tx", "transmitter edges into a resistor", body, stop, ["v(pad)", "v(vgu)"],
-                               uic=True)
+                               uic=True, solver="")
         t, pad = waves["time"], waves["v(pad)"]
         # vgu at the end of the run of zeros, where the bias has settled, starts the path deck
         self.vgu = average(t, waves["v(vgu)"], rise - 2 * UI - 200e-12, rise - 2 * UI)
