@@ -28,9 +28,9 @@ RAMP = lane.RAMP
 SOLVER = ".options klu"
 STEP = "2p"                  # as the lane deck, so that absolute times agree with it
 TABLE_STEP = "3p"            # the table enters only through differences between codes
-TABLE_OPTIONS = ".options reltol=3e-3 vntol=1e-4 gminsteps=0"
+TABLE_OPTIONS = ".options reltol=3e-3 vntol=1e-4"
 TABLE_GROUP = 8              # line copies in one table deck
-TABLE_START = 30e-12         # first edge into the lines, after their operating point
+TABLE_START = 250e-12        # first edge into the lines, after the supply ramp has settled them
 TABLE_MARGIN = 30e-12
 LOAD_OHMS = 50.0
 GRID = 0.25e-12
@@ -677,7 +677,7 @@ class Characterisation:
             group = range(first, first + TABLE_GROUP)
             slowest = estimate + max(0, group[-1] - PATH_CODE) * 4e-12
             stop = fall + slowest + TABLE_MARGIN
-            body = ["vdd vdd 0 {vdd}", source]
+            body = [f"vdd vdd 0 {RAMP}", source]
             saved = ["v(in)"]
             for code in group:
                 body += [f"xdl{code} in {' '.join(code_levels(code, 'vdd'))} out{code} outb{code} vdd 0 "
