@@ -30,7 +30,9 @@ STEP = "2p"                  # as the lane deck, so that absolute times agree wi
 TABLE_STEP = "3p"            # the table enters only through differences between codes
 TABLE_OPTIONS = ".options reltol=3e-3 vntol=1e-4"
 TABLE_GROUP = 8              # line copies in one table deck
-TABLE_START = 250e-12        # first edge into the lines, after the supply ramp has settled them
+# At ss the low codes are still settling from the ramp at 250 ps, code 0 by 2.6 ps against an
+# operating point start, and the table is kept as it was measured.
+TABLE_START = 250e-12        # first edge into the lines, after the supply ramp
 TABLE_MARGIN = 30e-12
 LOAD_OHMS = 50.0
 GRID = 0.25e-12

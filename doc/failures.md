@@ -147,6 +147,18 @@ Each entry is a failure met while designing, with its cause and the fix.
 - The stand-in search measured the slicer's offset against the reference as it moved while clocked,
   which hid about 3.3 mV of DAC kickback at tt. The offset is now measured against the DAC's
   operating point, so the kickback is part of it.
+- Launching the data edge of the whole-path deck one period earlier (serial bit 24 instead of 28)
+  left a clock at ss moving 0.37 ps a period, above the 0.25 ps limit (ss, d439d7e). Starting vgu
+  at its operating point (464.2 mV at ss, against 467.2 mV from the transmitter deck) lowered the
+  worst drift of the full-length deck only from 0.197 to 0.185 ps (ss, d439d7e). In that deck the
+  bias of the Q clock amplifier still moved about 5 mV between the second and the seventh period.
+  The launch stays at bit 28.
+- Table decks started from an operating point at full supply, with the first edge at 30 ps instead
+  of 250 ps, took 29 % fewer time points but moved the out delay by up to −2.6 ps at code 0 against
+  the table from the supply ramp (ss, 8a19e8a). The same eight lines with the ramp and 500 ps to
+  settle agree with the operating point start within 0.03 ps, so at ss the low codes are still
+  settling when the edge arrives. The table keeps the ramp start. The operating point of eight
+  lines also needs `gminsteps=0`, since gmin stepping took 44 s of a 58 s deck.
 
 ## Link model
 
