@@ -108,8 +108,8 @@ alignment.
 | CPU seconds: characterisation / lane deck / whole bench | 387 / 868 / 1271 | 378 / 825 / 1217 | 339 / 907 / 1264 | |
 
 The CPU seconds above were taken while the OpenROAD flow ran beside the release run, so they are
-higher than on a quiet machine, and in that run each bench still characterised its own corner. A
-sign-off run now characterises each corner once for the `model` and `lane` benches together.
+higher than on a quiet machine. In a sign-off run the `model` and `lane` benches each characterise
+the corner in their own run folders.
 
 ![Eye at the receiver pad, tt](doc/lane_eye.png)
 
@@ -429,7 +429,7 @@ the netlists of the eight leaf cells that the sign-off command hands them, and t
 ngspice error, a transient that stops early or a measurement that cannot be made. They share no
 results and write no cache.
 
-1. The blocks are characterised at the corner (about 250 CPU s).
+1. The blocks are characterised at the corner (236 CPU s at tt on 608292a, on a shared machine).
 2. The logic is built in Icarus and trains on the model through cocotb. The lane bench trains one
    lane whose slicers carry the measured offset of the nominal slicer; the model bench trains 16.
 3. The lane deck starts from a supply ramp, because the operating point of the bistable latches does
