@@ -2,14 +2,14 @@ Written by `python -m caylo.crossings`, which rebuilds it from its run folders w
 
 # Block benches at crossed corners
 
-Each block's own bench was run once at four crossings of the specification's ranges, outside CI, with `signoff sim signoff/caylo.toml BENCH` and the options in the table below. The runs started between 2026-12-20 20:45 and 2026-12-20 22:43 UTC. All figures are schematic: kit transistors with ideal resistors and capacitors and 0.15 fF on every local net. The budgets are the sign-off rows that read these figures and the block budgets of the architecture's table of blocks and ports. A budget marked "at ss" applies at the two crossings on the slow process and one marked "at ff" at the two on the fast process. Every other budget applies at all four. Values are rounded here to four digits.
+Each block's own bench was run once at four crossings of the specification's ranges, outside CI, with `signoff sim signoff/caylo.toml BENCH` and the options in the table below. The runs started between 2026-12-20 20:45 and 2026-12-21 11:40 UTC. All figures are schematic: kit transistors with ideal resistors and capacitors and 0.15 fF on every local net. The budgets are the sign-off rows that read these figures and the block budgets of the architecture's table of blocks and ports. A budget marked "at ss" applies at the two crossings on the slow process and one marked "at ff" at the two on the fast process. Every other budget applies at all four. Values are rounded here to four digits.
 
 | Crossing | Process | vdd (V) | Temperature (°C) | rscale | cscale | Options | CPU s, all blocks |
 |---|---|---|---|---|---|---|---|
-| slow_cold | ss | 0.665 | -40 | 1.2 | 1.1 | `--corner ss --at temp=-40` | 782 |
-| fast_hot_low | ff | 0.665 | 125 | 0.8 | 0.9 | `--corner ff --at temp=125 --at vdd=0.665` | 783 |
-| passives_low_ss | ss | 0.665 | 125 | 0.8 | 0.9 | `--corner ss --at rscale=0.8 --at cscale=0.9` | 990 |
-| passives_high_ff | ff | 0.735 | -40 | 1.2 | 1.1 | `--corner ff --at rscale=1.2 --at cscale=1.1` | 920 |
+| slow_cold | ss | 0.665 | -40 | 1.2 | 1.1 | `--corner ss --at temp=-40` | 781 |
+| fast_hot_low | ff | 0.665 | 125 | 0.8 | 0.9 | `--corner ff --at temp=125 --at vdd=0.665` | 753 |
+| passives_low_ss | ss | 0.665 | 125 | 0.8 | 0.9 | `--corner ss --at rscale=0.8 --at cscale=0.9` | 939 |
+| passives_high_ff | ff | 0.735 | -40 | 1.2 | 1.1 | `--corner ff --at rscale=1.2 --at cscale=1.1` | 847 |
 
 ## Own runs
 
@@ -21,7 +21,7 @@ The method was checked at the locked corner ss, where an own run must give every
 |---|---|---|---|---|---|
 | rx_dac | 15 | 0.00323 % | settle_ns | 28 | pass |
 | tx_serializer | 6 | 0.0024 % | power_uw | 149 | pass |
-| delay | 10 | 0.000555 % | range_ps | 448 | pass |
+| delay | 10 | 0.000643 % | power_uw | 247 | pass |
 
 ## tx_serializer
 
@@ -156,14 +156,14 @@ Where the budgets come from:
 
 | Figure | Budget | slow_cold | fast_hot_low | passives_low_ss | passives_high_ff | Result |
 |---|---|---|---|---|---|---|
-| step_max_ps | ≤ 4 | 2.66 | 2.91 | 3.01 | 2.57 | pass |
-| step_min_ps | ≥ 0.1 | 2.24 | 2.36 | 2.36 | 2.17 | pass |
-| range_ps | ≥ 65 | 160.9 | 174.3 | 180.2 | 151.5 | pass |
-| range_ps | ≥ 102.5 at ff | 160.9 | 174.3 | 180.2 | 151.5 | pass |
-| phase_cut_ps | ≤ step_max_ps | 2.29 | 2.31 | **3.14 FAIL** | 2.31 | FAIL |
-| min_pulse_ps | | 121.9 | 121.5 | 120.8 | 121.4 | |
+| step_max_ps | ≤ 4 | 2.66 | 2.889 | 3 | 2.59 | pass |
+| step_min_ps | ≥ 0.1 | 2.32 | 2.32 | 2.32 | 2.16 | pass |
+| range_ps | ≥ 65 | 160.8 | 174.2 | 180.1 | 151.5 | pass |
+| range_ps | ≥ 102.5 at ff | 160.8 | 174.2 | 180.1 | 151.5 | pass |
+| phase_cut_ps | ≤ step_max_ps | 2.29 | 2.31 | 2.41 | 1.99 | pass |
+| min_pulse_ps | | 121.9 | 121.5 | 121.6 | 121.7 | |
 | Run by | | signoff sim | signoff sim | own run | own run | |
-| CPU seconds | | 139 | 161 | 180 | 209 | |
+| CPU seconds | | 138 | 131 | 129 | 136 | |
 
 Where the budgets come from:
 
@@ -180,4 +180,4 @@ Runs:
 
 ## Failures
 
-- clk_delay at passives_low_ss: phase_cut_ps = 3.14, budget ≤ step_max_ps (3.01). Both figures come from a transient with a 3 ps time step, about the size of the step being judged. The same deck run at a 1 ps step gave phase_cut_ps 3.00 ps against step_max_ps 3.03 ps.
+None.

@@ -179,7 +179,7 @@ Each block's own bench ran once at four crossings of the specification's ranges 
 | passives_low_ss | ss | 0.665 | 125 | 0.8 | 0.9 |
 | passives_high_ff | ff | 0.735 | -40 | 1.2 | 1.1 |
 
-Where the sign-off command refuses a passives crossing, the generator runs the deck itself behind its own corner header. Those runs were checked against signoff sim at ss: rx_dac pass (0.00323 %), tx_serializer pass (0.0024 %), delay pass (0.000555 %).
+Where the sign-off command refuses a passives crossing, the generator runs the deck itself behind its own corner header. Those runs were checked against signoff sim at ss: rx_dac pass (0.00323 %), tx_serializer pass (0.0024 %), delay pass (0.000643 %).
 
 | Block | Figure | Budget | Over the crossings | Tag | Result |
 |---|---|---|---|---|---|
@@ -201,13 +201,13 @@ Where the sign-off command refuses a passives crossing, the generator runs the d
 | rx_deserializer | capture_margin_ps | ≥ 0 | 55 to 60 | schematic | pass |
 | clk_amp | duty_error_ps | -3 to 3 | -0.7401 to 1.435 | schematic | pass |
 | clk_amp | settle_ns | ≤ 2 | 0.5365 to 1.173 | schematic | pass |
-| clk_delay | step_max_ps | ≤ 4 | 2.57 to 3.01 | schematic | pass |
-| clk_delay | step_min_ps | ≥ 0.1 | 2.17 to 2.36 | schematic | pass |
-| clk_delay | range_ps | ≥ 65 | 151.5 to 180.2 | schematic | pass |
-| clk_delay | range_ps | ≥ 102.5 at ff | 151.5 to 180.2 | schematic | pass |
-| clk_delay | phase_cut_ps | ≤ step_max_ps | 2.29 to 3.14 | schematic | **FAIL at passives_low_ss** |
+| clk_delay | step_max_ps | ≤ 4 | 2.59 to 3 | schematic | pass |
+| clk_delay | step_min_ps | ≥ 0.1 | 2.16 to 2.32 | schematic | pass |
+| clk_delay | range_ps | ≥ 65 | 151.5 to 180.1 | schematic | pass |
+| clk_delay | range_ps | ≥ 102.5 at ff | 151.5 to 180.1 | schematic | pass |
+| clk_delay | phase_cut_ps | ≤ step_max_ps | 1.99 to 2.41 | schematic | pass |
 
-- clk_delay at passives_low_ss: phase_cut_ps = 3.14, budget ≤ step_max_ps (3.01). Both figures come from a transient with a 3 ps time step, about the size of the step being judged. The same deck run at a 1 ps step gave phase_cut_ps 3.00 ps against step_max_ps 3.03 ps.
+Every budget held.
 
 ### Built-in self-test
 
