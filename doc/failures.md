@@ -130,11 +130,29 @@ Each entry is a failure met while designing, with its cause and the fix.
   1e-4 and a 3 ps maximum step.
 
 - At the crossing of the slow process with resistors and capacitors at their low ends, the
-  mid-scale change from code 32 to 31 cut a clock phase by 3.14 ps while the line's largest step is
-  3.01 ps, in a run with a 3 ps time step. At a 1 ps step the cut is 3.00 ps against 3.03 ps. The
-  hand-over between the second and third thermometer segments is not make-before-break. It is not
-  mended and stands in `signoff/pending`; the deserializer on a walking code shows no word-clock
-  slip at ss and ff.
+  mid-scale change from code 32 to 31 cut a clock phase by 3.14 ps while the line's largest step was
+  3.01 ps (3.00 against 3.03 ps at a 1 ps time step). The x cell of segment 2 took its enable from
+  the thermometer line t2x, which switches in about 35 ps against about 200 ps for an LSB enable.
+  Its kick through the varactor held a falling edge at n8 back by 0.5 ps on top of the full step.
+  A deck with ten copies of the line, each changing code at its own phase of the clock, found the
+  same at every hand-over: 16 to 15, 32 to 31 and 48 to 47 cut 1.11 to 1.32 times their own step,
+  against about 0.8 for LSB changes. Each x cell now has its own enable line (e1x to e3x) with the
+  decap, driven from its segment's o copy by a stacked gate sized like an LSB enable's, and a 3 fF
+  decap keeps t1x to t3x, and so the level copies, as fast as before. In the ten-phase deck the
+  hand-overs now cut 0.72 to 0.89 times their step at ss with low passives and 0.73 to 0.80 at ss
+  and ss cold. At ff they cut up to 1.24 times their own step (2.51 ps at 48 to 47), as LSB changes
+  do there (1.09), which stays below the largest step of 2.59 ps. The `delay` bench at the crossing
+  gives a cut of 2.41 ps against 3.00 ps, and at tt, ss and ff 2.18, 2.17 and 2.12 ps (`delay` and
+  `delay_walk` benches at tt, ss and ff and `python -m caylo.crossings --only delay`, commit 43cb53e).
+- Weakening the driver of t2x (nfin 4 to 1) made the cut worse, 3.89 ps against a step of 2.59 ps
+  in the ten-phase deck at ss with low passives. The a copy then fell after the LSB lines rose, so
+  segment 3 switched on for a moment. The level copies must keep their timing.
+- A 12 fF decap on t2x in place of 3 fF left the cut at 3.33 ps against 2.58 ps in the same deck.
+- The x cells on their own lines, each driven by a one-fin inverter from the o copy, still cut 0.97
+  to 1.03 times the step (2.48 and 2.62 ps against 2.55 ps, with and without the decap kept on
+  t2x). One edge lost 0.4 ps more at n5 and n6 while segment 2's enables passed from t2o to the LSB
+  lines. The stacked gate ramps the x line more slowly and loads t2o a little more, and brought the
+  cut to 0.81 times the step.
 
 ## Block characterisation
 
