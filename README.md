@@ -174,10 +174,10 @@ record, `doc/wireload.md`, has every limit of the two benches met at tt, ss and 
 
 `make crossings` ran each block's own bench at the crossed corners that the specification's ranges
 allow (ss at −40 °C; ff at 125 °C and 0.665 V; ss with resistors and capacitors at their low ends; ff
-with them at their high ends) and wrote `doc/crossings.md`. Every block budget held except one. At ss
-with low passives, the deskew line's mid-scale change from code 32 to 31 cuts a clock phase by
-3.14 ps against its largest step of 3.01 ps, in a run with a 3 ps time step; at 1 ps the two are
-3.00 and 3.03 ps. It stands in `signoff/pending`. The sign-off command refuses `--at rscale` and
+with them at their high ends) and wrote `doc/crossings.md`. Every block budget holds. The deskew
+line's mid-scale change from code 32 to 31 had cut a clock phase by 3.14 ps against its largest step
+of 3.01 ps at ss with low passives. The x cells now have enable lines of their own, and the line's
+largest cut at that crossing is 2.41 ps against 3.00 ps. The sign-off command refuses `--at rscale` and
 `--at cscale` for a deck that does not name the parameter, so four benches were run at the passives
 crossings by the generator itself, behind its own corner header; that method matched `signoff sim`
 at ss within 0.004 %.
@@ -301,9 +301,10 @@ ladder. The driver's figures are from its bench with the pad's termination and c
 | rx_dac | settling of a mid-scale step to ½ LSB (ns) | 1.26 | 1.24 | 1.24 | ≤ 10 |
 | clk_amp | duty-cycle error at the far end of the trunk (ps) | 0.62 | −0.64 | 1.20 | ≤ 3 |
 | clk_amp | bias settling (ns) | 0.79 | 0.93 | 0.53 | ≤ 2 |
-| clk_delay | largest / smallest step (ps) | 2.71 / 2.18 | 3.24 / 2.40 | 2.58 / 2.15 | ≤ 4 / ≥ 0.1 |
-| clk_delay | range (ps) | 159.9 | 180.2 | 151.6 | ≥ 65; ≥ 102.5 at ff |
-| clk_delay | narrowest phase on a one-step change (ps) | 121.9 | 121.0 | 121.3 | |
+| clk_delay | largest / smallest step (ps) | 2.71 / 2.15 | 3.24 / 2.37 | 2.59 / 2.13 | ≤ 4 / ≥ 0.1 |
+| clk_delay | range (ps) | 159.8 | 180.1 | 151.5 | ≥ 65; ≥ 102.5 at ff |
+| clk_delay | narrowest phase on a one-step change (ps) | 121.9 | 121.9 | 121.5 | |
+| clk_delay | largest phase cut on a one-step change (ps) | 2.18 | 2.17 | 2.12 | ≤ largest step |
 | clk_delay with rx_deserializer | word-clock edges gained or lost, code walking 40 to 24 one step a word (`delay_walk.word_clock_slips`) | | 0 | 0 | 0 at ss and ff |
 | clk_delay with rx_deserializer | narrowest word-clock phase / period in that walk (ps) | | 494.9 / 996.9 | 496.9 / 997.3 | |
 
@@ -349,7 +350,9 @@ on 8 cores.
   so mid-eye stays near code 28 at every corner.
 - The deskew line loads 16 inverter nodes with NMOS varactors in four thermometer segments, with
   the binary LSBs inside the segment that is filling, so a one-step code change moves each switch
-  at most once.
+  at most once. Each segment's x cell, the step that completes it, has an enable line of its own
+  that ramps like an LSB enable, so a hand-over between segments cuts a clock phase by less than
+  the line's largest step.
 
 ### Training
 
