@@ -2,14 +2,14 @@ Written by `python -m caylo.crossings`, which rebuilds it from its run folders w
 
 # Block benches at crossed corners
 
-Each block's own bench was run once at four crossings of the specification's ranges, outside CI, with `signoff sim signoff/caylo.toml BENCH` and the options in the table below. The runs started between 2026-12-20 20:45 and 2026-12-21 11:40 UTC. All figures are schematic: kit transistors with ideal resistors and capacitors and 0.15 fF on every local net. The budgets are the sign-off rows that read these figures and the block budgets of the architecture's table of blocks and ports. A budget marked "at ss" applies at the two crossings on the slow process and one marked "at ff" at the two on the fast process. Every other budget applies at all four. Values are rounded here to four digits.
+Each block's own bench was run once at four crossings of the specification's ranges, outside CI, with `signoff sim signoff/caylo.toml BENCH` and the options in the table below. The runs started between 2026-12-20 20:45 and 2026-12-21 12:14 UTC. All figures are schematic: kit transistors with ideal resistors and capacitors and 0.15 fF on every local net. The budgets are the sign-off rows that read these figures and the block budgets of the architecture's table of blocks and ports. A budget marked "at ss" applies at the two crossings on the slow process and one marked "at ff" at the two on the fast process. Every other budget applies at all four. Values are rounded here to four digits.
 
 | Crossing | Process | vdd (V) | Temperature (°C) | rscale | cscale | Options | CPU s, all blocks |
 |---|---|---|---|---|---|---|---|
-| slow_cold | ss | 0.665 | -40 | 1.2 | 1.1 | `--corner ss --at temp=-40` | 781 |
-| fast_hot_low | ff | 0.665 | 125 | 0.8 | 0.9 | `--corner ff --at temp=125 --at vdd=0.665` | 753 |
-| passives_low_ss | ss | 0.665 | 125 | 0.8 | 0.9 | `--corner ss --at rscale=0.8 --at cscale=0.9` | 939 |
-| passives_high_ff | ff | 0.735 | -40 | 1.2 | 1.1 | `--corner ff --at rscale=1.2 --at cscale=1.1` | 847 |
+| slow_cold | ss | 0.665 | -40 | 1.2 | 1.1 | `--corner ss --at temp=-40` | 742 |
+| fast_hot_low | ff | 0.665 | 125 | 0.8 | 0.9 | `--corner ff --at temp=125 --at vdd=0.665` | 726 |
+| passives_low_ss | ss | 0.665 | 125 | 0.8 | 0.9 | `--corner ss --at rscale=0.8 --at cscale=0.9` | 901 |
+| passives_high_ff | ff | 0.735 | -40 | 1.2 | 1.1 | `--corner ff --at rscale=1.2 --at cscale=1.1` | 811 |
 
 ## Own runs
 
@@ -21,7 +21,7 @@ The method was checked at the locked corner ss, where an own run must give every
 |---|---|---|---|---|---|
 | rx_dac | 15 | 0.00323 % | settle_ns | 28 | pass |
 | tx_serializer | 6 | 0.0024 % | power_uw | 149 | pass |
-| delay | 10 | 0.000643 % | power_uw | 247 | pass |
+| delay | 10 | 0.00062 % | power_uw | 188 | pass |
 
 ## tx_serializer
 
@@ -156,14 +156,14 @@ Where the budgets come from:
 
 | Figure | Budget | slow_cold | fast_hot_low | passives_low_ss | passives_high_ff | Result |
 |---|---|---|---|---|---|---|
-| step_max_ps | ≤ 4 | 2.66 | 2.889 | 3 | 2.59 | pass |
+| step_max_ps | ≤ 4 | 2.66 | 2.889 | 3 | 2.58 | pass |
 | step_min_ps | ≥ 0.1 | 2.32 | 2.32 | 2.32 | 2.16 | pass |
 | range_ps | ≥ 65 | 160.8 | 174.2 | 180.1 | 151.5 | pass |
 | range_ps | ≥ 102.5 at ff | 160.8 | 174.2 | 180.1 | 151.5 | pass |
 | phase_cut_ps | ≤ step_max_ps | 2.29 | 2.31 | 2.41 | 1.99 | pass |
 | min_pulse_ps | | 121.9 | 121.5 | 121.6 | 121.7 | |
 | Run by | | signoff sim | signoff sim | own run | own run | |
-| CPU seconds | | 138 | 131 | 129 | 136 | |
+| CPU seconds | | 99 | 104 | 91 | 100 | |
 
 Where the budgets come from:
 

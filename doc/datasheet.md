@@ -179,7 +179,7 @@ Each block's own bench ran once at four crossings of the specification's ranges 
 | passives_low_ss | ss | 0.665 | 125 | 0.8 | 0.9 |
 | passives_high_ff | ff | 0.735 | -40 | 1.2 | 1.1 |
 
-Where the sign-off command refuses a passives crossing, the generator runs the deck itself behind its own corner header. Those runs were checked against signoff sim at ss: rx_dac pass (0.00323 %), tx_serializer pass (0.0024 %), delay pass (0.000643 %).
+Where the sign-off command refuses a passives crossing, the generator runs the deck itself behind its own corner header. Those runs were checked against signoff sim at ss: rx_dac pass (0.00323 %), tx_serializer pass (0.0024 %), delay pass (0.00062 %).
 
 | Block | Figure | Budget | Over the crossings | Tag | Result |
 |---|---|---|---|---|---|
@@ -201,7 +201,7 @@ Where the sign-off command refuses a passives crossing, the generator runs the d
 | rx_deserializer | capture_margin_ps | ≥ 0 | 55 to 60 | schematic | pass |
 | clk_amp | duty_error_ps | -3 to 3 | -0.7401 to 1.435 | schematic | pass |
 | clk_amp | settle_ns | ≤ 2 | 0.5365 to 1.173 | schematic | pass |
-| clk_delay | step_max_ps | ≤ 4 | 2.59 to 3 | schematic | pass |
+| clk_delay | step_max_ps | ≤ 4 | 2.58 to 3 | schematic | pass |
 | clk_delay | step_min_ps | ≥ 0.1 | 2.16 to 2.32 | schematic | pass |
 | clk_delay | range_ps | ≥ 65 | 151.5 to 180.1 | schematic | pass |
 | clk_delay | range_ps | ≥ 102.5 at ff | 151.5 to 180.1 | schematic | pass |
