@@ -140,8 +140,8 @@ Each entry is a failure met while designing, with its cause and the fix.
   decap, driven from its segment's o copy by a stacked gate sized like an LSB enable's, and a 3 fF
   decap keeps t1x to t3x, and so the level copies, as fast as before. In the ten-phase deck the
   hand-overs now cut 0.72 to 0.89 times their step at ss with low passives and 0.73 to 0.80 at ss
-  and at ss cold (32 to 31 and 48 to 47). At ff they cut up to 1.24 times their own step (2.51 ps at 48 to 47), as LSB changes
-  do there (1.09), which stays below the largest step of 2.59 ps. The `delay` bench at the crossing
+  and at ss cold (32 to 31 and 48 to 47). At ff they cut up to 1.24 times their own step (2.51 ps
+  at 48 to 47), as LSB changes do there (1.09), which stays below the largest step of 2.59 ps. The `delay` bench at the crossing
   gives a cut of 2.41 ps against 3.00 ps, and at tt, ss and ff 2.18, 2.17 and 2.12 ps (`delay`
   bench at tt, ss and ff on commit 43cb53e, `python -m caylo.crossings --only delay` on e881c61). The
   `delay_walk` bench on 251b1cc still counts no word-clock slip at ss and ff.
