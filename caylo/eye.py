@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,14 +9,15 @@ import numpy as np
 from . import lane, measure, raw, spice
 from .bench import command_setting, cpu_seconds, figure, note
 from .characterise import charge
-from .prbs import prbs, words_from_bits
+from .prbs import words_from_bits
 
 CELLS = ["tx_serializer", "tx_driver", "tx_bias", "rx_slicer", "rx_dac", "rx_deserializer"]
 HIERARCHY = ["channel.sp", "tx_lane.sp"]
 
 UI = lane.UI
 PERIOD = 4 * UI
-SETTLE = 3e-9                # tx_bias and the DACs; the lane waits 4 ns for its clock path too
+SETTLE = 2e-9                # from the bias point at full supply
+LEAD_WORDS = 1               # streams start one word in, so the windows carry the bits of a 3 ns start-up
 PRBS7_BITS = 127
 WINDOW_BITS = 128
 GUARD_BITS = 16
@@ -77,7 +79,7 @@ def victim_bits(spans):
     slots. A PRBS7 period is 127 bits, so two windows of plain PRBS7 would put the same patterns
     on different legs, and leg-to-leg differences of about 2 mV would pass for crosstalk.
     """
-    _, bits = lane.sent_stream(spans.stop)
+    _, bits = lane.sent_stream(spans.stop, LEAD_WORDS)
     shift = spans.repeat
     if shift % lane.WORD_BITS:
         raise EyeError(f"the quiet window starts {shift} bits after the switching one, not whole words")
@@ -130,11 +132,44 @@ def eyes(t, pad, bits, spans):
     return result
 
 
+# START
+PLACES = {"iref": ["ireftx"], "vgu": ["xtx.vgu"], "xbias": ["xtx.xbias"],
+          "ref": [f"ref{slicer}" for slicer in range(4)], "xdac": [f"xdac{slicer}" for slicer in range(4)]}
+
+
+def bias_point(setting, cells):
+    """Operating point of tx_bias and a DAC at full supply, as .ic lines for their places in the deck.
+
+    The latches keep the whole deck from converging, but these blocks converge on their own.
+    """
+    code = " ".join("vdd" if (MID_CODE >> bit) & 1 else "0" for bit in range(6))
+    lines = ["CAYLO bias point",
+             f".include {setting.header}",
+             f".include {cells}",
+             "vdd vdd 0 {vdd}",
+             f"iiref 0 iref {lane.IREF:.3e}", "riref iref 0 1meg",
+             "xbias iref vgu vdd 0 tx_bias",
+             f"xdac {code} ref vdd 0 rx_dac",
+             ".control", "set filetype=binary", "op", "write bias.raw all", ".endc", ".end"]
+    _, cpu = spice.run("\n".join(lines) + "\n", setting.folder, "bias")
+    point = raw.read(Path(setting.folder) / "bias.raw")
+    for name in ("v(vgu)", "v(ref)", "v(xbias.pbias)", "v(xdac.node0)"):
+        if name not in point:
+            raise EyeError(f"the bias point has no {name}")
+    start = []
+    for name, values in point.items():
+        node = re.fullmatch(r"v\((\w+)(\.\w+)?\)", name)
+        if node:
+            start += [f".ic v({place}{node.group(2) or ''})={values[0]:.6g}"
+                      for place in PLACES.get(node.group(1), [])]
+    return start, cpu
+
+
 # DECK
 def aggressor_bits(order, seed, spans):
     """The neighbour's PRBS, held low from the end of the switching window."""
     count = int(np.ceil(spans.stop / UI)) + 4
-    stream = prbs(order, count, seed)
+    stream = lane.sequence(order, count, seed, LEAD_WORDS)
     starts = lane.FIRST_EDGE + AGGRESSOR_SKEW + np.arange(count) * UI
     stream[starts >= spans.aggressor_stop] = 0
     return stream
@@ -156,7 +191,7 @@ def first_sample():
     return edge - PERIOD * np.floor((edge - lane.FIRST_EDGE) / PERIOD)
 
 
-def eye_deck(setting, cells, spans, raw_name, output_load):
+def eye_deck(setting, cells, spans, raw_name, output_load, start):
     vdd = setting.vdd
     words = words_from_bits(victim_bits(spans))
     lines = [f"CAYLO eye at the receiver pad at {setting.corner or 'the corner'}",
@@ -164,10 +199,13 @@ def eye_deck(setting, cells, spans, raw_name, output_load):
              f".include {cells}"]
     lines += [f".include {lane.CIRCUITS / name}" for name in HIERARCHY]
 
-    # the latches do not converge at full supply, so the supplies ramp as in the lane deck
+    # The latches do not converge at full supply, so the transient starts from rest (uic) with the
+    # bias and DAC nodes at their own operating point. The supplies need an .ic as well, or they
+    # start at zero and their step couples through the bias decap onto vgu.
     lines += ["", "* SUPPLIES"]
     for name in ("vddtx", "vddrx"):
-        lines.append(f"v{name} {name} 0 {lane.RAMP}")
+        lines.append(f"v{name} {name} 0 {{vdd}}")
+    lines += [f".ic v({name})={vdd:.6g}" for name in ("vddtx", "vddrx")] + start
 
     lines += ["", "* TRANSMIT CLOCKS"]
     for phase in range(4):
@@ -306,8 +344,10 @@ def eye_bench(setting):
 
     spans = windows()
     bits = victim_bits(spans)
-    deck = eye_deck(setting, cells, spans, "eye.raw", loads)
+    start, bias_cpu = bias_point(setting, cells)
+    deck = eye_deck(setting, cells, spans, "eye.raw", loads, start)
     _, deck_cpu = spice.run(deck, setting.folder, "eye")
+    deck_cpu += bias_cpu
     waves = finished(Path(setting.folder) / "eye.raw", spans.stop)
     t, pad = waves["time"], waves["v(padrx)"]
     result = eyes(t, pad, bits, spans)

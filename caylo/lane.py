@@ -23,10 +23,11 @@ LOGIC_DELAY = 50e-12         # words change this long after clk1g rises
 EDGE = 10e-12
 SOURCE_OHMS = 50
 RAMP = "pwl(0 0 100p {vdd})"
-SETTLE = 4e-9                # start-up of bias, amplifier, DAC and divider
-LANE_STOP = 12.8e-9
+SETTLE = 3e-9                # 4 ns gave the same figures within 0.05 mV, 0.02 ps and 0.01 % at tt, ss and ff
+LEAD_WORDS = 1               # streams start one word in, so the bits after start-up are those of a 4 ns start-up
+LANE_STOP = SETTLE + 8.8e-9  # nine words read and 140 bits of pad eye after start-up
 MAX_STEP = "2p"              # 1 ps gave the same eye within 0.5 mV and the same clock edges within 0.5 ps
-ENERGY_START = FIRST_EDGE + 4e-9
+ENERGY_START = FIRST_EDGE + SETTLE
 ENERGY_WORDS = 8
 IREF = 20e-6
 VOH_SHARE = 0.17 / 0.70      # aggressor swing at the pad, as a share of vdd
@@ -127,11 +128,23 @@ def pwl(bits, start, period, high, edge=EDGE):
     return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
 
 
-def sent_stream(stop):
+def sequence(order, count, seed=None, lead=LEAD_WORDS):
+    """count bits of a PRBS, starting lead words into it."""
+    skip = lead * WORD_BITS
+    return prbs(order, count + skip, seed)[skip:]
+
+
+def sent_stream(stop, lead=LEAD_WORDS):
     """PRBS7 words covering the run, and their serial bits."""
     words = int(np.ceil(stop / WORD)) + 2
-    bits = prbs(7, words * WORD_BITS)
+    bits = sequence(7, words * WORD_BITS, lead=lead)
     return words_from_bits(bits), bits
+
+
+def neighbour_bits(node, count, lead=LEAD_WORDS):
+    """Bits of one neighbour, bit k centred on FIRST_EDGE + 20 ps + k UI."""
+    order, seed = AGGRESSORS[node]
+    return sequence(order, count, seed, lead)
 
 
 def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
@@ -184,8 +197,8 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
 
     lines += ["", "* AGGRESSORS"]
     count = int(np.ceil(stop / UI)) + 4
-    for node, (order, seed) in AGGRESSORS.items():
-        stream = prbs(order, count, seed)
+    for node in AGGRESSORS:
+        stream = neighbour_bits(node, count)
         lines.append(f"v{node} {node}s 0 pwl({pwl(stream, FIRST_EDGE + 20e-12, UI, 2 * VOH_SHARE * vdd)})")
         lines.append(f"r{node} {node}s {node} {SOURCE_OHMS}")
     for node in FAR_ENDS:
@@ -212,9 +225,12 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
     return "\n".join(lines) + "\n"
 
 
+SOLVER = ".options klu"
+
+
 def run_control(stop, raw_name, saved, step=MAX_STEP):
     """The transient from rest and the write of the saved vectors."""
-    return ["", "* RUN",
+    return ["", "* RUN", SOLVER,
             f".tran 1p {stop:.4e} 0 {step} uic",
             ".control",
             "set filetype=binary",

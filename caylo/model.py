@@ -8,7 +8,7 @@ import numpy as np
 from . import channel, measure
 from .bathtub import bathtub, pulse_taps
 from .figures import CODES, SLICERS, BlockFigures, FiguresError, load
-from .lane import AGGRESSORS, EDGE, FIRST_EDGE, SOURCE_OHMS, VOH_SHARE
+from .lane import AGGRESSORS, EDGE, FIRST_EDGE, SOURCE_OHMS, VOH_SHARE, neighbour_bits
 from .prbs import POLYNOMIALS, WORD_BITS, prbs
 
 UI = 62.5e-12
@@ -553,8 +553,7 @@ class Link:
         bits = self._bits(bits, "victim")
         if aggressors is None:
             count = int(np.ceil(time[-1] / UI)) + 4
-            aggressors = {name: prbs(AGGRESSORS[name][0], count, AGGRESSORS[name][1])
-                          for name in DATA_AGGRESSORS}
+            aggressors = {name: neighbour_bits(name, count) for name in DATA_AGGRESSORS}
         missing = set(DATA_AGGRESSORS) - set(aggressors)
         if missing and self.crosstalk:
             raise ModelError(f"no bits for {', '.join(sorted(missing))}")

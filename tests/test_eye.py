@@ -29,7 +29,7 @@ def edges(times, values):
 # DECK
 def test_neighbours_switch_in_the_first_window_and_hold_low_in_the_second(tmp_path):
     spans = eye.windows()
-    deck = eye.eye_deck(setting_in(tmp_path), tmp_path / "cells.spice", spans, "eye.raw", [1e-16] * 4)
+    deck = eye.eye_deck(setting_in(tmp_path), tmp_path / "cells.spice", spans, "eye.raw", [1e-16] * 4, [])
     for name in ("vna0", "vna2"):
         times, values = pwl_points(deck, name)
         moves = edges(times, values)
@@ -45,7 +45,7 @@ def test_neighbours_switch_in_the_first_window_and_hold_low_in_the_second(tmp_pa
 
 
 def test_slicer_clocks_one_ui_apart(tmp_path):
-    deck = eye.eye_deck(setting_in(tmp_path), tmp_path / "cells.spice", eye.windows(), "eye.raw", [1e-16] * 4)
+    deck = eye.eye_deck(setting_in(tmp_path), tmp_path / "cells.spice", eye.windows(), "eye.raw", [1e-16] * 4, [])
     delays = []
     for clock in lane.SLICER_CLOCKS:
         line = next(l for l in deck.splitlines() if l.startswith(f"v{clock} "))
@@ -72,7 +72,7 @@ def window_indices(spans, centre):
 def test_quiet_window_repeats_the_switching_window_bits_on_the_same_legs():
     spans = eye.windows()
     bits = eye.victim_bits(spans)
-    plain = lane.sent_stream(spans.stop)[1]
+    plain = lane.sent_stream(spans.stop, eye.LEAD_WORDS)[1]
     first, stop = window_indices(spans, eye.PAD_LATENCY)
     later = first + spans.repeat
     assert later % 16 == first % 16
@@ -99,7 +99,7 @@ def test_a_repeat_off_the_word_grid_fails():
 
 def test_deck_words_carry_the_victim_bits(tmp_path):
     spans = eye.windows()
-    deck = eye.eye_deck(setting_in(tmp_path), tmp_path / "cells.spice", spans, "eye.raw", [1e-16] * 4)
+    deck = eye.eye_deck(setting_in(tmp_path), tmp_path / "cells.spice", spans, "eye.raw", [1e-16] * 4, [])
     bits = eye.victim_bits(spans)
     launch = lane.FIRST_EDGE + lane.LOGIC_DELAY
     for slot in (0, 5, 15):
@@ -107,6 +107,47 @@ def test_deck_words_carry_the_victim_bits(tmp_path):
         for word in (3, 12, 19):
             level = np.interp(launch + (word + 0.5) * lane.WORD, times, values)
             assert level == pytest.approx(0.7 * bits[word * 16 + slot])
+
+
+def test_deck_starts_at_full_supply_from_the_bias_point(tmp_path):
+    start = [".ic v(xtx.vgu)=0.46"]
+    deck = eye.eye_deck(setting_in(tmp_path), tmp_path / "cells.spice", eye.windows(), "eye.raw", [1e-16] * 4,
+                        start)
+    lines = deck.splitlines()
+    assert "vvddtx vddtx 0 {vdd}" in lines and "vvddrx vddrx 0 {vdd}" in lines
+    assert ".ic v(vddtx)=0.7" in lines and ".ic v(vddrx)=0.7" in lines
+    assert ".ic v(xtx.vgu)=0.46" in lines
+    assert "uic" in next(l for l in lines if l.startswith(".tran"))
+
+
+BIAS_NODES = {"v(vgu)": 0.46, "v(iref)": 0.21, "v(ref)": 0.084, "v(xbias.pbias)": 0.44,
+              "v(xdac.node0)": 0.1, "v(vdd)": 0.7, "i(vdd)": -1e-4}
+
+
+def fake_bias_run(nodes):
+    def run(deck, folder, name):
+        write_raw(Path(folder) / f"{name}.raw", np.zeros(1), {k: np.full(1, v) for k, v in nodes.items()})
+        return "", 0.5
+    return run
+
+
+def test_bias_point_places_each_node_in_the_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_bias_run(BIAS_NODES))
+    start, cpu = eye.bias_point(setting_in(tmp_path), tmp_path / "cells.spice")
+    assert cpu == 0.5
+    assert ".ic v(xtx.vgu)=0.46" in start and ".ic v(ireftx)=0.21" in start
+    assert ".ic v(xtx.xbias.pbias)=0.44" in start
+    assert [l for l in start if "node0" in l] == [f".ic v(xdac{s}.node0)=0.1" for s in range(4)]
+    assert [l for l in start if "v(ref" in l] == [f".ic v(ref{s})=0.084" for s in range(4)]
+    assert not [l for l in start if "vdd" in l]
+
+
+@pytest.mark.parametrize("missing", ["v(vgu)", "v(xdac.node0)"])
+def test_bias_point_without_a_node_fails(tmp_path, monkeypatch, missing):
+    nodes = {k: v for k, v in BIAS_NODES.items() if k != missing}
+    monkeypatch.setattr(spice, "run", fake_bias_run(nodes))
+    with pytest.raises(eye.EyeError, match="no v"):
+        eye.bias_point(setting_in(tmp_path), tmp_path / "cells.spice")
 
 
 # WINDOWS ON SYNTHETIC WAVEFORMS
@@ -232,6 +273,8 @@ def test_bench_exits_non_zero_when_ngspice_leaves_no_raw_file(signoff_folder, mo
 
 def test_bench_exits_non_zero_on_a_short_run(signoff_folder, monkeypatch, capsys):
     def short_run(deck, folder, name):
+        if name == "bias":
+            return fake_bias_run(BIAS_NODES)(deck, folder, name)
         t = np.linspace(0, 0.5e-9, 20)
         names = re.search(r"^write \S+ (.*)$", deck, re.MULTILINE).group(1).split()
         write_raw(Path(folder) / f"{name}.raw", t, {n: np.zeros(t.size) for n in names})

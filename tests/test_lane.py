@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from caylo import lane
+from caylo.prbs import prbs
 
 
 def test_pwl_edges_sit_on_the_bit_boundaries():
@@ -41,3 +42,22 @@ def test_energy_fails_on_a_missing_supply():
     setting = type("Setting", (), {"vdd": 0.7})()
     with pytest.raises(KeyError):
         lane.energy(setting, {"time": t, "i(vvddtx)": np.zeros(t.size)})
+
+
+def test_streams_start_whole_words_into_their_sequences():
+    stop = 10e-9
+    plain = lane.sent_stream(stop, 0)[1]
+    later = lane.sent_stream(stop, 1)[1]
+    assert np.array_equal(later[:100], plain[16:116])
+    assert not np.array_equal(later[:100], plain[:100])
+    assert np.array_equal(lane.neighbour_bits("na2", 50, 2), prbs(11, 82, 0x5a5)[32:])
+
+
+def test_deck_neighbours_carry_the_same_lead_as_the_words():
+    setting = type("Setting", (), {"vdd": 0.7, "corner": "tt", "header": "header.sp"})()
+    deck = lane.lane_deck(setting, "cells.sp", [], lane.Codes([28] * 4, 32, 32), 3e-9, "lane.raw", 1e-15)
+    line = next(text for text in deck.splitlines() if text.startswith("vna0 "))
+    expected = lane.pwl(lane.neighbour_bits("na0", int(np.ceil(3e-9 / lane.UI)) + 4),
+                        lane.FIRST_EDGE + 20e-12, lane.UI, 2 * lane.VOH_SHARE * 0.7)
+    assert line == f"vna0 na0s 0 pwl({expected})"
+    assert lane.LEAD_WORDS > 0

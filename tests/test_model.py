@@ -176,8 +176,8 @@ def test_neighbours_switch_as_in_the_lane_deck():
     wave = model.pad_waveform(np.zeros(8, dtype=int), t, 0.0)
     expected = np.interp(t - DELAY, points[:, 0], points[:, 1]) / 2
     centres = DELAY + (points[1::2, 0] + points[2::2, 0]) / 2
-    centres = centres[centres < t[-1] - UI]
     flat = np.min(np.abs(t[:, None] - centres[None, :]), axis=1) > 12e-12
+    centres = centres[centres < t[-1] - UI]
     assert np.max(np.abs(wave - expected)[flat]) < 1e-3
     assert np.allclose(np.interp(centres, t, wave), np.interp(centres, t, expected), atol=1e-3)
     assert expected.max() > 0.15 and centres.size > 10
