@@ -5,7 +5,8 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
 second reading of the plan and the specification added DR-13 to DR-16, and a review of training,
 the model and the first lane as built added DR-17 to DR-22. Nothing in these readings was
 simulated. The first runs of the slice logic through the stock flow added DR-23 to DR-26, each from
-those runs' figures. Each case below names the test or run that covers it and its present status.
+those runs' figures. A third review of the slice timing and of the cost of the proof added DR-27 to
+DR-31, by reading the RTL, the constraints and the failure notes. Each case below names the test or run that covers it and its present status.
 
 Status words: *run* means the named run exists and is part of CI; *recorded* means it runs as a
 make target outside CI and its record is committed; *open* means the part that must carry the fix
@@ -182,7 +183,8 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        16,000 CPU s.
      - Short block decks, no calibration run of the whole lane, one simulation at a time in a
        bench; every bench prints its CPU seconds and ``.ci/run`` prints the whole run's.
-     - ``*.cpu_s`` of every command bench; the CPU line at the end of ``.ci/run``
+     - ``*.cpu_s`` of every command bench; the CPU line at the end of ``.ci/run``; the budget is
+       restated by DR-27
      - run
    * - DR-20
      - minor
@@ -261,4 +263,46 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        and a reset tree for the register block.
      - ``make flow`` on the slice level, record ``doc/flow.md`` (failure notes, slice logic
        through the flow)
+     - open
+   * - DR-27
+     - serious
+     - The CPU budget cannot hold with the flow inside it. The lane macro alone took 3,260 CPU s
+       on one thread, while CI without the flow took 8,409 CPU s and reused one
+       characterisation between the model and lane benches.
+     - The budget is restated from DR-19: the whole CI run, flow included, within 4 CPU hours
+       and 45 minutes on 8 cores, the simulation benches and their faults within 8,000 CPU s
+       with no shared results, the flow bench with its fault within 5,000 CPU s on at most four
+       threads. Each bench now characterises in its own run folder, and the decks were made
+       cheaper (CI section of the README). A machine of two cores cannot carry this CI within
+       120 minutes.
+     - CPU line of ``.ci/run``; ``*.cpu_s`` of every command bench; the flow bench is not built
+     - run for the simulation benches; open for the flow
+   * - DR-28
+     - serious
+     - tx_data joins two clock roots: the slice's clk_1g tree reaches the lanes 670 to 885 ps
+       late at the slow library, while the serializer's clk1g stays with ph0 to ph3.
+     - Not built: a two-word FIFO in each lane from clk_1g to the serializer's own clock.
+     - logic bench case with the serializer clock at several phases of clk_1g (not written)
+     - open
+   * - DR-29
+     - serious
+     - A register block at the word rate samples one-cycle strobes every other cycle, so half of
+       the writes and reads are lost.
+     - The register block stays at 1 GHz; sequencers at the word rate are to take their pulses
+       through sticky flags when they move to it.
+     - logic bench cases with strobes on both word phases (not written)
+     - open
+   * - DR-30
+     - serious
+     - ``caylo_slice`` hands the raw ``reg_wdata`` to the lanes beside registered write strobes,
+       so back-to-back writes to two lanes load the second lane's data into the first.
+     - Not built: write data registered beside its strobe.
+     - logic bench case with back-to-back writes to two lanes (not written)
+     - open
+   * - DR-31
+     - minor
+     - A write to SCAN_CONFIG during another lane's scan moves the map-write select and drops the
+       rest of the map, while BUSY still ends in done.
+     - Not built: writes to slice-wide fields ignored while any lane is busy.
+     - logic bench case with SCAN_CONFIG written during a scan (not written)
      - open
