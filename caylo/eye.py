@@ -16,7 +16,7 @@ HIERARCHY = ["channel.sp", "tx_lane.sp"]
 
 UI = lane.UI
 PERIOD = 4 * UI
-SETTLE = 2e-9                # from the bias point at full supply
+SETTLE = 2e-9                # from the bias point; 3 ns from a ramp gave the same eyes within 0.01 mV at tt, ss and ff
 LEAD_WORDS = 1               # streams start one word in, so the windows carry the bits of a 3 ns start-up
 PRBS7_BITS = 127
 WINDOW_BITS = 128
@@ -30,6 +30,7 @@ SWITCHING_AGGRESSORS = ("na0", "na2")
 FAR_ENDS = ("nb0", "nb2")
 FILE = "eye.npz"
 MAX_STEP = "2.5p"            # the lane's 2 ps gave the same eye within 0.49 mV and 0.004 UI at tt, ss and ff
+SOLVER = ""                  # KLU saved 5 to 17 % at tt and ff but gained nothing clear at ss (+3 to -5 %)
 
 
 class EyeError(Exception):
@@ -264,7 +265,7 @@ def eye_deck(setting, cells, spans, raw_name, output_load, start):
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
 
     saved = ["v(padrx)", "v(xtx.vgu)"] + [f"v({clock})" for clock in lane.SLICER_CLOCKS]
-    lines += lane.run_control(spans.stop, raw_name, saved, MAX_STEP)
+    lines += lane.run_control(spans.stop, raw_name, saved, MAX_STEP, SOLVER)
     return "\n".join(lines) + "\n"
 
 

@@ -433,7 +433,10 @@ results and write no cache.
 2. The logic is built in Icarus and trains on the model through cocotb. The lane bench trains one
    lane whose slicers carry the measured offset of the nominal slicer; the model bench trains 16.
 3. The lane deck starts from a supply ramp, because the operating point of the bistable latches does
-   not converge at full supply. Nothing is read during the first 4 ns.
+   not converge at full supply. Nothing is read during the first 3 ns. A word read then holds bits
+   that reached the pad about 1.8 ns earlier, so a shorter start-up would compare bits from before
+   the first one arrived. Every stream starts one word into its sequence, so the bits compared are
+   those of the earlier 4 ns start-up.
 4. The deck drives PRBS7 words at 1 GHz, ph0..ph3 at 4 GHz, clk1g and 20 µA reference currents,
    each through 50 Ω (or a 1 MΩ shunt) with 10 ps edges, and the trained codes. Both neighbours of
    each of the three channels carry their own PRBS at the lane's swing behind 50 Ω. Transmit,
@@ -449,9 +452,10 @@ results and write no cache.
 The `eye` bench (`python -m caylo.eye`) is a shorter deck for the receiver's own rows. It holds the
 transmit lane, the data channel with both neighbours driven by their own PRBS behind 50 Ω, and at the
 receive pad the termination and the four slicers on their DACs at code 28, clocked from the bench.
-Each slicer output carries the deserializer's input capacitance, measured at the corner. After 3 ns of
-start-up, 128 bits of PRBS7 are read with the neighbours switching, and after a 16-bit guard the
-same 128 bits again on the same driver legs with the neighbours held low. The eye at the pad in each
+Each slicer output carries the deserializer's input capacitance, measured at the corner. The deck
+starts at full supply with tx_bias and the DACs at their own operating point, found first in a small
+deck of their own. After 2 ns of start-up, 128 bits of PRBS7 are read with the neighbours switching,
+and after a 16-bit guard the same 128 bits again on the same driver legs with the neighbours held low. The eye at the pad in each
 window gives `eye.height_mv`, `eye.width_ui` and the crosstalk loss (quiet less switching height).
 
 The `slicer` bench (`python -m caylo.slicer`) draws `delvtrand` on every device of the slicer and of

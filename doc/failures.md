@@ -185,6 +185,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Crosstalk can open the eye slightly at a corner (−2.0 mV of loss at ff), and the sign-off command
   rejects a negative figure against a lone maximum as a missing unit prefix. The bench lists the
   loss under `as_printed`.
+- With an .ic on the bias and DAC nodes alone, the supplies started at zero and their step lifted vgu by
+  328 mV. The eye read 70.0 mV against 79.3 mV (eye, ss, b887850 with the change), so the supplies have an .ic too.
 
 ## Slicer bench
 
