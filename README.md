@@ -270,8 +270,9 @@ counts (DR-26 in the design review, failure notes):
 - clk_500 gets a tree of its own that reaches the lanes about 300 ps before clk_1g;
 - the register block's reset misses recovery by 182 ps.
 
-Neither level runs in CI. The lane macro alone costs 3,260 CPU s on the one core that the sign-off
-run gives a bench, and CI without it took 8,409 CPU s of its 10,800 (commit 82e3640).
+Neither level runs in CI yet. The lane macro alone took 3,260 CPU s on one thread, against the
+5,000 CPU s that the restated budget (DR-27) gives the flow bench and its fault on at most four
+threads.
 
 ### Blocks
 
@@ -323,7 +324,7 @@ in SIGNOFF FAIL, as a release run must while anything is open. It failed only th
 which have no bench in the run, met the other 25 binding rows at every corner they name, and caught
 the three planted faults. It took 11,312 CPU seconds and 50 minutes on 8 cores while `make flow`
 ran beside it, and before the `model` and `lane` benches shared one characterisation of each corner.
-Its open items are those of `signoff/pending`:
+Its open items were these:
 
 | Open item | State |
 |---|---|
@@ -334,9 +335,36 @@ Its open items are those of `signoff/pending`:
 | `crossing_passives` | `tool:` signoff sim refuses `--at rscale` and `--at cscale` for decks that do not name them |
 | `driver_nmos_pullup` | the driver's pull-ups are PMOS stacks into an NMOS follower, not series NMOS stacks |
 
+`crossing_phase_cut` has since been met: each segment's x cell now has an enable line of its own
+(see Blocks and `doc/failures.md`). The slice's findings DR-28 to DR-31 of the design review have
+joined the open items, with the flow rows and their parts.
+
+### CI run time
+
 CI runs the same sign-off without `--release` and ends SIGNOFF OPEN, printing `signoff/pending` and
-its own CPU seconds. On a clean clone of commit 82e3640 it took 8,409 CPU seconds and 40 minutes
-on 8 cores.
+its own CPU seconds. The budget is the whole run, flow included, within 4 CPU hours and 45 minutes
+on 8 cores, with the simulation benches and their planted faults within 8,000 CPU s and the flow
+bench with its fault within 5,000 CPU s (DR-27). The `model` and `lane` benches each characterise
+their corner in their own run folder, so a CI run pays for nine characterisations (two benches and
+the DAC fault's model bench at three corners).
+
+CI_FIGURES
+
+The cuts below were each measured on one bench at one corner before they were kept, side by side
+with the code before them on a machine shared with other runs, where single CPU figures move by up
+to a quarter. Time points are the firmer measure.
+
+| Change | Run | CPU s before | CPU s after | Figures | Commit |
+|---|---|---|---|---|---|
+| KLU on every characterisation deck but the transmitter's; the delay table decks stop once every output has crossed | characterisation at tt / ss / ff | 266 / 214 / 196 | 236 / 179 / 187 | delay and sampling tables within 1e-5 ps, DAC within 1e-7 mV; the model bench's 16 lanes trained to the same codes at tt | 608292a |
+| KLU in the lane deck, start-up cut from 4 to 3 ns with every stream led by one word | lane deck on fixed codes at tt / ss / ff | 591 / 603 / 596 | 441 / 419 / 420 | the same 144 bits with no error, eye within 0.05 mV and 0.001 UI, energy within 0.01 %, sampling offsets within 0.02 ps | 61535ce |
+| Eye deck started at full supply from its bias point, start-up cut from 3 to 2 ns | eye bench, time points at tt / ss / ff | 10,938 / 10,974 / 10,926 | 10,371 / 10,406 / 10,368 | heights and crosstalk loss within 0.01 mV, widths equal, also at ss with doubled wire loads | 142ab65 |
+| PRBS step written out in slices, the model reading a bank's four words in one call, no assertion rewriting in cocotb | logic bench | 359 | 158 | the same 24 checks and identical job records | b572bc6 |
+| The same, in the 16-lane training of the model bench | training at tt on the committed figures | 88 | 49 | the same codes, status and training time | b572bc6 |
+| KLU in the deskew line's bench | delay bench at tt | 109 | 99 | every figure equal | 43cb53e |
+
+KLU did not pay in the eye deck at ss and stays out of it (`doc/failures.md`). The lane bench at tt
+on commit 209709e, with every cut in, took 708 CPU s, of which 183 s in the characterisation.
 
 ## Design notes
 

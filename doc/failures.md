@@ -219,6 +219,10 @@ Each entry is a failure met while designing, with its cause and the fix.
 - The lane bench took 40 minutes on a machine 1.85 times slower than ours and timed out. The
   calibration run of the whole lane is gone; the receive clock path is characterised in a shorter
   deck without the serializer, and the lane deck runs once.
+- A start-up of 2 ns from the bias point was stopped before it finished, because it cannot give
+  144 bits. A word read at time T holds bits that reached the pad about 1.8 ns earlier, and the
+  first bit reaches the pad at 0.74 ns, so 3 ns is the least start-up. The supply ramp keeps every
+  figure at 3 ns (lane deck on fixed codes at tt, ss and ff, commit 61535ce), so the deck stays on it.
 
 ## Eye bench
 
@@ -231,8 +235,14 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Crosstalk can open the eye slightly at a corner (−2.0 mV of loss at ff), and the sign-off command
   rejects a negative figure against a lone maximum as a missing unit prefix. The bench lists the
   loss under `as_printed`.
-- With an .ic on the bias and DAC nodes alone, the supplies started at zero and their step lifted vgu by
-  328 mV. The eye read 70.0 mV against 79.3 mV (eye, ss, b887850 with the change), so the supplies have an .ic too.
+- With an .ic on the bias and DAC nodes alone, the supplies started at zero and their step lifted
+  vgu by 328 mV. The eye read 70.0 mV against 79.3 mV (eye, ss, b887850 with the change), so the
+  supplies have an .ic too.
+- A start-up of 1 ns from the bias point kept every figure within 0.01 mV at ss, but then the four
+  history bits that the repeat check needs begin at the first bit sent, and a pad latency 2 UI off
+  the assumed one no longer fails. The start-up stays at 2 ns.
+- KLU did not pay in the eye deck: −5 % and +2.5 % at ss in two pairs of runs, +0.6 % and −5.5 % at
+  ss with doubled wire loads. The deck stays on the default solver.
 
 ## Slicer bench
 
@@ -398,3 +408,8 @@ commit 82e3640 (`.ci/run`, whose CPU line counts every child process). The lane 
 take the later run to about 11,700 CPU s, before the planted layout fault's run (about 210 CPU s,
 since it now stops after the clock tree). The flow therefore stays a make target with its
 record, and `flow_bench` and `fault_layout` stay in `signoff/pending`.
+
+The budget has since been restated from these figures (DR-27): the whole CI run, flow included,
+within 4 CPU hours, with 8,000 CPU s for the simulation benches and their faults and 5,000 CPU s
+for the flow bench and its fault. The simulation benches were made cheaper to fit it, with no
+result shared between them (README, CI run time).
