@@ -348,7 +348,24 @@ bench with its fault within 5,000 CPU s (DR-27). The `model` and `lane` benches 
 their corner in their own run folder, so a CI run pays for nine characterisations (two benches and
 the DAC fault's model bench at three corners).
 
-CI_FIGURES
+On a clean clone of commit 87b48e8 (empty HOME folder, `../shared` beside it, 8 cores and nothing
+else running), `.ci/run` passed 436 tests and ended SIGNOFF OPEN with 25 of 28 binding rows met,
+the three flow rows open, and the three planted faults caught. It took 5,554 CPU s (1.54 h) and
+22 minutes. The command benches and their faults took 4,707 CPU s of that, and the deck benches
+(`delay`, `delay_walk`, `tx_bias`, `tx_driver`), the set-up and the tests the other 847 s. Each
+command bench printed its own CPU seconds:
+
+| Bench | tt | ss | ff | Planted fault |
+|---|---|---|---|---|
+| lane: characterisation / deck / whole | 180 / 440 / 624 | 191 / 438 / 633 | 184 / 474 / 663 | |
+| model: characterisation / training / whole | 184 / 37 / 226 | 184 / 32 / 219 | 183 / 41 / 229 | `dac_divider_decimal`: 199 / 203 / 207 |
+| eye | 170 | 173, and 173 with doubled wire loads | 177 | `driver_phase_order` at ss: 174 |
+| slicer | 95 | 103 | 103 | |
+| logic | 163 | | | `q_search_first_opening`: 173 |
+
+The machine's speed moves between runs. The CI run on commit b887850 took 845 CPU s for the lane
+deck at tt, where the same deck took 591 CPU s on a quiet machine before the cuts below, so the
+same work can cost about 1.4 times more than this run shows.
 
 The cuts below were each measured on one bench at one corner before they were kept, side by side
 with the code before them on a machine shared with other runs, where single CPU figures move by up
