@@ -980,6 +980,22 @@ def bench_jobs(figures, geometry):
     cases.append(Case("writes_on_both_word_phases", "port",
                       lambda record, values=tuple(second): reads_as_written(record, list(values), 2)))
 
+    # READS ALONG THE CHAINS
+    # Every lane of a full slice takes its own reference codes, and the sixteen reads back to back
+    # must each return that lane's codes alone, whichever place in its chain the lane holds.
+    chained = [(0x0A28A3 * (lane + 1)) & 0xFFFFFF for lane in range(16)]
+    steps = [["write", lane_address(lane, REFERENCE), value] for lane, value in enumerate(chained)]
+    steps += [["idle"]] * 4 + [["read", lane_address(lane, REFERENCE)] for lane in range(16)]
+    jobs.append(Job("chain", "tt", 16, [{"do": "port", "steps": steps}]))
+
+    def chain_reads(record):
+        found = record["results"][0]["reads"]
+        wrong = [lane for lane, value in enumerate(chained) if lane >= len(found) or found[lane] != value]
+        return verdict(not wrong and len(found) == 16, "all 16 lanes read back their own codes",
+                       f"lanes {wrong} read {[f'{found[lane]:#08x}' for lane in wrong if lane < len(found)]}"
+                       f" of {len(found)} reads")
+    cases.append(Case("reads_along_the_chains", "chain", chain_reads))
+
     # TRANSMIT FIFO ACROSS SERIALIZER CLOCK PHASES
     def fifo(record):
         phases, locked, words, breaks = (record[f"fifo_{name}"] for name in ("phases", "locked", "words", "breaks"))

@@ -17,7 +17,7 @@ export ADDITIONAL_GDS  = $(CAYLO_LANE_GDS)
 export MACRO_PLACEMENT_TCL = $(CAYLO_FLOW)/macros.tcl
 export CAYLO_LANE_GAP
 export MACRO_PLACE_HALO    = 2 2
-export PDN_TCL             = $(PLATFORM_DIR)/openRoad/pdn/BLOCKS_grid_strategy.tcl
+export PDN_TCL             = $(CAYLO_FLOW)/pdn.tcl
 
 # CORNERS
 # Synthesis maps on the slow library; placement, the clock tree and routing repair both corners.
@@ -53,5 +53,5 @@ export SKIP_REPORT_METRICS     = 1
 # The router reuses the pin access that global routing made. The slice's first routing pass alone
 # costs about 3,000 CPU s, so the router stops after it (the last pass is counted from 0), antenna
 # repair, which routes again, is left out, and the row on routing violations reports what is left.
-export DETAILED_ROUTE_ARGS     = -droute_end_iter 0 -verbose 1 -no_pin_access
+export DETAILED_ROUTE_ARGS     = -verbose 1 -no_pin_access
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1

@@ -19,6 +19,8 @@ module caylo_lane (
   input  logic        delay_write,
   input  logic [23:0] write_data,
   input  logic [3:0]  read_field,
+  input  logic [3:0]  read_lane,        // with read_page, the lane whose field is read
+  input  logic        read_page,
 
   // ANALOG BOUNDARY
   output logic [15:0] tx_data,
@@ -28,14 +30,18 @@ module caylo_lane (
   output logic [11:0] delay_code,
 
   // STATUS
-  output logic [31:0] read_data,        // the field that read_field named a cycle before
   output logic        training,
   output logic        scanning,
   output logic        trained,
   output logic        flagged,
-  output logic        map_write,
-  output logic [5:0]  map_address,
-  output logic [12:0] map_data
+
+  // CHAIN
+  // The lanes of a row pass read data and map rows along, each ORing in its own, so that the
+  // register block sees one bus from every chain.
+  input  logic [31:0] read_in,
+  output logic [31:0] read_out,
+  input  logic [19:0] map_in,           // {write, address, data}
+  output logic [19:0] map_out
 );
   logic [1:0]      tx_pattern;
   logic            tx_override;
@@ -57,6 +63,7 @@ module caylo_lane (
   logic            delay_write_q;
   logic [23:0]     write_data_q;
   logic [3:0]      read_field_q;
+  logic            read_here_q;
 
   logic            req;
   logic [1:0]      req_op;
@@ -102,6 +109,10 @@ module caylo_lane (
   logic            lane_map_write;
   logic [5:0]      lane_map_address;
   logic [12:0]     lane_map_data;
+  logic [31:0]     read_data;
+  logic            map_write;
+  logic [5:0]      map_address;
+  logic [12:0]     map_data;
   logic [31:0]     status;
   logic [31:0]     errors;
   logic [31:0]     words;
@@ -147,6 +158,7 @@ module caylo_lane (
   always_ff @(posedge clk_1g) begin
     write_data_q <= write_data;
     read_field_q <= read_field;
+    read_here_q  <= read_page && read_lane == lane_id;
   end
 
   // TRANSMIT
@@ -289,17 +301,24 @@ module caylo_lane (
       map_write <= lane_map_write;
     end
 
-  // The map outputs are zero while the lane writes no row, so that the slice can OR all lanes.
+  // Read data and map rows stay zero unless this lane was read or writes a row, so that the chain
+  // can OR them.
   always_ff @(posedge clk_1g) begin
     map_address <= lane_map_write ? lane_map_address : '0;
     map_data    <= lane_map_write ? lane_map_data : '0;
-    case (read_field_q)
-      4'd0:    read_data <= status;
-      4'd1:    read_data <= 32'(refs);
-      4'd2:    read_data <= 32'(delay_code);
-      4'd3:    read_data <= errors;
-      4'd4:    read_data <= words;
-      default: read_data <= '0;
-    endcase
+    if (!read_here_q) read_data <= '0;
+    else
+      case (read_field_q)
+        4'd0:    read_data <= status;
+        4'd1:    read_data <= 32'(refs);
+        4'd2:    read_data <= 32'(delay_code);
+        4'd3:    read_data <= errors;
+        4'd4:    read_data <= words;
+        default: read_data <= '0;
+      endcase
   end
+
+  // CHAIN
+  assign read_out = read_in | read_data;
+  assign map_out  = map_in | {map_write, map_address, map_data};
 endmodule

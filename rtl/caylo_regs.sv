@@ -22,14 +22,14 @@ module caylo_regs #(
   output logic [1:0]          scan_delay_stride,
   output logic [1:0]          scan_ref_stride,
   output logic                train_start,
-  output logic                scan_start,
+  output logic [LANES-1:0]    scan_start,         // to the lane that SCAN_CONFIG names
   output logic                clear,
   output logic [LANES-1:0]    ref_write,
   output logic [LANES-1:0]    delay_write,
   output logic [23:0]         write_data,
 
   // LANE STATUS
-  input  logic [LANES*32-1:0] lane_data,          // each lane's field, a cycle after its address
+  input  logic [31:0]         lane_read,          // the read lane's field, a cycle after its address
   input  logic [LANES-1:0]    training,
   input  logic [LANES-1:0]    trained,
   input  logic [LANES-1:0]    flagged,
@@ -60,18 +60,10 @@ module caylo_regs #(
 
   logic              request_valid;      // read stage 0
   logic [6:0]        request_slice;      // a flag for each slice register
-  logic              request_lane_page;
-  logic              request_map_page;
-  logic [3:0]        request_lane;
-  logic [7:0]        request_bank;       // scan map rows, eight a bank
-  logic [2:0]        request_row;
+  logic [63:0]       request_row;        // a flag for each scan map row
   logic [31:0]       slice_field;        // read stage 1
-  logic [7:0][12:0]  bank_field;
   logic [12:0]       map_field;
   logic              field_valid;
-  logic [3:0]        field_lane;
-  logic              from_lane;
-  logic              from_map;
 
   assign busy = lanes_busy || (starting != '0);
 
@@ -114,7 +106,7 @@ module caylo_regs #(
       scan_delay_stride <= '0;
       scan_ref_stride   <= '0;
       train_start       <= 1'b0;
-      scan_start        <= 1'b0;
+      scan_start        <= '0;
       clear             <= 1'b0;
       ref_write         <= '0;
       delay_write       <= '0;
@@ -123,14 +115,14 @@ module caylo_regs #(
     end else begin
       lanes_busy  <= (|training) || scan_busy;
       train_start <= 1'b0;
-      scan_start  <= 1'b0;
+      scan_start  <= '0;
       clear       <= 1'b0;
       ref_write   <= '0;
       delay_write <= '0;
       if (starting != '0) starting <= starting - 3'd1;
       if (write_control) begin
         train_start <= write_word[0];
-        scan_start  <= write_word[1];
+        scan_start[scan_lane] <= write_word[1];
         clear       <= write_word[4];
         if (write_word[0] || write_word[1]) starting <= '1;
         if (!busy) begin
@@ -164,7 +156,7 @@ module caylo_regs #(
       scan_seen <= 1'b0;
     end else begin
       scan_seen <= scan_busy;
-      if (scan_start) begin
+      if (scan_start != '0) begin
         map_valid <= '0;
         scan_done <= 1'b0;
       end else if (scan_seen && !scan_busy) begin
@@ -177,9 +169,10 @@ module caylo_regs #(
     if (map_write) scan_map[map_address] <= map_data;
 
   // READ REQUEST
-  // Each lane takes the field number from the port in the same cycle and selects its own field,
-  // so that only registered data crosses the row of lanes. The slice registers and the map's banks
-  // are decoded here into flags, which keeps the field select of the next stage shallow.
+  // Each lane takes the lane and field numbers from the port in the same cycle and puts its field
+  // on the read chain when it was named, so that only registered data crosses the row of lanes. The slice registers and the map's rows
+  // are decoded here into flags, which keeps the field select of the next stage shallow: each row's
+  // flag drives that row's 14 gates alone, where a binary row number fanned out across the map.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) request_valid <= 1'b0;
     else        request_valid <= reg_read;
@@ -187,11 +180,7 @@ module caylo_regs #(
   always_ff @(posedge clk)
     if (reg_read) begin
       for (int k = 0; k < 7; k++) request_slice[k] <= reg_addr == 12'(k);
-      for (int b = 0; b < 8; b++) request_bank[b] <= reg_addr[11:6] == 6'b010000 && int'(reg_addr[5:3]) == b;
-      request_lane_page <= reg_addr[11:8] == 4'h1 && int'(reg_addr[7:4]) < LANES;
-      request_map_page  <= reg_addr[11:6] == 6'b010000;
-      request_lane      <= reg_addr[7:4];
-      request_row       <= reg_addr[2:0];
+      for (int r = 0; r < 64; r++) request_row[r] <= reg_addr[11:6] == 6'b010000 && int'(reg_addr[5:0]) == r;
     end
 
   // FIELD SELECT
@@ -199,10 +188,8 @@ module caylo_regs #(
 
   always_comb begin
     map_any = '0;
-    for (int b = 0; b < 8; b++) begin
-      bank_field[b] = map_valid[{3'(b), request_row}] ? scan_map[{3'(b), request_row}] : '0;
-      if (request_bank[b]) map_any = map_any | bank_field[b];
-    end
+    for (int r = 0; r < 64; r++)
+      if (request_row[r] && map_valid[r]) map_any = map_any | scan_map[r];
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -219,23 +206,17 @@ module caylo_regs #(
                    | ({32{request_slice[5]}} & 32'(flagged))
                    | ({32{request_slice[6]}} & {14'b0, scan_done, scan_busy, 16'(training)});
       map_field   <= map_any;
-      field_lane  <= request_lane;
-      from_lane   <= request_lane_page;
-      from_map    <= request_map_page;
     end
 
   // READ DATA
-  // slice_field is zero unless a slice register was read.
+  // Each field is zero unless its kind of register was read, and the read chain carries zero unless
+  // a lane was named, so the three are ORed.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       reg_rdata  <= '0;
       reg_rvalid <= 1'b0;
     end else begin
       reg_rvalid <= field_valid;
-      if (field_valid) begin
-        if (from_lane)     reg_rdata <= lane_data[32*field_lane +: 32];
-        else if (from_map) reg_rdata <= 32'(map_field);
-        else               reg_rdata <= slice_field;
-      end
+      if (field_valid) reg_rdata <= lane_read | 32'(map_field) | slice_field;
     end
 endmodule

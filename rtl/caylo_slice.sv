@@ -15,6 +15,8 @@ module caylo_slice #(parameter int LANES = 16) (
   output logic [LANES*24-1:0] ref_code,
   output logic [LANES*12-1:0] delay_code
 );
+  localparam int ROW = 8;                    // lanes a row, in the order flow/macros.tcl places them
+
   logic                rst_1g_n;
 
   logic [1:0]          pattern;
@@ -25,30 +27,45 @@ module caylo_slice #(parameter int LANES = 16) (
   logic [1:0]          scan_delay_stride;
   logic [1:0]          scan_ref_stride;
   logic                train_start;
-  logic                scan_start;
+  logic [LANES-1:0]    scan_start;
   logic                clear;
   logic [LANES-1:0]    ref_write;
   logic [LANES-1:0]    delay_write;
   logic [23:0]         write_data;
 
   // lane outputs are nets, since each lane drives its own slice of the buses
-  wire  [LANES*32-1:0] lane_data;
   wire  [LANES-1:0]    training;
   wire  [LANES-1:0]    scanning;
   wire  [LANES-1:0]    trained;
   wire  [LANES-1:0]    flagged;
-  wire  [LANES-1:0]    map_write;
-  wire  [LANES*6-1:0]  map_address;
-  wire  [LANES*13-1:0] map_data;
-
-  wire  [LANES-1:0]    scan_start_lane;
-
-  assign scan_start_lane = scan_start ? LANES'(1) << scan_lane : '0;
+  wire  [LANES-1:0][31:0] read_chain;       // each lane's chain output
+  wire  [LANES-1:0][19:0] map_chain;
+  wire  [LANES-1:0][31:0] read_link;        // and its input
+  wire  [LANES-1:0][19:0] map_link;
+  wire  [LANES-1:0]       tail;
 
   caylo_reset_sync reset_1g (.clk(clk_1g), .rst_n(rst_n), .rst_sync_n(rst_1g_n));
 
   // LANES
+  // Each row is two chains of abutting lanes that pass read data and map rows towards the middle
+  // of the row, where the register block takes the chains' ends. The lanes of the right half are
+  // mirrored, so their chain output faces left.
   for (genvar k = 0; k < LANES; k++) begin : lanes
+    localparam int  COLUMN = k % ROW;
+    localparam bit  LEFT   = COLUMN < ROW / 2;
+    localparam bit  HEAD   = LEFT ? COLUMN == 0 : COLUMN == ROW - 1 || k == LANES - 1;
+    localparam int  FROM   = LEFT ? k - 1 : k + 1;
+
+    assign tail[k] = LEFT ? COLUMN == ROW / 2 - 1 || k == LANES - 1 : COLUMN == ROW / 2;
+
+    if (HEAD) begin : head
+      assign read_link[k] = '0;
+      assign map_link[k]  = '0;
+    end else begin : link
+      assign read_link[k] = read_chain[FROM];
+      assign map_link[k]  = map_chain[FROM];
+    end
+
     caylo_lane lane_logic (
       .clk_1g           (clk_1g),
       .tx_clk           (tx_clk[k]),
@@ -59,7 +76,7 @@ module caylo_slice #(parameter int LANES = 16) (
       .enable           (lane_enable[k]),
       .clear            (clear),
       .train_start      (train_start && lane_enable[k]),
-      .scan_start       (scan_start_lane[k]),
+      .scan_start       (scan_start[k]),
       .scan_slicer      (scan_slicer),
       .scan_delay_stride(scan_delay_stride),
       .scan_ref_stride  (scan_ref_stride),
@@ -67,55 +84,59 @@ module caylo_slice #(parameter int LANES = 16) (
       .delay_write      (delay_write[k]),
       .write_data       (write_data),
       .read_field       (reg_addr[3:0]),
+      .read_lane        (reg_addr[7:4]),
+      .read_page        (reg_addr[11:8] == 4'h1),
       .tx_data          (tx_data[16*k +: 16]),
       .rx_clk           (rx_clk[k]),
       .rx_data          (rx_data[16*k +: 16]),
       .ref_code         (ref_code[24*k +: 24]),
       .delay_code       (delay_code[12*k +: 12]),
-      .read_data        (lane_data[32*k +: 32]),
       .training         (training[k]),
       .scanning         (scanning[k]),
       .trained          (trained[k]),
       .flagged          (flagged[k]),
-      .map_write        (map_write[k]),
-      .map_address      (map_address[6*k +: 6]),
-      .map_data         (map_data[13*k +: 13])
+      .read_in          (read_link[k]),
+      .read_out         (read_chain[k]),
+      .map_in           (map_link[k]),
+      .map_out          (map_chain[k])
     );
+  end
+
+  logic [31:0] lane_read;
+  logic [19:0] map_any;
+
+  always_comb begin
+    lane_read = '0;
+    map_any   = '0;
+    for (int j = 0; j < LANES; j++)
+      if (tail[j]) begin
+        lane_read = lane_read | read_chain[j];
+        map_any   = map_any | map_chain[j];
+      end
   end
 
   // SCAN MAP WRITE
   // Only the scanning lane writes map rows, and every other lane holds its map outputs at zero, so
-  // the rows are the OR of all lanes and no lane select crosses the row. The OR is registered before
-  // the map's write decode. scan_busy takes the same stage, so the scan still cannot read as done
-  // before its last map write has landed.
+  // the chains' ends carry the rows and no lane select crosses the row. The rows are registered
+  // before the map's write decode. scan_busy takes the same stage, so the scan still cannot read as
+  // done before its last map write has landed.
   logic        map_write_reg;
   logic [5:0]  map_address_reg;
   logic [12:0] map_data_reg;
   logic        scan_busy_reg;
-  logic [5:0]  map_address_any;
-  logic [12:0] map_data_any;
-
-  always_comb begin
-    map_address_any = '0;
-    map_data_any    = '0;
-    for (int j = 0; j < LANES; j++) begin
-      map_address_any = map_address_any | map_address[6*j +: 6];
-      map_data_any    = map_data_any | map_data[13*j +: 13];
-    end
-  end
 
   always_ff @(posedge clk_1g or negedge rst_1g_n)
     if (!rst_1g_n) begin
       map_write_reg <= 1'b0;
       scan_busy_reg <= 1'b0;
     end else begin
-      map_write_reg <= |map_write;
+      map_write_reg <= map_any[19];
       scan_busy_reg <= |scanning;
     end
 
   always_ff @(posedge clk_1g) begin
-    map_address_reg <= map_address_any;
-    map_data_reg    <= map_data_any;
+    map_address_reg <= map_any[18:13];
+    map_data_reg    <= map_any[12:0];
   end
 
   // REGISTERS
@@ -141,7 +162,7 @@ module caylo_slice #(parameter int LANES = 16) (
     .ref_write        (ref_write),
     .delay_write      (delay_write),
     .write_data       (write_data),
-    .lane_data        (lane_data),
+    .lane_read        (lane_read),
     .training         (training),
     .trained          (trained),
     .flagged          (flagged),

@@ -23,6 +23,9 @@ export PLACE_DENSITY    = 0.60
 # router cannot move them, and the slice's router needs room to reach them from outside.
 export PLACE_PINS_ARGS  = -min_distance 6 -min_distance_in_tracks
 export PRE_IO_PLACEMENT_TCL = $(CAYLO_FLOW)/lane/pins.tcl
+# No port buffers: every register input and output is a flop at the edge, and a buffer on each side
+# of the read chain's OR would add two gate delays to every lane that the chain passes.
+export DONT_BUFFER_PORTS = 1
 # M6 and above belong to the slice, whose M6 straps cross the lane onto its M5 straps
 export PDN_TCL           = $(CAYLO_FLOW)/lane/pdn.tcl
 export MAX_ROUTING_LAYER = M5

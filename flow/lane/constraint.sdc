@@ -20,12 +20,21 @@ set_timing_derate -late 1.05
 # lane's own clock tree and output buffers fit in the rest.
 set outside [expr {0.6 * $clk_period}]
 set_false_path -from [get_ports {rst_n lane_id*}]
-set control [get_ports {pattern* check enable clear train_start scan_start scan_slicer* scan_delay_stride* scan_ref_stride* ref_write delay_write write_data* read_field*}]
+set control [get_ports {pattern* check enable clear train_start scan_start scan_slicer* scan_delay_stride* scan_ref_stride* ref_write delay_write write_data* read_field* read_lane* read_page}]
 set_input_delay $outside -clock clk_1g $control
-set_output_delay $outside -clock clk_1g [get_ports {read_data* training scanning trained flagged map_write map_address* map_data*}]
+set_output_delay $outside -clock clk_1g [get_ports {training scanning trained flagged}]
 set_output_delay $outside -clock tx_clk [get_ports tx_data*]
 set_input_delay [expr {0.2 * $clk_period}] -clock rx_clk [get_ports rx_data*]
 set_load 2 [all_outputs]
+
+# CHAIN
+# Four lanes and the wire to the register block share one period on the read and map chain. The
+# lane's own field leaves within the same time as its other outputs, and the chain passes through
+# from edge to edge, port buffers included, within 150 ps. The slice times the whole chain.
+set chain_in [get_ports {read_in* map_in*}]
+set chain_out [get_ports {read_out* map_out*}]
+set_max_delay [expr {$clk_period - $outside}] -from [get_clocks clk_1g] -to $chain_out
+set_max_delay 150 -from $chain_in -to $chain_out
 
 # The codes drive the DAC and the deskew line, which no clock samples. The slice gives them one
 # period from their register's edge to its ports, and half of it is spent inside the lane.

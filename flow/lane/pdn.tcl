@@ -11,6 +11,6 @@ set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 define_pdn_grid -name {lane} -voltage_domains {CORE} -pins {M5}
 add_pdn_stripe -grid {lane} -layer {M1} -width {0.018} -pitch {0.54} -offset {0} -followpins
 add_pdn_stripe -grid {lane} -layer {M2} -width {0.018} -pitch {0.54} -offset {0} -followpins
-add_pdn_stripe -grid {lane} -layer {M5} -width {0.12} -spacing {0.072} -pitch {5.4} -offset {0.300}
+add_pdn_stripe -grid {lane} -layer {M5} -width {0.12} -spacing {0.072} -pitch {10.8} -offset {0.300}
 add_pdn_connect -grid {lane} -layers {M1 M2}
 add_pdn_connect -grid {lane} -layers {M2 M5}
