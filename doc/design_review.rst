@@ -232,8 +232,10 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        recovery is not routed. The flow is now the ``flow`` bench of the sign-off run on four
        threads. Global routing keeps most of M2 and M3 back in the lane, and the lane's pins are
        six tracks apart, which brought the lane macro to 1,624 CPU s (failure notes, lane macro
-       run time). The slice level's detailed routing still costs more than the restated budget
-       leaves it (DR-27).
+       run time). The slice is now routed in full, with sparse power straps and with the read
+       data and map rows passed along chains of lanes, which nearly halved its wire. Its routing
+       still costs about 3,900 CPU s, more than the restated budget leaves it (DR-27; failure
+       notes, routing the slice in full).
      - ``flow`` bench; ``make flow``, record ``doc/flow.md``
      - run; open for the budget (``signoff/pending``)
    * - DR-25
@@ -263,8 +265,13 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        of each lane's own, so only clk_1g, the serializer clock and the word clock enter a lane.
        Every lane input and output that the register block sees is a register at the macro edge,
        and the lane's field select moved into the lane. The register block decodes writes at the
-       port into a flag for each target, selects its read fields by flags, and takes the scan
-       map's rows as the OR of all lanes. Its reset reaches only control flops (the map, the read
+       port into a flag for each target, selects its read fields and map rows by flags, and
+       registers each lane's scan start. Read data and map rows reach it along two chains a row:
+       each lane ORs its own, zero unless it was read or writes a row, into what the lanes before
+       it pass on, and the right half of each row is mirrored so that both chains end beside the
+       register block. The chain's pass through a lane is the one lane output that is not a
+       register at the macro edge, a departure taken because the wires from every lane to the
+       register block made up more than half of the slice's routing. Its reset reaches only control flops (the map, the read
        data and the write data have none), and met recovery by 121 ps at the slow library after
        the clock tree (run 1 of the failure notes). The lane's pins face the register block or the
        die edge, with the upper row of lanes mirrored.

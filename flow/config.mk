@@ -25,7 +25,9 @@ export CORNER            = WC
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES) $(CAYLO_LANE_SLOW)
 export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES) $(CAYLO_LANE_FAST)
-export HOLD_SLACK_MARGIN = 10
+# The lanes' register inputs have no port buffer, so each asks for about 100 ps of hold at the fast
+# library, and routing took up to 10 ps from the slack that repair left.
+export HOLD_SLACK_MARGIN = 30
 
 # CLOCK TREE
 # timing is repaired in flow/post_cts.tcl, after the constraints are read against the tree
@@ -50,8 +52,8 @@ export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP          = 1
 export TNS_END_PERCENT         = 100
 export SKIP_REPORT_METRICS     = 1
-# The router reuses the pin access that global routing made. The slice's first routing pass alone
-# costs about 3,000 CPU s, so the router stops after it (the last pass is counted from 0), antenna
-# repair, which routes again, is left out, and the row on routing violations reports what is left.
+# The router reuses the pin access that global routing made. Antenna repair after routing, which
+# would route the slice a second time, is left out for run time, so antenna rules are not checked
+# at this level.
 export DETAILED_ROUTE_ARGS     = -verbose 1 -no_pin_access
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1

@@ -14,6 +14,9 @@ export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
+# Repair after the clock tree aims 40 ps above zero, since routing took up to 28 ps from the
+# lane's estimated setup slack.
+export SETUP_SLACK_MARGIN = 40
 
 # FLOORPLAN
 export CORE_UTILIZATION = 50

@@ -241,11 +241,13 @@ OpenROAD flow on four threads at most, and never on more than half of the machin
 flow` runs the same script with the planted fault beside it and writes `doc/flow.md` and the layout
 plot. One lane (`caylo_lane`) is synthesised at the slow library, placed, given its clock trees,
 repaired at the slow and fast libraries, routed on M2 to M5, extracted and abstracted. Its pins to
-the analog lane (serializer, deserializer, DAC and deskew line) sit on its bottom edge and its pins
-to the register block on its top edge. The slice places sixteen copies in two rows of eight with
-the upper row mirrored, so that every lane's register pins face the middle channel that holds the
-register block, builds one clk_1g tree for the register block and all lanes, repairs timing
-against that tree and routes. Each level is timed alone at the slow and fast libraries with a 5 %
+the analog lane (serializer, deserializer, DAC and deskew line) sit on its bottom edge, its pins
+to the register block on its top edge, and the read chain's input and output on its two side
+edges, facing each other on the same M4 tracks. The slice places sixteen copies in two rows of
+eight. The upper row is mirrored about x, so that every lane's register pins face the middle
+channel that holds the register block, and the right half of each row about y, so that both read
+chains of a row end beside the register block. The slice builds one clk_1g tree for the register
+block and all lanes, repairs timing against that tree and routes in full. Each level is timed alone at the slow and fast libraries with a 5 %
 derate after extraction, and a level that misses setup by more than 100 ps after its clock tree is
 not routed.
 
@@ -257,9 +259,12 @@ not routed.
 
 Constraints are in `flow/lane/constraint.sdc` and `flow/constraint.sdc` (ps, 20 ps of
 uncertainty). Inside the lane, every input and output that the register block sees is a register
-at the macro edge, with 60 % of the period left for the slice's wire. At the slice level the
-register port counts from the mean clock arrival at the register block, as the sign-off timing
-does, and the codes to the DAC and the deskew line get one period from their registers.
+at the macro edge, with 60 % of the period left for the slice's wire. The exception is the read
+chain: each lane ORs its own read field and map row, which are zero unless it was read or writes a
+row, into what the lanes before it pass on, within 150 ps from edge to edge, and the slice times
+the whole chain of four lanes. At the slice level the register port counts from the mean clock
+arrival at the register block, as the sign-off timing does, and the codes to the DAC and the
+deskew line get one period from their registers.
 
 The slice's detailed routing is the expensive step. Its first pass alone took 2,988 CPU s and
 12.8 minutes on four threads and left 2,530 violations, against 1,501 CPU s for all of the lane's

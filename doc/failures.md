@@ -556,3 +556,47 @@ The first CI run with the flow bench (commit a71d642) ended SIGNOFF FAIL on the 
 fault alone. Its row `flow_setup_slack` already failed without the fault on the one-pass route
 (−128.6 ps), so the sign-off run could not count the catch. The fault now stands in
 `signoff/pending` until that row is met, and the next run (a034b28) ended SIGNOFF OPEN.
+
+### Routing the slice in full
+
+The runs below routed the slice to the end, or tried to, from working trees on commit 3869e38 with
+the changes named. Each ran `python -m caylo.flow bench` on four threads, often beside another run
+on the same eight cores, so their CPU seconds run a little high. Runs A and C reused the lane of
+the CI run of a034b28, and run G the lane of run F. Slack is extracted at the slow and fast
+libraries.
+
+| Run | Change | Slice routing CPU (s), pass by pass | Violations after the first pass | Setup, lane / slice, slow (ps) | Hold, fast (ps) | Bench CPU (s) |
+|---|---|---|---|---|---|---|
+| A | slice straps sparse (M5 every 10.8 µm, M6 every 8.64 µm), full routing | 2,268, 2,989, 200, 51, … | 842, then 0 | +6.9 / −74.8 | +9.1 | slice 6,226 |
+| B | lane straps every 10.8 µm instead of 5.4 µm, lane alone | lane 1,223 in all | 0 | +7.8 / | +9.0 | lane 1,709 (1,804 before) |
+| C | A, map rows read by flags, rows only in the middle channel | 2,587, 3,806, 698, 178, 22, 1,555 | 1,180, then 0 | stopped in the report | | |
+| D | A and B, map rows read by flags, one routing pass | 2,858 | 2,101 left | +7.8 / −128.5 | +9.0 | 5,639 |
+| E | read and map chains of four lanes passing to the right, lane port buffers kept | not routed | | −24.9 / −199 after the tree | | 2,375 |
+| F | chains towards the middle of each row, no lane port buffers, scan starts registered per lane | 1,725, 2,273, 186, 105, 2, 87 | 884, then 0 | −15.4 / +94.8 | +8.8 | 6,388 |
+| G | F's lane; 3 µm around each lane and a 24 µm channel | 1,648, 1,889, 160, 68, 4, 2, 113 | 698, then 0 | −15.4 / +125.5 | +0.4 | slice 4,263 |
+| H | G, with the lane's repair aiming 40 ps above zero, lane and slice | 1,614, 1,832, 169, 72, 4, 233 | 741, then 0 | +28.3 / +143.9 | +4.4 | 5,664 (lane 1,277) |
+
+The routing passes cost about 10 CPU s per millimetre of the slice's wire, close to the lane's
+rate, so the wire itself was the lever. In run A the wires between the lanes and the register
+block made up about 120 of the slice's 211 mm: 32 bits of read data and 20 of map rows from each
+lane to the middle of the row, most of them with repeaters. Sparse straps (A) halved the
+violations left by the first pass, since the stock grid dropped a via stack from M2 to M5 across
+the channel's M3 and M4 tracks every 1.08 µm. Rows only in the channel (C) crowded the register
+block into 26 µm and cost more than it saved. On the one-pass route (D) a scan start decoded from
+the scan lane at the slice level drove lane 15 through an unbuffered AND gate and missed by
+128.5 ps, so each lane's scan start is now a register of its own.
+
+Each lane now ORs its read field and map row, zero unless it was read or writes a row, into a
+chain that enters on one side edge and leaves on the other on matching M4 tracks. The lanes of the
+right half of each row are mirrored about y, so both chains of a row end beside the register
+block, and their origins move by (2 offset − size) modulo the pitch to keep every pin on the
+slice's tracks. Chains of four running the same way (E) put lane 12's field through three lanes
+and 250 µm back to the register block, 1,181 ps after the clock, with a port buffer on each side of
+every OR. Without port buffers and with the chains meeting in the middle (F), the slice's global
+route fell from 235 mm to 130 mm and the slice met setup by 94.8 ps, but its routing still cost
+4,380 CPU s. The lane then missed by 15.4 ps on training's fine trim, which had 12.3 ps after the
+tree, so the lane's repair now aims 40 ps above zero. A tighter floorplan (G) saved 11 % of the
+slice's routing. Its slice hold slack fell to 0.4 ps on a lane's scan start, whose pin asks for
+97 ps of hold now that it has no buffer, so the slice's repair now aims 30 ps above zero for hold.
+Run H met all three flow rows on the routed slice, and took 29 minutes on four threads. The
+slice's two full routing passes, about 3,450 CPU s, still keep the bench above its budget.
