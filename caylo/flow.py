@@ -426,12 +426,11 @@ def step_cpu_seconds(work, levels=("lane", "slice")):
     return total
 
 
-def record_text(clean, fault):
+def record_text(clean, fault, source="the runs in `build/flow`"):
     limits = flow_limits()
     lines = ["# Slice logic through the stock flow",
              "",
-             "Written by `python -m caylo.flow record` (`make flow`) from the runs in `build/flow`. Do not edit by "
-             "hand.",
+             f"Written by `python -m caylo.flow record` (`make flow`) from {source}. Do not edit by hand.",
              "",
              "The slice logic goes through the kit's stock OpenROAD flow in two levels. One lane (`caylo_lane`) "
              "is synthesised, placed, routed and abstracted once, and the slice (`caylo_slice`) places sixteen "
@@ -579,6 +578,7 @@ def main(argv=None):
     record.add_argument("--runs", default=str(RUNS))
     record.add_argument("--write", default=str(RECORD))
     record.add_argument("--plot", metavar="PNG", help="also draw the clean run's routed slice")
+    record.add_argument("--source", default="the runs in `build/flow`", help="where the runs came from, for the text")
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":
@@ -589,10 +589,13 @@ def main(argv=None):
                                               ("lane",) if clean.get("lane_only") else ("lane", "slice"))
             fault_folder = Path(args.runs) / "fault"
             fault = load_run(fault_folder) if (fault_folder / "run.json").exists() else None
+            if fault and not fault["patch"]:
+                # the sign-off run applies its fault's patch itself, so its bench sees a changed checkout only
+                fault["patch"] = FAULT
             if fault:
                 fault["cpu_s"] = step_cpu_seconds(fault_folder, ("lane",) if fault.get("lane_only") else
                                                   ("lane", "slice"))
-            text = record_text(clean, fault)
+            text = record_text(clean, fault, args.source)
             Path(args.write).write_text(text)
             if args.plot:
                 plot(Path(args.runs) / "clean", Path(args.plot).resolve())

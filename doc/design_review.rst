@@ -237,7 +237,7 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        still costs about 3,900 CPU s, more than the restated budget leaves it (DR-27; failure
        notes, routing the slice in full).
      - ``flow`` bench; ``make flow``, record ``doc/flow.md``
-     - run; open for the budget (``signoff/pending``)
+     - run; open for the budget (``signoff/pending``, DR-27)
    * - DR-25
      - blocking
      - The register block reads any of 16 lanes' registers in one 1 GHz cycle. Placed across the
@@ -271,13 +271,14 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        it pass on, and the right half of each row is mirrored so that both chains end beside the
        register block. The chain's pass through a lane is the one lane output that is not a
        register at the macro edge, a departure taken because the wires from every lane to the
-       register block made up more than half of the slice's routing. Its reset reaches only control flops (the map, the read
-       data and the write data have none), and met recovery by 121 ps at the slow library after
-       the clock tree (run 1 of the failure notes). The lane's pins face the register block or the
-       die edge, with the upper row of lanes mirrored.
-     - ``flow`` bench, setup after the slice's clock tree and after routing; failure notes,
-       slice on one clock tree
-     - run; open for setup after routing (``signoff/pending``)
+       register block made up more than half of the slice's routing. Its reset reaches only
+       control flops (the map, the read data and the write data have none), and met recovery by
+       121 ps at the slow library after the clock tree (run 1 of the failure notes). The lane's
+       pins face the register block or the die edge, with the upper row of lanes mirrored.
+     - ``flow`` bench, setup and hold of the routed slice at the slow and fast libraries; logic
+       bench case ``reads_along_the_chains`` (sixteen lanes read back their own codes in
+       sixteen reads back to back); failure notes, slice on one clock tree
+     - run
    * - DR-27
      - serious
      - The CPU budget cannot hold with the flow inside it. The lane macro alone took 3,260 CPU s
@@ -291,8 +292,8 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        120 minutes.
      - CPU line of ``.ci/run``; ``*.cpu_s`` of every command bench, the flow bench's with its
        threads
-     - run for the simulation benches; open for the flow bench, which takes about 6,000 CPU s with
-       its fault (``signoff/pending``)
+     - run for the simulation benches and the whole CI run; open for the flow bench, which takes
+       about 5,700 CPU s with its fault (``signoff/pending``)
    * - DR-28
      - serious
      - tx_data joins two clock roots: the slice's clk_1g tree reaches the lanes 670 to 885 ps

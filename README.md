@@ -28,56 +28,48 @@ codes that the logic found.
 ## Results
 
 Every row of the specification at each corner it names, from the release run `signoff run
-signoff/caylo.toml --release` on commit f4b1883 (schematic: kit transistors with ideal resistors and
+signoff/caylo.toml --release` on commit ccd21c0 (schematic: kit transistors with ideal resistors and
 capacitors and 0.15 fF on every local net; model: the link model on block figures of that corner,
-or the logic in Icarus around it). The flow rows had no bench in that run, so it had no figure
-for them. They now come from the `flow` bench of the sign-off run (layout). The register read was pipelined after that run
-(commit d0b45b2), which moved the training time of the logic bench's own cases by about 5 %. The
-rows that run the logic below are those of the release run, and no release run has been made since.
+or the logic in Icarus around it; layout: the stock flow's routed slice, extracted).
 `doc/datasheet.md` holds the same table with the records of the longer sweeps, written by
 `make datasheet`.
 
 | Row | Limit | tt | ss | ff | Tag |
 |---|---|---|---|---|---|
-| Eye height at the receiver pad, neighbours switching (`eye_height`) | ≥ 60 mV |  | 79.3 |  | schematic |
+| Eye height at the receiver pad, neighbours switching (`eye_height`) | ≥ 60 mV |  | 79.32 |  | schematic |
 | Eye width at the receiver pad, neighbours switching (`eye_width`) | ≥ 0.55 UI |  | 0.836 |  | schematic |
-| Eye-height loss, neighbours switching against quiet (`xtalk_height_loss`) | ≤ 30 mV | 1.63 | 6.09 | −1.99 | schematic |
-| Eye width with every wire load doubled (`eye_width_wire2`) | ≥ 0.45 UI (stretch) |  | 0.828 |  | schematic |
-| Slicer residual offset after trim, worst of the fixed-seed mismatch run (`slicer_residual_offset`) | ≤ 8 mV | 2.77 | 2.03 | 3.36 | schematic |
-| Slicer offset before trim, worst of the fixed-seed mismatch run (`slicer_raw_offset`) | reported (stretch) | 18.7 | 19.2 | 19.9 | schematic |
+| Eye-height loss, neighbours switching against quiet (`xtalk_height_loss`) | ≤ 30 mV | 1.624 | 6.088 | -1.989 | schematic |
+| Eye width with every wire load doubled (cwire = 3e-16) (`eye_width_wire2`) | ≥ 0.45 UI (stretch) |  | 0.828 |  | schematic |
+| Slicer residual offset after trim, worst of the fixed-seed mismatch run (`slicer_residual_offset`) | ≤ 8 mV | 2.772 | 2.027 | 3.359 | schematic |
+| Slicer offset before trim, worst of the fixed-seed mismatch run (`slicer_raw_offset`) | no limit | 18.7 | 19.19 | 19.89 | schematic |
 | Mismatch seeds in the slicer run (`slicer_seeds`) | ≥ 20 | 20 | 20 | 20 | schematic |
-| Largest delay step of the deskew line (`delay_step`) | ≤ 4 ps | 2.71 | 3.24 | 2.58 | schematic |
-| Delay range of the deskew line (`delay_range`) | ≥ 65 ps | 159.9 | 180.2 | 151.6 | schematic |
-| Smallest delay step of the deskew line; below 0.1 ps a step counts as flat (`delay_monotonic`) | ≥ 0.1 ps | 2.18 | 2.4 | 2.15 | schematic |
-| Lane energy: transmit, receive and per-lane clock receive, shared clock path as 1/16 (`lane_energy`) | ≤ 0.6 pJ/bit | 0.297 |  |  | schematic |
-| Training of 16 lanes, offset and deskew, by the logic on the model (`training_time`) | ≤ 50 µs | 11.55 | 10.42 | 11.97 | model |
-| Timing margin at an estimated 1e-12 error rate, 1 ps rms random jitter and crosstalk (`timing_margin_1e12`) | ≥ 0.3 UI (stretch) | 0.67 | 0.555 | 0.71 | model |
+| Largest delay step of the deskew line (`delay_step`) | ≤ 4 ps | 2.71 | 3.24 | 2.59 | schematic |
+| Delay range of the deskew line (`delay_range`) | ≥ 65 ps | 159.8 | 180.1 | 151.5 | schematic |
+| Smallest delay step of the deskew line; below 0.1 ps a step counts as flat (`delay_monotonic`) | ≥ 0.1 ps | 2.15 | 2.37 | 2.13 | schematic |
+| Lane energy: transmit, receive and per-lane clock receive, shared clock path as 1/16 (`lane_energy`) | ≤ 0.6 pJ/bit | 0.2971 |  |  | schematic |
+| Training of 16 lanes, offset and deskew, by the logic on the model (`training_time`) | ≤ 50 us | 11.07 | 10.07 | 12.07 | model |
+| Timing margin at an estimated 1e-12 error rate, 1 ps rms random jitter and crosstalk (`timing_margin_1e12`) | ≥ 0.3 UI | 0.67 | 0.5554 | 0.7095 | model |
 | PRBS7 errors through the transistor lane at the typical corner (`lane_prbs_tt`) | ≤ 0 | 0 |  |  | schematic |
 | Bits compared in the transistor lane at the typical corner (`lane_bits_tt`) | ≥ 127 | 144 |  |  | schematic |
 | PRBS7 errors through the transistor lane, with the codes that the logic trained on the model (`lane_prbs`) | ≤ 0 | 0 | 0 | 0 | schematic |
 | Bits compared in the transistor lane (`lane_bits`) | ≥ 127 | 144 | 144 | 144 | schematic |
-| Model against transistors, eye height at the receiver pad (`model_eye_height`) | ≤ 20 % | 0.332 | 2.67 | 1.31 | schematic |
-| Model against transistors, eye width at the receiver pad (`model_eye_width`) | ≤ 20 % | 5.45 | 6.25 | 4.46 | schematic |
+| Model against transistors, eye height at the receiver pad (`model_eye_height`) | ≤ 20 % | 0.2594 | 2.648 | 1.346 | schematic |
+| Model against transistors, eye width at the receiver pad (`model_eye_width`) | ≤ 20 % | 5.455 | 6.25 | 4.911 | schematic |
 | Failed checks in the logic's self-checking bench around the model (`logic_failures`) | ≤ 0 | 0 |  |  | model |
-| Checks run by the logic's bench, the calibration-failure case among them (`logic_checks`) | ≥ 8 | 24 |  |  | model |
+| Checks run by the logic's bench, the calibration-failure case among them (`logic_checks`) | ≥ 8 | 29 |  |  | model |
 | Unknown outputs after reset in the Icarus reset test (`reset_unknowns`) | ≤ 0 | 0 |  |  | model |
-| Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_setup_slack`) | ≥ 0 ns |  |  |  | layout |
-| Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_hold_slack`) | ≥ 0 ns |  |  |  | layout |
-| Routing violations of the logic after the stock flow (`flow_violations`) | ≤ 0 |  |  |  | layout |
-| Delay range at the fast corner, one UI plus the widest opening, so that training always sees a complete opening (`delay_range_full_opening`) | ≥ 102.5 ps |  |  | 151.6 | schematic |
-| VOH of the driver set by its bias, 170 mV within 10 % (`voh_every_corner`) | ≥ 153 and ≤ 187 mV | 169.5 | 161.1 | 177.8 | schematic |
-| Sag of the pad inside a run of ones (`driver_sag_ss`) | ≤ 10 mV |  | 0.382 |  | schematic |
+| Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_setup_slack`) | ≥ 0 ns | 0.02827 |  |  | layout |
+| Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_hold_slack`) | ≥ 0 ns | 0.009981 |  |  | layout |
+| Routing violations of the logic after the stock flow (`flow_violations`) | ≤ 0 | 0 |  |  | layout |
+| Delay range at the fast corner, one UI plus the widest opening, so that training always sees a complete opening (`delay_range_full_opening`) | ≥ 102.5 ps |  |  | 151.5 | schematic |
+| VOH of the driver set by its bias, 170 mV within 10 % (`voh_every_corner`) | 153 to 187 mV | 169.5 | 161.1 | 177.8 | schematic |
+| Sag of the pad inside a run of ones (`driver_sag_ss`) | ≤ 10 mV |  | 0.3819 |  | schematic |
 | Mid-level crossing error of a 1010 pattern against the UI grid (`driver_crossing_ss`) | ≤ 2 ps |  | 0.0565 |  | schematic |
 | Lanes of the slice that the logic trained on the model, without a flag (`lanes_trained_every_corner`) | ≥ 16 | 16 | 16 | 16 | model |
 | Word-clock edges gained or lost while the deskew code walks one step a word with the clock running (`deserializer_code_walk`) | ≤ 0 |  | 0 | 0 | schematic |
 
-The flow rows stand open (see Slice logic through the flow for the present slice). Before the
-slice was rebuilt on one clock tree, `make flow` (record `doc/flow.md` of that time, layout, commit
-0bf9259) hardened the lane macro with a worst setup slack of +5.8 ps at the slow library, a worst hold slack of +6.7 ps at
-the fast library and no routing violation, and its planted constraint fault drove the lane's setup
-slack to −0.36 ns after its clock tree. The slice level around the sixteen lanes missed setup by
-0.40 ns after its clock tree, so it was not routed. The release run ended SIGNOFF FAIL on
-exactly these three rows, with every other binding row met and the three planted faults caught.
+The flow rows are met on the routed slice (see Slice logic through the flow), with the lane's
+setup at the slow library and its hold at the fast library setting the worst figures.
 
 The sections below give each bench's figures in full, and each names the run that printed it.
 
@@ -266,33 +258,29 @@ the whole chain of four lanes. At the slice level the register port counts from 
 arrival at the register block, as the sign-off timing does, and the codes to the DAC and the
 deskew line get one period from their registers.
 
-The slice's detailed routing is the expensive step. Its first pass alone took 2,988 CPU s and
-12.8 minutes on four threads and left 2,530 violations, against 1,501 CPU s for all of the lane's
-routing (commit 8d71aaf). The bench therefore stops the slice's router after that pass and leaves
-out the antenna repair that would route again. The routing violations left then fail
-`flow_violations`, and setup and hold are judged on that layout. The three flow rows stand in
-`signoff/pending` with the attempts in `doc/failures.md` (slice on one clock tree), and the flow
-bench with its fault takes about 6,000 CPU s against the 5,000 of DR-27, which stands there too.
+The slice's detailed routing is the expensive step, at about 10 CPU s for each millimetre of its
+wire. The read chains took the slice's global route from 235 mm to 130 mm, the slice's power
+straps are five times sparser than the kit's default, so that fewer via stacks from M2 to M5 cross
+the channel, and the die leaves 3 µm around each lane. The slice then routes to zero violations
+in six passes, which took 3,719 CPU s in the CI run (`doc/failures.md`, routing the
+slice in full). The bench with its fault takes about 5,700 CPU s against the 5,000 of DR-27, which
+stands in `signoff/pending`.
 
-| Figure (`flow` bench in the CI run of commit a71d642, layout) | Lane macro | Slice level | Limit |
+| Figure (`flow` bench in the CI run of commit ccd21c0, layout) | Lane macro | Slice level | Limit |
 |---|---|---|---|
-| Worst setup slack after the clock tree, slow library, wires estimated | +9.1 ps | +3.4 ps | |
-| Worst setup slack, slow / fast library, extracted | +6.9 / +172.6 ps | −128.6 / +309.2 ps | ≥ 0 |
-| Worst hold slack, slow / fast library, extracted | +45.8 / +9.1 ps | +56.4 / +15.5 ps | ≥ 0 |
-| Routing violations | 0 | 2,530 after one pass | 0 |
-| Standard cells / cell area / core area of the slice | | 177,315 / 24,139 µm² / 77,133 µm² | |
-| CPU of the bench on four threads | | 5,668 s in all | |
-
-The slice's setup miss lies on the layout that one routing pass leaves, with its detours around
-the violations, so it is a figure of that unfinished route (`doc/flow.md`).
+| Worst setup slack after the clock tree, slow library, wires estimated | +41.8 ps | +34.4 ps | |
+| Worst setup slack, slow / fast library, extracted | +28.3 / +103.1 ps | +153.1 / +345.0 ps | ≥ 0 |
+| Worst hold slack, slow / fast library, extracted | +23.6 / +10.0 ps | +29.9 / +26.1 ps | ≥ 0 |
+| Routing violations | 0 | 0 | 0 |
+| Standard cells / core area | 10,444 / 2,612 µm² | 174,264 with the lanes / 62,977 µm² | |
+| CPU of the bench on four threads | | 5,537 s in all | |
 
 ![Routed slice, sixteen lane macros around the register block](doc/layout.png)
 
 The planted fault `tests/faults/flow_crossing_bound_ns.patch` writes the bound of the lane's receive
-crossings in ns where the constraints count ps. On that copy the lane missed setup by 352 ps after
-its clock tree and was not routed, so the bench printed that slack, in 149 CPU s (`flow` bench on a
-patched clone of commit 8d71aaf). It is a `[[fault]]` of the sign-off run, which cannot count the
-catch while `flow_setup_slack` fails without it, so it stands in `signoff/pending` too.
+crossings in ns where the constraints count ps. It is a `[[fault]]` of the sign-off run. In the CI
+run of commit ccd21c0 the lane missed setup by 352 ps after its clock tree on the patched copy and
+was not routed, so the bench printed that slack in 133 CPU s and `flow_setup_slack` caught it.
 
 ### Blocks
 
@@ -339,54 +327,49 @@ of the divider's four start states, and ramps the data edges to find its capture
 | rx_deserializer | word clock duty-cycle error (ps) | 0.52 | 1.32 | 0.16 | |
 | rx_deserializer | power (µW) | 41.0 | 35.3 | 49.3 | |
 
-The release run `signoff run signoff/caylo.toml --release` on commit f4b1883 (clean clone) ended
-in SIGNOFF FAIL, as a release run must while anything is open. It failed only the three flow rows,
-which have no bench in the run, met the other 25 binding rows at every corner they name, and caught
-the three planted faults. It took 11,312 CPU seconds and 50 minutes on 8 cores while `make flow`
-ran beside it, and before the `model` and `lane` benches shared one characterisation of each corner.
-Its open items were these:
+The release run `signoff run signoff/caylo.toml --release` on commit ccd21c0 (clean clone, empty
+HOME folder, nothing else running) ended in SIGNOFF PASS. It met all 28 binding rows at every
+corner they name, the three flow rows on the routed slice among them, and caught the four planted
+faults. It took 33 minutes 37 seconds on 8 cores (`doc/records/signoff_run.md`). The sign-off
+command gates on rows and faults, so the items that `signoff/pending` still lists did not bar the
+release. They are these:
 
 | Open item | State |
 |---|---|
-| `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | met by the lane macro in `make flow`; the slice level misses setup by 0.40 ns after its clock tree (three recorded attempts) and was not routed |
-| `flow_bench` | the flow is a make target, not a bench of the sign-off run, because it costs more CPU than CI's 3 hours allow |
-| `fault_layout` | the planted constraint fault runs in `make flow` and is caught there, not as a `[[fault]]` of the run |
-| `crossing_phase_cut` | the deskew line's mid-scale change cuts a phase by 0.13 ps more than its largest step at ss with low passives |
+| `flow_cpu_budget` | the flow bench with its planted fault took 5,670 CPU s in CI against the 5,000 of DR-27 |
 | `crossing_passives` | `tool:` signoff sim refuses `--at rscale` and `--at cscale` for decks that do not name them |
 | `driver_nmos_pullup` | the driver's pull-ups are PMOS stacks into an NMOS follower, not series NMOS stacks |
 
-`crossing_phase_cut` has since been met: each segment's x cell now has an enable line of its own
-(see Blocks and `doc/failures.md`). The flow is now the `flow` bench of the run and the planted
-constraint fault a `[[fault]]` of it, and the slice's findings DR-28 to DR-31 are mended. The flow
-rows are not all met (see Slice logic through the flow), so no new release run was made.
+The previous release run, on commit f4b1883, ended SIGNOFF FAIL on the three flow rows, which had
+no bench in that run.
 
 ### CI run time
 
-CI runs the same sign-off without `--release` and ends SIGNOFF OPEN, printing `signoff/pending` and
-its own CPU seconds. The budget is the whole run, flow included, within 4 CPU hours and 45 minutes
-on 8 cores, with the simulation benches and their planted faults within 8,000 CPU s and the flow
+CI runs the same sign-off without `--release`, printing `signoff/pending` and its own CPU seconds.
+The budget is the whole run, flow included, within 4 CPU hours and 45 minutes on 8 cores, with the simulation benches and their planted faults within 8,000 CPU s and the flow
 bench with its fault within 5,000 CPU s (DR-27). The `model` and `lane` benches each characterise
 their corner in their own run folder, so a CI run pays for nine characterisations (two benches and
 the DAC fault's model bench at three corners).
 
-On a clean clone of commit a034b28 (empty HOME folder, `../shared` beside it, 8 cores and nothing
-else running), `.ci/run` passed 448 tests and ended SIGNOFF OPEN, with 26 of 28 binding rows met
-(`flow_setup_slack` and `flow_violations` open), three of the four planted faults caught and the
-planted flow fault pending. It took 10,625 CPU s (2.95 h) and 43 minutes, the flow bench
-included, whose 5,401 CPU s on four threads and 198 CPU s for its fault exceed the 5,000 of DR-27.
-The simulation benches and their faults took 4,245 CPU s. An earlier run of commit a71d642 took
-12,153 CPU s and 45 minutes 39 seconds on the same machine, with the flow bench at 5,668 CPU s,
-and ended SIGNOFF FAIL only because the planted flow fault was not yet pending. Each command bench
-of the run of a034b28 printed its own CPU seconds:
+On a clean clone of commit ccd21c0 (empty HOME folder, `../shared` beside it, 8 cores and nothing
+else running), `.ci/run` passed 448 tests and ended SIGNOFF PASS, with all 28 binding rows met and
+the four planted faults caught, while `signoff/pending` still holds the flow's CPU budget and two
+findings. It took 9,759 CPU s (2.71 h) and 37 minutes 33 seconds. The flow bench took 5,537 CPU s
+on four threads and 30 minutes, and its fault 133 CPU s, together above the 5,000 of DR-27. The
+rest of the run (build, tests, simulation benches and their faults) took about 4,090 CPU s. Each
+command bench printed its own CPU seconds:
 
 | Bench | tt | ss | ff | Planted fault |
 |---|---|---|---|---|
-| lane | 562 | 553 | 592 | |
-| model | 175 | 188 | 182 | `dac_divider_decimal`: 265 / 265 / 188 |
-| eye | 137 | 135, and 132 with doubled wire loads | 132 | `driver_phase_order` at ss: 226 |
-| slicer | 63 | 67 | 65 | |
-| logic | 147 | | | `q_search_first_opening`: 221 |
-| flow | 5,401 on four threads | | | `flow_crossing_bound_ns`: 198 |
+| lane | 480 | 466 | 483 | |
+| model | 170 | 172 | 172 | `dac_divider_decimal`: 149 / 149 / 135 |
+| eye | 130 | 118, and 120 with doubled wire loads | 127 | `driver_phase_order` at ss: 115 |
+| slicer | 66 | 68 | 62 | |
+| logic | 127 | | | `q_search_first_opening`: 126 |
+| flow | 5,537 on four threads | | | `flow_crossing_bound_ns`: 133 |
+
+Earlier runs of commits a034b28 and a71d642, with the slice routed in one pass, took 10,625 CPU s
+in 43 minutes and 12,153 CPU s in 45 minutes 39 seconds.
 
 The machine's speed moves between runs. The CI run on commit b887850 took 845 CPU s for the lane
 deck at tt, where the same deck took 591 CPU s on a quiet machine before the cuts below, so the

@@ -82,47 +82,45 @@ The slice logic (`rtl/caylo_slice.sv`) has a synchronous register port on the 1 
 
 ### Specification rows
 
-Each row of the sign-off configuration is shown with its limit, its figures and its outcome in the sign-off run f4b1883, which ended in SIGNOFF FAIL (not signed off). Met and unmet are that run's own outcome; a row is met when its figure is inside the limit at every corner the row names. A stretch row is printed with its result but binds nothing.
+Each row of the sign-off configuration is shown with its limit, its figures and its outcome in the sign-off run ccd21c0, which ended in SIGNOFF PASS. Met and unmet are that run's own outcome; a row is met when its figure is inside the limit at every corner the row names. A stretch row is printed with its result but binds nothing.
 
 | Row | Figure | Limit | tt | ss | ff | Tag | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| `eye_height` | Eye height at the receiver pad, neighbours switching | ≥ 60 mV |  | 79.32 |  | schematic | sign-off f4b1883 | met |
-| `eye_width` | Eye width at the receiver pad, neighbours switching | ≥ 0.55 UI |  | 0.836 |  | schematic | sign-off f4b1883 | met |
-| `xtalk_height_loss` | Eye-height loss, neighbours switching against quiet | ≤ 30 mV | 1.633 | 6.086 | -1.989 | schematic | sign-off f4b1883 | met |
-| `eye_width_wire2` | Eye width with every wire load doubled (cwire = 3e-16) | ≥ 0.45 UI |  | 0.828 |  | schematic | sign-off f4b1883 | stretch, met |
-| `slicer_residual_offset` | Slicer residual offset after trim, worst of the fixed-seed mismatch run | ≤ 8 mV | 2.772 | 2.027 | 3.359 | schematic | sign-off f4b1883 | met |
-| `slicer_raw_offset` | Slicer offset before trim, worst of the fixed-seed mismatch run | no limit | 18.7 | 19.19 | 19.89 | schematic | sign-off f4b1883 | stretch, measured |
-| `slicer_seeds` | Mismatch seeds in the slicer run | ≥ 20 | 20 | 20 | 20 | schematic | sign-off f4b1883 | met |
-| `delay_step` | Largest delay step of the deskew line | ≤ 4 ps | 2.71 | 3.24 | 2.58 | schematic | sign-off f4b1883 | met |
-| `delay_range` | Delay range of the deskew line | ≥ 65 ps | 159.9 | 180.2 | 151.6 | schematic | sign-off f4b1883 | met |
-| `delay_monotonic` | Smallest delay step of the deskew line; below 0.1 ps a step counts as flat | ≥ 0.1 ps | 2.18 | 2.4 | 2.15 | schematic | sign-off f4b1883 | met |
-| `lane_energy` | Lane energy: transmit, receive and per-lane clock receive, shared clock path as 1/16 | ≤ 0.6 pJ/bit | 0.2967 |  |  | schematic | sign-off f4b1883 | met |
-| `training_time` | Training of 16 lanes, offset and deskew, by the logic on the model | ≤ 50 us | 11.55 | 10.42 | 11.97 | model | sign-off f4b1883 | met |
-| `timing_margin_1e12` | Timing margin at an estimated 1e-12 error rate, 1 ps rms random jitter and crosstalk | ≥ 0.3 UI | 0.67 | 0.5554 | 0.7095 | model | sign-off f4b1883 | stretch, met |
-| `lane_prbs_tt` | PRBS7 errors through the transistor lane at the typical corner | ≤ 0 | 0 |  |  | schematic | sign-off f4b1883 | met |
-| `lane_bits_tt` | Bits compared in the transistor lane at the typical corner | ≥ 127 | 144 |  |  | schematic | sign-off f4b1883 | met |
-| `lane_prbs` | PRBS7 errors through the transistor lane, with the codes that the logic trained on the model | ≤ 0 | 0 | 0 | 0 | schematic | sign-off f4b1883 | met |
-| `lane_bits` | Bits compared in the transistor lane | ≥ 127 | 144 | 144 | 144 | schematic | sign-off f4b1883 | met |
-| `model_eye_height` | Model against transistors, eye height at the receiver pad | ≤ 20 % | 0.3322 | 2.667 | 1.312 | schematic | sign-off f4b1883 | met |
-| `model_eye_width` | Model against transistors, eye width at the receiver pad | ≤ 20 % | 5.455 | 6.25 | 4.464 | schematic | sign-off f4b1883 | met |
-| `logic_failures` | Failed checks in the logic's self-checking bench around the model | ≤ 0 | 0 |  |  | model | sign-off f4b1883 | met |
-| `logic_checks` | Checks run by the logic's bench, the calibration-failure case among them | ≥ 8 | 24 |  |  | model | sign-off f4b1883 | met |
-| `reset_unknowns` | Unknown outputs after reset in the Icarus reset test | ≤ 0 | 0 |  |  | model | sign-off f4b1883 | met |
-| `flow_setup_slack` | Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns |  |  |  | layout | sign-off f4b1883 | **unmet, not measured** |
-| `flow_hold_slack` | Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns |  |  |  | layout | sign-off f4b1883 | **unmet, not measured** |
-| `flow_violations` | Routing violations of the logic after the stock flow | ≤ 0 |  |  |  | layout | sign-off f4b1883 | **unmet, not measured** |
-| `delay_range_full_opening` | Delay range at the fast corner, one UI plus the widest opening, so that training always sees a complete opening | ≥ 102.5 ps |  |  | 151.6 | schematic | sign-off f4b1883 | met |
-| `voh_every_corner` | VOH of the driver set by its bias, 170 mV within 10 % | 153 to 187 mV | 169.5 | 161.1 | 177.8 | schematic | sign-off f4b1883 | met |
-| `driver_sag_ss` | Sag of the pad inside a run of ones | ≤ 10 mV |  | 0.3819 |  | schematic | sign-off f4b1883 | met |
-| `driver_crossing_ss` | Mid-level crossing error of a 1010 pattern against the UI grid | ≤ 2 ps |  | 0.0565 |  | schematic | sign-off f4b1883 | met |
-| `lanes_trained_every_corner` | Lanes of the slice that the logic trained on the model, without a flag | ≥ 16 | 16 | 16 | 16 | model | sign-off f4b1883 | met |
-| `deserializer_code_walk` | Word-clock edges gained or lost while the deskew code walks one step a word with the clock running | ≤ 0 |  | 0 | 0 | schematic | sign-off f4b1883 | met |
+| `eye_height` | Eye height at the receiver pad, neighbours switching | ≥ 60 mV |  | 79.32 |  | schematic | sign-off ccd21c0 | met |
+| `eye_width` | Eye width at the receiver pad, neighbours switching | ≥ 0.55 UI |  | 0.836 |  | schematic | sign-off ccd21c0 | met |
+| `xtalk_height_loss` | Eye-height loss, neighbours switching against quiet | ≤ 30 mV | 1.624 | 6.088 | -1.989 | schematic | sign-off ccd21c0 | met |
+| `eye_width_wire2` | Eye width with every wire load doubled (cwire = 3e-16) | ≥ 0.45 UI |  | 0.828 |  | schematic | sign-off ccd21c0 | stretch, met |
+| `slicer_residual_offset` | Slicer residual offset after trim, worst of the fixed-seed mismatch run | ≤ 8 mV | 2.772 | 2.027 | 3.359 | schematic | sign-off ccd21c0 | met |
+| `slicer_raw_offset` | Slicer offset before trim, worst of the fixed-seed mismatch run | no limit | 18.7 | 19.19 | 19.89 | schematic | sign-off ccd21c0 | stretch, measured |
+| `slicer_seeds` | Mismatch seeds in the slicer run | ≥ 20 | 20 | 20 | 20 | schematic | sign-off ccd21c0 | met |
+| `delay_step` | Largest delay step of the deskew line | ≤ 4 ps | 2.71 | 3.24 | 2.59 | schematic | sign-off ccd21c0 | met |
+| `delay_range` | Delay range of the deskew line | ≥ 65 ps | 159.8 | 180.1 | 151.5 | schematic | sign-off ccd21c0 | met |
+| `delay_monotonic` | Smallest delay step of the deskew line; below 0.1 ps a step counts as flat | ≥ 0.1 ps | 2.15 | 2.37 | 2.13 | schematic | sign-off ccd21c0 | met |
+| `lane_energy` | Lane energy: transmit, receive and per-lane clock receive, shared clock path as 1/16 | ≤ 0.6 pJ/bit | 0.2971 |  |  | schematic | sign-off ccd21c0 | met |
+| `training_time` | Training of 16 lanes, offset and deskew, by the logic on the model | ≤ 50 us | 11.07 | 10.07 | 12.07 | model | sign-off ccd21c0 | met |
+| `timing_margin_1e12` | Timing margin at an estimated 1e-12 error rate, 1 ps rms random jitter and crosstalk | ≥ 0.3 UI | 0.67 | 0.5554 | 0.7095 | model | sign-off ccd21c0 | stretch, met |
+| `lane_prbs_tt` | PRBS7 errors through the transistor lane at the typical corner | ≤ 0 | 0 |  |  | schematic | sign-off ccd21c0 | met |
+| `lane_bits_tt` | Bits compared in the transistor lane at the typical corner | ≥ 127 | 144 |  |  | schematic | sign-off ccd21c0 | met |
+| `lane_prbs` | PRBS7 errors through the transistor lane, with the codes that the logic trained on the model | ≤ 0 | 0 | 0 | 0 | schematic | sign-off ccd21c0 | met |
+| `lane_bits` | Bits compared in the transistor lane | ≥ 127 | 144 | 144 | 144 | schematic | sign-off ccd21c0 | met |
+| `model_eye_height` | Model against transistors, eye height at the receiver pad | ≤ 20 % | 0.2594 | 2.648 | 1.346 | schematic | sign-off ccd21c0 | met |
+| `model_eye_width` | Model against transistors, eye width at the receiver pad | ≤ 20 % | 5.455 | 6.25 | 4.911 | schematic | sign-off ccd21c0 | met |
+| `logic_failures` | Failed checks in the logic's self-checking bench around the model | ≤ 0 | 0 |  |  | model | sign-off ccd21c0 | met |
+| `logic_checks` | Checks run by the logic's bench, the calibration-failure case among them | ≥ 8 | 29 |  |  | model | sign-off ccd21c0 | met |
+| `reset_unknowns` | Unknown outputs after reset in the Icarus reset test | ≤ 0 | 0 |  |  | model | sign-off ccd21c0 | met |
+| `flow_setup_slack` | Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns | 0.02827 |  |  | layout | sign-off ccd21c0 | met |
+| `flow_hold_slack` | Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns | 0.009981 |  |  | layout | sign-off ccd21c0 | met |
+| `flow_violations` | Routing violations of the logic after the stock flow | ≤ 0 | 0 |  |  | layout | sign-off ccd21c0 | met |
+| `delay_range_full_opening` | Delay range at the fast corner, one UI plus the widest opening, so that training always sees a complete opening | ≥ 102.5 ps |  |  | 151.5 | schematic | sign-off ccd21c0 | met |
+| `voh_every_corner` | VOH of the driver set by its bias, 170 mV within 10 % | 153 to 187 mV | 169.5 | 161.1 | 177.8 | schematic | sign-off ccd21c0 | met |
+| `driver_sag_ss` | Sag of the pad inside a run of ones | ≤ 10 mV |  | 0.3819 |  | schematic | sign-off ccd21c0 | met |
+| `driver_crossing_ss` | Mid-level crossing error of a 1010 pattern against the UI grid | ≤ 2 ps |  | 0.0565 |  | schematic | sign-off ccd21c0 | met |
+| `lanes_trained_every_corner` | Lanes of the slice that the logic trained on the model, without a flag | ≥ 16 | 16 | 16 | 16 | model | sign-off ccd21c0 | met |
+| `deserializer_code_walk` | Word-clock edges gained or lost while the deskew code walks one step a word with the clock running | ≤ 0 |  | 0 | 0 | schematic | sign-off ccd21c0 | met |
 
 ### Unmet rows
 
-- `flow_setup_slack` (≥ 0 ns) is unmet with no figure, because the run did not measure it. The run reports that there is no [[bench]] named flow yet, and the open item reads: the flow runs as make flow outside CI (record doc/flow.md, layout): FLOW_SETUP.
-- `flow_hold_slack` (≥ 0 ns) is unmet with no figure, because the run did not measure it. The run reports that there is no [[bench]] named flow yet, and the open item reads: the flow runs as make flow outside CI (record doc/flow.md, layout): FLOW_HOLD.
-- `flow_violations` (≤ 0) is unmet with no figure, because the run did not measure it. The run reports that there is no [[bench]] named flow yet, and the open item reads: the flow runs as make flow outside CI (record doc/flow.md, layout): FLOW_VIOLATIONS.
+Every row that binds was met.
 
 ### Slice logic after place and route
 
@@ -130,12 +128,12 @@ Each row of the sign-off configuration is shown with its limit, its figures and 
 
 | Row or figure | Value | Limit | Tag | Run | Result |
 |---|---|---|---|---|---|
-| `flow_setup_slack` | -0.1286 | ≥ 0 ns | layout | make flow a71d642 | not met |
-| `flow_hold_slack` | 0.009125 | ≥ 0 ns | layout | make flow a71d642 | met |
-| `flow_violations` | 2530 | ≤ 0 | layout | make flow a71d642 | not met |
-| Standard cells in the slice, sixteen lanes included | 177315 |  | layout | make flow a71d642 |  |
-| Cell area (µm²) | 24139 |  | layout | make flow a71d642 |  |
-| Core area of the slice (µm²) | 77133 |  | layout | make flow a71d642 |  |
+| `flow_setup_slack` | 0.02827 | ≥ 0 ns | layout | make flow ccd21c0 | met |
+| `flow_hold_slack` | 0.009981 | ≥ 0 ns | layout | make flow ccd21c0 | met |
+| `flow_violations` | 0 | ≤ 0 | layout | make flow ccd21c0 | met |
+| Standard cells in the slice, sixteen lanes included | 174264 |  | layout | make flow ccd21c0 |  |
+| Cell area (µm²) | 23893 |  | layout | make flow ccd21c0 |  |
+| Core area of the slice (µm²) | 62976 |  | layout | make flow ccd21c0 |  |
 
 ## Recorded sweeps
 
@@ -231,9 +229,9 @@ Every budget held.
 
 | Run | Command | Commit | Record |
 |---|---|---|---|
-| sign-off f4b1883 | `signoff run signoff/caylo.toml --release` | f4b1883 (clean tree) | Sign-off run |
+| sign-off ccd21c0 | `signoff run signoff/caylo.toml --release` | ccd21c0 (clean tree) | Sign-off run |
 | make lane-all | `signoff sim signoff/caylo.toml lane --corner tt,ss,ff --out build/records/lane-all -j 8 --at temp=-40,125` | not recorded | Lane at both temperature ends |
 | make wireload | `signoff sim signoff/caylo.toml eye --corner tt,ss,ff --out build/records/wireload-eye -j 8 --at cwire=3e-16`<br>`signoff sim signoff/caylo.toml slicer --corner tt,ss,ff --out build/records/wireload-slicer -j 8 --at cwire=3e-16` | not recorded | Wire loads doubled |
 | make crossings | `python -m caylo.crossings` | not recorded | Block benches at crossed corners |
 | make bist | `python -m caylo.bist --lane 5 --corner tt` | e0c09cf (clean tree) | Built-in self-test of lane 5 at tt |
-| make flow a71d642 | `make flow` | a71d642 | Slice logic through the stock flow |
+| make flow ccd21c0 | `make flow` | ccd21c0 | Slice logic through the stock flow |

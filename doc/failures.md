@@ -599,4 +599,6 @@ tree, so the lane's repair now aims 40 ps above zero. A tighter floorplan (G) sa
 slice's routing. Its slice hold slack fell to 0.4 ps on a lane's scan start, whose pin asks for
 97 ps of hold now that it has no buffer, so the slice's repair now aims 30 ps above zero for hold.
 Run H met all three flow rows on the routed slice, and took 29 minutes on four threads. The
-slice's two full routing passes, about 3,450 CPU s, still keep the bench above its budget.
+slice's two full routing passes, about 3,450 CPU s, still keep the bench above its budget. The CI
+run of commit ccd21c0, which adds the slice's hold margin to run H, met the rows with +28.3 ps of
+setup and +10.0 ps of hold (slice hold +26.1 ps) and no violation, in 5,537 CPU s and 30 minutes.

@@ -7,11 +7,11 @@ Written by `python -m caylo.records signoff` from the output of the last `signof
 | Item | Value |
 |---|---|
 | Command | `signoff run signoff/caylo.toml --release` |
-| Commit | f4b1883 |
+| Commit | ccd21c0 |
 | Tree | clean |
 | signoff | 1.6c |
-| Verdict | SIGNOFF FAIL (not signed off) |
-| Checks | passed: lock, faults; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
+| Verdict | SIGNOFF PASS |
+| Checks | passed: lock, spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
 
 The commit and the state of the tree are those of the checkout when the record was written.
 
@@ -24,10 +24,10 @@ The commit and the state of the tree are those of the checkout when the record w
 | liberty | n/a | 0 of 0 | 0 |
 | arcs | n/a | 0 of 0 | 0 |
 | reference | n/a | 0 of 0 | 0 |
-| spec | fail | 25 of 28 | 2226 |
+| spec | pass | 28 of 28 | 1737 |
 | rebuilt | n/a | 0 of 0 | 0 |
 | goals | n/a | 0 of 0 | 0 |
-| faults | pass | 3 of 3 | 756 |
+| faults | pass | 4 of 4 | 280 |
 
 ## Rows
 
@@ -55,9 +55,9 @@ The commit and the state of the tree are those of the checkout when the record w
 | `logic_failures` | at most 0 | met | pass |
 | `logic_checks` | at least 8 | met | pass |
 | `reset_unknowns` | at most 0 | met | pass |
-| `flow_setup_slack` | at least 0 | not measured | fail |
-| `flow_hold_slack` | at least 0 | not measured | fail |
-| `flow_violations` | at most 0 | not measured | fail |
+| `flow_setup_slack` | at least 0 | met | pass |
+| `flow_hold_slack` | at least 0 | met | pass |
+| `flow_violations` | at most 0 | met | pass |
 | `delay_range_full_opening` | at least 102.5 | met on the schematic | pass |
 | `voh_every_corner` | at least 153, at most 187 | met on the schematic | pass |
 | `driver_sag_ss` | at most 10 | met on the schematic | pass |
@@ -69,11 +69,11 @@ The commit and the state of the tree are those of the checkout when the record w
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| `eye_height` | ss | 79.3205 | mV | schematic |
+| `eye_height` | ss | 79.3191 | mV | schematic |
 | `eye_width` | ss | 0.836 | UI | schematic |
-| `xtalk_height_loss` | tt | 1.63261 | mV | schematic |
-| `xtalk_height_loss` | ss | 6.08619 | mV | schematic |
-| `xtalk_height_loss` | ff | -1.98942 | mV | schematic |
+| `xtalk_height_loss` | tt | 1.62367 | mV | schematic |
+| `xtalk_height_loss` | ss | 6.08759 | mV | schematic |
+| `xtalk_height_loss` | ff | -1.98912 | mV | schematic |
 | `eye_width_wire2` | ss cwire=3e-16 | 0.828 | UI | schematic |
 | `slicer_residual_offset` | tt | 2.77238 | mV | schematic |
 | `slicer_residual_offset` | ss | 2.02667 | mV | schematic |
@@ -86,17 +86,17 @@ The commit and the state of the tree are those of the checkout when the record w
 | `slicer_seeds` | ff | 20.0 |  | schematic |
 | `delay_step` | tt | 2.71 | ps | schematic |
 | `delay_step` | ss | 3.24 | ps | schematic |
-| `delay_step` | ff | 2.58 | ps | schematic |
-| `delay_range` | tt | 159.874 | ps | schematic |
-| `delay_range` | ss | 180.151 | ps | schematic |
-| `delay_range` | ff | 151.574 | ps | schematic |
-| `delay_monotonic` | tt | 2.18 | ps | schematic |
-| `delay_monotonic` | ss | 2.4 | ps | schematic |
-| `delay_monotonic` | ff | 2.15 | ps | schematic |
-| `lane_energy` | tt | 0.296653 | pJ/bit | schematic |
-| `training_time` | tt | 11.552 | us | schematic |
-| `training_time` | ss | 10.418 | us | schematic |
-| `training_time` | ff | 11.972 | us | schematic |
+| `delay_step` | ff | 2.59 | ps | schematic |
+| `delay_range` | tt | 159.834 | ps | schematic |
+| `delay_range` | ss | 180.05 | ps | schematic |
+| `delay_range` | ff | 151.506 | ps | schematic |
+| `delay_monotonic` | tt | 2.15 | ps | schematic |
+| `delay_monotonic` | ss | 2.37 | ps | schematic |
+| `delay_monotonic` | ff | 2.13 | ps | schematic |
+| `lane_energy` | tt | 0.297114 | pJ/bit | schematic |
+| `training_time` | tt | 11.072 | us | schematic |
+| `training_time` | ss | 10.073 | us | schematic |
+| `training_time` | ff | 12.071 | us | schematic |
 | `timing_margin_1e12` | tt | 0.669977 | UI | schematic |
 | `timing_margin_1e12` | ss | 0.555406 | UI | schematic |
 | `timing_margin_1e12` | ff | 0.709539 | UI | schematic |
@@ -108,16 +108,19 @@ The commit and the state of the tree are those of the checkout when the record w
 | `lane_bits` | tt | 144.0 |  | schematic |
 | `lane_bits` | ss | 144.0 |  | schematic |
 | `lane_bits` | ff | 144.0 |  | schematic |
-| `model_eye_height` | tt | 0.332194 | % | schematic |
-| `model_eye_height` | ss | 2.6666 | % | schematic |
-| `model_eye_height` | ff | 1.31172 | % | schematic |
+| `model_eye_height` | tt | 0.25939 | % | schematic |
+| `model_eye_height` | ss | 2.64842 | % | schematic |
+| `model_eye_height` | ff | 1.34611 | % | schematic |
 | `model_eye_width` | tt | 5.45455 | % | schematic |
 | `model_eye_width` | ss | 6.25 | % | schematic |
-| `model_eye_width` | ff | 4.46429 | % | schematic |
+| `model_eye_width` | ff | 4.91071 | % | schematic |
 | `logic_failures` | tt | 0.0 |  | configured |
-| `logic_checks` | tt | 24.0 |  | configured |
+| `logic_checks` | tt | 29.0 |  | configured |
 | `reset_unknowns` | tt | 0.0 |  | configured |
-| `delay_range_full_opening` | ff | 151.574 | ps | schematic |
+| `flow_setup_slack` | tt | 0.0282662 | ns | configured |
+| `flow_hold_slack` | tt | 0.0099809 | ns | configured |
+| `flow_violations` | tt | 0.0 |  | configured |
+| `delay_range_full_opening` | ff | 151.506 | ps | schematic |
 | `voh_every_corner` | tt | 169.465 | mV | schematic |
 | `voh_every_corner` | ss | 161.102 | mV | schematic |
 | `voh_every_corner` | ff | 177.833 | mV | schematic |
@@ -131,8 +134,4 @@ The commit and the state of the tree are those of the checkout when the record w
 
 ## Open items
 
-| Check | Item | Status | Text | Pending |
-|---|---|---|---|---|
-| spec | `flow_setup_slack` | fail | there is no [[bench]] named flow yet | the flow runs as make flow outside CI (record doc/flow.md, layout): FLOW_SETUP |
-| spec | `flow_hold_slack` | fail | there is no [[bench]] named flow yet | the flow runs as make flow outside CI (record doc/flow.md, layout): FLOW_HOLD |
-| spec | `flow_violations` | fail | there is no [[bench]] named flow yet | the flow runs as make flow outside CI (record doc/flow.md, layout): FLOW_VIOLATIONS |
+None.
