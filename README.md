@@ -368,8 +368,12 @@ command bench printed its own CPU seconds:
 | logic | 127 | | | `q_search_first_opening`: 126 |
 | flow | 5,537 on four threads | | | `flow_crossing_bound_ns`: 133 |
 
-Earlier runs of commits a034b28 and a71d642, with the slice routed in one pass, took 10,625 CPU s
-in 43 minutes and 12,153 CPU s in 45 minutes 39 seconds.
+A second run, on a clean clone of commit 3fd4b71, which changes only documents, records and the
+record's wording, ended SIGNOFF PASS with the same flow figures in 8,740 CPU s (2.43 h) and 33
+minutes 45 seconds. Its flow bench took 4,964 CPU s and its fault 116, together 5,080 against the
+5,000 of DR-27, so single runs of the flow move by about 10 % on this machine. Earlier runs of
+commits a034b28 and a71d642, with the slice routed in one pass, took 10,625 CPU s in 43 minutes and
+12,153 CPU s in 45 minutes 39 seconds.
 
 The machine's speed moves between runs. The CI run on commit b887850 took 845 CPU s for the lane
 deck at tt, where the same deck took 591 CPU s on a quiet machine before the cuts below, so the
