@@ -1246,6 +1246,8 @@ CORNERS = ("tt", "ss", "ff")
 BENCH_SEED = 1
 PRBS_NS = 1000
 TRIM_TOLERANCE = 4           # codes between a trimmed reference and the eye's mid level plus offset
+MID_SCALE = 32                # delay code that training centres its I opening nearest
+MID_SCALE_SLACK = 2          # codes beyond half a UI for a centre rounded to the nearest code
 FLICKER_LIMIT = 0.2          # UI from the eye centre that the trained I code may sample
 DATA_WORDS = 4096            # words a lane and a direction
 SPREAD_LANES = 8
@@ -1608,6 +1610,34 @@ def bench_jobs(figures, geometry):
                        f"skews {[round(ff_skews[k] * 1e12, 1) for k in missing]} ps not trained: "
                        f"{'; '.join(str(result.status[k]) for k in missing[:3])}")
     cases.append(Case("start_skew_full_ui_ff", "skews", every_skew))
+
+    # OPENING NEAREST MID-SCALE, FAST CORNER
+    # Openings repeat every UI along the line, so the one nearest code 32 has its centre within half
+    # a UI of it. Skews whose lowest eye centre lies further below are the ones that tell.
+    ff_geometry = geometry["ff"]
+    unwrapped = np.unwrap(ff_geometry.sampling[0], period=4 * UI)
+    codes_per_ui = UI * 24 / abs(unwrapped[44] - unwrapped[20])
+    reach = codes_per_ui / 2 + MID_SCALE_SLACK
+
+    def lowest_centre(skew):
+        phases = np.array([ff_geometry.phase(0, code, skew) for code in range(64)])
+        near = [code for code in range(1, 63)
+                if abs(phases[code]) <= abs(phases[code - 1]) and abs(phases[code]) <= abs(phases[code + 1])]
+        return near[0] if near else 0
+
+    low_skews = [k for k, skew in enumerate(ff_skews) if lowest_centre(skew) < MID_SCALE - reach]
+
+    def nearest_mid_scale(record):
+        result = train_result(record["results"][0])
+        far = [k for k in range(16) if result.lane_trained(k) and abs(int(result.delay_i[k]) - MID_SCALE) > reach]
+        untrained = [k for k in range(16) if not result.lane_trained(k)]
+        worst = max(abs(int(result.delay_i[k]) - MID_SCALE) for k in range(16))
+        text = (f"I codes {int(min(result.delay_i))} to {int(max(result.delay_i))}, at most {worst} from "
+                f"code {MID_SCALE} against {reach:.1f}; {len(low_skews)} skews have an eye centre at code "
+                f"{'/'.join(str(lowest_centre(ff_skews[k])) for k in low_skews)}")
+        return verdict(not far and not untrained and low_skews, text,
+                       f"{text}; lanes {far} off mid-scale, {untrained} not trained")
+    cases.append(Case("opening_nearest_mid_scale", "skews", nearest_mid_scale))
 
     more_jobs, more_cases = data_jobs(figures, geometry)
     return jobs + more_jobs, cases + more_cases

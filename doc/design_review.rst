@@ -361,9 +361,13 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
      - serious
      - Training keeps the first complete opening swept from code 0, so a re-centre after cooling
        at ff finds no lower edge and retrains one UI away.
-     - Training is to keep the complete I opening nearest mid-scale and the Q opening nearest I.
-     - model case at ff, trained at 125 °C and re-centred at −40 °C (not built)
-     - open
+     - Training keeps the complete I opening nearest mid-scale (code 32) and the Q opening nearest
+       I.
+     - logic bench case ``opening_nearest_mid_scale`` (16 skews over one UI at ff, ten of them with
+       an eye centre below code 17: every I code within half a UI of code 32; the first-opening rule
+       fails it with I codes down to 13); the model case at ff, trained at 125 °C and re-centred at
+       −40 °C, is not built
+     - partly met: training changed; the re-centre and its proof are open
    * - DR-34
      - serious
      - The in-service functions assumed a loopback. A re-centre or a repair on one slice would

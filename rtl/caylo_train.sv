@@ -136,6 +136,7 @@ module caylo_train #(
   logic             best_found;
   logic [5:0]       best_centre;
   logic [6:0]       best_distance;
+  logic [6:0]       best_width;
 
   logic             lock_found;
   logic             train_active;
@@ -354,7 +355,11 @@ module caylo_train #(
   logic [6:0]      estimate_high;
   logic [6:0]      distance;
   logic            estimate_above;         // estimate at or above the I code
-  logic            better;                 // a candidate nearer the I code than the best so far
+  logic            better;                 // a candidate nearer the aim than the best so far
+  logic [5:0]      aim;                    // mid-scale for I, the I code for Q
+  logic            eligible;               // I takes only complete openings
+
+  assign aim = (step == STEP_I) ? 6'd32 : target_i;
 
   assign pair_pass = (step == STEP_I) ? (pass[0] && pass[2]) : (pass[1] && pass[3]);
 
@@ -420,10 +425,11 @@ module caylo_train #(
     else
       estimate <= 6'((7'(open_start_q) + 7'(open_end_q)) >> 1);
 
-    estimate_above <= (estimate >= target_i);
-    distance       <= (estimate >= target_i) ? 7'(estimate - target_i) : 7'(target_i - estimate);
+    estimate_above <= (estimate >= aim);
+    distance       <= (estimate >= aim) ? 7'(estimate - aim) : 7'(aim - estimate);
+    eligible       <= candidate && (step != STEP_I || candidate_complete);
 
-    better <= candidate && (!best_found || distance < best_distance);
+    better <= eligible && (!best_found || distance < best_distance);
   end
 
   // MARGIN SCAN ROW
@@ -515,6 +521,7 @@ module caylo_train #(
       best_found    <= 1'b0;
       best_centre   <= '0;
       best_distance <= '0;
+      best_width    <= '0;
       lock_found    <= 1'b0;
       scan_sel      <= '0;
       scan_ref_step <= 4'd1;
@@ -683,20 +690,30 @@ module caylo_train #(
                 open_start   <= open_start_q;
                 open_end     <= open_end_q;
                 open_clipped <= open_clipped_q;
-                if (candidate && candidate_complete) begin
-                  step         <= STEP_Q;
-                  width_i      <= opening_width;
-                  target_i     <= estimate;
-                  target_q     <= '0;
-                  code         <= '0;
-                  sweep_phase  <= P_START;
-                  sweep_fails  <= '0;
-                  best_found   <= 1'b0;
-                  state        <= S_WALK;
-                end else if (code_last) begin
-                  flags[F_ISWEEP]  <= 1'b1;
-                  flags[F_TIMEOUT]  <= 1'b1;
-                  state             <= S_FINISH;
+                if (better) begin
+                  best_found    <= 1'b1;
+                  best_centre   <= estimate;
+                  best_distance <= distance;
+                  best_width    <= opening_width;
+                end
+                // the complete opening nearest mid-scale leaves drift room on both sides, and
+                // complete openings further up only move away from it
+                if ((candidate && candidate_complete && estimate_above) || code_last) begin
+                  if (better || best_found) begin
+                    step        <= STEP_Q;
+                    width_i     <= better ? opening_width : best_width;
+                    target_i    <= better ? estimate : best_centre;
+                    target_q    <= '0;
+                    code        <= '0;
+                    sweep_phase <= P_START;
+                    sweep_fails <= '0;
+                    best_found  <= 1'b0;
+                    state       <= S_WALK;
+                  end else begin
+                    flags[F_ISWEEP]  <= 1'b1;
+                    flags[F_TIMEOUT] <= 1'b1;
+                    state            <= S_FINISH;
+                  end
                 end else begin
                   code     <= code_next;
                   target_i <= code_next;
@@ -794,6 +811,7 @@ module caylo_train #(
                 target_i     <= '0;
                 sweep_phase  <= P_START;
                 sweep_fails  <= '0;
+                best_found   <= 1'b0;
                 state        <= S_WALK;
               end
             end else begin

@@ -573,9 +573,10 @@ Each lane trains in six steps on the always-present 1 GHz clock, each with a tim
    deskew. Where a DAC end hides one edge, the visible edge is moved by half the opening that the
    lane's other slicers see, toward the hidden end; a slicer is flagged only when that centre lies
    outside the DAC.
-3. I sweep. Slicers 0 and 2 judge the I delay codes one step at a time, and the centre of the first
-   complete opening is kept. An opening counts only when at least 8 codes wide, and a crossing is
-   called after two failing codes in a row.
+3. I sweep. Slicers 0 and 2 judge the I delay codes one step at a time, and the centre of the
+   complete opening nearest mid-scale (code 32) is kept, so that both edges have room to drift with
+   temperature. The sweep stops at the first complete opening centred at or above code 32. An opening
+   counts only when at least 8 codes wide, and a crossing is called after two failing codes in a row.
 4. Q search. Slicers 1 and 3 accept only the opening whose centre is nearest the I code, so that I
    and Q sit in adjacent UIs.
 5. Eye-centre trim. Each reference moves to the middle of its passing range.

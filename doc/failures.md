@@ -719,3 +719,12 @@ naming one net alone (tx_word, rx_word, ref_code, tx_data, delay_code and rx_dat
 the ports on these two edges from 70 to 134 a lane, and its wires themselves run straight on M5
 from port to lane, so the ports' pin access, which the router takes from global routing, is the
 next lever on the slice's routing. The flow rows are met, and the bench stays above its budget.
+
+## Opening nearest mid-scale
+
+- **First complete opening near code 0.** The I sweep kept the first complete opening from code 0,
+  so at ff a lane could train at code 13, with its lower edge a few codes above the end of the line
+  and no room for the opening to move down as the die cools. Training now keeps the complete opening
+  nearest code 32 and stops at the first complete one centred at or above it. The logic case
+  `opening_nearest_mid_scale` read I codes 13 to 38 (19 from mid-scale) on the old rule and 20 to 44
+  (12 from mid-scale, against half a UI of 15 codes) on the new one, on the logic bench outside CI.
