@@ -1623,9 +1623,12 @@ def bench_jobs(figures, geometry):
         phases = np.array([ff_geometry.phase(0, code, skew) for code in range(64)])
         near = [code for code in range(1, 63)
                 if abs(phases[code]) <= abs(phases[code - 1]) and abs(phases[code]) <= abs(phases[code + 1])]
-        return near[0] if near else 0
+        if not near:
+            raise CosimError(f"no eye centre along the line for a skew of {skew * 1e12:.1f} ps")
+        return near[0]
 
-    low_skews = [k for k, skew in enumerate(ff_skews) if lowest_centre(skew) < MID_SCALE - reach]
+    lowest = {k: lowest_centre(skew) for k, skew in enumerate(ff_skews)}
+    low_skews = [k for k in range(16) if lowest[k] < MID_SCALE - reach]
 
     def nearest_mid_scale(record):
         result = train_result(record["results"][0])
@@ -1634,7 +1637,7 @@ def bench_jobs(figures, geometry):
         worst = max(abs(int(result.delay_i[k]) - MID_SCALE) for k in range(16))
         text = (f"I codes {int(min(result.delay_i))} to {int(max(result.delay_i))}, at most {worst} from "
                 f"code {MID_SCALE} against {reach:.1f}; {len(low_skews)} skews have an eye centre at code "
-                f"{'/'.join(str(lowest_centre(ff_skews[k])) for k in low_skews)}")
+                f"{'/'.join(str(lowest[k]) for k in low_skews)}")
         return verdict(not far and not untrained and low_skews, text,
                        f"{text}; lanes {far} off mid-scale, {untrained} not trained")
     cases.append(Case("opening_nearest_mid_scale", "skews", nearest_mid_scale))

@@ -100,6 +100,7 @@ module caylo_train #(
   localparam logic [2:0] DECIDE_WAIT = 3'd5;
   localparam logic [2:0] CENTRE_WAIT = 3'd7;
 
+  localparam logic [5:0] MID_SCALE   = 6'd32;
   localparam logic [7:0] TRIM_HIGH   = 8'd80;   // 50 % of 128 plus 1/8 of the window
   localparam logic [7:0] TRIM_LOW    = 8'd48;
   localparam logic [7:0] SIGNAL_LOW  = 8'd26;   // 20 % and 80 % of 128
@@ -354,12 +355,12 @@ module caylo_train #(
   logic [6:0]      estimate_low;
   logic [6:0]      estimate_high;
   logic [6:0]      distance;
-  logic            estimate_above;         // estimate at or above the I code
+  logic            estimate_above;         // estimate at or above the aim
   logic            better;                 // a candidate nearer the aim than the best so far
   logic [5:0]      aim;                    // mid-scale for I, the I code for Q
   logic            eligible;               // I takes only complete openings
 
-  assign aim = (step == STEP_I) ? 6'd32 : target_i;
+  assign aim = (step == STEP_I) ? MID_SCALE : target_i;
 
   assign pair_pass = (step == STEP_I) ? (pass[0] && pass[2]) : (pass[1] && pass[3]);
 
