@@ -33,7 +33,7 @@ BUSY = 0x006
 LANE_BASE = 0x100
 ALIGNMENT = 0x007
 ALIGN_FLAGS = 0x008
-STATUS, REFERENCE, DELAY, ERRORS, WORDS, LANE_ALIGN = range(6)
+STATUS, REFERENCE, DELAY, ERRORS, WORDS, LANE_ALIGN, DRIFT, EDGES = range(8)
 SCAN_MAP = 0x400
 SLICE_ID = 0xCA710001
 MARKER = 0xD5A91D4C          # word-lock marker of the transmitter, bit 0 first
@@ -47,6 +47,10 @@ DATA = 1 << 6
 FAR = 1 << 7
 ALIGN_SEND = 1 << 8
 ALIGN = 1 << 9
+RECENTRE = 1 << 10
+RECENTRING = 1 << 26
+RECENTRED = 1 << 27
+RETRAINED = 1 << 28
 PATTERNS = {"prbs7": 0, "prbs31": 1, "marker": 2, "idle": 3}
 SCAN_BUSY = 1 << 16
 SCAN_DONE = 1 << 17
@@ -67,6 +71,7 @@ POLL_CYCLES = 16
 READ_WAIT_CYCLES = 8         # clk_1g cycles waited for reg_rvalid (latency 3)
 TRAIN_LIMIT_NS = 100_000     # well past the 50 us row, so a slow training still ends
 SCAN_LIMIT_NS = 400_000
+RECENTRE_LIMIT_NS = 40_000   # past the lanes' wait for PRBS7, so a lane that never sees it still ends
 SETTLE_NS = 200              # checkers relock after a pattern change before counting
 MIN_STEP_CYCLES = 8          # word clocks between two delay-code steps
 BATCH = 4                    # receive words in one bank of the bench wrapper
@@ -138,6 +143,18 @@ class LaneStatus:
     @property
     def gearbox_phase(self):
         return self.word >> 25 & 1
+
+    @property
+    def recentring(self):
+        return bool(self.word & RECENTRING)
+
+    @property
+    def recentred(self):
+        return bool(self.word & RECENTRED)
+
+    @property
+    def retrained(self):
+        return bool(self.word & RETRAINED)
 
     def __str__(self):
         flags = ", ".join(self.flags) or "no flag"
@@ -223,6 +240,67 @@ def train_result(record, cpu=0.0, violations=(), unknown=0, trace=None):
                        status=status, trained=record["trained"], flagged=record["flagged"],
                        train_us=record["train_ns"] / 1000, finished=record["finished"], cpu_s=cpu,
                        violations=list(violations), unknown_bits=unknown, trace=trace or {})
+
+
+def signed_byte(value):
+    return value - 256 if value & 128 else value
+
+
+@dataclass
+class RecentreResult:
+    """Codes before and after a re-centre of every enabled lane, read through the register port."""
+    before: TrainResult
+    after: TrainResult
+    change_i: np.ndarray             # signed code changes of the DRIFT register
+    change_q: np.ndarray
+    change_reference: np.ndarray     # mean reference change, in codes
+    windows: np.ndarray
+    edges: np.ndarray                # (lanes, 4): I low, I high, Q low, Q high
+    recentre_us: float
+    finished: bool
+    cpu_s: float = 0.0
+    violations: list = field(default_factory=list)
+
+    @property
+    def lanes(self):
+        return len(self.after.status)
+
+    def outcome(self, lane):
+        status = self.after.status[lane]
+        if status.retrained:
+            return "retrained" if status.trained else "retrain flagged"
+        if status.recentred and status.trained and not status.flags:
+            return "re-centred"
+        return "flagged" if status.flags else "not re-centred"
+
+
+def recentre_result(record, cpu=0.0, violations=()):
+    drift = record["drift"]
+    before = record["before"]
+    before_record = {"status": before["status"], "reference": before["reference"], "delay": before["delay"],
+                     "trained": record["trained"], "flagged": record["flagged"], "train_ns": 0, "finished": True}
+    after_record = {**record, "train_ns": record["recentre_ns"]}
+    return RecentreResult(
+        before=train_result(before_record), after=train_result(after_record),
+        change_i=np.array([signed_byte(w & 0xFF) for w in drift]),
+        change_q=np.array([signed_byte(w >> 8 & 0xFF) for w in drift]),
+        change_reference=np.array([signed_byte(w >> 16 & 0xFF) for w in drift]),
+        windows=np.array([w >> 24 & 0xFF for w in drift]),
+        edges=np.array([[w >> shift & 63 for shift in (0, 6, 12, 18)] for w in record["edges"]]),
+        recentre_us=record["recentre_ns"] / 1000, finished=record["finished"], cpu_s=cpu,
+        violations=list(violations))
+
+
+def recentre(train_figures, judge_figures, lanes=SLICE_LANES, offsets=None, skews=None, seed=1, folder=None,
+             **options):
+    """Training on one set of block figures, then the same link on another (another temperature of the
+    corner) and a re-centre there."""
+    folder = Path(folder or ROOT / "build" / "cosim")
+    judge = prepare(judge_figures, folder / "judge")
+    actions = [{"do": "train"}, {"do": "retemper", "figures": str(judge)}, {"do": "recentre"}]
+    record = run(train_figures, actions, lanes, offsets, skews, seed, folder, "recentre", **options)
+    trained = train_result(record["results"][0], record["cpu_s"], record["violations"])
+    return trained, recentre_result(record["results"][2], record["cpu_s"], record["violations"])
 
 
 def scan_result(record, cpu=0.0):
@@ -912,6 +990,108 @@ class End:
         finished = await self.wait_alignment(start, action.get("limit_ns", ALIGN_LIMIT_NS))
         return {"do": "align", "delivered": delivered, **await self.alignment_record(finished, start)}
 
+    async def recentre_record(self, finished, start, end, mask, before):
+        status, reference, delay = await self.lane_registers()
+        drift = [await self.read(lane_address(lane, DRIFT)) for lane in range(self.lanes)]
+        edges = [await self.read(lane_address(lane, EDGES)) for lane in range(self.lanes)]
+        return {"do": "recentre", "finished": finished, "recentre_ns": end - start, "start_ns": start,
+                "enabled": mask, "trained": await self.read(TRAINED), "flagged": await self.read(FLAGGED),
+                "status": status, "reference": reference, "delay": delay, "drift": drift, "edges": edges,
+                "before": before}
+
+    async def recentre(self, action):
+        """Loopback: the host's own PRBS7 stands for the far end's, then RECENTRE on every enabled lane."""
+        mask = await self.enabled()
+        pattern = PATTERNS["prbs7"] << 2
+        await self.write(CONTROL, pattern)
+        before = dict(zip(("status", "reference", "delay"), await self.lane_registers()))
+        start = self.harness.now()
+        await self.write(CONTROL, pattern | RECENTRE)
+        if "return_after_ns" in action:
+            await self.harness.cycles_1g(int(action["return_after_ns"]))
+            return {"do": "recentre", "left_at": self.harness.now(), "start_ns": start}
+        limit = start + action.get("limit_ns", RECENTRE_LIMIT_NS)
+        finished = False
+        end = start
+        while self.harness.now() < limit:
+            await self.harness.cycles_1g(POLL_CYCLES)
+            if await self.read(BUSY) & mask == 0:
+                end = self.harness.now()
+                finished = True
+                break
+        return await self.recentre_record(finished, start, end, mask, before)
+
+    async def service_host(self, inbox, outbox, action):
+        """Two slices in data mode: each host re-centres its own receivers while the far host sends
+        PRBS7, then re-arms its alignment and has the far end resume data behind an alignment word."""
+        mask = await self.enabled()
+        prbs_after = action.get("prbs_after_ns", 0)       # None: the far host never leaves data
+        limit = self.harness.now() + action.get("limit_ns", TRAIN_LIMIT_NS)
+        before = dict(zip(("status", "reference", "delay"), await self.lane_registers()))
+        start = self.harness.now()
+        await self.write(CONTROL, FAR | DATA | RECENTRE)
+        outbox.put_nowait("send prbs7")
+        transmit = DATA
+        told, prbs_at = [], None
+        record = None
+        asked = armed = sent = aligned = False
+        align_start = None
+        while self.harness.now() < limit:
+            await self.harness.cycles_1g(POLL_CYCLES)
+            while not inbox.empty():
+                message = inbox.get_nowait()
+                told.append([self.harness.now(), message])
+                if message == "send prbs7" and prbs_after is not None:
+                    prbs_at = self.harness.now() + prbs_after
+                elif message == "send marker" and not sent:
+                    transmit = PATTERNS["marker"] << 2
+                    await self.write(CONTROL, FAR | transmit)
+                elif message == "armed":
+                    transmit = DATA
+                    self.begin_send()
+                    await self.write(CONTROL, FAR | DATA | ALIGN_SEND)
+                    sent = True
+            if prbs_at is not None and self.harness.now() >= prbs_at:
+                prbs_at = None
+                if not sent:
+                    transmit = PATTERNS["prbs7"] << 2
+                    await self.write(CONTROL, FAR | transmit)
+            if record is None:
+                if await self.read(BUSY) & mask == 0:
+                    record = await self.recentre_record(True, start, self.harness.now(), mask, before)
+                elif not asked:
+                    # lanes that fell back to training lock on the marker once no lane still re-centres
+                    words = [await self.read(lane_address(lane, STATUS)) for lane in range(self.lanes)
+                             if mask >> lane & 1]
+                    waiting = [w for w in words if w & RETRAINED and w & 1 << 4 and not w >> 8 & 0xFF]
+                    if waiting and all(not w & RECENTRING for w in words) and all(w & 7 >= 6 for w in waiting):
+                        asked = True
+                        outbox.put_nowait("send marker")
+            if record is not None and not armed:
+                self.begin_receive()
+                align_start = self.harness.now()
+                await self.write(CONTROL, FAR | transmit | ALIGN)
+                armed = True
+                outbox.put_nowait("armed")
+            if armed and not aligned and await self.read(ALIGNMENT) & (ALIGNED | FAILED):
+                aligned = True
+            if aligned and sent:
+                break
+            if armed and sent and self.harness.now() > align_start + ALIGN_LIMIT_NS:
+                break
+        if record is None:
+            record = await self.recentre_record(False, start, self.harness.now(), mask, before)
+        record.update({"end": self.name, "asked": asked, "armed": armed, "sent": sent, "told": told})
+        if align_start is not None:
+            record["align"] = await self.alignment_record(aligned, align_start)
+        return record
+
+    def retemper(self, figures):
+        self.link.retemper(figures)
+        for lane in range(self.lanes):
+            if self.running[lane]:
+                self.set_phase(lane)
+
     async def far_host(self, inbox, outbox, action):
         """Two slices: this end's host, writing only its own slice and talking to the far host
         through the layer above (inbox and outbox)."""
@@ -1151,6 +1331,17 @@ class Harness:
                  for index, end in enumerate(self.ends)]
         return {"do": "link", "ends": [await task for task in tasks]}
 
+    async def service(self, action):
+        """Both hosts of two facing slices re-centre their receivers in data mode."""
+        import cocotb
+        from cocotb.queue import Queue
+        if len(self.ends) != 2:
+            raise CosimError("the two-slice re-centre needs two ends")
+        boxes = [Queue(), Queue()]
+        tasks = [cocotb.start_soon(end.service_host(boxes[index], boxes[1 - index], action))
+                 for index, end in enumerate(self.ends)]
+        return {"do": "service", "ends": [await task for task in tasks]}
+
     async def carry(self, action):
         """Waits until every end has delivered the words asked for (or the time given), then
         compares them with the words sent."""
@@ -1190,6 +1381,15 @@ class Harness:
             return await self.carry(action)
         if kind == "reset":
             return await self.reset_again(action)
+        if kind == "recentre":
+            return await end.recentre(action)
+        if kind == "service":
+            return await self.service(action)
+        if kind == "retemper":
+            figures = load_figures(action["figures"])
+            for chosen in self.ends:
+                chosen.retemper(figures)
+            return {"do": "retemper", "temp": figures.temp}
         if kind == "port":
             return {"do": "port", "reads": await end.port_sequence(action["steps"])}
         if kind == "wait":
@@ -1663,7 +1863,7 @@ def alignments(record):
     for result in record["results"]:
         if result["do"] == "align":
             found = [result]
-        elif result["do"] == "link":
+        elif result["do"] in ("link", "service"):
             found = [end.get("align") for end in result["ends"]]
     return found
 

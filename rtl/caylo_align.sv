@@ -9,6 +9,7 @@ module caylo_align #(
   input  logic             far,            // the far end's host sets what arrives
   input  logic             send,
   input  logic             arm,
+  input  logic             recentre,       // the far end's data resumes behind a new alignment word
   input  logic [LANES-1:0] mapped,
   input  logic [LANES-1:0] seen,
   input  logic [LANES-1:0] flag,
@@ -99,7 +100,10 @@ module caylo_align #(
       data_late <= data || far;
       if (blank != '0) blank <= blank - 3'd1;
 
-      if (arm) begin
+      if (recentre) begin
+        state   <= S_IDLE;
+        aligned <= 1'b0;
+      end else if (arm) begin
         state   <= S_ARMED;
         blank   <= 3'd4;
         spread  <= '0;

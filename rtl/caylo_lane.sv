@@ -11,6 +11,7 @@ module caylo_lane (
   input  logic        enable,
   input  logic        clear,
   input  logic        train_start,
+  input  logic        recentre_start,
   input  logic        scan_start,
   input  logic [1:0]  scan_slicer,
   input  logic [1:0]  scan_delay_stride,
@@ -68,6 +69,7 @@ module caylo_lane (
   logic            enable_q;
   logic            clear_q;
   logic            train_start_q;
+  logic            recentre_start_q;
   logic            scan_start_q;
   logic [1:0]      scan_slicer_q;
   logic [1:0]      scan_delay_stride_q;
@@ -136,6 +138,11 @@ module caylo_lane (
   logic            lane_scanning;
   logic            lane_trained;
   logic            lane_flagged;
+  logic            lane_recentring;
+  logic            lane_recentred;
+  logic            lane_retrained;
+  logic [31:0]     drift;
+  logic [23:0]     edges;
   logic            lane_map_write;
   logic [5:0]      lane_map_address;
   logic [12:0]     lane_map_data;
@@ -148,7 +155,7 @@ module caylo_lane (
   logic [31:0]     words;
   logic            busy;
 
-  assign busy        = lane_training | lane_scanning;
+  assign busy        = lane_training | lane_scanning | lane_recentring;
   assign own_pattern = tx_override && !far_q;
   assign tx_select   = own_pattern ? tx_pattern : pattern_q;
   assign data_lane   = {1'b0, lane_id};
@@ -167,6 +174,7 @@ module caylo_lane (
       enable_q            <= 1'b0;
       clear_q             <= 1'b0;
       train_start_q       <= 1'b0;
+      recentre_start_q    <= 1'b0;
       scan_start_q        <= 1'b0;
       scan_slicer_q       <= '0;
       scan_delay_stride_q <= '0;
@@ -186,6 +194,7 @@ module caylo_lane (
       enable_q            <= enable;
       clear_q             <= clear;
       train_start_q       <= train_start;
+      recentre_start_q    <= recentre_start;
       scan_start_q        <= scan_start;
       scan_slicer_q       <= scan_slicer;
       scan_delay_stride_q <= scan_delay_stride;
@@ -324,6 +333,7 @@ module caylo_lane (
     .clk              (clk_1g),
     .rst_n            (rst_1g_n),
     .train_start      (train_start_q),
+    .recentre_start   (recentre_start_q),
     .far              (far_q),
     .scan_start       (scan_start_q),
     .scan_slicer      (scan_slicer_q),
@@ -356,12 +366,18 @@ module caylo_lane (
     .flagged          (lane_flagged),
     .flags            (flags),
     .untrimmable      (untrimmable),
+    .recentring       (lane_recentring),
+    .recentred        (lane_recentred),
+    .retrained        (lane_retrained),
+    .drift            (drift),
+    .edges            (edges),
     .map_write        (lane_map_write),
     .map_address      (lane_map_address),
     .map_data         (lane_map_data)
   );
 
-  assign status = {6'b0, phase, slip, untrimmable, flags, 2'b0, active, busy, lane_trained, step};
+  assign status = {3'b0, lane_retrained, lane_recentred, lane_recentring, phase, slip, untrimmable, flags, 2'b0,
+                   active, busy, lane_trained, step};
 
   // OUTPUT REGISTERS
   always_ff @(posedge clk_1g or negedge rst_1g_n)
@@ -372,7 +388,7 @@ module caylo_lane (
       flagged   <= 1'b0;
       map_write <= 1'b0;
     end else begin
-      training  <= lane_training;
+      training  <= lane_training | lane_recentring;
       scanning  <= lane_scanning;
       trained   <= lane_trained;
       flagged   <= lane_flagged;
@@ -394,6 +410,8 @@ module caylo_lane (
         4'd4:    read_data <= words;
         4'd5:    read_data <= {19'b0, align_wrong, align_late, align_missing, aligned, align_seen, 3'b0,
                                align_number};
+        4'd6:    read_data <= drift;
+        4'd7:    read_data <= 32'(edges);
         default: read_data <= '0;
       endcase
   end

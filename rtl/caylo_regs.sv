@@ -26,6 +26,7 @@ module caylo_regs #(
   output logic [1:0]          scan_delay_stride,
   output logic [1:0]          scan_ref_stride,
   output logic                train_start,
+  output logic                recentre_start,
   output logic [LANES-1:0]    scan_start,         // to the lane that SCAN_CONFIG names
   output logic                clear,
   output logic [LANES-1:0]    ref_write,
@@ -116,6 +117,7 @@ module caylo_regs #(
       scan_delay_stride <= '0;
       scan_ref_stride   <= '0;
       train_start       <= 1'b0;
+      recentre_start    <= 1'b0;
       scan_start        <= '0;
       clear             <= 1'b0;
       ref_write         <= '0;
@@ -125,6 +127,7 @@ module caylo_regs #(
     end else begin
       lanes_busy  <= (|training) || scan_busy;
       train_start <= 1'b0;
+      recentre_start <= 1'b0;
       scan_start  <= '0;
       clear       <= 1'b0;
       align_send  <= 1'b0;
@@ -134,11 +137,12 @@ module caylo_regs #(
       if (starting != '0) starting <= starting - 3'd1;
       if (write_control) begin
         train_start <= write_word[0];
+        recentre_start <= write_word[10];
         scan_start[scan_lane] <= write_word[1];
         clear       <= write_word[4];
         align_send  <= write_word[8];
         align_arm   <= write_word[9];
-        if (write_word[0] || write_word[1]) starting <= '1;
+        if (write_word[0] || write_word[1] || write_word[10]) starting <= '1;
 
         // With FAR the lanes train on the far end, so the transmit side may change under them.
         if (!busy) begin

@@ -31,6 +31,7 @@ module caylo_slice #(parameter int LANES = 16) (
   logic [1:0]          scan_delay_stride;
   logic [1:0]          scan_ref_stride;
   logic                train_start;
+  logic                recentre_start;
   logic [LANES-1:0]    scan_start;
   logic                clear;
   logic [LANES-1:0]    ref_write;
@@ -93,6 +94,7 @@ module caylo_slice #(parameter int LANES = 16) (
       .enable           (lane_enable[k]),
       .clear            (clear),
       .train_start      (train_start && lane_enable[k]),
+      .recentre_start   (recentre_start && lane_enable[k]),
       .scan_start       (scan_start[k]),
       .scan_slicer      (scan_slicer),
       .scan_delay_stride(scan_delay_stride),
@@ -175,6 +177,7 @@ module caylo_slice #(parameter int LANES = 16) (
     .far       (far),
     .send      (align_send),
     .arm       (align_arm),
+    .recentre  (recentre_start),
     .mapped    (lane_enable),
     .seen      (align_seen),
     .flag      (align_flag),
@@ -211,6 +214,7 @@ module caylo_slice #(parameter int LANES = 16) (
     .scan_delay_stride(scan_delay_stride),
     .scan_ref_stride  (scan_ref_stride),
     .train_start      (train_start),
+    .recentre_start   (recentre_start),
     .scan_start       (scan_start),
     .clear            (clear),
     .ref_write        (ref_write),

@@ -2,13 +2,16 @@
 module caylo_train #(
   parameter int SETTLE         = 16,     // clk_1g cycles from a code change to the first word of its window
   parameter int PATTERN_SETTLE = 48,     // clk_1g cycles for a new transmit pattern to reach the checkers
-  parameter int STEP_LIMIT     = 16383   // clk_1g cycles allowed for one training step
+  parameter int STEP_LIMIT     = 16383,  // clk_1g cycles allowed for one training step
+  parameter int EDGE_REACH     = 16,     // codes a re-centre walks an edge before it retrains
+  parameter int PATTERN_WAIT   = 128     // windows a re-centre waits for PRBS7 before it flags
 ) (
   input  logic            clk,
   input  logic            rst_n,
 
   // CONTROL
   input  logic            train_start,
+  input  logic            recentre_start,
   input  logic            far,                 // the far end's host sets what arrives
   input  logic            scan_start,
   input  logic [1:0]      scan_slicer,
@@ -49,6 +52,11 @@ module caylo_train #(
   output logic            flagged,
   output logic [7:0]      flags,               // signal, trim, I, Q, centre, word lock, time-out, clock lost
   output logic [3:0]      untrimmable,
+  output logic            recentring,
+  output logic            recentred,
+  output logic            retrained,           // the last re-centre fell back to training
+  output logic [31:0]     drift,               // windows, mean reference, Q and I change
+  output logic [23:0]     edges,               // Q high, Q low, I high, I low
 
   // SCAN MAP
   output logic            map_write,
@@ -100,6 +108,15 @@ module caylo_train #(
   localparam logic [2:0] DECIDE_WAIT = 3'd5;
   localparam logic [2:0] CENTRE_WAIT = 3'd7;
 
+  localparam logic [2:0] R_CHECK        = 3'd0;   // re-centre phases
+  localparam logic [2:0] R_DELAY_LOW    = 3'd1;
+  localparam logic [2:0] R_DELAY_HIGH   = 3'd2;
+  localparam logic [2:0] R_DELAY_CENTRE = 3'd3;
+  localparam logic [2:0] R_REF_LOW      = 3'd4;
+  localparam logic [2:0] R_REF_HIGH     = 3'd5;
+  localparam logic [2:0] R_REF_CENTRE   = 3'd6;
+  localparam logic [2:0] R_FINISH       = 3'd7;
+
   localparam logic [5:0] MID_SCALE   = 6'd32;
   localparam logic [7:0] TRIM_HIGH   = 8'd80;   // 50 % of 128 plus 1/8 of the window
   localparam logic [7:0] TRIM_LOW    = 8'd48;
@@ -138,6 +155,36 @@ module caylo_train #(
   logic [5:0]       best_centre;
   logic [6:0]       best_distance;
   logic [6:0]       best_width;
+  logic [5:0]       best_low;
+  logic [5:0]       best_high;
+  logic             best_clip_low;
+  logic             best_clip_high;
+
+  // stored delay edges, the last passing code at each side of the chosen openings
+  logic [5:0]       edge_i_low;
+  logic [5:0]       edge_i_high;
+  logic [5:0]       edge_q_low;
+  logic [5:0]       edge_q_high;
+  logic             clip_q_low;             // the Q opening runs to an end of the line
+  logic             clip_q_high;
+
+  // re-centre
+  logic             recentre_active;
+  logic             recentre_pending;
+  logic             fallback;               // training that a re-centre started
+  logic [2:0]       rphase;
+  logic [7:0]       windows;
+  logic [5:0]       old_i;
+  logic [5:0]       old_q;
+  logic [7:0]       old_ref_sum;
+  logic [3:0][5:0]  walk_code;
+  logic [3:0][5:0]  walk_edge;
+  logic [3:0]       walk_decided;
+  logic [3:0]       walk_inward;
+  logic [3:0]       walk_done;
+  logic [3:0]       walk_lost;
+  logic [3:0]       walk_clip;
+  logic [3:0][4:0]  walk_steps;
 
   logic             lock_found;
   logic             train_active;
@@ -159,7 +206,8 @@ module caylo_train #(
 
   logic [3:0][7:0]  slicer_ones;
 
-  assign training = train_active | train_pending;
+  assign training   = train_active | train_pending;
+  assign recentring = recentre_active | recentre_pending;
   assign scanning = scan_active | scan_pending;
 
   for (genvar s = 0; s < 4; s++) begin : unpack
@@ -433,6 +481,120 @@ module caylo_train #(
     better <= eligible && (!best_found || distance < best_distance);
   end
 
+  // RE-CENTRE WALKS
+  // Each stored edge steps outward while its window passes and inward while it fails, and the
+  // edge is the last passing code. Slots 0 and 1 walk I and Q, or all four walk the references.
+  logic            walk_low;               // walking the low edges, outward is down
+  logic            walk_delays;
+  logic [3:0]      walk_pass;
+  logic [3:0][5:0] walk_code_next;
+  logic [3:0][5:0] walk_edge_next;
+  logic [3:0]      walk_decided_next;
+  logic [3:0]      walk_inward_next;
+  logic [3:0]      walk_done_next;
+  logic [3:0]      walk_lost_next;
+  logic [3:0]      walk_clip_next;
+  logic [3:0][4:0] walk_steps_next;
+  logic [3:0][5:0] walk_code_q;
+  logic [3:0][5:0] walk_edge_q;
+  logic [3:0]      walk_decided_q;
+  logic [3:0]      walk_inward_q;
+  logic [3:0]      walk_done_q;
+  logic [3:0]      walk_lost_q;
+  logic [3:0]      walk_clip_q;
+  logic [3:0][4:0] walk_steps_q;
+  logic [3:0]      walk_inward_now;
+  logic [3:0]      walk_outer_end;         // the code is at the end the walk moves out to
+  logic [3:0]      walk_inner_end;
+
+  assign walk_low    = (rphase == R_DELAY_LOW) || (rphase == R_REF_LOW);
+  assign walk_delays = (rphase == R_DELAY_LOW) || (rphase == R_DELAY_HIGH);
+  assign walk_pass   = walk_delays ? {2'b00, pass[1] && pass[3], pass[0] && pass[2]} : pass;
+
+  always_comb begin
+    for (int k = 0; k < 4; k++) begin
+      walk_code_next[k]    = walk_code[k];
+      walk_edge_next[k]    = walk_edge[k];
+      walk_decided_next[k] = 1'b1;
+      walk_inward_next[k]  = walk_decided[k] ? walk_inward[k] : !walk_pass[k];
+      walk_done_next[k]    = walk_done[k];
+      walk_lost_next[k]    = walk_lost[k];
+      walk_clip_next[k]    = walk_clip[k];
+      walk_steps_next[k]   = walk_steps[k];
+      walk_inward_now[k] = walk_inward_next[k];
+      walk_outer_end[k]  = walk_low ? (walk_code[k] == 6'd0) : (walk_code[k] == 6'd63);
+      walk_inner_end[k]  = walk_low ? (walk_code[k] == 6'd63) : (walk_code[k] == 6'd0);
+      if (!walk_done[k]) begin
+        if (walk_pass[k]) walk_edge_next[k] = walk_code[k];
+        if (!walk_inward_now[k]) begin
+          if (!walk_pass[k]) begin
+            walk_done_next[k] = 1'b1;
+          end else if (walk_outer_end[k]) begin
+            // only Q may keep an opening cut by an end of the line, as training does
+            walk_done_next[k] = 1'b1;
+            walk_clip_next[k] = walk_delays && k == 1;
+            walk_lost_next[k] = !(walk_delays && k == 1);
+          end else if (walk_steps[k] == 5'(EDGE_REACH)) begin
+            walk_done_next[k] = 1'b1;
+            walk_lost_next[k] = 1'b1;
+          end else begin
+            walk_code_next[k]  = walk_low ? walk_code[k] - 6'd1 : walk_code[k] + 6'd1;
+            walk_steps_next[k] = walk_steps[k] + 5'd1;
+          end
+        end else if (walk_pass[k]) begin
+          walk_done_next[k] = 1'b1;
+        end else if (walk_inner_end[k] || walk_steps[k] == 5'(EDGE_REACH)) begin
+          walk_done_next[k] = 1'b1;
+          walk_lost_next[k] = 1'b1;
+        end else begin
+          walk_code_next[k]  = walk_low ? walk_code[k] + 6'd1 : walk_code[k] - 6'd1;
+          walk_steps_next[k] = walk_steps[k] + 5'd1;
+        end
+      end
+    end
+  end
+
+  always_ff @(posedge clk) if (pipe_on) begin
+    walk_code_q    <= walk_code_next;
+    walk_edge_q    <= walk_edge_next;
+    walk_decided_q <= walk_decided_next;
+    walk_inward_q  <= walk_inward_next;
+    walk_done_q    <= walk_done_next;
+    walk_lost_q    <= walk_lost_next;
+    walk_clip_q    <= walk_clip_next;
+    walk_steps_q   <= walk_steps_next;
+  end
+
+  // RE-CENTRED CODES
+  // A Q opening cut by an end of the line is centred from its other edge with the I width.
+  logic [6:0]      rc_width_i;
+  logic [6:0]      rc_q_from_high;
+  logic [6:0]      rc_q_from_low;
+  logic [5:0]      rc_centre_i;
+  logic [5:0]      rc_centre_q;
+  logic [3:0][5:0] rc_reference;
+  logic [7:0]      ref_sum;
+  logic [8:0]      ref_change;
+
+  always_ff @(posedge clk) if (pipe_on) begin
+    rc_width_i     <= 7'(edge_i_high) - 7'(edge_i_low) + 7'd1;
+    rc_q_from_high <= 7'(edge_q_high) - 7'(rc_width_i >> 1);
+    rc_q_from_low  <= 7'(edge_q_low) + 7'(rc_width_i >> 1);
+    rc_centre_i    <= 6'((7'(edge_i_low) + 7'(edge_i_high)) >> 1);
+    if (clip_q_low && !clip_q_high)
+      rc_centre_q <= rc_q_from_high[6] ? 6'd0 : 6'(rc_q_from_high);
+    else if (clip_q_high && !clip_q_low)
+      rc_centre_q <= (rc_q_from_low > 7'd63) ? 6'd63 : 6'(rc_q_from_low);
+    else
+      rc_centre_q <= 6'((7'(edge_q_low) + 7'(edge_q_high)) >> 1);
+    for (int s = 0; s < 4; s++)
+      rc_reference[s] <= 6'((7'(edge_low[s]) + 7'(edge_high[s])) >> 1);
+    ref_sum    <= 8'(ref_code[0]) + 8'(ref_code[1]) + 8'(ref_code[2]) + 8'(ref_code[3]);
+    ref_change <= 9'(ref_sum) - 9'(old_ref_sum);
+  end
+
+  assign edges = {edge_q_high, edge_q_low, edge_i_high, edge_i_low};
+
   // MARGIN SCAN ROW
   logic        scan_pass;
   logic [5:0]  scan_ref;
@@ -523,6 +685,35 @@ module caylo_train #(
       best_centre   <= '0;
       best_distance <= '0;
       best_width    <= '0;
+      best_low      <= '0;
+      best_high     <= '0;
+      best_clip_low <= 1'b0;
+      best_clip_high <= 1'b0;
+      edge_i_low    <= '0;
+      edge_i_high   <= '0;
+      edge_q_low    <= '0;
+      edge_q_high   <= '0;
+      clip_q_low    <= 1'b0;
+      clip_q_high   <= 1'b0;
+      recentre_active  <= 1'b0;
+      recentre_pending <= 1'b0;
+      recentred     <= 1'b0;
+      retrained     <= 1'b0;
+      fallback      <= 1'b0;
+      rphase        <= R_CHECK;
+      windows       <= '0;
+      old_i         <= '0;
+      old_q         <= '0;
+      old_ref_sum   <= '0;
+      drift         <= '0;
+      walk_code     <= '0;
+      walk_edge     <= '0;
+      walk_decided  <= '0;
+      walk_inward   <= '0;
+      walk_done     <= '0;
+      walk_lost     <= '0;
+      walk_clip     <= '0;
+      walk_steps    <= '0;
       lock_found    <= 1'b0;
       scan_sel      <= '0;
       scan_ref_step <= 4'd1;
@@ -542,6 +733,7 @@ module caylo_train #(
       map_write  <= 1'b0;
       if (train_start && !train_active) train_pending <= 1'b1;
       if (scan_start && !scan_active)   scan_pending  <= 1'b1;
+      if (recentre_start && !recentre_active) recentre_pending <= 1'b1;
 
       case (state)
         S_IDLE: begin
@@ -567,6 +759,26 @@ module caylo_train #(
             tx_pattern    <= PAT_PRBS7;
             settle_long   <= 1'b1;
             state         <= S_WALK;
+          end else if (recentre_start || recentre_pending) begin
+            // A lane without codes to start from trains instead.
+            recentre_pending <= 1'b0;
+            recentred        <= 1'b0;
+            retrained        <= !trained;
+            windows          <= '0;
+            old_i            <= target_i;
+            old_q            <= target_q;
+            old_ref_sum      <= ref_sum;
+            if (!trained) begin
+              fallback      <= 1'b1;
+              train_pending <= 1'b1;
+            end else begin
+              recentre_active <= 1'b1;
+              flags           <= '0;
+              flagged         <= 1'b0;
+              rphase          <= R_CHECK;
+              settle_long     <= 1'b1;
+              state           <= S_WALK;
+            end
           end else if (scan_start || scan_pending) begin
             scan_pending    <= 1'b0;
             scan_active     <= 1'b1;
@@ -622,6 +834,102 @@ module caylo_train #(
         S_DECIDE:
           if (hold != '0) begin
             hold <= hold - 3'd1;
+          end else if (recentre_active) begin
+            // RE-CENTRE
+            if (windows != 8'hFF) windows <= windows + 8'd1;
+            if (rphase == R_CHECK) begin
+              // the far end may still send data, so the lane waits for PRBS7 at its own codes
+              if (&pass) begin
+                old_ref_sum  <= ref_sum;
+                rphase       <= R_DELAY_LOW;
+                walk_code    <= {12'd0, clip_q_low ? target_q : edge_q_low, edge_i_low};
+                walk_edge    <= {12'd0, edge_q_low, edge_i_low};
+                walk_decided <= '0;
+                walk_inward  <= '0;
+                walk_lost    <= '0;
+                walk_steps   <= '0;
+                walk_clip    <= {2'b00, clip_q_low, 1'b0};
+                walk_done    <= {2'b11, clip_q_low, 1'b0};
+                target_i     <= edge_i_low;
+                target_q     <= clip_q_low ? target_q : edge_q_low;
+                state        <= S_WALK;
+              end else if (windows == 8'(PATTERN_WAIT - 1)) begin
+                flags[F_SIGNAL] <= 1'b1;
+                flagged         <= 1'b1;
+                recentre_active <= 1'b0;
+                state           <= S_IDLE;
+              end else begin
+                settle_count <= '0;
+                state        <= S_SETTLE;
+              end
+            end else begin
+              walk_code    <= walk_code_q;
+              walk_edge    <= walk_edge_q;
+              walk_decided <= walk_decided_q;
+              walk_inward  <= walk_inward_q;
+              walk_done    <= walk_done_q;
+              walk_lost    <= walk_lost_q;
+              walk_clip    <= walk_clip_q;
+              walk_steps   <= walk_steps_q;
+              if (!(&walk_done_q)) begin
+                if (walk_delays) begin
+                  target_i <= walk_code_q[0];
+                  target_q <= walk_code_q[1];
+                end else begin
+                  ref_code <= walk_code_q;
+                end
+                state <= S_WALK;
+              end else if (|walk_lost_q) begin
+                recentre_active <= 1'b0;
+                retrained       <= 1'b1;
+                fallback        <= 1'b1;
+                train_pending   <= 1'b1;
+                state           <= S_IDLE;
+              end else begin
+                walk_decided <= '0;
+                walk_inward  <= '0;
+                walk_steps   <= '0;
+                case (rphase)
+                  R_DELAY_LOW: begin
+                    edge_i_low <= walk_edge_q[0];
+                    edge_q_low <= walk_edge_q[1];
+                    clip_q_low <= walk_clip_q[1];
+                    walk_code  <= {12'd0, clip_q_high ? target_q : edge_q_high, edge_i_high};
+                    walk_edge  <= {12'd0, edge_q_high, edge_i_high};
+                    walk_clip  <= {2'b00, clip_q_high, 1'b0};
+                    walk_done  <= {2'b11, clip_q_high, 1'b0};
+                    target_i   <= edge_i_high;
+                    target_q   <= clip_q_high ? target_q : edge_q_high;
+                    rphase     <= R_DELAY_HIGH;
+                    state      <= S_WALK;
+                  end
+                  R_DELAY_HIGH: begin
+                    edge_i_high <= walk_edge_q[0];
+                    edge_q_high <= walk_edge_q[1];
+                    clip_q_high <= walk_clip_q[1];
+                    rphase      <= R_DELAY_CENTRE;
+                    hold        <= CENTRE_WAIT;
+                    state       <= S_CENTRE;
+                  end
+                  R_REF_LOW: begin
+                    edge_low  <= walk_edge_q;
+                    walk_code <= edge_high;
+                    walk_edge <= edge_high;
+                    walk_clip <= '0;
+                    walk_done <= '0;
+                    ref_code  <= edge_high;
+                    rphase    <= R_REF_HIGH;
+                    state     <= S_WALK;
+                  end
+                  default: begin // R_REF_HIGH
+                    edge_high <= walk_edge_q;
+                    rphase    <= R_REF_CENTRE;
+                    hold      <= CENTRE_WAIT;
+                    state     <= S_CENTRE;
+                  end
+                endcase
+              end
+            end
           end else if (scan_active) begin
             // MARGIN SCAN
             if (row_end) begin
@@ -696,6 +1004,8 @@ module caylo_train #(
                   best_centre   <= estimate;
                   best_distance <= distance;
                   best_width    <= opening_width;
+                  best_low      <= open_start_q;
+                  best_high     <= open_end_q;
                 end
                 // the complete opening nearest mid-scale leaves drift room on both sides, and
                 // complete openings further up only move away from it
@@ -704,6 +1014,8 @@ module caylo_train #(
                     step        <= STEP_Q;
                     width_i     <= better ? opening_width : best_width;
                     target_i    <= better ? estimate : best_centre;
+                    edge_i_low  <= better ? open_start_q : best_low;
+                    edge_i_high <= better ? open_end_q : best_high;
                     target_q    <= '0;
                     code        <= '0;
                     sweep_phase <= P_START;
@@ -729,18 +1041,30 @@ module caylo_train #(
                 open_end     <= open_end_q;
                 open_clipped <= open_clipped_q;
                 if (better) begin
-                  best_found    <= 1'b1;
-                  best_centre   <= estimate;
-                  best_distance <= distance;
+                  best_found     <= 1'b1;
+                  best_centre    <= estimate;
+                  best_distance  <= distance;
+                  best_low       <= open_start_q;
+                  best_high      <= open_end_q;
+                  best_clip_low  <= open_clipped_q;
+                  best_clip_high <= opening_at_end;
                 end
                 // openings further up only move away from the I code
                 if ((candidate && estimate_above) || code_last) begin
                   if (better) begin
-                    step     <= STEP_CENTRE;
-                    target_q <= estimate;
+                    step        <= STEP_CENTRE;
+                    target_q    <= estimate;
+                    edge_q_low  <= open_start_q;
+                    edge_q_high <= open_end_q;
+                    clip_q_low  <= open_clipped_q;
+                    clip_q_high <= opening_at_end;
                   end else if (best_found) begin
-                    step     <= STEP_CENTRE;
-                    target_q <= best_centre;
+                    step        <= STEP_CENTRE;
+                    target_q    <= best_centre;
+                    edge_q_low  <= best_low;
+                    edge_q_high <= best_high;
+                    clip_q_low  <= best_clip_low;
+                    clip_q_high <= best_clip_high;
                   end else begin
                     flags[F_QSEARCH] <= 1'b1;
                     flags[F_TIMEOUT]  <= 1'b1;
@@ -797,6 +1121,35 @@ module caylo_train #(
         S_CENTRE:
           if (hold != '0) begin
             hold <= hold - 3'd1;
+          end else if (recentre_active) begin
+            case (rphase)
+              R_DELAY_CENTRE: begin
+                target_i     <= rc_centre_i;
+                target_q     <= rc_centre_q;
+                walk_code    <= edge_low;
+                walk_edge    <= edge_low;
+                walk_decided <= '0;
+                walk_inward  <= '0;
+                walk_clip    <= '0;
+                walk_done    <= '0;
+                walk_steps   <= '0;
+                ref_code     <= edge_low;
+                rphase       <= R_REF_LOW;
+                state        <= S_WALK;
+              end
+              R_REF_CENTRE: begin
+                ref_code <= rc_reference;
+                rphase   <= R_FINISH;
+                hold     <= CENTRE_WAIT;
+              end
+              default: begin // R_FINISH
+                drift           <= {windows, ref_change[8], ref_change[8:2], 8'(target_q) - 8'(old_q),
+                                    8'(target_i) - 8'(old_i)};
+                recentred       <= 1'b1;
+                recentre_active <= 1'b0;
+                state           <= S_IDLE;
+              end
+            endcase
           end else begin
             for (int s = 0; s < 4; s++)
               if (!centre_bad[s]) ref_code[s] <= centre[s];
@@ -854,8 +1207,12 @@ module caylo_train #(
         end
 
         default: begin // S_FINISH
-          train_active <= 1'b0;
-          tx_override  <= 1'b0;
+          if (fallback)
+            drift <= {windows, ref_change[8], ref_change[8:2], 8'(target_q) - 8'(old_q), 8'(target_i) - 8'(old_i)};
+          fallback        <= 1'b0;
+          recentre_active <= 1'b0;
+          train_active    <= 1'b0;
+          tx_override     <= 1'b0;
           trained      <= (flags == '0);
           flagged      <= (flags != '0);
           state        <= S_IDLE;

@@ -20,7 +20,7 @@ set_timing_derate -late 1.05
 # pin, and the lane's own clock tree and output buffers fit in the rest.
 set outside [expr {0.6 * $clk_period}]
 set_false_path -from [get_ports {rst_n lane_id*}]
-set control [get_ports {pattern* check enable clear train_start scan_start scan_slicer* scan_delay_stride* scan_ref_stride* ref_write delay_write write_data* read_field* read_lane* read_page}]
+set control [get_ports {pattern* check enable clear train_start recentre_start scan_start scan_slicer* scan_delay_stride* scan_ref_stride* ref_write delay_write write_data* read_field* read_lane* read_page}]
 set_input_delay $outside -clock clk_1g $control
 set_output_delay $outside -clock clk_1g [get_ports {training scanning trained flagged}]
 set_input_delay $outside -clock clk_1g [get_ports {tx_word* word_phase data far align_send align_arm align_go align_fail}]
