@@ -1002,7 +1002,7 @@ class End:
     async def recentre(self, action):
         """Loopback: the host's own PRBS7 stands for the far end's, then RECENTRE on every enabled lane."""
         mask = await self.enabled()
-        pattern = PATTERNS["prbs7"] << 2
+        pattern = FAR | DATA if action.get("far") else PATTERNS["prbs7"] << 2
         await self.write(CONTROL, pattern)
         before = dict(zip(("status", "reference", "delay"), await self.lane_registers()))
         start = self.harness.now()
@@ -1385,6 +1385,11 @@ class Harness:
             return await end.recentre(action)
         if kind == "service":
             return await self.service(action)
+        if kind == "skew":
+            end.link.skews[action["lane"]] += action["ps"] * 1e-12
+            if end.running[action["lane"]]:
+                end.set_phase(action["lane"])
+            return {"do": "skew"}
         if kind == "retemper":
             figures = load_figures(action["figures"])
             for chosen in self.ends:
@@ -1455,6 +1460,13 @@ SPREAD_WORDS = 1024
 SWITCH_WORDS = 256
 SWITCH_PRBS_NS = 500
 REFUSED_NS = 500             # clk_1g cycles watched for rx_valid after a failed alignment
+DRIFT_FIGURES = {"tt": "tt_cold", "ff": "ff_hot"}   # corner: figures at the other end of the range
+RECENTRE_LIMIT_US = 3.0
+RECENTRE_KEEP = 0.5          # part of the sampling error before a re-centre that may stay after it
+RECENTRE_FLOOR = 4e-12       # sampling error a re-centre need not take out, about two delay codes
+RECENTRE_WORDS = 512
+PRBS_LATE_NS = 1000          # the far host leaves data this long after it is asked
+RESET_AFTER_NS = 400
 
 
 @dataclass
@@ -1843,7 +1855,174 @@ def bench_jobs(figures, geometry):
     cases.append(Case("opening_nearest_mid_scale", "skews", nearest_mid_scale))
 
     more_jobs, more_cases = data_jobs(figures, geometry)
-    return jobs + more_jobs, cases + more_cases
+    jobs, cases = jobs + more_jobs, cases + more_cases
+    if all(name in figures for name in DRIFT_FIGURES.values()):
+        more_jobs, more_cases = recentre_jobs(figures, geometry)
+        jobs, cases = jobs + more_jobs, cases + more_cases
+    return jobs, cases
+
+
+def recentres(record):
+    return [result for result in record["results"] if result["do"] == "recentre"]
+
+
+def recentre_problems(result, wanted="re-centred"):
+    """What keeps a re-centre record from ending with every enabled lane in the wanted outcome."""
+    problems = []
+    if not result.finished:
+        problems.append("the re-centre did not end")
+    for lane in range(result.lanes):
+        outcome = result.outcome(lane)
+        if outcome != wanted:
+            problems.append(f"lane {lane} {outcome} ({result.after.status[lane]})")
+    return problems
+
+
+def drift_register_problems(result):
+    """DRIFT must hold the code changes that the register port shows."""
+    problems = []
+    for lane in range(result.lanes):
+        if result.outcome(lane) != "re-centred":
+            continue
+        change_i = int(result.after.delay_i[lane]) - int(result.before.delay_i[lane])
+        change_q = int(result.after.delay_q[lane]) - int(result.before.delay_q[lane])
+        change_reference = (int(result.after.references[lane].sum()) - int(result.before.references[lane].sum())) // 4
+        if (result.change_i[lane], result.change_q[lane], result.change_reference[lane]) != (
+                change_i, change_q, change_reference):
+            problems.append(f"lane {lane} DRIFT {result.change_i[lane]}/{result.change_q[lane]}/"
+                            f"{result.change_reference[lane]} for {change_i}/{change_q}/{change_reference}")
+    return problems
+
+
+def recentre_jobs(figures, geometry):
+    """Jobs and cases of the runtime re-centre: drift between the temperature ends, edges beyond reach,
+    and two slices in data mode."""
+    from .model import Link
+    jobs, cases = [], []
+    prbs = {"do": "prbs", "ns": PRBS_NS}
+
+    # DRIFT ACROSS THE TEMPERATURE RANGE
+    # The slice trains at one end of the range and is judged at the corner's own temperature.
+    for corner, trained_at in DRIFT_FIGURES.items():
+        actions = [{"do": "train"}, {"do": "retemper", "corner": corner}, {"do": "recentre"}, prbs]
+        jobs.append(Job(f"drift_{corner}", trained_at, 16, actions))
+
+    def drifted(corner):
+        own = geometry[corner]
+        skews = Link(figures[corner], lanes=16, seed=BENCH_SEED).skews
+
+        def judge(record):
+            result = recentre_result(recentres(record)[0])
+            check = [r for r in record["results"] if r["do"] == "prbs"][0]
+            problems = recentre_problems(result) + drift_register_problems(result)
+            if result.recentre_us > RECENTRE_LIMIT_US:
+                problems.append(f"re-centre took {result.recentre_us:.2f} us")
+            if record["violations"]:
+                problems.append(f"delay steps broke the one-step rule: {record['violations'][:2]}")
+            if any(check["errors"]) or min(check["words"]) == 0:
+                problems.append(f"PRBS31 errors {check['errors']}")
+            worst_before = worst_after = 0.0
+            for lane in range(16):
+                for code_before, code_after, slicer in (
+                        (result.before.delay_i[lane], result.after.delay_i[lane], 0),
+                        (result.before.delay_q[lane], result.after.delay_q[lane], 1)):
+                    before = abs(own.phase(slicer, int(code_before), skews[lane]))
+                    after = abs(own.phase(slicer, int(code_after), skews[lane]))
+                    worst_before, worst_after = max(worst_before, before), max(worst_after, after)
+                    if after > max(RECENTRE_KEEP * before, RECENTRE_FLOOR):
+                        problems.append(f"lane {lane} {'IQ'[slicer]} samples {after * 1e12:.1f} ps from the eye "
+                                        f"centre after the re-centre, {before * 1e12:.1f} ps before")
+            text = (f"16 lanes re-centred in {result.recentre_us:.2f} us, I codes moved "
+                    f"{int(result.change_i.min())} to {int(result.change_i.max())}, Q {int(result.change_q.min())} "
+                    f"to {int(result.change_q.max())}, mean references {int(result.change_reference.min())} to "
+                    f"{int(result.change_reference.max())}; I and Q samples at most {worst_before * 1e12:.1f} ps "
+                    f"from the eye centre before, {worst_after * 1e12:.1f} ps after; PRBS31 clean")
+            return verdict(not problems, text, "; ".join(problems[:5]))
+        return judge
+
+    for corner in DRIFT_FIGURES:
+        cases.append(Case(f"recentre_after_drift_{corner}", f"drift_{corner}", drifted(corner)))
+
+    # EDGES BEYOND REACH
+    # Lane 1's stream arrives 45 ps later than at training, more than an opening's reach away.
+    actions = [{"do": "train"}, {"do": "skew", "lane": 1, "ps": 45}, {"do": "recentre"}, prbs]
+    jobs.append(Job("recentre_reach", "tt", 4, actions))
+
+    def beyond_reach(record):
+        result = recentre_result(recentres(record)[0])
+        check = [r for r in record["results"] if r["do"] == "prbs"][0]
+        outcomes = [result.outcome(lane) for lane in range(4)]
+        wanted = ["re-centred", "retrained", "re-centred", "re-centred"]
+        text = f"outcomes {outcomes}, PRBS31 errors {check['errors']}"
+        return verdict(outcomes == wanted and result.finished and not any(check["errors"]), text,
+                       f"{text}, {wanted} wanted")
+    cases.append(Case("recentre_beyond_reach_retrains", "recentre_reach", beyond_reach))
+
+    # TWO SLICES IN DATA MODE
+    # Each host re-centres its own receivers while the far host sends PRBS7, which it starts late,
+    # or never, so that the lanes must wait for it and then flag.
+    two = {"data": True, "ends": [{"seed": BENCH_SEED}, {"seed": BENCH_SEED + 1}]}
+    chunk = {"do": "carry", "words": RECENTRE_WORDS}
+    jobs.append(Job("service_two", "tt", 4, [{"do": "link"}, chunk,
+                                            {"do": "service", "prbs_after_ns": PRBS_LATE_NS}, chunk],
+                    options=two))
+    jobs.append(Job("service_data", "tt", 4, [{"do": "link"}, chunk, {"do": "service", "prbs_after_ns": None},
+                                             chunk], options=two))
+
+    def serviced(flagged):
+        def judge(record):
+            service = [r for r in record["results"] if r["do"] == "service"][0]
+            problems = []
+            texts = []
+            for index, end in enumerate(service["ends"]):
+                result = recentre_result(end)
+                name = f"into {end['end']}"
+                if flagged:
+                    for lane in range(result.lanes):
+                        status = result.after.status[lane]
+                        codes = (list(result.after.references[lane]), result.after.delay_i[lane],
+                                 result.after.delay_q[lane])
+                        codes_before = (list(result.before.references[lane]), result.before.delay_i[lane],
+                                        result.before.delay_q[lane])
+                        if status.flags != ["signal"] or status.retrained or status.recentred or codes != codes_before:
+                            problems.append(f"{name} lane {lane}: {status}, codes {codes_before} to {codes}")
+                    texts.append(f"{name}: every lane waited {int(result.windows.min())} windows, flagged no "
+                                 f"signal and kept its codes")
+                else:
+                    problems += [f"{name} {text}" for text in recentre_problems(result)]
+                    texts.append(f"{name}: {result.lanes} lanes re-centred in {result.recentre_us:.2f} us after "
+                                 f"{int(result.windows.min())} to {int(result.windows.max())} windows")
+            passed, reason = carried(record, RECENTRE_WORDS)
+            if not passed:
+                problems.append(reason)
+            if record["violations"]:
+                problems.append(f"delay steps broke the one-step rule: {record['violations'][:2]}")
+            return verdict(not problems, "; ".join(texts) + f"; then {reason}", "; ".join(problems[:5]))
+        return judge
+    cases.append(Case("recentre_two_slices_prbs", "service_two", serviced(False)))
+    cases.append(Case("recentre_far_end_sends_data", "service_data", serviced(True)))
+
+    # RESET DURING A RE-CENTRE
+    # Both slices are reset, since a slice that comes back alone is not yet re-linked correctly.
+    jobs.append(Job("service_reset", "tt", 4, [{"do": "link"}, {"do": "recentre", "far": True,
+                                                                "return_after_ns": RESET_AFTER_NS},
+                                              {"do": "reset"}, {"do": "link"}, chunk], options=two))
+
+    def reset_during(record):
+        links = [r for r in record["results"] if r["do"] == "link"]
+        reset = [r for r in record["results"] if r["do"] == "reset"][0]
+        problems = []
+        for end in links[-1]["ends"]:
+            trained = train_result(end["train"])
+            if not trained.finished or trained.trained != 15 or trained.flagged:
+                problems.append(f"end {end['end']} after the reset: " + "; ".join(str(s) for s in trained.status))
+        passed, reason = carried(record, RECENTRE_WORDS)
+        if not passed:
+            problems.append(reason)
+        return verdict(not problems, f"both slices reset {RESET_AFTER_NS} ns into end A's re-centre, both trained again "
+                       f"and {reason}", "; ".join(problems[:5]))
+    cases.append(Case("recentre_reset", "service_reset", reset_during))
+    return jobs, cases
 
 
 def alignment_text(alignment):
@@ -2135,11 +2314,18 @@ def words_as_sent(sent, received):
 
 
 # BENCH RUN
-def job_dict(job, figures_path):
+def job_dict(job, figures_path, paths=None):
+    actions = []
+    for action in job.actions:
+        if action["do"] == "retemper" and "corner" in action:
+            if not paths or action["corner"] not in paths:
+                raise CosimError(f"job {job.name}: no figures of corner {action['corner']} to retemper to")
+            action = {"do": "retemper", "figures": str(paths[action["corner"]])}
+        actions.append(action)
     data = {"figures": str(figures_path), "lanes": job.lanes, "seed": BENCH_SEED, "link": LINK,
             "offsets": None if job.offsets is None else np.asarray(job.offsets, float).tolist(),
             "skews": None if job.skews is None else np.asarray(job.skews, float).tolist(),
-            "actions": job.actions}
+            "actions": actions}
     data.update(job.options)
     return data
 
@@ -2195,7 +2381,7 @@ def run_bench(folder, cases_dir=CASES, rtl=RTL, workers=1, only=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     figures, paths = {}, {}
-    for corner in CORNERS:
+    for corner in CORNERS + tuple(DRIFT_FIGURES.values()):
         path = Path(cases_dir) / f"figures_{corner}.json"
         figures[corner] = load_figures(path)
         paths[corner] = path.resolve()
@@ -2217,7 +2403,7 @@ def run_bench(folder, cases_dir=CASES, rtl=RTL, workers=1, only=None):
 
     def execute(job):
         try:
-            record, seconds = simulate(sims[job.lanes, job.ends], job_dict(job, paths[job.corner]),
+            record, seconds = simulate(sims[job.lanes, job.ends], job_dict(job, paths[job.corner], paths),
                                        folder / job.name)
             return job, record, seconds, None
         except (CosimError, OSError, ValueError) as error:

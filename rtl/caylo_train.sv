@@ -854,6 +854,7 @@ module caylo_train #(
                 target_q     <= clip_q_low ? target_q : edge_q_low;
                 state        <= S_WALK;
               end else if (windows == 8'(PATTERN_WAIT - 1)) begin
+                drift           <= {8'(PATTERN_WAIT), 24'd0};
                 flags[F_SIGNAL] <= 1'b1;
                 flagged         <= 1'b1;
                 recentre_active <= 1'b0;
