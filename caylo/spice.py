@@ -1,8 +1,10 @@
 """ngspice runs for the project's command benches."""
 
+import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -106,3 +108,27 @@ def run(deck, folder, name):
     check_log(text)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return text, cpu
+
+
+TEMP_LINE = re.compile(r"^[ \t]*\.temp\b.*$", re.MULTILINE | re.IGNORECASE)
+
+
+def at_temperature(setting, temp, folder):
+    """The same corner at another temperature, its header copied into folder with the .temp line changed."""
+    temp = float(temp)
+    if not math.isfinite(temp):
+        raise SpiceError(f"temperature {temp} is not finite")
+    text = Path(setting.header).read_text()
+    found = TEMP_LINE.findall(text)
+    if len(found) != 1:
+        raise SpiceError(f"{setting.header}: {len(found)} .temp lines, exactly one expected")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # a name of its own, so that a copy into the corner's folder never overwrites the header it reads
+    header = folder / f"{Path(setting.header).stem}_{temp:g}C{Path(setting.header).suffix}"
+    header.write_text(TEMP_LINE.sub(f".temp {temp:g}", text))
+    init = Path(setting.folder) / ".spiceinit"
+    if init.is_file() and init.resolve() != (folder / ".spiceinit").resolve():
+        shutil.copyfile(init, folder / ".spiceinit")
+    return Setting(header, Path(setting.netlist), folder, setting.corner, setting.vdd, dict(setting.params))
