@@ -1060,18 +1060,23 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="corner when run outside the sign-off command")
     parser.add_argument("--folder", default=None, help="run folder outside the sign-off command")
     parser.add_argument("--write", default=None, help="write the figures as JSON to this path")
+    parser.add_argument("--temp", type=float, default=None,
+                        help="temperature in degrees C instead of the corner's own")
     args = parser.parse_args(argv)
     words = sys.argv[1:] if argv is None else list(argv)
     try:
         setting = spice.from_signoff()
         if setting is None:
             netlists = netlist_digests(netlists_read(), ROOT)
-            folder = Path(args.folder or ROOT / "build" / "characterise" / args.corner)
+            # absolute, because every deck runs inside the folder and includes the header by its path
+            folder = Path(args.folder or ROOT / "build" / "characterise" / args.corner).resolve()
             folder.mkdir(parents=True, exist_ok=True)
             setting = spice.standalone(args.corner, folder, lane.standalone_netlist(folder))
         else:
             netlists = netlist_digests(netlists_read(setting), ROOT)
             setting.corner = setting.corner or args.corner
+        if args.temp is not None:
+            setting = spice.at_temperature(setting, args.temp, setting.folder)
         figures = characterise(setting, " ".join(["python -m caylo.characterise"] + words), netlists)
         report(figures)
         if args.write:
