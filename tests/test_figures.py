@@ -44,6 +44,18 @@ def test_committed_figures_match_the_built_netlists(corner):
     assert figures.generator.startswith(f"python -m caylo.characterise --corner {corner} ")
 
 
+@pytest.mark.parametrize("name, corner, temp", [("tt_cold", "tt", -40), ("ss_cold", "ss", -40),
+                                                ("ff_hot", "ff", 125)])
+def test_committed_figures_at_the_other_end_of_the_range(name, corner, temp):
+    path = CASES / f"figures_{name}.json"
+    figures = check_netlists(path, characterise.netlists_read(), ROOT)
+    assert (figures.corner, figures.temp) == (corner, temp)
+    assert figures.generator.startswith(f"python -m caylo.characterise --corner {corner} --temp {temp} ")
+    assert figures.generator.endswith(f"--write tests/cases/figures_{name}.json")
+    own = load(CASES / f"figures_{corner}.json")
+    assert (figures.vdd, figures.rscale, figures.cscale) == (own.vdd, own.rscale, own.cscale)
+
+
 # DIGEST
 def test_digest_of_a_known_netlist():
     assert hashlib.sha256(KNOWN_READ.encode()).hexdigest() == KNOWN_DIGEST
