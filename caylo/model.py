@@ -288,33 +288,14 @@ class Link:
         if not jitter_rms >= MIN_JITTER * (1 - 1e-9):
             raise ModelError(f"random jitter of {jitter_rms * 1e12:.2f} ps rms is below 1 ps rms")
         started = process_time()
-        self.figures = figures
         self.lane_count = int(lanes)
         self.noise = bool(noise)
         self.jitter_rms = float(jitter_rms)
         self.crosstalk = bool(crosstalk)
         self.latency_words = LATENCY_WORDS
-        self.noise_rms = figures.slicer_noise if self.noise else 0.0
-
-        # channels
-        f, below = frequencies()
-        if network is None:
-            s = channel.network(f[:below], figures.cscale).s
-        else:
-            s = np.asarray(network(f[:below], figures.cscale), dtype=complex)
-        if s.shape != (below, len(channel.PORTS), len(channel.PORTS)) or not np.all(np.isfinite(s)):
-            raise ModelError(f"the channel's S-parameters are not {len(channel.PORTS)}-port and finite")
-        self.pad = build_pad(s, figures, SLICERS * figures.slicer_input_farads)
-        self.clock_pad = build_pad(s, figures, 0.0)
-        self.before, self.after = cursor_span(self.pad)
-        self.window = np.arange(-self.before, self.after + 1)      # tap m reads bit j - m
-        self._tables()
-
-        # receive clock path, unwrapped over codes
-        self.sampling = np.unwrap(np.asarray(figures.sampling, dtype=float), period=4 * UI, axis=1)
-        self.dac = np.asarray(figures.dac, dtype=float)
-        self.dac_levels = (self.dac - self.pad.low).tolist()
-        self.spread = np.repeat([self.jitter_rms, self.noise_rms], WORD_BITS)
+        self.network = network
+        self.traces = None
+        self._settle(figures, self._pads(figures))
 
         # per-lane draws, all made whatever is given so that a seed means one link
         generator = np.random.default_rng(seed)
@@ -329,8 +310,78 @@ class Link:
         self.skews = self._per_lane(skews, drawn_skews, (self.lane_count,), "skews")
         self.stuck = [[None] * SLICERS for _ in range(self.lane_count)]
         self.lanes = [self._lane(seeds) for seeds in self.aggressor_seeds]
-        self.plans = {}              # shared by lanes of one skew and divider state
         self.build_seconds = process_time() - started
+
+    def _channel(self, cscale):
+        """S-parameters of the traces at one cscale, kept for the next figures of that scale."""
+        if self.traces is not None and self.traces[0] == cscale:
+            return self.traces[1]
+        f, below = frequencies()
+        if self.network is None:
+            s = channel.network(f[:below], cscale).s
+        else:
+            s = np.asarray(self.network(f[:below], cscale), dtype=complex)
+        if s.shape != (below, len(channel.PORTS), len(channel.PORTS)) or not np.all(np.isfinite(s)):
+            raise ModelError(f"the channel's S-parameters are not {len(channel.PORTS)}-port and finite")
+        self.traces = (cscale, s)
+        return s
+
+    def _pads(self, figures):
+        s = self._channel(figures.cscale)
+        pad = build_pad(s, figures, SLICERS * figures.slicer_input_farads)
+        return pad, build_pad(s, figures, 0.0), cursor_span(pad)
+
+    def _settle(self, figures, pads):
+        """Everything that follows from the block figures: pads, FIR tables and clock path."""
+        self.figures = figures
+        self.noise_rms = figures.slicer_noise if self.noise else 0.0
+        self.pad, self.clock_pad, (self.before, self.after) = pads
+        self.window = np.arange(-self.before, self.after + 1)      # tap m reads bit j - m
+        self._tables()
+
+        # receive clock path, unwrapped over codes
+        self.sampling = np.unwrap(np.asarray(figures.sampling, dtype=float), period=4 * UI, axis=1)
+        self.dac = np.asarray(figures.dac, dtype=float)
+        self.dac_levels = (self.dac - self.pad.low).tolist()
+        self.spread = np.repeat([self.jitter_rms, self.noise_rms], WORD_BITS)
+        self.plans = {}              # shared by lanes of one skew and divider state
+
+    def retemper(self, figures):
+        """Carry on the same link on the figures of its corner at another temperature.
+
+        Bits sent, neighbour streams, skews, dividers, stuck slicers and the random stream
+        stay. Each slicer keeps its offset as the same number of sigmas from the mean.
+        """
+        if not isinstance(figures, BlockFigures):
+            raise ModelError("the link needs block figures")
+        try:
+            figures.check()
+        except FiguresError as error:
+            raise ModelError(f"the new figures: {error}") from error
+        old = self.figures
+        if figures.corner != old.corner:
+            raise ModelError(f"figures of corner {figures.corner!r} for a link at {old.corner!r}")
+        for name in ("vdd", "rscale", "cscale"):
+            if getattr(figures, name) != getattr(old, name):
+                raise ModelError(f"the new figures' {name} {getattr(figures, name):g} is not the "
+                                 f"corner's {getattr(old, name):g}")
+
+        # the next word must find every bit the new span reads still kept
+        pads = self._pads(figures)
+        after = pads[2][1]
+        earliest = np.min(np.unwrap(np.asarray(figures.sampling, dtype=float), period=4 * UI, axis=1)[0])
+        for lane, state in enumerate(self.lanes):
+            main = np.floor((earliest + self.skews[lane] + 4 * UI * self.dividers[lane]) / UI)
+            needed = int(WORD_BITS * (state.received - self.latency_words) + main - after)
+            if needed < state.first:
+                raise ModelError(f"lane {lane}: the span at {figures.temp:g} C reads back to bit {needed}, "
+                                 f"but the link kept bits from {state.first} on")
+
+        self._settle(figures, pads)
+        if (figures.slicer_offset, figures.slicer_sigma) != (old.slicer_offset, old.slicer_sigma):
+            sigmas = (self.offsets - old.slicer_offset) / old.slicer_sigma
+            self.offsets = figures.slicer_offset + sigmas * figures.slicer_sigma
+        return self
 
     @staticmethod
     def _per_lane(given, drawn, shape, name):
@@ -625,8 +676,9 @@ class Link:
         return np.mod(offset + UI / 2, UI) - UI / 2
 
     # BATHTUB
-    def bathtub(self, target=1e-12):
-        """Error rate estimate against sampling phase, with the link's noise and jitter."""
+    def bathtub(self, target=1e-12, offset=0.0):
+        """Error rate estimate against sampling phase, with the link's noise and jitter, for a
+        slicer whose threshold sits offset volts above the pad's mid level."""
         sources = self.figures.sources or {}
         if not sources.get("slicer_noise"):
             raise ModelError("the block figures do not say where the slicer noise comes from")
@@ -635,7 +687,7 @@ class Link:
         clock_neighbours = list(clock_pad.aggressors) if self.crosstalk else []
         noise_source = sources["slicer_noise"] if self.noise else "slicer noise switched off"
         return bathtub(STEP, UI, pad.crossing, pad.rise, pad.fall, pad.low, pad.swing,
-                       pad.low + pad.swing / 2, neighbours, clock_neighbours,
+                       pad.low + pad.swing / 2 + offset, neighbours, clock_neighbours,
                        clock_pad.crossing, self.figures.clock_slope, self.noise_rms,
                        self.jitter_rms, target=target, noise_source=noise_source,
                        jitter_source="assumed, the specification's random jitter")

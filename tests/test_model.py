@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -7,7 +8,7 @@ from scipy.stats import binom
 
 from caylo import channel, lane, measure
 from caylo.bathtub import BathtubError, bathtub, timing_masses
-from caylo.figures import BlockFigures, FiguresError
+from caylo.figures import BlockFigures, FiguresError, load
 from caylo.model import (FIRST_EDGE, STEP, STORE_COLUMNS, UI, VOH_SHARE, Link, LinkEye,
                          ModelError, Sequence, main)
 from caylo.prbs import POLYNOMIALS, prbs, words_from_bits
@@ -15,6 +16,7 @@ from caylo.prbs import POLYNOMIALS, prbs, words_from_bits
 SWING = 0.17
 DELAY = 100e-12
 SETTLE_WORDS = 20              # words read before the first bit sent arrives
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # SYNTHETIC FIGURES
@@ -547,3 +549,97 @@ def test_command_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
     garbled.write_text("{\"corner\": \"tt\",")
     assert main(["--figures", str(garbled)]) == 1
     assert "model:" in capsys.readouterr().err
+
+
+# RETEMPER
+def cold(**changes):
+    """The synthetic corner at -40 C: an earlier clock path, a faster driver, a smaller spread."""
+    delay = 100e-12 + 2.2e-12 * np.arange(64)
+    t = np.arange(0, 300e-12, 0.25e-12)
+    values = dict(temp=-40.0, delay=delay, slicer_offset=2e-3, slicer_sigma=10e-3, slicer_noise=0.8e-3,
+                  slicer_aperture=4e-12, tx_rise=edge(t, 18e-12, 8e-12, 0.0, SWING),
+                  tx_fall=edge(t, 18e-12, 8e-12, SWING, 0.0),
+                  sampling=np.array([np.mod(31e-12 + s * UI + delay, 4 * UI) for s in range(4)]))
+    values.update(changes)
+    return figures(**values)
+
+
+def sent_and_received(model, words, count=4):
+    """Send every word on each lane, reading count words back after every count sent."""
+    received = []
+    for start in range(0, len(words), count):
+        for lane in range(model.lane_count):
+            for word in words[start:start + count]:
+                model.send(lane, int(word))
+            received.append(model.receive_words(lane, [28, 30, 27, 29], 30, 33, count))
+    return received
+
+
+def test_retemper_onto_the_same_figures_changes_no_word():
+    words = words_from_bits(prbs(7, 16 * 64)) @ (1 << np.arange(16))
+    plain, moved = Link(figures(), lanes=2, seed=3), Link(figures(), lanes=2, seed=3)
+    first = [sent_and_received(model, words[:32]) for model in (plain, moved)]
+    moved.retemper(figures())
+    second = [sent_and_received(model, words[32:]) for model in (plain, moved)]
+    assert first[0] == first[1] and second[0] == second[1]
+    assert np.array_equal(plain.offsets, moved.offsets)
+
+
+def test_retemper_matches_a_link_built_at_the_new_temperature():
+    words = words_from_bits(prbs(7, 16 * 24)) @ (1 << np.arange(16))
+    moved = Link(figures(), lanes=3, seed=7)
+    sent_and_received(moved, words)
+    moved.retemper(cold())
+    fresh = Link(cold(), lanes=3, seed=7)
+    for lane in range(3):
+        for delay_i, delay_q in ((0, 0), (30, 33), (63, 12)):
+            assert np.array_equal(moved.sampling_times(lane, delay_i, delay_q),
+                                  fresh.sampling_times(lane, delay_i, delay_q))
+            assert moved.word_clock_phase(lane, delay_i) == fresh.word_clock_phase(lane, delay_i)
+    assert moved.pad.crossing == fresh.pad.crossing and moved.noise_rms == fresh.noise_rms
+    assert (moved.before, moved.after) == (fresh.before, fresh.after)
+    assert moved.offsets == pytest.approx(fresh.offsets, abs=1e-15)
+    assert len(sent_and_received(moved, words)) == 3 * len(words) // 4
+
+
+def test_retemper_onto_committed_figures_of_the_other_end():
+    own, other = load(CASES / "figures_tt.json"), load(CASES / "figures_tt_cold.json")
+    moved = Link(own, lanes=2, seed=4).retemper(other)
+    fresh = Link(other, lanes=2, seed=4)
+    for lane in range(2):
+        assert np.array_equal(moved.sampling_times(lane, 20, 24), fresh.sampling_times(lane, 20, 24))
+        assert moved.word_clock_phase(lane, 20) == fresh.word_clock_phase(lane, 20)
+
+
+def test_retemper_keeps_each_offset_in_sigmas():
+    given = np.array([[-20e-3, -5e-3, 10e-3, 30e-3]])                   # -1, 0, 1 and 7/3 sigma
+    model = link(offsets=given).retemper(cold())
+    assert model.offsets[0] == pytest.approx([-8e-3, 2e-3, 12e-3, 2e-3 + 70e-3 / 3], abs=1e-12)
+
+
+def test_retemper_refuses_other_figures_and_keeps_its_own():
+    model = link()
+    bad = [cold(corner="ss"), cold(vdd=0.75), cold(cscale=1.1), cold(sampling=np.zeros((4, 63))),
+           cold(slicer_sigma=0.0), "figures_tt_cold.json"]
+    for given in bad:
+        with pytest.raises(ModelError):
+            model.retemper(given)
+    assert model.figures.temp == 25.0 and model.offsets[0].tolist() == [0.0] * 4
+
+
+def test_retemper_refuses_a_span_that_reaches_behind_the_kept_bits():
+    # trim the store to the bits the present span reads, then lengthen the span with a slow tail
+    t = np.arange(0, 300e-12, 0.25e-12)
+    rise = 0.95 * edge(t, 18e-12, 8e-12, 0.0, SWING) + 0.05 * edge(t, 150e-12, 100e-12, 0.0, SWING)
+    slow = cold(tx_rise=rise, tx_fall=SWING - rise)
+    model = link(network=through())
+    words = words_from_bits(prbs(7, 16 * 40)) @ (1 << np.arange(16))
+    sent_and_received(model, words)
+    state = model.lanes[0]
+    assert Link(slow, lanes=1, network=through()).after > model.after
+    earliest = np.min(model.sampling[0]) + 4 * UI * model.dividers[0]
+    state.first = int(16 * (state.received - model.latency_words) + np.floor(earliest / UI) - model.after)
+    with pytest.raises(ModelError, match="kept bits"):
+        model.retemper(slow)
+    assert model.figures.temp == 25.0
+    model.retemper(cold())
