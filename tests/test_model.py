@@ -643,3 +643,11 @@ def test_retemper_refuses_a_span_that_reaches_behind_the_kept_bits():
         model.retemper(slow)
     assert model.figures.temp == 25.0
     model.retemper(cold())
+
+
+def test_bathtub_threshold_offset_narrows_the_opening():
+    model = link(figures())
+    plain = model.bathtub()
+    assert model.bathtub(offset=0.0).opening == plain.opening
+    for offset in (-0.03, 0.03):
+        assert model.bathtub(offset=offset).opening < plain.opening - 0.02
