@@ -1390,6 +1390,9 @@ class Harness:
             if end.running[action["lane"]]:
                 end.set_phase(action["lane"])
             return {"do": "skew"}
+        if kind == "offset":
+            end.link.offsets[action["lane"], action["slicer"]] += action["mv"] * 1e-3
+            return {"do": "offset"}
         if kind == "retemper":
             figures = load_figures(action["figures"])
             for chosen in self.ends:
@@ -1943,20 +1946,28 @@ def recentre_jobs(figures, geometry):
     for corner in DRIFT_FIGURES:
         cases.append(Case(f"recentre_after_drift_{corner}", f"drift_{corner}", drifted(corner)))
 
-    # EDGES BEYOND REACH
-    # Lane 1's stream arrives 45 ps later than at training, more than an opening's reach away.
-    actions = [{"do": "train"}, {"do": "skew", "lane": 1, "ps": 45}, {"do": "recentre"}, prbs]
-    jobs.append(Job("recentre_reach", "tt", 4, actions))
+    # A SLICER THAT NO LONGER SEES THE EYE
+    # Slicer 0 of lane 1 moves its threshold by 60 mV after training, far beyond any drift and off
+    # the eye: the lane never passes at its codes or either probe, so it must wait, flag no signal
+    # and keep its codes, while the other lanes re-centre.
+    actions = [{"do": "train"}, {"do": "offset", "lane": 1, "slicer": 0, "mv": 60}, {"do": "recentre"}, prbs]
+    jobs.append(Job("recentre_lost", "tt", 4, actions))
 
-    def beyond_reach(record):
+    def slicer_lost(record):
         result = recentre_result(recentres(record)[0])
         check = [r for r in record["results"] if r["do"] == "prbs"][0]
         outcomes = [result.outcome(lane) for lane in range(4)]
-        wanted = ["re-centred", "retrained", "re-centred", "re-centred"]
-        text = f"outcomes {outcomes}, PRBS31 errors {check['errors']}"
-        return verdict(outcomes == wanted and result.finished and not any(check["errors"]), text,
-                       f"{text}, {wanted} wanted")
-    cases.append(Case("recentre_beyond_reach_retrains", "recentre_reach", beyond_reach))
+        wanted = ["re-centred", "flagged", "re-centred", "re-centred"]
+        lost = result.after.status[1]
+        kept = (list(result.after.references[1]), result.after.delay_i[1], result.after.delay_q[1]) == (
+            list(result.before.references[1]), result.before.delay_i[1], result.before.delay_q[1])
+        clean = [check["errors"][lane] for lane in (0, 2, 3)]
+        text = (f"outcomes {outcomes}, lane 1 {lost} after {int(result.windows[1])} windows with its codes "
+                f"{'kept' if kept else 'moved'}, PRBS31 errors {check['errors']}")
+        passed = (outcomes == wanted and lost.flags == ["signal"] and not lost.retrained and kept
+                  and result.finished and not any(clean))
+        return verdict(passed, text, f"{text}; {wanted}, a no-signal flag, kept codes and clean lanes 0, 2 and 3 wanted")
+    cases.append(Case("recentre_slicer_off_eye_flags", "recentre_lost", slicer_lost))
 
     # TWO SLICES IN DATA MODE
     # Each host re-centres its own receivers while the far host sends PRBS7, which it starts late,

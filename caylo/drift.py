@@ -117,14 +117,42 @@ class Drift:
 
 
 # MEASUREMENT
-def _at_temperature(link, delay_i, delay_q, references, target, bit_count):
-    """Errors, opening edges and rates of lane 0's four slicers on the link's present figures."""
-    centre = float(np.mod(link.lane_eye(0, bit_count).centre - link.pad.crossing, UI))
-    times = link.sampling_times(0, delay_i, delay_q)
-    errors = link.sampling_from_centre(0, delay_i, delay_q, centre)
+@dataclass
+class Placement:
+    """Where one lane's four slicers sample against the eye, on one set of figures.
+
+    Errors count from the lane's eye centre; the opening's edges are those of the estimated
+    error rate at the target, for each slicer's own threshold.
+    """
+    errors: np.ndarray           # (4,) sampling instant less the eye centre, s
+    left: np.ndarray             # (4,) opening edges at the target rate, s
+    right: np.ndarray
+    rates: np.ndarray            # (4,) error rate estimate at the sampling instant
+    target: float = 1e-12
+
+    @property
+    def inside(self):
+        return (self.errors >= self.left) & (self.errors <= self.right)
+
+    @property
+    def margins(self):
+        """Distance from each sample to the nearer edge of its opening, negative outside, s."""
+        return np.minimum(self.right - self.errors, self.errors - self.left)
+
+    def text(self, slicer):
+        return (f"{self.errors[slicer] * 1e12:+.1f} ps in {self.left[slicer] * 1e12:+.1f} to "
+                f"{self.right[slicer] * 1e12:+.1f} ps, estimate {self.rates[slicer]:.1e}")
+
+
+def _at_temperature(link, lane, delay_i, delay_q, references, target, bit_count):
+    """Errors, opening edges and rates of one lane's four slicers on the link's present figures."""
+    link._check_lane(lane)
+    centre = float(np.mod(link.lane_eye(lane, bit_count).centre - link.pad.crossing, UI))
+    times = link.sampling_times(lane, delay_i, delay_q)
+    errors = link.sampling_from_centre(lane, delay_i, delay_q, centre)
     left, right, rates = np.empty(SLICERS), np.empty(SLICERS), np.empty(SLICERS)
     for slicer in range(SLICERS):
-        threshold = link.offsets[0, slicer]
+        threshold = link.offsets[lane, slicer]
         if references is not None:
             threshold += link.dac_levels[references[slicer]] - link.pad.swing / 2
         tub = link.bathtub(target, threshold)
@@ -136,6 +164,27 @@ def _at_temperature(link, delay_i, delay_q, references, target, bit_count):
         logs = np.log10(np.maximum(tub.ber, 1e-300))
         rates[slicer] = 10 ** np.interp(np.mod(centre + errors[slicer], UI), tub.phases, logs, period=UI)
     return errors, left, right, rates, times, centre
+
+
+def _check_codes(delay_i, delay_q, references):
+    if references is not None and len(references) != SLICERS:
+        raise DriftError(f"{len(references)} reference codes, {SLICERS} expected")
+    for code in (delay_i, delay_q, *(references if references is not None else ())):
+        if not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+            raise DriftError(f"code {code!r} is not an integer from 0 to {CODES - 1}")
+
+
+def placement(link, lane, delay_i, delay_q, references=None, target=1e-12, bit_count=2032):
+    """Each slicer of one lane of a link against its opening at the target rate, on the link's figures."""
+    if not isinstance(link, Link):
+        raise DriftError("placement needs a link")
+    _check_codes(delay_i, delay_q, references)
+    try:
+        errors, left, right, rates, _, _ = _at_temperature(link, lane, delay_i, delay_q, references, target,
+                                                           bit_count)
+    except (ModelError, BathtubError, MeasureError) as error:
+        raise DriftError(str(error)) from error
+    return Placement(errors, left, right, rates, target)
 
 
 def measure(figures_a, figures_b, delay_i, delay_q, skew=0.0, offsets=None, references=None,
@@ -152,17 +201,13 @@ def measure(figures_a, figures_b, delay_i, delay_q, skew=0.0, offsets=None, refe
         raise DriftError(f"figures of corners {figures_a.corner} and {figures_b.corner}")
     if figures_a.temp == figures_b.temp:
         raise DriftError(f"both figures are at {figures_a.temp:g} C")
-    if references is not None and len(references) != SLICERS:
-        raise DriftError(f"{len(references)} reference codes, {SLICERS} expected")
-    for code in (delay_i, delay_q, *(references or ())):
-        if not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
-            raise DriftError(f"code {code!r} is not an integer from 0 to {CODES - 1}")
+    _check_codes(delay_i, delay_q, references)
     offsets = np.zeros(SLICERS) if offsets is None else offsets
     try:
         link = Link(figures_a, lanes=1, seed=seed, skews=[skew], offsets=[offsets], network=network)
-        rows = [_at_temperature(link, delay_i, delay_q, references, target, bit_count)]
+        rows = [_at_temperature(link, 0, delay_i, delay_q, references, target, bit_count)]
         link.retemper(figures_b)
-        rows.append(_at_temperature(link, delay_i, delay_q, references, target, bit_count))
+        rows.append(_at_temperature(link, 0, delay_i, delay_q, references, target, bit_count))
     except (ModelError, BathtubError, MeasureError) as error:
         raise DriftError(str(error)) from error
     errors, left, right, rates, times, centres = (np.array(values) for values in zip(*rows))

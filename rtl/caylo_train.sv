@@ -3,7 +3,8 @@ module caylo_train #(
   parameter int SETTLE         = 16,     // clk_1g cycles from a code change to the first word of its window
   parameter int PATTERN_SETTLE = 48,     // clk_1g cycles for a new transmit pattern to reach the checkers
   parameter int STEP_LIMIT     = 16383,  // clk_1g cycles allowed for one training step
-  parameter int EDGE_REACH     = 16,     // codes a re-centre walks an edge before it retrains
+  parameter int EDGE_REACH     = 28,     // codes a re-centre walks an edge before it retrains, a UI and more
+  parameter int PROBE_STEP     = 8,      // codes either side of the centre that a re-centre also tries
   parameter int PATTERN_WAIT   = 128     // windows a re-centre waits for PRBS7 before it flags
 ) (
   input  logic            clk,
@@ -177,6 +178,15 @@ module caylo_train #(
   logic [5:0]       old_i;
   logic [5:0]       old_q;
   logic [7:0]       old_ref_sum;
+  logic [1:0]       probe;                  // the code pair being tried: centre, first, second
+  logic [5:0]       probe_first_i;          // PROBE_STEP from the centre towards mid-scale
+  logic [5:0]       probe_first_q;
+  logic [5:0]       probe_second_i;         // PROBE_STEP from the centre away from mid-scale
+  logic [5:0]       probe_second_q;
+  logic             clip_i_low;             // the I opening runs to an end of the line
+  logic             clip_i_high;
+  logic [5:0]       start_i;                // the passing codes that both delay walks start from
+  logic [5:0]       start_q;
   logic [3:0][5:0]  walk_code;
   logic [3:0][5:0]  walk_edge;
   logic [3:0]       walk_decided;
@@ -482,8 +492,11 @@ module caylo_train #(
   end
 
   // RE-CENTRE WALKS
-  // Each stored edge steps outward while its window passes and inward while it fails, and the
-  // edge is the last passing code. Slots 0 and 1 walk I and Q, or all four walk the references.
+  // An edge steps outward while its window passes and inward while it fails, and the edge is the
+  // last passing code. Slots 0 and 1 walk I and Q outward from a passing pair, or all four walk the
+  // references from their stored edges. Delay walks leave the stored edges alone because a drift
+  // larger than the crossing between two openings (about 5 codes at tt) puts the trailing edge in
+  // the neighbouring opening, where it passes and walks away; the references have one opening.
   logic            walk_low;               // walking the low edges, outward is down
   logic            walk_delays;
   logic [3:0]      walk_pass;
@@ -530,10 +543,11 @@ module caylo_train #(
           if (!walk_pass[k]) begin
             walk_done_next[k] = 1'b1;
           end else if (walk_outer_end[k]) begin
-            // only Q may keep an opening cut by an end of the line, as training does
+            // a delay opening cut by an end of the line is kept and centred from its other edge;
+            // a reference opening cut by an end of the DAC is lost
             walk_done_next[k] = 1'b1;
-            walk_clip_next[k] = walk_delays && k == 1;
-            walk_lost_next[k] = !(walk_delays && k == 1);
+            walk_clip_next[k] = walk_delays;
+            walk_lost_next[k] = !walk_delays;
           end else if (walk_steps[k] == 5'(EDGE_REACH)) begin
             walk_done_next[k] = 1'b1;
             walk_lost_next[k] = 1'b1;
@@ -566,7 +580,14 @@ module caylo_train #(
   end
 
   // RE-CENTRED CODES
-  // A Q opening cut by an end of the line is centred from its other edge with the I width.
+  // An opening cut by an end of the line is centred from its other edge with the I width, the
+  // trained one when the I opening is itself cut.
+  logic [5:0]      probe_up_i;             // PROBE_STEP either side of the codes, held at the line's ends
+  logic [5:0]      probe_up_q;
+  logic [5:0]      probe_down_i;
+  logic [5:0]      probe_down_q;
+  logic [6:0]      rc_i_from_high;
+  logic [6:0]      rc_i_from_low;
   logic [6:0]      rc_width_i;
   logic [6:0]      rc_q_from_high;
   logic [6:0]      rc_q_from_low;
@@ -577,10 +598,17 @@ module caylo_train #(
   logic [8:0]      ref_change;
 
   always_ff @(posedge clk) if (pipe_on) begin
-    rc_width_i     <= 7'(edge_i_high) - 7'(edge_i_low) + 7'd1;
+    rc_width_i     <= (clip_i_low || clip_i_high) ? width_i : 7'(edge_i_high) - 7'(edge_i_low) + 7'd1;
+    rc_i_from_high <= 7'(edge_i_high) - 7'(width_i >> 1);
+    rc_i_from_low  <= 7'(edge_i_low) + 7'(width_i >> 1);
+    if (clip_i_low && !clip_i_high)
+      rc_centre_i <= rc_i_from_high[6] ? 6'd0 : 6'(rc_i_from_high);
+    else if (clip_i_high && !clip_i_low)
+      rc_centre_i <= (rc_i_from_low > 7'd63) ? 6'd63 : 6'(rc_i_from_low);
+    else
+      rc_centre_i <= 6'((7'(edge_i_low) + 7'(edge_i_high)) >> 1);
     rc_q_from_high <= 7'(edge_q_high) - 7'(rc_width_i >> 1);
     rc_q_from_low  <= 7'(edge_q_low) + 7'(rc_width_i >> 1);
-    rc_centre_i    <= 6'((7'(edge_i_low) + 7'(edge_i_high)) >> 1);
     if (clip_q_low && !clip_q_high)
       rc_centre_q <= rc_q_from_high[6] ? 6'd0 : 6'(rc_q_from_high);
     else if (clip_q_high && !clip_q_low)
@@ -594,6 +622,11 @@ module caylo_train #(
   end
 
   assign edges = {edge_q_high, edge_q_low, edge_i_high, edge_i_low};
+
+  assign probe_up_i   = (target_i > 6'(63 - PROBE_STEP)) ? 6'd63 : target_i + 6'(PROBE_STEP);
+  assign probe_up_q   = (target_q > 6'(63 - PROBE_STEP)) ? 6'd63 : target_q + 6'(PROBE_STEP);
+  assign probe_down_i = (target_i < 6'(PROBE_STEP)) ? 6'd0 : target_i - 6'(PROBE_STEP);
+  assign probe_down_q = (target_q < 6'(PROBE_STEP)) ? 6'd0 : target_q - 6'(PROBE_STEP);
 
   // MARGIN SCAN ROW
   logic        scan_pass;
@@ -705,6 +738,15 @@ module caylo_train #(
       old_i         <= '0;
       old_q         <= '0;
       old_ref_sum   <= '0;
+      probe         <= '0;
+      probe_first_i  <= '0;
+      probe_first_q  <= '0;
+      probe_second_i <= '0;
+      probe_second_q <= '0;
+      clip_i_low    <= 1'b0;
+      clip_i_high   <= 1'b0;
+      start_i       <= '0;
+      start_q       <= '0;
       drift         <= '0;
       walk_code     <= '0;
       walk_edge     <= '0;
@@ -768,6 +810,19 @@ module caylo_train #(
             old_i            <= target_i;
             old_q            <= target_q;
             old_ref_sum      <= ref_sum;
+            probe            <= '0;
+            // the probe towards mid-scale first, whose opening leaves more drift room
+            if (target_i < MID_SCALE) begin
+              probe_first_i  <= probe_up_i;
+              probe_first_q  <= probe_up_q;
+              probe_second_i <= probe_down_i;
+              probe_second_q <= probe_down_q;
+            end else begin
+              probe_first_i  <= probe_down_i;
+              probe_first_q  <= probe_down_q;
+              probe_second_i <= probe_up_i;
+              probe_second_q <= probe_up_q;
+            end
             if (!trained) begin
               fallback      <= 1'b1;
               train_pending <= 1'b1;
@@ -838,30 +893,37 @@ module caylo_train #(
             // RE-CENTRE
             if (windows != 8'hFF) windows <= windows + 8'd1;
             if (rphase == R_CHECK) begin
-              // the far end may still send data, so the lane waits for PRBS7 at its own codes
+              // The far end may still send data, so the lane waits for PRBS7. It tries its own
+              // codes and PROBE_STEP either side, since a drift of half a UI puts its codes in a
+              // crossing; the delay walks then start from the first pair where every slicer passes.
               if (&pass) begin
                 old_ref_sum  <= ref_sum;
+                start_i      <= target_i;
+                start_q      <= target_q;
                 rphase       <= R_DELAY_LOW;
-                walk_code    <= {12'd0, clip_q_low ? target_q : edge_q_low, edge_i_low};
-                walk_edge    <= {12'd0, edge_q_low, edge_i_low};
+                walk_code    <= {12'd0, target_q, target_i};
+                walk_edge    <= {12'd0, target_q, target_i};
                 walk_decided <= '0;
                 walk_inward  <= '0;
                 walk_lost    <= '0;
                 walk_steps   <= '0;
-                walk_clip    <= {2'b00, clip_q_low, 1'b0};
-                walk_done    <= {2'b11, clip_q_low, 1'b0};
-                target_i     <= edge_i_low;
-                target_q     <= clip_q_low ? target_q : edge_q_low;
+                walk_clip    <= '0;
+                walk_done    <= 4'b1100;
                 state        <= S_WALK;
-              end else if (windows == 8'(PATTERN_WAIT - 1)) begin
-                drift           <= {8'(PATTERN_WAIT), 24'd0};
+              end else if (windows >= 8'(PATTERN_WAIT - 1) && probe == 2'd0) begin
+                drift           <= {(windows == 8'hFF) ? windows : windows + 8'd1, 24'd0};
                 flags[F_SIGNAL] <= 1'b1;
                 flagged         <= 1'b1;
                 recentre_active <= 1'b0;
                 state           <= S_IDLE;
               end else begin
-                settle_count <= '0;
-                state        <= S_SETTLE;
+                // centre, below, above, centre again: the wait always ends on the lane's own codes
+                case (probe)
+                  2'd0: begin target_i <= probe_first_i;  target_q <= probe_first_q;  probe <= 2'd1; end
+                  2'd1: begin target_i <= probe_second_i; target_q <= probe_second_q; probe <= 2'd2; end
+                  default: begin target_i <= old_i;       target_q <= old_q;          probe <= 2'd0; end
+                endcase
+                state <= S_WALK;
               end
             end else begin
               walk_code    <= walk_code_q;
@@ -894,19 +956,21 @@ module caylo_train #(
                   R_DELAY_LOW: begin
                     edge_i_low <= walk_edge_q[0];
                     edge_q_low <= walk_edge_q[1];
+                    clip_i_low <= walk_clip_q[0];
                     clip_q_low <= walk_clip_q[1];
-                    walk_code  <= {12'd0, clip_q_high ? target_q : edge_q_high, edge_i_high};
-                    walk_edge  <= {12'd0, edge_q_high, edge_i_high};
-                    walk_clip  <= {2'b00, clip_q_high, 1'b0};
-                    walk_done  <= {2'b11, clip_q_high, 1'b0};
-                    target_i   <= edge_i_high;
-                    target_q   <= clip_q_high ? target_q : edge_q_high;
+                    walk_code  <= {12'd0, start_q, start_i};
+                    walk_edge  <= {12'd0, start_q, start_i};
+                    walk_clip  <= '0;
+                    walk_done  <= 4'b1100;
+                    target_i   <= start_i;
+                    target_q   <= start_q;
                     rphase     <= R_DELAY_HIGH;
                     state      <= S_WALK;
                   end
                   R_DELAY_HIGH: begin
                     edge_i_high <= walk_edge_q[0];
                     edge_q_high <= walk_edge_q[1];
+                    clip_i_high <= walk_clip_q[0];
                     clip_q_high <= walk_clip_q[1];
                     rphase      <= R_DELAY_CENTRE;
                     hold        <= CENTRE_WAIT;
@@ -1017,6 +1081,8 @@ module caylo_train #(
                     target_i    <= better ? estimate : best_centre;
                     edge_i_low  <= better ? open_start_q : best_low;
                     edge_i_high <= better ? open_end_q : best_high;
+                    clip_i_low  <= 1'b0;
+                    clip_i_high <= 1'b0;
                     target_q    <= '0;
                     code        <= '0;
                     sweep_phase <= P_START;

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from caylo.drift import Drift, DriftError, measure
+from caylo.drift import Drift, DriftError, Placement, measure, placement
 from caylo.figures import UI, load
 from caylo.model import Link
 from test_model import cold, figures
@@ -146,3 +146,37 @@ def test_reference_codes_move_the_thresholds():
     widths = [result.right - result.left for result in results]
     assert np.all(widths[1] < widths[0] - 5 * PS)
     assert np.array_equal(results[0].errors, results[1].errors)
+
+
+# PLACEMENT OF ONE LANE OF A SLICE
+def test_placement_of_one_lane_matches_the_two_temperature_measure():
+    offsets = [0.02, 0.0, 0.0, -0.01]
+    whole = measure(figures(), cold(), 26, 26, offsets=offsets, bit_count=508)
+    link = Link(figures(), lanes=2, seed=1, skews=[0.0, 0.0], offsets=[[0.0] * 4, offsets])
+    placed = placement(link, 1, 26, 26, bit_count=508)
+    assert np.allclose(placed.errors, whole.errors[0]) and np.allclose(placed.left, whole.left[0])
+    assert np.allclose(placed.right, whole.right[0]) and np.allclose(placed.rates, whole.rates[0])
+    assert np.array_equal(placed.inside, (placed.margins >= 0))
+
+
+def test_placement_margin_sign_and_the_nearer_edge():
+    edges = np.full(4, 15.0) * PS
+    placed = Placement(np.array([0.0, 10.0, -12.0, 20.0]) * PS, -edges, edges, np.full(4, 1e-20))
+    assert np.allclose(placed.margins / PS, [15.0, 5.0, 3.0, -5.0])
+    assert placed.inside.tolist() == [True, True, True, False]
+
+
+def test_placement_of_a_lane_sampled_late_moves_with_its_skew():
+    link = Link(figures(), lanes=2, seed=1, skews=[0.0, 10 * PS], offsets=np.zeros((2, 4)))
+    first, second = (placement(link, lane, 26, 26, bit_count=508) for lane in (0, 1))
+    assert np.allclose(second.errors - first.errors, 10 * PS, atol=0.6 * PS)
+
+
+def test_placement_refuses_a_missing_lane_or_bad_codes():
+    link = Link(figures(), lanes=1, seed=1)
+    with pytest.raises(DriftError, match="no lane"):
+        placement(link, 1, 26, 26, bit_count=508)
+    with pytest.raises(DriftError, match="code"):
+        placement(link, 0, 26, -1, bit_count=508)
+    with pytest.raises(DriftError, match="link"):
+        placement(figures(), 0, 26, 26)
