@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cosim, lane, latency, measure, raw, spice
+from . import cosim, drift, lane, latency, measure, raw, spice
 from .characterise import CharacteriseError, characterise
 from .figures import SLICERS, UI, FiguresError
 from .model import LATENCY_WORDS, Link, ModelError
@@ -16,6 +16,7 @@ LINK_SEED = 1                # offsets, skews, dividers and neighbour streams of
 TRAIN_SEED = 1               # noise and jitter draws inside the co-simulation
 LANE_SEED = 7                # the one-lane link that stands for the transistor lane
 DATA_WORDS = 4096            # user words a lane and a direction between the two slices
+DRIFT_TRAIN_TEMP = {"tt": -40.0, "ss": -40.0, "ff": 125.0}   # the far end of the range from each corner's own
 
 
 def figure(name, value):
@@ -216,6 +217,107 @@ def lane_bench(setting):
     np.savez_compressed(setting.folder / "lane_eye.npz", t=t, pad=waves["v(xlane.padrx)"],
                         centre=pad.centre, bits=sent_bits)
 
+    drift_proof(setting, figures, cells, includes, float(load), sent_bits)
+
+
+# RE-CENTRE AFTER DRIFT (DR-36)
+def placement_notes(name, before, after):
+    for slicer, label in enumerate(drift.NAMES):
+        note(f"{name} slicer {label}: before {before.text(slicer)}; after {after.text(slicer)}")
+
+
+def drift_proof(setting, figures, cells, includes, load, sent_bits):
+    """Training at the far end of the temperature range, a re-centre at the corner's own, and the
+    transistor lane on the re-centred codes."""
+    temp = DRIFT_TRAIN_TEMP.get(setting.corner)
+    if temp is None:
+        raise BenchError(f"no training temperature is set for corner {setting.corner}")
+    other = characterise(spice.at_temperature(setting, temp, setting.folder / "drift"),
+                         "python -m caylo.bench lane")
+    if other.temp == figures.temp:
+        raise BenchError(f"the drift figures are at the corner's own {figures.temp:g} C")
+    note(f"drift: blocks characterised at {other.temp:g} C as well; the logic trains on the model there, "
+         f"re-centres on the model at {figures.temp:g} C, and the transistor lane runs there on the re-centred codes")
+    figure("drift_characterise_cpu_s", other.cpu_seconds)
+
+    # the slice, its lanes drawn at the training temperature
+    drawn = Link(other, lanes=SLICE_LANES, seed=LINK_SEED)
+    trained, result = cosim.recentre(other, figures, lanes=SLICE_LANES, offsets=drawn.offsets, skews=drawn.skews,
+                                     seed=TRAIN_SEED, folder=setting.folder / "recentre_slice")
+    if not trained.finished or not result.finished:
+        raise BenchError("the training or the re-centre of the slice did not finish inside the bench's limit")
+    if result.violations:
+        raise BenchError(f"delay-code steps broke the one-step rule: {result.violations[:3]}")
+    judged = Link(other, lanes=SLICE_LANES, seed=LINK_SEED).retemper(figures)
+    outcomes = [result.outcome(k) for k in range(SLICE_LANES)]
+    outside_before = outside_after = 0
+    rate_before = rate_after = 0.0
+    held = []
+    for k in range(SLICE_LANES):
+        codes_before, codes_after = train_codes(result.before, k), train_codes(result.after, k)
+        before = drift.placement(judged, k, codes_before.delay_i, codes_before.delay_q, codes_before.reference)
+        after = drift.placement(judged, k, codes_after.delay_i, codes_after.delay_q, codes_after.reference)
+        outside_before += int(np.sum(~before.inside))
+        outside_after += int(np.sum(~after.inside))
+        rate_before, rate_after = max(rate_before, before.rates.max()), max(rate_after, after.rates.max())
+        note(f"slice lane {k}: {outcomes[k]} in {int(result.windows[k])} windows, I {codes_before.delay_i} to "
+             f"{codes_after.delay_i}, Q {codes_before.delay_q} to {codes_after.delay_q}, references "
+             f"{codes_before.reference} to {codes_after.reference}; samples from the eye centre "
+             f"{', '.join(f'{e * 1e12:+.1f}' for e in before.errors)} ps before, "
+             f"{', '.join(f'{e * 1e12:+.1f}' for e in after.errors)} ps after")
+
+        # how far the codes trained at the far end hold towards the corner's own temperature
+        held.append(drift.measure(other, figures, codes_before.delay_i, codes_before.delay_q,
+                                  skew=drawn.skews[k], offsets=drawn.offsets[k], references=codes_before.reference))
+    figure("recentre_us", result.recentre_us)
+    figure("recentre_lanes", outcomes.count("re-centred"))
+    figure("recentre_retrained", sum(outcome.startswith("retrain") for outcome in outcomes))
+    figure("drift_outside", outside_before)
+    figure("recentre_outside", outside_after)
+    figure("drift_worst_rate", rate_before)
+    figure("recentre_worst_rate", rate_after)
+    figure("recentre_cpu_s", result.cpu_s)
+
+    k, change, stays = drift.earliest(held)
+    for line in held[k].lines():
+        note(f"drift tolerance, lane {k}: {line}")
+    if stays:
+        note(f"drift tolerance: every slicer of every lane stays inside its opening at an estimated 1e-12 over the "
+             f"{change:g} C from {other.temp:g} to {figures.temp:g} C, so the figure is a lower bound")
+    else:
+        note(f"drift tolerance: lane {k} leaves first, {change:.1f} C from {other.temp:g} C towards "
+             f"{figures.temp:g} C, interpolated linearly between the two characterisations")
+    figure("drift_tolerance_c", change)
+    figure("drift_tolerance_bound", int(stays))
+
+    # the transistor lane's own codes: a nominal lane trained at the far end, re-centred here
+    offsets = np.full((1, SLICERS), other.slicer_offset)
+    trained, result = cosim.recentre(other, figures, lanes=1, offsets=offsets, skews=[0.0], seed=TRAIN_SEED,
+                                     folder=setting.folder / "recentre_lane")
+    if not trained.finished or not result.finished:
+        raise BenchError("the training or the re-centre of the lane did not finish inside the bench's limit")
+    codes_before, codes = train_codes(result.before, 0), train_codes(result.after, 0)
+    note(f"lane: {result.outcome(0)} in {result.recentre_us:.2f} us; delay I {codes_before.delay_i} to "
+         f"{codes.delay_i}, Q {codes_before.delay_q} to {codes.delay_q}, references {codes_before.reference} to "
+         f"{codes.reference}")
+    figure("recentre_lane_recentred", int(result.outcome(0) == "re-centred"))
+    judged = Link(other, lanes=1, seed=LANE_SEED, offsets=offsets, skews=[0.0]).retemper(figures)
+    placement_notes("lane (model)", drift.placement(judged, 0, codes_before.delay_i, codes_before.delay_q,
+                                                    codes_before.reference),
+                    drift.placement(judged, 0, codes.delay_i, codes.delay_q, codes.reference))
+
+    waves, deck_cpu = lane.run_lane(setting, cells, includes, codes, lane.LANE_STOP, "recentred", load)
+    t = waves["time"]
+    alignment, _ = lane.received(setting, waves, sent_bits)
+    figure("recentre_errors", alignment.errors)
+    figure("recentre_bits", alignment.bits)
+    pad = measure.eye(t, waves["v(xlane.padrx)"], sent_bits, UI, np.arange(0, 4e-9, 0.5e-12),
+                      lane.SETTLE, t[-1] - UI)
+    for slicer, clock in enumerate(lane.SLICER_CLOCKS):
+        sample = lane.sampling_times(waves, clock, lane.SETTLE, t[-1] - UI, setting.vdd, figures.slicer_aperture)
+        figure(f"recentre_sample_from_centre{slicer}_ps", np.mean(lane.wrap(sample - pad.centre)) * 1e12)
+    figure("recentre_deck_cpu_s", deck_cpu)
+
 
 class BenchError(Exception):
     pass
@@ -231,7 +333,7 @@ def main(argv=None):
         setting = command_setting(args.bench, args.corner, args.folder)
         (model_bench if args.bench == "model" else lane_bench)(setting)
     except (BenchError, CharacteriseError, FiguresError, ModelError, cosim.CosimError, lane.LaneError,
-            spice.SpiceError, raw.RawError, measure.MeasureError, latency.LatencyError) as error:
+            drift.DriftError, spice.SpiceError, raw.RawError, measure.MeasureError, latency.LatencyError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         figure("cpu_s", cpu_seconds())
         return 1

@@ -221,3 +221,21 @@ def measure(figures_a, figures_b, delay_i, delay_q, skew=0.0, offsets=None, refe
     errors[1] = errors[0] + moved - centre_moved
     return Drift(figures_a.corner, (figures_a.temp, figures_b.temp), (int(delay_i), int(delay_q)),
                  errors, left, right, rates, target)
+
+
+def earliest(drifts):
+    """(index, change, bound) of the drift whose first slicer leaves its opening soonest.
+
+    A drift whose slicers all stay inside counts as its whole span, and bound says that the change
+    is then only a lower bound.
+    """
+    drifts = list(drifts)
+    if not drifts or not all(isinstance(item, Drift) for item in drifts):
+        raise DriftError("earliest needs one drift or more")
+    found = None
+    for index, item in enumerate(drifts):
+        first = item.first
+        change, bound = (abs(item.span), True) if first is None else (abs(first[1]), False)
+        if found is None or change < found[1]:
+            found = (index, change, bound)
+    return found

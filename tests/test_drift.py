@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from caylo.drift import Drift, DriftError, Placement, measure, placement
+from caylo.drift import Drift, DriftError, Placement, earliest, measure, placement
 from caylo.figures import UI, load
 from caylo.model import Link
 from test_model import cold, figures
@@ -180,3 +180,23 @@ def test_placement_refuses_a_missing_lane_or_bad_codes():
         placement(link, 0, 26, -1, bit_count=508)
     with pytest.raises(DriftError, match="link"):
         placement(figures(), 0, 26, 26)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_earliest_of_unequal_lanes_is_picked(order):
+    soon = drift([STILL, [60, 0, 0, 0]])           # leaves after 25 C
+    late = drift([STILL, [0, 20, 0, 0]])           # leaves after 75 C
+    lanes = [soon, late] if order == (0, 1) else [late, soon]
+    assert earliest(lanes) == (order.index(0), pytest.approx(25.0), False)
+
+
+def test_earliest_of_lanes_that_all_stay_is_a_bound_on_the_span():
+    assert earliest([drift([STILL, STILL], temps=(125.0, -40.0))]) == (0, pytest.approx(165.0), True)
+    assert earliest([drift([STILL, STILL]), drift([STILL, [0, 0, 30, 0]])])[:2] == (1, pytest.approx(50.0))
+
+
+def test_earliest_refuses_no_drift():
+    with pytest.raises(DriftError, match="one drift"):
+        earliest([])
+    with pytest.raises(DriftError, match="one drift"):
+        earliest([None])
