@@ -302,9 +302,16 @@ def drift_proof(setting, figures, cells, includes, load, sent_bits):
          f"{codes.reference}")
     figure("recentre_lane_recentred", int(result.outcome(0) == "re-centred"))
     judged = Link(other, lanes=1, seed=LANE_SEED, offsets=offsets, skews=[0.0]).retemper(figures)
+    after = drift.placement(judged, 0, codes.delay_i, codes.delay_q, codes.reference)
     placement_notes("lane (model)", drift.placement(judged, 0, codes_before.delay_i, codes_before.delay_q,
-                                                    codes_before.reference),
-                    drift.placement(judged, 0, codes.delay_i, codes.delay_q, codes.reference))
+                                                    codes_before.reference), after)
+    held = drift.measure(other, figures, codes_before.delay_i, codes_before.delay_q, offsets=offsets[0],
+                         references=codes_before.reference)
+    for line in held.lines():
+        note(f"lane (model), codes held: {line}")
+    np.savez(setting.folder / "drift.npz", corner=setting.corner, temps=held.temps, errors=held.errors,
+             left=held.left, right=held.right, after_errors=after.errors, after_left=after.left,
+             after_right=after.right)
 
     waves, deck_cpu = lane.run_lane(setting, cells, includes, codes, lane.LANE_STOP, "recentred", load)
     t = waves["time"]
