@@ -16,6 +16,7 @@ LINK_SEED = 1                # offsets, skews, dividers and neighbour streams of
 TRAIN_SEED = 1               # noise and jitter draws inside the co-simulation
 LANE_SEED = 7                # the one-lane link that stands for the transistor lane
 DATA_WORDS = 4096            # user words a lane and a direction between the two slices
+RANGE_ENDS = (-40.0, 125.0)
 DRIFT_TRAIN_TEMP = {"tt": -40.0, "ss": -40.0, "ff": 125.0}   # the far end of the range from each corner's own
 
 
@@ -232,6 +233,9 @@ def drift_proof(setting, figures, cells, includes, load, sent_bits):
     temp = DRIFT_TRAIN_TEMP.get(setting.corner)
     if temp is None:
         raise BenchError(f"no training temperature is set for corner {setting.corner}")
+    if temp == figures.temp:
+        # a run at the far end itself, as make lane-all makes, trains at the other end
+        temp = sum(RANGE_ENDS) - temp
     other = characterise(spice.at_temperature(setting, temp, setting.folder / "drift"),
                          "python -m caylo.bench lane")
     if other.temp == figures.temp:

@@ -1320,27 +1320,24 @@ class Harness:
             end.resetting = False
         return {"do": "reset", "delivered": delivered}
 
-    async def link(self, action):
-        """Both hosts of two facing slices at once: training, marker, arming and alignment."""
+    async def both_hosts(self, host, action, what):
+        """Both hosts of two facing slices at once, each telling the other through its own queue."""
         import cocotb
         from cocotb.queue import Queue
         if len(self.ends) != 2:
-            raise CosimError("the two-slice host sequence needs two ends")
+            raise CosimError(f"{what} needs two ends")
         boxes = [Queue(), Queue()]
-        tasks = [cocotb.start_soon(end.far_host(boxes[index], boxes[1 - index], action))
+        tasks = [cocotb.start_soon(getattr(end, host)(boxes[index], boxes[1 - index], action))
                  for index, end in enumerate(self.ends)]
-        return {"do": "link", "ends": [await task for task in tasks]}
+        return [await task for task in tasks]
+
+    async def link(self, action):
+        """Both hosts of two facing slices at once: training, marker, arming and alignment."""
+        return {"do": "link", "ends": await self.both_hosts("far_host", action, "the two-slice host sequence")}
 
     async def service(self, action):
         """Both hosts of two facing slices re-centre their receivers in data mode."""
-        import cocotb
-        from cocotb.queue import Queue
-        if len(self.ends) != 2:
-            raise CosimError("the two-slice re-centre needs two ends")
-        boxes = [Queue(), Queue()]
-        tasks = [cocotb.start_soon(end.service_host(boxes[index], boxes[1 - index], action))
-                 for index, end in enumerate(self.ends)]
-        return {"do": "service", "ends": [await task for task in tasks]}
+        return {"do": "service", "ends": await self.both_hosts("service_host", action, "the two-slice re-centre")}
 
     async def carry(self, action):
         """Waits until every end has delivered the words asked for (or the time given), then

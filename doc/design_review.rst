@@ -365,9 +365,11 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        I.
      - logic bench case ``opening_nearest_mid_scale`` (16 skews over one UI at ff, ten of them with
        an eye centre below code 17: every I code within half a UI of code 32; the first-opening rule
-       fails it with I codes down to 13); the model case at ff, trained at 125 °C and re-centred at
-       −40 °C, is not built
-     - partly met: training changed; the re-centre and its proof are open
+       fails it with I codes down to 13); logic bench case ``recentre_after_drift_ff`` (16 lanes
+       trained on the ff figures at 125 °C, re-centred at −40 °C: every lane re-centred, none
+       retrained, I and Q within half their error or 4 ps of the eye centre, PRBS31 clean); the
+       ``lane`` bench's rows ``recentre_not_retrained`` and ``recentre_lane_recentred`` at ff
+     - run
    * - DR-34
      - serious
      - The in-service functions assumed a loopback. A re-centre or a repair on one slice would
@@ -378,9 +380,17 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        data-lane number, so a mismatched map flags instead of passing wrong words.
      - logic bench cases ``data_two_slices``, ``data_skews_phases_slips`` and
        ``align_crossed_lanes`` on two slices cross-connected through the model, each direction
-       with its own seed and link; the ``model`` bench's data rows at every corner. Re-centre and
-       repair on two slices are not built.
-     - run for training and the data path; open for re-centre and repair
+       with its own seed and link; the ``model`` bench's data rows at every corner. The re-centre
+       is receive-only and ``rx_valid`` stays low from its start until the host aligns again; the
+       alignment is always redone, even when no delay code moved past the FIFO's slack, so data
+       resumes on an alignment word. Logic bench cases on two cross-connected slices:
+       ``recentre_far_end_sends_data`` (the far host never leaves data: every lane waits 130
+       windows, flags no signal and keeps its codes, and data resumes after alignment),
+       ``recentre_two_slices_prbs`` (the far host sends PRBS7 1 µs late: all lanes re-centre, then
+       data resumes) and ``recentre_reset`` (both slices reset 400 ns into a re-centre, trained
+       again and carrying words). A slice reset alone is not re-linked (``signoff/pending``).
+       Repair on two slices is not built.
+     - run for training, the data path and the re-centre; open for repair
    * - DR-35
      - serious
      - Seventeen lanes do not fit the slice as built (4-bit lane numbers, ``rx_valid`` waiting for
@@ -396,9 +406,20 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        free-running receive FIFO pointer and no extra register for the repair mux.
      - The receive FIFO's read pointer runs free after alignment, the FIFO is written from the
        gearbox's own mux and read straight into ``rx_word``, within a budget of 20 ns. The
-       re-centre part is not built.
+       re-centre walks I and Q together, then the four references together, one window a step.
+       As built, the delay walks start from a passing pair (the lane's own codes or 8 codes
+       either side) rather than from the stored delay edges, which a drift wider than the crossing
+       between openings puts in the neighbouring opening (``doc/failures.md``); the references
+       walk from their stored edges.
      - logic bench cases print the latency in clk_1g cycles; the ``model`` bench prints
        ``data_latency_ns`` at each corner, the logic's cycles on two slices plus the analog path's
        delay on transistors (row ``data_latency``); ``tests/test_rtl.py`` checks ALIGN.LATENCY on a
-       wire loopback
-     - run for the latency; open for the re-centre
+       wire loopback. The ``lane`` bench trains 16 lanes on the model at the far end of the
+       temperature range, re-centres them at the corner's own and prints ``recentre_us`` (row
+       ``recentre_time``, at most 3 µs at tt, ss and ff), each slicer against its opening at an
+       estimated 1e-12 (row ``recentre_inside_opening``), and runs the transistor lane on the
+       re-centred codes (rows ``recentre_lane_prbs`` and ``recentre_lane_bits``); logic bench cases
+       ``recentre_after_drift_tt`` and ``_ff``; planted fault ``recentre_one_direction`` (low delay
+       walks stepping up). The fall-back to training for an edge beyond reach has no case that
+       reaches it (``signoff/pending``).
+     - run

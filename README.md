@@ -589,6 +589,60 @@ time with 12 clock cycles between steps, returns included. Every register of the
 domain is reset asynchronously and released synchronously, and an activity detector flags a stopped
 word clock.
 
+### Runtime re-centre
+
+Training holds only at the temperature it ran at: the receive clock path slows with heat and the
+data path has no delay to match it, so codes trained at one end of the range sample about 20 ps
+from the eye centre at the other end at tt (see Re-centre after drift). RECENTRE in CONTROL re-centres every
+enabled lane that is trained; a lane without trained codes trains instead.
+
+1. The lane waits for PRBS7 at its own codes. A drift of half a UI puts those codes in a crossing,
+   so windows alternate between the codes, 8 codes (a third of a UI) towards mid-scale, and 8 codes
+   the other way, and the walks start from the first pair where every slicer passes. After 128
+   windows with no pass, on its own codes, the lane flags no signal and keeps its codes: the far end
+   is still sending data, or a slicer no longer sees the eye.
+2. I and Q walk together, I judged by slicers 0 and 2 and Q by slicers 1 and 3: each steps down from
+   the start while its window passes, then up from the start the same way. I and Q move to the
+   middle of the last passing codes. An opening cut by an end of the line is centred from its other
+   edge with the trained I width, which leaves less drift room on that side; LANE_EDGES then reads 0
+   or 63 there.
+3. Each reference walks from its stored edges, outward while its window passes and inward while it
+   fails, and moves to the middle. A reference has one opening, so its stored edges cannot land in
+   the wrong one.
+4. An edge not found within 28 codes, or a reference opening cut by an end of the DAC, sends the
+   lane to full training with RETRAINED set in LANE_STATUS.
+
+Every code moves one step at a time, delay codes with 12 cycles between steps. The stored delay
+edges are not walked from: a drift larger than the crossing between two openings (about 5 codes at
+tt) puts the trailing stored edge in the neighbouring opening, where it passes and walks away (see
+`doc/failures.md`). LANE_DRIFT keeps the signed changes of the last re-centre so that a host can
+learn the drift rate.
+
+The re-centre is receive-only: the local transmitter keeps sending what CONTROL says. `rx_valid`
+is low from the re-centre's start until the host aligns again, and the alignment is always redone,
+so data resumes on an alignment word whether or not a delay code moved past the FIFO's slack. Each
+host re-centres its own receivers while the far host sends PRBS7:
+
+| Step | Host writes or waits for | Why |
+|---|---|---|
+| 1 | CONTROL = FAR, DATA, RECENTRE; tell the far host to send PRBS7 | the local receivers start and wait for PRBS7, and the local transmitter still carries the core's words |
+| 2 | on the far host's word: CONTROL = FAR, pattern PRBS7 | the far receivers re-centre on it |
+| 3 | BUSY clear for the enabled lanes; if a lane fell back to training and waits at word lock, ask the far host for the marker | re-centring is over; a retrained lane needs the marker to lock |
+| 4 | CONTROL = FAR, the pattern being sent, ALIGN; tell the far host | the local receivers wait for the far end's alignment word |
+| 5 | on the far host's word: CONTROL = FAR, DATA, ALIGN_SEND | the alignment word, two idle words, then the core's words |
+| 6 | ALIGN aligned or failed | `rx_valid` rises with the first aligned word |
+
+A loopback writes CONTROL = PRBS7 and RECENTRE, waits for BUSY to clear, and then resumes data as
+after training, with DATA, ALIGN and ALIGN_SEND in one write. The logic bench checks PRBS31 after a
+loopback re-centre, and user words after a re-centre on two slices; it has no case of user words
+after a loopback re-centre.
+
+**Interval rule.** The lane bench prints, at each corner, the temperature change from the far end
+of the range at which the first slicer of the slice leaves its opening at an estimated 1e-12, with
+codes trained there and held (`lane.drift_tolerance_c`). A host re-centres at least every time the
+die temperature has moved by that change since the last training or re-centre (see Re-centre
+after drift for the figures), and earlier when LANE_DRIFT shows codes moving faster than expected.
+
 ### Link model
 
 The model (`caylo/model.py`) runs bit by bit on block figures that `caylo/characterise.py` measures
@@ -613,7 +667,7 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the Python environment and the netlists, then runs the lane bench at `CORNER=tt` (or `ss`, `ff`) through `signoff sim`: block characterisation, training on the model, and the transistor lane on the trained codes; it prints the bits compared (`lane.bits`) and the errors (`lane.errors`) |
+| `make lane` | builds the Python environment and the netlists, then runs the lane bench at `CORNER=tt` (or `ss`, `ff`) through `signoff sim`: block characterisation, training on the model, and the transistor lane on the trained codes, then the same after training at the far end of the temperature range and a re-centre; it prints the bits compared (`lane.bits`, `lane.recentre_bits`) and the errors (`lane.errors`, `lane.recentre_errors`) |
 | `make test` | builds the same, then runs the tests with pytest |
 
 Further targets:
@@ -624,7 +678,7 @@ Further targets:
 | `make data CORNER=tt WORDS=4096` | trains two slices facing each other on the model at the corner's committed block figures, aligns them and carries seeded random words both ways on all 16 lanes; prints the words sent, word and bit errors, the words never delivered, the latency in clk_1g cycles of the co-simulation and the logic's share of it in ns, without the link model's own 16 words, and the CPU seconds, and exits non-zero unless every word arrived as sent (144 CPU s at tt and 4,096 words). The analog path's delay of about 1 ns comes on top of the logic's share; the `model` bench measures it on transistors |
 | `make flow` | hardens one lane of the slice logic with the kit's stock OpenROAD flow, places sixteen copies around the register block and routes the slice, then repeats the run with the planted constraint fault, and writes `doc/flow.md` and `doc/layout.png` (four threads at most, as the `flow` bench; about 1.7 CPU hours a run) |
 | `make datasheet` | writes `doc/datasheet.md` from the committed records: the sign-off run (`doc/records/signoff_run.md`, written by `python -m caylo.records signoff` after a sign-off run), `make lane-all`, `make wireload`, `make crossings`, `make bist` and `make flow`; it fails on a missing or garbled record |
-| `make lane-all` | runs the lane bench at tt, ss and ff, each at −40 °C and 125 °C with the corner's supply and passives, through one `signoff sim` on as many cores as the machine has, and writes the results, failures included, to `doc/lane_all.md` (about 100 CPU minutes) |
+| `make lane-all` | runs the lane bench at tt, ss and ff, each at −40 °C and 125 °C with the corner's supply and passives, through one `signoff sim` on as many cores as the machine has, and writes the results, failures included, to `doc/lane_all.md` (about 100 CPU minutes before the lane bench took in the re-centre proof, which about doubles it; the committed record predates the proof) |
 | `make wireload` | runs the eye and slicer benches at tt, ss and ff with every wire load doubled (`cwire` = 0.3 fF, the clock trunk's wire capacitance with it) and writes `doc/wireload.md` (about 25 CPU minutes) |
 | `make crossings` | runs each block's own bench at the four crossed corners and writes `doc/crossings.md` (about an hour of CPU) |
 | `make channel` | writes `circuits/channel.sp` and `doc/channel.png` from the channel's definition |
@@ -660,6 +714,16 @@ results and write no cache.
    is below one PRBS7 period, so exactly one offset fits, and the word slip is printed.
 7. The model's pad waveform for the same bits and neighbour streams gives the model's eye, and each
    slicer's sampling point is printed against the eye centre from the transistors and from the model.
+8. The lane bench then proves the re-centre (see Runtime re-centre). It characterises the blocks
+   again at the far end of the temperature range from the corner's own (tt and ss at −40 °C, ff at
+   125 °C; a run at a far end itself, as `make lane-all` makes, trains at the other end), in its
+   own subfolder. The logic trains 16 lanes on the model there, whose offsets and skews are drawn
+   there with the model bench's seed, and re-centres them on the corner's own figures, each slicer
+   keeping its offset as the same number of sigmas. Each slicer's sample is printed against its
+   opening at an estimated 1e-12 before and after the re-centre (`caylo/drift.py`), with the
+   temperature change at which the first slicer of the slice leaves its opening with the codes
+   held, taken as linear between the two characterisations. A nominal lane is trained and
+   re-centred the same way, and the transistor lane runs a second deck on its re-centred codes.
 
 Both benches print the analog path delay `analog_delay_ns` (`caylo/latency.py`). It runs from the
 rising clk1g edge that closes the serializer's hold latches on a word, the first rising edge after
@@ -739,20 +803,22 @@ alignment bits always act.
 | Address | Name | Access | Fields |
 |---|---|---|---|
 | 0x000 | ID | ro | 0xCA710001 |
-| 0x001 | CONTROL | rw | [0] start training, self-clearing; [1] start scan, self-clearing; [3:2] pattern (0 PRBS7, 1 PRBS31, 2 marker, 3 idle); [4] clear error counters, self-clearing; [5] whole-word PRBS check; [6] DATA, send `tx_word` instead of the pattern; [7] FAR, the receivers train on the far slice; [8] send the alignment word, self-clearing; [9] align the receive words, self-clearing |
+| 0x001 | CONTROL | rw | [0] start training, self-clearing; [1] start scan, self-clearing; [3:2] pattern (0 PRBS7, 1 PRBS31, 2 marker, 3 idle); [4] clear error counters, self-clearing; [5] whole-word PRBS check; [6] DATA, send `tx_word` instead of the pattern; [7] FAR, the receivers train on the far slice; [8] send the alignment word, self-clearing; [9] align the receive words, self-clearing; [10] re-centre every enabled lane, self-clearing |
 | 0x002 | LANE_ENABLE | rw | [15:0] one bit a lane, reset 0xFFFF |
 | 0x003 | SCAN_CONFIG | rw | [3:0] lane; [5:4] slicer; [7:6] delay stride, log2; [9:8] reference stride, log2 |
 | 0x004 | TRAINED | ro | [15:0] lanes trained without a flag |
 | 0x005 | FLAGGED | ro | [15:0] lanes that ended training with a flag |
-| 0x006 | BUSY | ro | [15:0] lanes training; [16] scan busy; [17] scan done |
+| 0x006 | BUSY | ro | [15:0] lanes training or re-centring; [16] scan busy; [17] scan done |
 | 0x007 | ALIGN | ro | [0] aligned; [1] failed; [2] waiting for alignment words; [15:8] latency in clk_1g cycles from the first word taken after this slice's alignment send to its arrival on `rx_word`, saturating at 255 |
 | 0x008 | ALIGN_FLAGS | ro | [15:0] enabled lanes flagged by the last alignment |
-| 0x100 + 16k | LANE_STATUS | ro | [2:0] step; [3] trained; [4] busy; [5] word clock active; [8] dead transmitter; [9] trim; [10] I sweep; [11] Q search; [12] eye-centre trim; [13] word lock; [14] time-out; [15] word clock lost; [19:16] untrimmable slicers; [24:20] bit slip; [25] gearbox phase |
+| 0x100 + 16k | LANE_STATUS | ro | [2:0] step; [3] trained; [4] busy; [5] word clock active; [8] dead transmitter; [9] trim; [10] I sweep; [11] Q search; [12] eye-centre trim; [13] word lock; [14] time-out; [15] word clock lost; [19:16] untrimmable slicers; [24:20] bit slip; [25] gearbox phase; [26] re-centring; [27] re-centred; [28] the last re-centre fell back to full training |
 | 0x101 + 16k | LANE_REF | rw | reference codes, 6 bits a slicer from bit 0; writes are ignored while the lane is busy |
 | 0x102 + 16k | LANE_DELAY | rw | [5:0] I, [11:6] Q; a write sets a target that the codes walk to one step at a time |
 | 0x103 + 16k | LANE_ERRORS | ro | whole-word PRBS bit errors since the last clear, saturating |
 | 0x104 + 16k | LANE_WORDS | ro | 32-bit words checked since the last clear, saturating |
 | 0x105 + 16k | LANE_ALIGN | ro | [4:0] data lane named by the alignment word received; [8] alignment word seen; [9] aligned; [10] missing; [11] beyond the FIFO's reach; [12] names another lane |
+| 0x106 + 16k | LANE_DRIFT | ro | from the last re-centre: [7:0] signed change of the I code; [15:8] of the Q code; [23:16] of the mean reference code; [31:24] windows measured, saturating at 255 |
+| 0x107 + 16k | LANE_EDGES | ro | the delay openings that the last training or re-centre found, last passing codes: [5:0] I low, [11:6] I high, [17:12] Q low, [23:18] Q high; 0 or 63 where an end of the line cut the opening |
 | 0x400 + c | SCAN_MAP | ro | delay code c of the last scan: [5:0] lowest and [11:6] highest passing reference code; [12] a code passed |
 
 ## Repository

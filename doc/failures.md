@@ -728,3 +728,33 @@ next lever on the slice's routing. The flow rows are met, and the bench stays ab
   nearest code 32 and stops at the first complete one centred at or above it. The logic case
   `opening_nearest_mid_scale` read I codes 13 to 38 (19 from mid-scale) on the old rule and 20 to 44
   (12 from mid-scale, against half a UI of 15 codes) on the new one, on the logic bench outside CI.
+
+## Runtime re-centre
+
+- **Stored delay edges walked into the neighbouring opening.** The first re-centre walked each of
+  the four stored delay edges from its own code, outward while its window passed and inward while it
+  failed. On the logic bench outside CI (cases `recentre_after_drift_tt` and `_ff`, 16 lanes trained
+  on the committed block figures at one end of the range and re-centred at the corner's own), every
+  lane fell back to full training and took 15 µs. At tt the eye moved 8 to 10 codes down between
+  −40 and 25 °C, more than the crossing between two openings (about 5 codes), so the stored high
+  edge lay inside the next opening, passed, and walked up 16 codes to the reach without a failing
+  window. The delay walks now start from a pair of codes that passes, the lane's own or one 8 codes
+  either side, and step outward only as far as the first failing window. The references keep their
+  stored edges, since a threshold has one opening. On the same cases the 16 lanes then re-centred in
+  2.24 µs at tt.
+- **Opening cut by the end of the line.** At ff, trained at 125 °C and re-centred at −40 °C, lanes
+  4 and 12 still fell back to training: lane 4's codes (I 20) lay in a crossing at −40 °C, the probe
+  8 codes down passed, and the walk down reached code 0 with the window still passing, which the
+  first re-centre counted as a lost edge. The probe towards mid-scale is now tried first, and an I
+  opening cut by an end of the line is kept and centred from its other edge with the trained I
+  width, as training already did for Q. The ff case then re-centred all 16 lanes in 2.53 µs.
+- **A lane's threshold off the eye.** The case planned to make a lane fall back to training moved
+  slicer 0 of lane 1 by 60 mV, beyond the reference walks' reach. The lane never passed at its codes
+  or a probe, so it waited 130 windows and flagged no signal, as a lane does when the far end still
+  sends data; the case now expects that. With the walks starting from a passing pair, no case on the
+  model reaches the fall-back for an edge beyond reach (see `signoff/pending`).
+- **One slice reset while its far end runs on.** A case that reset only one of two facing slices
+  during a re-centre and then linked them again failed with wrong words at the slice that was not
+  reset. The same happens with no re-centre at all: a slice that comes back alone is not yet
+  re-linked correctly by the host sequence. The reset case now resets both slices, and the one-end
+  reset stands in `signoff/pending`.
