@@ -673,6 +673,29 @@ def registers(root):
     return " ".join(text for text in lead if text), rows
 
 
+def trimmed(lines):
+    """Lines without the blank ones at either end; images point from doc/ as the datasheet does."""
+    lines = [line.replace("](doc/", "](") for line in lines]
+    while lines and not lines[0].strip():
+        lines.pop(0)
+    while lines and not lines[-1].strip():
+        lines.pop()
+    return lines
+
+
+def recentre(root):
+    """The README's runtime re-centre, with its service sequence, and the figures of its proof."""
+    name = README
+    lines = read_lines(root, name)
+    notes = section(lines, "### Runtime re-centre", name)
+    first_table(notes, ["Step", "Host writes or waits for", "Why"], name, "Runtime re-centre")
+    figures = section(lines, "### Re-centre after drift", name)
+    header = next((split_cells(line) for line in figures if line.strip().startswith("|")), None)
+    if not header or header[0] != "Figure" or len(header) != 4:
+        raise DatasheetError(f"{name}: Re-centre after drift has no table of a figure at three corners")
+    return trimmed(notes), trimmed(figures)
+
+
 # WRITING
 def results_section(corners, results, run, run_name):
     lines = ["## Results",
@@ -877,6 +900,7 @@ def datasheet(root):
     parameters, ports = slice_ports(root)
     pins = lane_pins(root)
     register_lead, register_rows = registers(root)
+    recentre_notes, recentre_figures = recentre(root)
 
     lines = ["# CAYLO datasheet",
              "",
@@ -917,6 +941,7 @@ def datasheet(root):
     lines += ["", "## Registers", "", register_lead, ""]
     lines += table(["Address", "Name", "Access", "Fields"],
                    [[row["Address"], row["Name"], row["Access"], row["Fields"]] for row in register_rows])
+    lines += ["", "## Runtime re-centre", "", *recentre_notes, "", "### Re-centre after drift", "", *recentre_figures]
     lines += [""] + results_section(corners, results, run, run_name)
     lines += [""] + flow_section(flow)
     lines += ["", "## Recorded sweeps", "",

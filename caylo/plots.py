@@ -54,7 +54,7 @@ def drift_plot(runs, out):
         axis.fill_between(temps, left.max(axis=1), right.min(axis=1), color="tab:green", alpha=0.15,
                           label="opening at 1e-12")
         for slicer, name in enumerate(NAMES):
-            axis.plot(temps, errors[:, slicer], lw=0.9, marker="o", ms=3, label=f"{name} held" if slicer == 0 else None,
+            axis.plot(temps, errors[:, slicer], lw=0.9, marker="o", ms=3, label="codes held, four slicers" if slicer == 0 else None,
                       color="tab:red", alpha=0.4 + 0.15 * slicer)
             axis.plot(temps[1], item["after_errors"][slicer] * 1e12, marker="s", ms=4, ls="none", color="tab:blue",
                       label="re-centred" if slicer == 0 else None)

@@ -119,6 +119,10 @@ def test_datasheet_of_the_small_case(root):
     assert "| `tx_data` | output | `[LANES*16-1:0]` | 256 |" in text
     assert "| r2c0 to r2c5 | 6 | input |" in text and "| na0, na2 | 2 | bench |" in text
     assert "| 0x100 + 16k | LANE_STATUS | ro |" in text
+    assert "## Runtime re-centre\n\nRECENTRE in CONTROL re-centres" in text
+    assert "| 1 | CONTROL = FAR, DATA, RECENTRE | the local receivers start |" in text
+    assert "| Re-centre of 16 lanes (µs) | 2.24 | 1.92 | 2.53 |" in text
+    assert "![Sampling error against temperature](recentre_drift.png)" in text
     assert "**FAIL at passives_low_ss**" in text and "3 ps time step" in text
     assert "| PRBS31 errors / bits checked |" in text
     assert text.splitlines()[2].startswith("Written by `make datasheet` (`python -m caylo.datasheet`)")
@@ -174,6 +178,9 @@ GARBLED = [
     ("doc/records/bist_tt.md", "| bist.prbs31_errors | 0 |", "| bist.prbs31_errors | none |"),
     ("doc/records/bist_tt.md", "| bist.train_us |", "| bistro.train_us |"),
     ("README.md", "## Registers", "## Register map"),
+    ("README.md", "### Runtime re-centre", "### Re-centring"),
+    ("README.md", "| Step | Host writes or waits for | Why |", "| Step | Host | Why |"),
+    ("README.md", "| Figure | tt | ss | ff |\n|---|---|---|---|", "| Figure | tt |\n|---|---|"),
     ("rtl/caylo_slice.sv", "  input  logic                rst_n,", "  input  logic  rst_n, rst2_n,"),
     ("rtl/caylo_slice.sv", "  input  logic                rst_n,", "  input  logic                rst_b,"),
     ("circuits/lane.sp", ".subckt lane", ".subckt lane_top"),

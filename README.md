@@ -198,6 +198,40 @@ compared 144 bits of PRBS7 with no error. The pad eye was smallest at ss and 125
 0.832 UI) and largest at ff and −40 °C (112.9 mV, 0.896 UI), and the model stayed within 3.4 % in
 height and 6.2 % in width. The six runs took 107 CPU minutes and 29 minutes on 8 cores.
 
+### Re-centre after drift
+
+Figures of the `lane` bench run outside the sign-off command (`python -m caylo.bench lane --corner
+C --folder F`, the corner's header written by the bench) on commit f551c41, at each corner's own
+temperature. The slice's 16 lanes and the nominal lane were trained on the model at the far end of
+the temperature range and re-centred at the corner's own; the transistor lane then ran on the
+nominal lane's re-centred codes (model, then schematic).
+
+| Figure | tt, trained at −40 °C, judged at 25 °C | ss, −40 °C to 125 °C | ff, 125 °C to −40 °C |
+|---|---|---|---|
+| Re-centre of 16 lanes (µs) | 2.24 | 1.92 | 2.53 |
+| Lanes re-centred / fell back to training | 16 / 0 | 16 / 0 | 16 / 0 |
+| Slicers outside the 1e-12 opening, codes held / re-centred (of 64) | 56 / 0 | 0 / 0 | 57 / 0 |
+| Worst error-rate estimate at a slicer, codes held / re-centred | 7.7e-4 / 9e-124 | 2.9e-28 / 1e-73 | 6.1e-3 / 1e-166 |
+| Nominal lane: re-centre (µs), I and Q codes | 2.13, I 38 to 29, Q 38 to 29 | 1.77, I 33 to 35, Q 33 to 36 | 2.34, I 43 to 34, Q 44 to 35 |
+| Transistor lane on the re-centred codes: errors in bits | 0 in 144 | 0 in 144 | 0 in 144 |
+| Transistor lane: slicers' samples from the pad eye centre (ps) | −2.1 to 0.2 | −0.7 to 3.3 | −0.7 to 1.5 |
+| Drift tolerance of the slice with codes held (`drift_tolerance_c`) | 51.0 °C | 48.7 °C | 72.1 °C |
+| Lane bench CPU s (all of it) | 1,044 | 1,019 | 1,062 |
+
+![Sampling error against temperature](doc/recentre_drift.png)
+
+The plot shows the nominal lane's four slicers (model), with its codes held from the training
+temperature, taken as linear between the two characterisations, and after the re-centre at the
+corner's own temperature; the band is the opening at an estimated 1e-12 of the slicer with the
+narrowest. At ss the held codes sample about 55 ps late at 125 °C, 0.9 UI, inside the next bit's
+eye: the opening test cannot tell it from the right one, so none of the 64 slicers reads outside,
+but the words slip by a bit and alignment must be redone, as the re-centre always does. The drift
+tolerance follows each sample through its whole move, so it counts that slip.
+
+The interval rule from these runs: a host re-centres the slice at least every 45 °C of die
+temperature change since the last training or re-centre, the smallest tolerance of the three
+corners (48.7 °C at ss) less a margin for the linear reading between two characterisations.
+
 ### Doubled wire loads and crossed corners
 
 Nothing analog is drawn on ASAP7, so the layout step is `make wireload`: the eye and slicer benches

@@ -17,3 +17,23 @@ cycle, and reads return in the order they were issued.
 | 0x005 | FLAGGED | ro | [15:0] lanes that ended training with a flag |
 | 0x006 | BUSY | ro | [15:0] lanes training; [16] scan busy; [17] scan done |
 | 0x100 + 16k | LANE_STATUS | ro | [2:0] step; [3] trained; [4] busy; [5] word clock active; [8] dead transmitter; [9] trim; [10] I sweep; [11] Q search; [12] eye-centre trim; [13] word lock; [14] time-out; [15] word clock lost; [19:16] untrimmable slicers; [24:20] bit slip; [25] gearbox phase |
+
+## Design notes
+
+### Runtime re-centre
+
+RECENTRE in CONTROL re-centres every enabled lane that is trained.
+
+| Step | Host writes or waits for | Why |
+|---|---|---|
+| 1 | CONTROL = FAR, DATA, RECENTRE | the local receivers start |
+
+## Results
+
+### Re-centre after drift
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Re-centre of 16 lanes (µs) | 2.24 | 1.92 | 2.53 |
+
+![Sampling error against temperature](doc/recentre_drift.png)
