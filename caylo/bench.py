@@ -243,6 +243,7 @@ def drift_proof(setting, figures, cells, includes, load, sent_bits):
     note(f"drift: blocks characterised at {other.temp:g} C as well; the logic trains on the model there, "
          f"re-centres on the model at {figures.temp:g} C, and the transistor lane runs there on the re-centred codes")
     figure("drift_characterise_cpu_s", other.cpu_seconds)
+    figure("drift_train_temp_c", other.temp)
 
     # the slice, its lanes drawn at the training temperature
     drawn = Link(other, lanes=SLICE_LANES, seed=LINK_SEED)

@@ -144,6 +144,33 @@ def lane_rows(runs):
     return rows
 
 
+RECENTRE_FIGURES = ("drift_train_temp_c", "recentre_us", "recentre_lanes", "recentre_retrained", "recentre_outside",
+                    "drift_tolerance_c", "recentre_bits", "recentre_errors")
+
+
+def recentre_passed(run):
+    """The re-centre proof of a lane run: every figure there, all 16 lanes re-centred and none
+    outside its opening, and no error in at least 127 bits on the re-centred codes."""
+    figures = run.figures
+    return (not run.failed and all(name in figures for name in RECENTRE_FIGURES)
+            and figures["recentre_lanes"] == 16 and figures["recentre_retrained"] == 0
+            and figures["recentre_outside"] == 0 and figures["recentre_errors"] == 0
+            and figures["recentre_bits"] >= 127)
+
+
+def recentre_rows(runs):
+    rows = []
+    for run in runs:
+        bound = ">" if run.figures.get("drift_tolerance_bound") == 1 else ""
+        rows.append([run.corner, f"{run.setting.get('temp', float('nan')):g}", cell(run, "drift_train_temp_c", "g"),
+                     cell(run, "recentre_us", ".2f"),
+                     f"{cell(run, 'recentre_lanes', '.0f')} / {cell(run, 'recentre_retrained', '.0f')}",
+                     f"{cell(run, 'drift_outside', '.0f')} / {cell(run, 'recentre_outside', '.0f')}",
+                     bound + cell(run, "drift_tolerance_c", ".1f"), cell(run, "recentre_bits", ".0f"),
+                     cell(run, "recentre_errors", ".0f"), "pass" if recentre_passed(run) else "FAIL"])
+    return rows
+
+
 def lane_record(runs, command, status):
     lines = ["# Lane at both temperature ends",
              "",
@@ -159,9 +186,25 @@ def lane_record(runs, command, status):
     lines += table(["Corner", "Temp (C)", "Bits", "Errors", "Eye height (mV)", "Eye width (UI)",
                     "Reference codes", "Delay I, Q", "Model error, height / width (%)", "Energy (pJ/bit)",
                     "CPU (s)", "Result"], lane_rows(runs))
-    failed = [run for run in runs if run.failed or run.figures.get("errors") != 0]
+    lines += ["", "## Re-centre after drift", "",
+              "Each run also characterised the blocks at the other end of the temperature range, trained the "
+              "slice's 16 lanes and a nominal lane there on the model, re-centred them at the run's own "
+              "temperature, and ran the transistor lane on the nominal lane's re-centred codes (model, then "
+              "schematic). Slicers outside count those of the 16 lanes outside their opening at an estimated "
+              "1e-12, with the codes held and after the re-centre; the drift tolerance is the change from the "
+              "training temperature at which the first of them leaves it with the codes held, > where none "
+              "leaves. A run passes here when all 16 lanes re-centred, none outside, and the transistor lane "
+              "compared at least 127 bits with no error.",
+              ""]
+    lines += table(["Corner", "Temp (C)", "Trained at (C)", "Re-centre (us)", "Re-centred / fell back",
+                    "Slicers outside, held / re-centred", "Drift tolerance (C)", "Bits", "Errors", "Result"],
+                   recentre_rows(runs))
+    failed = [(run, run.error or 'errors in the compared bits') for run in runs
+              if run.failed or run.figures.get("errors") != 0]
+    failed += [(run, "the re-centre proof failed") for run in runs if not run.failed and run.figures.get("errors") == 0
+               and not recentre_passed(run)]
     lines += ["", "## Failures", ""]
-    lines += [f"- {run.folder}: {run.error or 'errors in the compared bits'}" for run in failed] or ["None."]
+    lines += [f"- {run.folder}: {reason}" for run, reason in failed] or ["None."]
     return "\n".join(lines) + "\n"
 
 
