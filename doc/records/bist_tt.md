@@ -9,7 +9,7 @@ The slice logic ran in Icarus on the link model with the committed block figures
 | Item | Value |
 |---|---|
 | Command | `python -m caylo.bist --lane 5 --corner tt` |
-| Commit | d52836e |
+| Commit | c24e1d6 |
 | Tree | clean |
 | Training | done, trained, no flag |
 | Scan | finished |
@@ -19,23 +19,23 @@ The slice logic ran in Icarus on the link model with the committed block figures
 | Figure | Value | Unit |
 |---|---|---|
 | bist.trained | 1 |  |
-| bist.train_us | 10.370 | us |
+| bist.train_us | 12.260 | us |
 | bist.reference_code0 | 28 |  |
-| bist.reference_code1 | 28 |  |
-| bist.reference_code2 | 24 |  |
+| bist.reference_code1 | 29 |  |
+| bist.reference_code2 | 23 |  |
 | bist.reference_code3 | 24 |  |
-| bist.delay_code_i | 25 |  |
+| bist.delay_code_i | 26 |  |
 | bist.delay_code_q | 26 |  |
 | bist.bit_slip | 15 |  |
 | bist.gearbox_phase | 0 |  |
 | bist.prbs31_errors | 0 |  |
-| bist.prbs31_bits | 65056 |  |
+| bist.prbs31_bits | 65184 |  |
 | bist.map_slicer | 0 |  |
 | bist.map_delay_codes_scanned | 32 |  |
 | bist.map_delay_codes_passing | 29 |  |
 | bist.map_widest_reference_opening | 35 |  |
-| bist.map_widest_at_delay_code | 4 |  |
+| bist.map_widest_at_delay_code | 30 |  |
 | bist.map_reference_opening_at_trained | 29 |  |
-| bist.map_delay_opening_at_trained | 20 |  |
+| bist.map_delay_opening_at_trained | 22 |  |
 | bist.delay_step_breaches | 0 |  |
-| bist.cpu_s | 49.7 | s |
+| bist.cpu_s | 48.8 | s |
