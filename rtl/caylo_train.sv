@@ -529,7 +529,8 @@ module caylo_train #(
       walk_code_next[k]    = walk_code[k];
       walk_edge_next[k]    = walk_edge[k];
       walk_decided_next[k] = 1'b1;
-      walk_inward_next[k]  = walk_decided[k] ? walk_inward[k] : !walk_pass[k];
+      // a delay walk starts from a pair that has just passed, so a failing first window ends it there
+      walk_inward_next[k]  = walk_decided[k] ? walk_inward[k] : (!walk_pass[k] && !walk_delays);
       walk_done_next[k]    = walk_done[k];
       walk_lost_next[k]    = walk_lost[k];
       walk_clip_next[k]    = walk_clip[k];
@@ -541,7 +542,10 @@ module caylo_train #(
         if (walk_pass[k]) walk_edge_next[k] = walk_code[k];
         if (!walk_inward_now[k]) begin
           if (!walk_pass[k]) begin
+            // back to the edge, so that a line that ends first stays beside its opening while
+            // the other walks on
             walk_done_next[k] = 1'b1;
+            walk_code_next[k] = walk_edge[k];
           end else if (walk_outer_end[k]) begin
             // a delay opening cut by an end of the line is kept and centred from its other edge;
             // a reference opening cut by an end of the DAC is lost
@@ -925,6 +929,16 @@ module caylo_train #(
                 endcase
                 state <= S_WALK;
               end
+            end else if (walk_delays && !walk_decided[0] && !(walk_pass[0] && walk_pass[1])) begin
+              // the start no longer passes, so it lies on an edge and a walk from it would stop
+              // there: the lane goes back to waiting and tries its next pair
+              rphase <= R_CHECK;
+              case (probe)
+                2'd0: begin target_i <= probe_first_i;  target_q <= probe_first_q;  probe <= 2'd1; end
+                2'd1: begin target_i <= probe_second_i; target_q <= probe_second_q; probe <= 2'd2; end
+                default: begin target_i <= old_i;       target_q <= old_q;          probe <= 2'd0; end
+              endcase
+              state <= S_WALK;
             end else begin
               walk_code    <= walk_code_q;
               walk_edge    <= walk_edge_q;

@@ -748,6 +748,15 @@ next lever on the slice's routing. The flow rows are met, and the bench stays ab
   first re-centre counted as a lost edge. The probe towards mid-scale is now tried first, and an I
   opening cut by an end of the line is kept and centred from its other edge with the trained I
   width, as training already did for Q. The ff case then re-centred all 16 lanes in 2.53 µs.
+- **A start on the edge of its opening.** In `make lane-all`, at ff and 125 °C with codes trained at
+  −40 °C, lane 10 of the slice fell back to training (17.0 µs). Its codes sampled 24 to 27 ps early,
+  at the edge of the opening: the wait's window passed, the first window of the low walk failed for
+  I, and I walked inward while Q walked outward, until I and Q were so far apart that Q never passed
+  again and its walk ran beyond reach. Training keeps I and Q in adjacent UIs, and the walks assume
+  it. A delay walk now ends at the first failing window with its last passing code as the edge, a
+  line that ends first steps back to that edge, and a start pair whose first walk window fails sends
+  the lane back to waiting on its next pair. On the same figures (the model, outside CI) lane 10
+  then re-centred on the opening 8 codes down, in 2.36 µs.
 - **A lane's threshold off the eye.** The case planned to make a lane fall back to training moved
   slicer 0 of lane 1 by 60 mV, beyond the reference walks' reach. The lane never passed at its codes
   or a probe, so it waited 130 windows and flagged no signal, as a lane does when the far end still
