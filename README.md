@@ -636,8 +636,10 @@ enabled lane that is trained; a lane without trained codes trains instead.
    windows with no pass, on its own codes, the lane flags no signal and keeps its codes: the far end
    is still sending data, or a slicer no longer sees the eye.
 2. I and Q walk together, I judged by slicers 0 and 2 and Q by slicers 1 and 3: each steps down from
-   the start while its window passes, then up from the start the same way. I and Q move to the
-   middle of the last passing codes. An opening cut by an end of the line is centred from its other
+   the start while its window passes, then up from the start the same way, and a line that stops
+   first steps back to its last passing code while the other walks on. A start whose first walk
+   window fails lies on an edge, so the lane goes back to waiting on its next pair. I and Q move to
+   the middle of the last passing codes. An opening cut by an end of the line is centred from its other
    edge with the trained I width, which leaves less drift room on that side; LANE_EDGES then reads 0
    or 63 there.
 3. Each reference walks from its stored edges, outward while its window passes and inward while it
