@@ -192,11 +192,16 @@ slicer's offset moving by 2 to 3 % of the reference's own change between code 28
 
 ### Lane at both temperature ends
 
-`make lane-all` ran on a clean clone and wrote `doc/lane_all.md`: the lane bench at tt, ss and ff,
-each at −40 °C and at 125 °C (schematic, training on the model, then the transistor lane). Every run
-compared 144 bits of PRBS7 with no error. The pad eye was smallest at ss and 125 °C (77.9 mV,
-0.832 UI) and largest at ff and −40 °C (112.9 mV, 0.896 UI), and the model stayed within 3.4 % in
-height and 6.2 % in width. The six runs took 107 CPU minutes and 29 minutes on 8 cores.
+`make lane-all` ran on the checkout of commit 7bae5d2 (the README edit after it changes no code) and
+wrote `doc/lane_all.md`: the lane bench at tt, ss and ff, each at −40 °C and at 125 °C (schematic,
+training on the model, then the transistor lane). Every run compared 144 bits of PRBS7 with no
+error. The pad eye was smallest at ss and 125 °C (78.2 mV, 0.828 UI) and largest at ff and −40 °C
+(112.9 mV, 0.896 UI), and the model stayed within 3.0 % in height and 6.8 % in width. Each run also
+made the re-centre proof from the other end of the range: every run re-centred all 16 lanes in 1.92
+to 2.53 µs with none falling back and none outside its opening, and the transistor lane ran its
+144 bits on the re-centred codes with no error. The smallest drift tolerance was 39.4 °C, at ss
+cooling from 125 to −40 °C. The six runs took 114 CPU minutes and 20 minutes on 8 cores, beside a
+run of the logic bench.
 
 ### Re-centre after drift
 
@@ -228,9 +233,10 @@ eye: the opening test cannot tell it from the right one, so none of the 64 slice
 but the words slip by a bit and alignment must be redone, as the re-centre always does. The drift
 tolerance follows each sample through its whole move, so it counts that slip.
 
-The interval rule from these runs: a host re-centres the slice at least every 45 °C of die
-temperature change since the last training or re-centre, the smallest tolerance of the three
-corners (48.7 °C at ss) less a margin for the linear reading between two characterisations.
+The interval rule from these runs and `make lane-all` (Lane at both temperature ends): a host
+re-centres the slice at least every 35 °C of die temperature change since the last training or
+re-centre. The smallest tolerance found was 39.4 °C, at ss cooling from 125 °C, and the rule keeps
+a margin below it for the linear reading between two characterisations.
 
 ### Doubled wire loads and crossed corners
 
