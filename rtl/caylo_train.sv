@@ -627,6 +627,19 @@ module caylo_train #(
 
   assign edges = {edge_q_high, edge_q_low, edge_i_high, edge_i_low};
 
+  // the pair a waiting lane tries next: its own, the one towards mid-scale, the other, its own
+  // again, so that the wait always ends on the lane's own codes
+  logic [1:0] next_probe;
+  logic [5:0] next_probe_i;
+  logic [5:0] next_probe_q;
+
+  always_comb
+    case (probe)
+      2'd0:    {next_probe, next_probe_q, next_probe_i} = {2'd1, probe_first_q, probe_first_i};
+      2'd1:    {next_probe, next_probe_q, next_probe_i} = {2'd2, probe_second_q, probe_second_i};
+      default: {next_probe, next_probe_q, next_probe_i} = {2'd0, old_q, old_i};
+    endcase
+
   assign probe_up_i   = (target_i > 6'(63 - PROBE_STEP)) ? 6'd63 : target_i + 6'(PROBE_STEP);
   assign probe_up_q   = (target_q > 6'(63 - PROBE_STEP)) ? 6'd63 : target_q + 6'(PROBE_STEP);
   assign probe_down_i = (target_i < 6'(PROBE_STEP)) ? 6'd0 : target_i - 6'(PROBE_STEP);
@@ -921,23 +934,18 @@ module caylo_train #(
                 recentre_active <= 1'b0;
                 state           <= S_IDLE;
               end else begin
-                // centre, below, above, centre again: the wait always ends on the lane's own codes
-                case (probe)
-                  2'd0: begin target_i <= probe_first_i;  target_q <= probe_first_q;  probe <= 2'd1; end
-                  2'd1: begin target_i <= probe_second_i; target_q <= probe_second_q; probe <= 2'd2; end
-                  default: begin target_i <= old_i;       target_q <= old_q;          probe <= 2'd0; end
-                endcase
+                target_i <= next_probe_i;
+                target_q <= next_probe_q;
+                probe    <= next_probe;
                 state <= S_WALK;
               end
             end else if (walk_delays && !walk_decided[0] && !(walk_pass[0] && walk_pass[1])) begin
               // the start no longer passes, so it lies on an edge and a walk from it would stop
               // there: the lane goes back to waiting and tries its next pair
               rphase <= R_CHECK;
-              case (probe)
-                2'd0: begin target_i <= probe_first_i;  target_q <= probe_first_q;  probe <= 2'd1; end
-                2'd1: begin target_i <= probe_second_i; target_q <= probe_second_q; probe <= 2'd2; end
-                default: begin target_i <= old_i;       target_q <= old_q;          probe <= 2'd0; end
-              endcase
+              target_i <= next_probe_i;
+              target_q <= next_probe_q;
+              probe    <= next_probe;
               state <= S_WALK;
             end else begin
               walk_code    <= walk_code_q;
