@@ -229,6 +229,7 @@ module caylo_train #(
   // of the states that wait on them, and read only after that wait. They hold still in the other
   // states, which spares the simulator most of their work.
   logic pipe_on;
+  logic decide_go;                          // S_DECIDE's wait ends: the window's decision is taken now
 
   assign pipe_on = (state == S_DECIDE) || (state == S_CENTRE) || (state == S_RETURN);
 
@@ -516,6 +517,7 @@ module caylo_train #(
   logic [3:0]      walk_lost_q;
   logic [3:0]      walk_clip_q;
   logic [3:0][4:0] walk_steps_q;
+  logic            walk_start_failed_q;    // the first window of a delay walk failed at its start
   logic [3:0]      walk_inward_now;
   logic [3:0]      walk_outer_end;         // the code is at the end the walk moves out to
   logic [3:0]      walk_inner_end;
@@ -581,6 +583,7 @@ module caylo_train #(
     walk_lost_q    <= walk_lost_next;
     walk_clip_q    <= walk_clip_next;
     walk_steps_q   <= walk_steps_next;
+    walk_start_failed_q <= walk_delays && !walk_decided[0] && !(walk_pass[0] && walk_pass[1]);
   end
 
   // RE-CENTRED CODES
@@ -598,6 +601,8 @@ module caylo_train #(
   logic [5:0]      rc_centre_i;
   logic [5:0]      rc_centre_q;
   logic [3:0][5:0] rc_reference;
+  logic [6:0]      ref_sum_low;
+  logic [6:0]      ref_sum_high;
   logic [7:0]      ref_sum;
   logic [8:0]      ref_change;
 
@@ -621,7 +626,10 @@ module caylo_train #(
       rc_centre_q <= 6'((7'(edge_q_low) + 7'(edge_q_high)) >> 1);
     for (int s = 0; s < 4; s++)
       rc_reference[s] <= 6'((7'(edge_low[s]) + 7'(edge_high[s])) >> 1);
-    ref_sum    <= 8'(ref_code[0]) + 8'(ref_code[1]) + 8'(ref_code[2]) + 8'(ref_code[3]);
+    // two stages, since four codes summed in one cycle missed setup at the slow library
+    ref_sum_low  <= 7'(ref_code[0]) + 7'(ref_code[1]);
+    ref_sum_high <= 7'(ref_code[2]) + 7'(ref_code[3]);
+    ref_sum      <= 8'(ref_sum_low) + 8'(ref_sum_high);
     ref_change <= 9'(ref_sum) - 9'(old_ref_sum);
   end
 
@@ -787,9 +795,13 @@ module caylo_train #(
       map_write     <= 1'b0;
       map_address   <= '0;
       map_data      <= '0;
+      decide_go     <= 1'b0;
     end else begin
       port_start <= 1'b0;
       map_write  <= 1'b0;
+      // high for the one cycle in S_DECIDE with hold at zero, unless the step time-out takes it
+      decide_go  <= (state == S_DECIDE) && (hold == 3'd1)
+                    && !(step == step_seen && train_active && step_expired);
       if (train_start && !train_active) train_pending <= 1'b1;
       if (scan_start && !scan_active)   scan_pending  <= 1'b1;
       if (recentre_start && !recentre_active) recentre_pending <= 1'b1;
@@ -904,308 +916,10 @@ module caylo_train #(
           end
 
         S_DECIDE:
-          if (hold != '0) begin
-            hold <= hold - 3'd1;
-          end else if (recentre_active) begin
-            // RE-CENTRE
-            if (windows != 8'hFF) windows <= windows + 8'd1;
-            if (rphase == R_CHECK) begin
-              // The far end may still send data, so the lane waits for PRBS7. It tries its own
-              // codes and PROBE_STEP either side, since a drift of half a UI puts its codes in a
-              // crossing; the delay walks then start from the first pair where every slicer passes.
-              if (&pass) begin
-                old_ref_sum  <= ref_sum;
-                start_i      <= target_i;
-                start_q      <= target_q;
-                rphase       <= R_DELAY_LOW;
-                walk_code    <= {12'd0, target_q, target_i};
-                walk_edge    <= {12'd0, target_q, target_i};
-                walk_decided <= '0;
-                walk_inward  <= '0;
-                walk_lost    <= '0;
-                walk_steps   <= '0;
-                walk_clip    <= '0;
-                walk_done    <= 4'b1100;
-                state        <= S_WALK;
-              end else if (windows >= 8'(PATTERN_WAIT - 1) && probe == 2'd0) begin
-                drift           <= {(windows == 8'hFF) ? windows : windows + 8'd1, 24'd0};
-                flags[F_SIGNAL] <= 1'b1;
-                flagged         <= 1'b1;
-                recentre_active <= 1'b0;
-                state           <= S_IDLE;
-              end else begin
-                target_i <= next_probe_i;
-                target_q <= next_probe_q;
-                probe    <= next_probe;
-                state <= S_WALK;
-              end
-            end else if (walk_delays && !walk_decided[0] && !(walk_pass[0] && walk_pass[1])) begin
-              // the start no longer passes, so it lies on an edge and a walk from it would stop
-              // there: the lane goes back to waiting and tries its next pair
-              rphase <= R_CHECK;
-              target_i <= next_probe_i;
-              target_q <= next_probe_q;
-              probe    <= next_probe;
-              state <= S_WALK;
-            end else begin
-              walk_code    <= walk_code_q;
-              walk_edge    <= walk_edge_q;
-              walk_decided <= walk_decided_q;
-              walk_inward  <= walk_inward_q;
-              walk_done    <= walk_done_q;
-              walk_lost    <= walk_lost_q;
-              walk_clip    <= walk_clip_q;
-              walk_steps   <= walk_steps_q;
-              if (!(&walk_done_q)) begin
-                if (walk_delays) begin
-                  target_i <= walk_code_q[0];
-                  target_q <= walk_code_q[1];
-                end else begin
-                  ref_code <= walk_code_q;
-                end
-                state <= S_WALK;
-              end else if (|walk_lost_q) begin
-                recentre_active <= 1'b0;
-                retrained       <= 1'b1;
-                fallback        <= 1'b1;
-                train_pending   <= 1'b1;
-                state           <= S_IDLE;
-              end else begin
-                walk_decided <= '0;
-                walk_inward  <= '0;
-                walk_steps   <= '0;
-                case (rphase)
-                  R_DELAY_LOW: begin
-                    edge_i_low <= walk_edge_q[0];
-                    edge_q_low <= walk_edge_q[1];
-                    clip_i_low <= walk_clip_q[0];
-                    clip_q_low <= walk_clip_q[1];
-                    walk_code  <= {12'd0, start_q, start_i};
-                    walk_edge  <= {12'd0, start_q, start_i};
-                    walk_clip  <= '0;
-                    walk_done  <= 4'b1100;
-                    target_i   <= start_i;
-                    target_q   <= start_q;
-                    rphase     <= R_DELAY_HIGH;
-                    state      <= S_WALK;
-                  end
-                  R_DELAY_HIGH: begin
-                    edge_i_high <= walk_edge_q[0];
-                    edge_q_high <= walk_edge_q[1];
-                    clip_i_high <= walk_clip_q[0];
-                    clip_q_high <= walk_clip_q[1];
-                    rphase      <= R_DELAY_CENTRE;
-                    hold        <= CENTRE_WAIT;
-                    state       <= S_CENTRE;
-                  end
-                  R_REF_LOW: begin
-                    edge_low  <= walk_edge_q;
-                    walk_code <= edge_high;
-                    walk_edge <= edge_high;
-                    walk_clip <= '0;
-                    walk_done <= '0;
-                    ref_code  <= edge_high;
-                    rphase    <= R_REF_HIGH;
-                    state     <= S_WALK;
-                  end
-                  default: begin // R_REF_HIGH
-                    edge_high <= walk_edge_q;
-                    rphase    <= R_REF_CENTRE;
-                    hold      <= CENTRE_WAIT;
-                    state     <= S_CENTRE;
-                  end
-                endcase
-              end
-            end
-          end else if (scan_active) begin
-            // MARGIN SCAN
-            if (row_end) begin
-              map_write   <= 1'b1;
-              map_address <= scan_delay;
-              map_data    <= row_any_next ? {1'b1, row_high_next, row_low_next} : 13'b0;
-              row_any     <= 1'b0;
-              row_up      <= !row_up;
-              if (scan_delay_next > 7'd63) begin
-                if (scan_sel[0]) target_q <= home_delay;
-                else             target_i <= home_delay;
-                hold  <= 3'd2;
-                state <= S_RETURN;
-              end else begin
-                scan_delay <= scan_delay_next[5:0];
-                if (scan_sel[0]) target_q <= scan_delay_next[5:0];
-                else             target_i <= scan_delay_next[5:0];
-                state <= S_WALK;
-              end
-            end else begin
-              row_any  <= row_any_next;
-              row_low  <= row_low_next;
-              row_high <= row_high_next;
-              ref_code[scan_sel] <= scan_ref_next;
-              state <= S_WALK;
-            end
-          end else begin
-            case (step)
-              STEP_SIGNAL:
-                if (!signal_seen) begin
-                  flags[F_SIGNAL] <= 1'b1;
-                  state           <= S_FINISH;
-                end else begin
-                  step      <= STEP_TRIM;
-                  code      <= '0;
-                  ref_code  <= '0;
-                  seen_low  <= '0;
-                  seen_high <= '0;
-                  state     <= S_WALK;
-                end
+          // the decision itself runs below on decide_go, a register, so that the many codes it
+          // sets do not hang on a decode of the state
+          if (hold != '0) hold <= hold - 3'd1;
 
-              STEP_TRIM: begin
-                for (int s = 0; s < 4; s++)
-                  if (!seen_high[s]) begin
-                    if (trim_high[s]) begin
-                      edge_low[s] <= code;
-                      seen_low[s] <= 1'b1;
-                    end
-                    if (trim_low[s]) begin
-                      edge_high[s] <= code;
-                      seen_high[s] <= 1'b1;
-                    end
-                  end
-                if (trim_complete || code_last) begin
-                  hold  <= CENTRE_WAIT;
-                  state <= S_CENTRE;
-                end else begin
-                  code     <= code_next;
-                  ref_code <= {4{code_next}};
-                  state    <= S_WALK;
-                end
-              end
-
-              STEP_I: begin
-                sweep_phase  <= sweep_phase_q;
-                sweep_fails  <= sweep_fails_q;
-                open_start   <= open_start_q;
-                open_end     <= open_end_q;
-                open_clipped <= open_clipped_q;
-                if (better) begin
-                  best_found    <= 1'b1;
-                  best_centre   <= estimate;
-                  best_distance <= distance;
-                  best_width    <= opening_width;
-                  best_low      <= open_start_q;
-                  best_high     <= open_end_q;
-                end
-                // the complete opening nearest mid-scale leaves drift room on both sides, and
-                // complete openings further up only move away from it
-                if ((candidate && candidate_complete && estimate_above) || code_last) begin
-                  if (better || best_found) begin
-                    step        <= STEP_Q;
-                    width_i     <= better ? opening_width : best_width;
-                    target_i    <= better ? estimate : best_centre;
-                    edge_i_low  <= better ? open_start_q : best_low;
-                    edge_i_high <= better ? open_end_q : best_high;
-                    clip_i_low  <= 1'b0;
-                    clip_i_high <= 1'b0;
-                    target_q    <= '0;
-                    code        <= '0;
-                    sweep_phase <= P_START;
-                    sweep_fails <= '0;
-                    best_found  <= 1'b0;
-                    state       <= S_WALK;
-                  end else begin
-                    flags[F_ISWEEP]  <= 1'b1;
-                    flags[F_TIMEOUT] <= 1'b1;
-                    state            <= S_FINISH;
-                  end
-                end else begin
-                  code     <= code_next;
-                  target_i <= code_next;
-                  state    <= S_WALK;
-                end
-              end
-
-              STEP_Q: begin
-                sweep_phase  <= sweep_phase_q;
-                sweep_fails  <= sweep_fails_q;
-                open_start   <= open_start_q;
-                open_end     <= open_end_q;
-                open_clipped <= open_clipped_q;
-                if (better) begin
-                  best_found     <= 1'b1;
-                  best_centre    <= estimate;
-                  best_distance  <= distance;
-                  best_low       <= open_start_q;
-                  best_high      <= open_end_q;
-                  best_clip_low  <= open_clipped_q;
-                  best_clip_high <= opening_at_end;
-                end
-                // openings further up only move away from the I code
-                if ((candidate && estimate_above) || code_last) begin
-                  if (better) begin
-                    step        <= STEP_CENTRE;
-                    target_q    <= estimate;
-                    edge_q_low  <= open_start_q;
-                    edge_q_high <= open_end_q;
-                    clip_q_low  <= open_clipped_q;
-                    clip_q_high <= opening_at_end;
-                  end else if (best_found) begin
-                    step        <= STEP_CENTRE;
-                    target_q    <= best_centre;
-                    edge_q_low  <= best_low;
-                    edge_q_high <= best_high;
-                    clip_q_low  <= best_clip_low;
-                    clip_q_high <= best_clip_high;
-                  end else begin
-                    flags[F_QSEARCH] <= 1'b1;
-                    flags[F_TIMEOUT]  <= 1'b1;
-                  end
-                  start_code  <= ref_code;
-                  seen_low    <= '0;
-                  walk_down   <= '0;
-                  fails       <= '0;
-                  slicer_done <= '0;
-                  state       <= (candidate || best_found) ? S_WALK : S_FINISH;
-                end else begin
-                  code     <= code_next;
-                  target_q <= code_next;
-                  state    <= S_WALK;
-                end
-              end
-
-              STEP_CENTRE: begin
-                ref_code    <= fine_ref_q;
-                edge_low    <= fine_low_q;
-                edge_high   <= fine_high_q;
-                seen_low    <= fine_found_q;
-                walk_down   <= fine_down_q;
-                fails       <= fine_fails_q;
-                slicer_done <= fine_done_q;
-                hold        <= CENTRE_WAIT;
-                state       <= (&fine_done_q) ? S_CENTRE : S_WALK;
-              end
-
-              default: // STEP_LOCK
-                // The far end sends the marker until its host hears that this side has locked, so
-                // a second marker window confirms the lock there.
-                if (lock_found) begin
-                  if (far ? !marker_found : !words_clean) flags[F_LOCK] <= 1'b1;
-                  else                                    step <= STEP_DONE;
-                  state <= S_FINISH;
-                end else if (marker_found) begin
-                  lock_found  <= 1'b1;
-                  tx_pattern  <= PAT_PRBS7;
-                  settle_long <= !far;
-                  state       <= S_WALK;
-                end else if ({phase, slip} == 6'd63 && !far) begin
-                  flags[F_LOCK]    <= 1'b1;
-                  flags[F_TIMEOUT] <= 1'b1;
-                  state            <= S_FINISH;
-                end else begin
-                  {phase, slip} <= {phase, slip} + 6'd1;
-                  settle_short  <= 1'b1;
-                  state         <= S_SETTLE;
-                end
-            endcase
-          end
 
         S_CENTRE:
           if (hold != '0) begin
@@ -1307,6 +1021,310 @@ module caylo_train #(
           state        <= S_IDLE;
         end
       endcase
+
+      // DECISION AFTER A WINDOW, the cycle after S_DECIDE's wait ends
+      if (decide_go) begin
+        if (recentre_active) begin
+          // RE-CENTRE
+          if (windows != 8'hFF) windows <= windows + 8'd1;
+          if (rphase == R_CHECK) begin
+            // The far end may still send data, so the lane waits for PRBS7. It tries its own
+            // codes and PROBE_STEP either side, since a drift of half a UI puts its codes in a
+            // crossing; the delay walks then start from the first pair where every slicer passes.
+            if (&pass) begin
+              old_ref_sum  <= ref_sum;
+              start_i      <= target_i;
+              start_q      <= target_q;
+              rphase       <= R_DELAY_LOW;
+              walk_code    <= {12'd0, target_q, target_i};
+              walk_edge    <= {12'd0, target_q, target_i};
+              walk_decided <= '0;
+              walk_inward  <= '0;
+              walk_lost    <= '0;
+              walk_steps   <= '0;
+              walk_clip    <= '0;
+              walk_done    <= 4'b1100;
+              state        <= S_WALK;
+            end else if (windows >= 8'(PATTERN_WAIT - 1) && probe == 2'd0) begin
+              drift           <= {(windows == 8'hFF) ? windows : windows + 8'd1, 24'd0};
+              flags[F_SIGNAL] <= 1'b1;
+              flagged         <= 1'b1;
+              recentre_active <= 1'b0;
+              state           <= S_IDLE;
+            end else begin
+              target_i <= next_probe_i;
+              target_q <= next_probe_q;
+              probe    <= next_probe;
+              state <= S_WALK;
+            end
+          end else if (walk_start_failed_q) begin
+            // the start no longer passes, so it lies on an edge and a walk from it would stop
+            // there: the lane goes back to waiting and tries its next pair
+            rphase <= R_CHECK;
+            target_i <= next_probe_i;
+            target_q <= next_probe_q;
+            probe    <= next_probe;
+            state <= S_WALK;
+          end else begin
+            walk_code    <= walk_code_q;
+            walk_edge    <= walk_edge_q;
+            walk_decided <= walk_decided_q;
+            walk_inward  <= walk_inward_q;
+            walk_done    <= walk_done_q;
+            walk_lost    <= walk_lost_q;
+            walk_clip    <= walk_clip_q;
+            walk_steps   <= walk_steps_q;
+            if (!(&walk_done_q)) begin
+              if (walk_delays) begin
+                target_i <= walk_code_q[0];
+                target_q <= walk_code_q[1];
+              end else begin
+                ref_code <= walk_code_q;
+              end
+              state <= S_WALK;
+            end else if (|walk_lost_q) begin
+              recentre_active <= 1'b0;
+              retrained       <= 1'b1;
+              fallback        <= 1'b1;
+              train_pending   <= 1'b1;
+              state           <= S_IDLE;
+            end else begin
+              walk_decided <= '0;
+              walk_inward  <= '0;
+              walk_steps   <= '0;
+              case (rphase)
+                R_DELAY_LOW: begin
+                  edge_i_low <= walk_edge_q[0];
+                  edge_q_low <= walk_edge_q[1];
+                  clip_i_low <= walk_clip_q[0];
+                  clip_q_low <= walk_clip_q[1];
+                  walk_code  <= {12'd0, start_q, start_i};
+                  walk_edge  <= {12'd0, start_q, start_i};
+                  walk_clip  <= '0;
+                  walk_done  <= 4'b1100;
+                  target_i   <= start_i;
+                  target_q   <= start_q;
+                  rphase     <= R_DELAY_HIGH;
+                  state      <= S_WALK;
+                end
+                R_DELAY_HIGH: begin
+                  edge_i_high <= walk_edge_q[0];
+                  edge_q_high <= walk_edge_q[1];
+                  clip_i_high <= walk_clip_q[0];
+                  clip_q_high <= walk_clip_q[1];
+                  rphase      <= R_DELAY_CENTRE;
+                  hold        <= CENTRE_WAIT;
+                  state       <= S_CENTRE;
+                end
+                R_REF_LOW: begin
+                  edge_low  <= walk_edge_q;
+                  walk_code <= edge_high;
+                  walk_edge <= edge_high;
+                  walk_clip <= '0;
+                  walk_done <= '0;
+                  ref_code  <= edge_high;
+                  rphase    <= R_REF_HIGH;
+                  state     <= S_WALK;
+                end
+                default: begin // R_REF_HIGH
+                  edge_high <= walk_edge_q;
+                  rphase    <= R_REF_CENTRE;
+                  hold      <= CENTRE_WAIT;
+                  state     <= S_CENTRE;
+                end
+              endcase
+            end
+          end
+        end else if (scan_active) begin
+          // MARGIN SCAN
+          if (row_end) begin
+            map_write   <= 1'b1;
+            map_address <= scan_delay;
+            map_data    <= row_any_next ? {1'b1, row_high_next, row_low_next} : 13'b0;
+            row_any     <= 1'b0;
+            row_up      <= !row_up;
+            if (scan_delay_next > 7'd63) begin
+              if (scan_sel[0]) target_q <= home_delay;
+              else             target_i <= home_delay;
+              hold  <= 3'd2;
+              state <= S_RETURN;
+            end else begin
+              scan_delay <= scan_delay_next[5:0];
+              if (scan_sel[0]) target_q <= scan_delay_next[5:0];
+              else             target_i <= scan_delay_next[5:0];
+              state <= S_WALK;
+            end
+          end else begin
+            row_any  <= row_any_next;
+            row_low  <= row_low_next;
+            row_high <= row_high_next;
+            ref_code[scan_sel] <= scan_ref_next;
+            state <= S_WALK;
+          end
+        end else begin
+          case (step)
+            STEP_SIGNAL:
+              if (!signal_seen) begin
+                flags[F_SIGNAL] <= 1'b1;
+                state           <= S_FINISH;
+              end else begin
+                step      <= STEP_TRIM;
+                code      <= '0;
+                ref_code  <= '0;
+                seen_low  <= '0;
+                seen_high <= '0;
+                state     <= S_WALK;
+              end
+
+            STEP_TRIM: begin
+              for (int s = 0; s < 4; s++)
+                if (!seen_high[s]) begin
+                  if (trim_high[s]) begin
+                    edge_low[s] <= code;
+                    seen_low[s] <= 1'b1;
+                  end
+                  if (trim_low[s]) begin
+                    edge_high[s] <= code;
+                    seen_high[s] <= 1'b1;
+                  end
+                end
+              if (trim_complete || code_last) begin
+                hold  <= CENTRE_WAIT;
+                state <= S_CENTRE;
+              end else begin
+                code     <= code_next;
+                ref_code <= {4{code_next}};
+                state    <= S_WALK;
+              end
+            end
+
+            STEP_I: begin
+              sweep_phase  <= sweep_phase_q;
+              sweep_fails  <= sweep_fails_q;
+              open_start   <= open_start_q;
+              open_end     <= open_end_q;
+              open_clipped <= open_clipped_q;
+              if (better) begin
+                best_found    <= 1'b1;
+                best_centre   <= estimate;
+                best_distance <= distance;
+                best_width    <= opening_width;
+                best_low      <= open_start_q;
+                best_high     <= open_end_q;
+              end
+              // the complete opening nearest mid-scale leaves drift room on both sides, and
+              // complete openings further up only move away from it
+              if ((candidate && candidate_complete && estimate_above) || code_last) begin
+                if (better || best_found) begin
+                  step        <= STEP_Q;
+                  width_i     <= better ? opening_width : best_width;
+                  target_i    <= better ? estimate : best_centre;
+                  edge_i_low  <= better ? open_start_q : best_low;
+                  edge_i_high <= better ? open_end_q : best_high;
+                  clip_i_low  <= 1'b0;
+                  clip_i_high <= 1'b0;
+                  target_q    <= '0;
+                  code        <= '0;
+                  sweep_phase <= P_START;
+                  sweep_fails <= '0;
+                  best_found  <= 1'b0;
+                  state       <= S_WALK;
+                end else begin
+                  flags[F_ISWEEP]  <= 1'b1;
+                  flags[F_TIMEOUT] <= 1'b1;
+                  state            <= S_FINISH;
+                end
+              end else begin
+                code     <= code_next;
+                target_i <= code_next;
+                state    <= S_WALK;
+              end
+            end
+
+            STEP_Q: begin
+              sweep_phase  <= sweep_phase_q;
+              sweep_fails  <= sweep_fails_q;
+              open_start   <= open_start_q;
+              open_end     <= open_end_q;
+              open_clipped <= open_clipped_q;
+              if (better) begin
+                best_found     <= 1'b1;
+                best_centre    <= estimate;
+                best_distance  <= distance;
+                best_low       <= open_start_q;
+                best_high      <= open_end_q;
+                best_clip_low  <= open_clipped_q;
+                best_clip_high <= opening_at_end;
+              end
+              // openings further up only move away from the I code
+              if ((candidate && estimate_above) || code_last) begin
+                if (better) begin
+                  step        <= STEP_CENTRE;
+                  target_q    <= estimate;
+                  edge_q_low  <= open_start_q;
+                  edge_q_high <= open_end_q;
+                  clip_q_low  <= open_clipped_q;
+                  clip_q_high <= opening_at_end;
+                end else if (best_found) begin
+                  step        <= STEP_CENTRE;
+                  target_q    <= best_centre;
+                  edge_q_low  <= best_low;
+                  edge_q_high <= best_high;
+                  clip_q_low  <= best_clip_low;
+                  clip_q_high <= best_clip_high;
+                end else begin
+                  flags[F_QSEARCH] <= 1'b1;
+                  flags[F_TIMEOUT]  <= 1'b1;
+                end
+                start_code  <= ref_code;
+                seen_low    <= '0;
+                walk_down   <= '0;
+                fails       <= '0;
+                slicer_done <= '0;
+                state       <= (candidate || best_found) ? S_WALK : S_FINISH;
+              end else begin
+                code     <= code_next;
+                target_q <= code_next;
+                state    <= S_WALK;
+              end
+            end
+
+            STEP_CENTRE: begin
+              ref_code    <= fine_ref_q;
+              edge_low    <= fine_low_q;
+              edge_high   <= fine_high_q;
+              seen_low    <= fine_found_q;
+              walk_down   <= fine_down_q;
+              fails       <= fine_fails_q;
+              slicer_done <= fine_done_q;
+              hold        <= CENTRE_WAIT;
+              state       <= (&fine_done_q) ? S_CENTRE : S_WALK;
+            end
+
+            default: // STEP_LOCK
+              // The far end sends the marker until its host hears that this side has locked, so
+              // a second marker window confirms the lock there.
+              if (lock_found) begin
+                if (far ? !marker_found : !words_clean) flags[F_LOCK] <= 1'b1;
+                else                                    step <= STEP_DONE;
+                state <= S_FINISH;
+              end else if (marker_found) begin
+                lock_found  <= 1'b1;
+                tx_pattern  <= PAT_PRBS7;
+                settle_long <= !far;
+                state       <= S_WALK;
+              end else if ({phase, slip} == 6'd63 && !far) begin
+                flags[F_LOCK]    <= 1'b1;
+                flags[F_TIMEOUT] <= 1'b1;
+                state            <= S_FINISH;
+              end else begin
+                {phase, slip} <= {phase, slip} + 6'd1;
+                settle_short  <= 1'b1;
+                state         <= S_SETTLE;
+              end
+          endcase
+        end
+      end
 
       // STEP TIME-OUT
       if (step != step_seen) begin

@@ -767,3 +767,10 @@ next lever on the slice's routing. The flow rows are met, and the bench stays ab
   reset. The same happens with no re-centre at all: a slice that comes back alone is not yet
   re-linked correctly by the host sequence. The reset case now resets both slices, and the one-end
   reset stands in `signoff/pending`.
+- **Setup at the slow library.** A run of `.ci/run` on a clean clone of commit 28f779d (its lock check
+  not run, the clone lying away from the shared plan) missed the flow's setup row by 4.1 ps: the lane
+  at the slow library had −4.1 ps on `train.ref_sum`, the sum of the four reference codes for
+  LANE_DRIFT, a chain of ten full adders in one cycle, and +2.5 to +8 ps on paths from the
+  sequencer's state through the re-centre's decisions. The sum now takes two stages (the re-centre
+  reads it at least five cycles after the codes settle), and the test of a start pair that fails
+  its first walk window comes from the walk pipeline's register instead of the slicers' pass bits.
