@@ -37,7 +37,7 @@ runs the same logic.
 ## Results
 
 Every row of the specification at each corner it names, and the project's rows of the data path,
-from the sign-off run `signoff run signoff/caylo.toml` of CI on a clean clone of commit ff43f83,
+from the sign-off run `signoff run signoff/caylo.toml` of CI on a clean clone of commit 278852a,
 which ended SIGNOFF PASS (schematic: kit transistors with ideal resistors and
 capacitors and 0.15 fF on every local net; model: the link model on block figures of that corner,
 or the logic in Icarus around it; layout: the stock flow's routed slice, extracted).
@@ -49,7 +49,7 @@ or the logic in Icarus around it; layout: the stock flow's routed slice, extract
 | Eye height at the receiver pad, neighbours switching (`eye_height`) | ≥ 60 mV |  | 79.32 |  | schematic |
 | Eye width at the receiver pad, neighbours switching (`eye_width`) | ≥ 0.55 UI |  | 0.836 |  | schematic |
 | Eye-height loss, neighbours switching against quiet (`xtalk_height_loss`) | ≤ 30 mV | 1.624 | 6.088 | -1.989 | schematic |
-| Eye width with every wire load doubled (cwire = 3e-16) (`eye_width_wire2`) | ≥ 0.45 UI (stretch) |  | 0.828 |  | schematic |
+| Eye width with every wire load doubled (cwire = 3e-16) (`eye_width_wire2`) | ≥ 0.45 UI |  | 0.828 |  | schematic |
 | Slicer residual offset after trim, worst of the fixed-seed mismatch run (`slicer_residual_offset`) | ≤ 8 mV | 2.772 | 2.027 | 3.359 | schematic |
 | Slicer offset before trim, worst of the fixed-seed mismatch run (`slicer_raw_offset`) | no limit | 18.7 | 19.19 | 19.89 | schematic |
 | Mismatch seeds in the slicer run (`slicer_seeds`) | ≥ 20 | 20 | 20 | 20 | schematic |
@@ -57,19 +57,19 @@ or the logic in Icarus around it; layout: the stock flow's routed slice, extract
 | Delay range of the deskew line (`delay_range`) | ≥ 65 ps | 159.8 | 180.1 | 151.5 | schematic |
 | Smallest delay step of the deskew line; below 0.1 ps a step counts as flat (`delay_monotonic`) | ≥ 0.1 ps | 2.15 | 2.37 | 2.13 | schematic |
 | Lane energy: transmit, receive and per-lane clock receive, shared clock path as 1/16 (`lane_energy`) | ≤ 0.6 pJ/bit | 0.2971 |  |  | schematic |
-| Training of 16 lanes, offset and deskew, by the logic on the model (`training_time`) | ≤ 50 us | 11.23 | 11.5 | 12.02 | model |
+| Training of 16 lanes, offset and deskew, by the logic on the model (`training_time`) | ≤ 50 us | 12.48 | 11.72 | 12.77 | model |
 | Timing margin at an estimated 1e-12 error rate, 1 ps rms random jitter and crosstalk (`timing_margin_1e12`) | ≥ 0.3 UI | 0.67 | 0.5554 | 0.7095 | model |
 | PRBS7 errors through the transistor lane at the typical corner (`lane_prbs_tt`) | ≤ 0 | 0 |  |  | schematic |
 | Bits compared in the transistor lane at the typical corner (`lane_bits_tt`) | ≥ 127 | 144 |  |  | schematic |
 | PRBS7 errors through the transistor lane, with the codes that the logic trained on the model (`lane_prbs`) | ≤ 0 | 0 | 0 | 0 | schematic |
 | Bits compared in the transistor lane (`lane_bits`) | ≥ 127 | 144 | 144 | 144 | schematic |
-| Model against transistors, eye height at the receiver pad (`model_eye_height`) | ≤ 20 % | 0.2599 | 3.36 | 1.499 | schematic |
-| Model against transistors, eye width at the receiver pad (`model_eye_width`) | ≤ 20 % | 5.455 | 6.25 | 4.911 | schematic |
+| Model against transistors, eye height at the receiver pad (`model_eye_height`) | ≤ 20 % | 0.2636 | 3.001 | 1.499 | schematic |
+| Model against transistors, eye width at the receiver pad (`model_eye_width`) | ≤ 20 % | 5.455 | 6.763 | 4.911 | schematic |
 | Failed checks in the logic's self-checking bench around the model (`logic_failures`) | ≤ 0 | 0 |  |  | model |
-| Checks run by the logic's bench, the calibration-failure case among them (`logic_checks`) | ≥ 8 | 36 |  |  | model |
+| Checks run by the logic's bench, the calibration-failure case among them (`logic_checks`) | ≥ 8 | 43 |  |  | model |
 | Unknown outputs after reset in the Icarus reset test (`reset_unknowns`) | ≤ 0 | 0 |  |  | model |
-| Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_setup_slack`) | ≥ 0 ns | 0.02792 |  |  | layout |
-| Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_hold_slack`) | ≥ 0 ns | 0.006891 |  |  | layout |
+| Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_setup_slack`) | ≥ 0 ns | 0.02141 |  |  | layout |
+| Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_hold_slack`) | ≥ 0 ns | 0.007889 |  |  | layout |
 | Routing violations of the logic after the stock flow (`flow_violations`) | ≤ 0 | 0 |  |  | layout |
 | Delay range at the fast corner, one UI plus the widest opening, so that training always sees a complete opening (`delay_range_full_opening`) | ≥ 102.5 ps |  |  | 151.5 | schematic |
 | VOH of the driver set by its bias, 170 mV within 10 % (`voh_every_corner`) | 153 to 187 mV | 169.5 | 161.1 | 177.8 | schematic |
@@ -78,9 +78,15 @@ or the logic in Icarus around it; layout: the stock flow's routed slice, extract
 | Lanes of the slice that the logic trained on the model, without a flag (`lanes_trained_every_corner`) | ≥ 16 | 16 | 16 | 16 | model |
 | Word-clock edges gained or lost while the deskew code walks one step a word with the clock running (`deserializer_code_walk`) | ≤ 0 |  | 0 | 0 | schematic |
 | Bit errors and lost words in seeded random user words carried both ways between two slices (`data_errors`) | ≤ 0 | 0 | 0 | 0 | model |
-| User words carried in each direction between two slices, the fewer (`data_words`) | ≥ 65536 | 65552 | 65616 | 65600 | model |
-| User words carried on each lane in each direction, the fewest (`data_words_lane`) | ≥ 4096 | 4097 | 4101 | 4100 | model |
+| User words carried in each direction between two slices, the fewer (`data_words`) | ≥ 65536 | 65552 | 65632 | 65568 | model |
+| User words carried on each lane in each direction, the fewest (`data_words_lane`) | ≥ 4096 | 4097 | 4102 | 4098 | model |
 | Latency from `tx_word` taken to `rx_word` out, the logic's cycles on the model plus the analog path on transistors (`data_latency`) | ≤ 20 ns | 14.95 | 14.98 | 14.93 | model |
+| Time for a re-centre of all 16 lanes of the slice after the drift from the far end of the temperature range (`recentre_time`) | ≤ 3 us | 2.244 | 1.921 | 2.529 | schematic |
+| Lanes of the slice that fell back to full training in the re-centre after the drift from the far end of the temperature range (`recentre_not_retrained`) | ≤ 0 | 0 | 0 | 0 | schematic |
+| The transistor lane's codes came from a re-centre, not a fall-back to training, after the drift from the far end of the temperature range (`recentre_lane_recentred`) | ≥ 1 | 1 | 1 | 1 | schematic |
+| Slicers of the slice's 16 lanes sampling outside their opening at an estimated 1e-12 after the re-centre (`recentre_inside_opening`) | ≤ 0 | 0 | 0 | 0 | schematic |
+| Bit errors of the transistor lane on codes trained at the far end of the temperature range and re-centred at the corner's own (`recentre_lane_prbs`) | ≤ 0 | 0 | 0 | 0 | schematic |
+| Bits compared on the transistor lane on re-centred codes (`recentre_lane_bits`) | ≥ 127 | 144 | 144 | 144 | schematic |
 
 The flow rows are met on the routed slice (see Slice logic through the flow), with the lane's
 setup at the slow library and its hold at the fast library setting the worst figures.
@@ -205,23 +211,23 @@ run of the logic bench.
 
 ### Re-centre after drift
 
-Figures of the `lane` bench run outside the sign-off command (`python -m caylo.bench lane --corner
-C --folder F`, the corner's header written by the bench) on commit f551c41, at each corner's own
-temperature. The slice's 16 lanes and the nominal lane were trained on the model at the far end of
-the temperature range and re-centred at the corner's own; the transistor lane then ran on the
-nominal lane's re-centred codes (model, then schematic).
+Figures of the `lane` bench in the sign-off run of CI on a clean clone of commit 278852a
+(`.ci/run`, `signoff run signoff/caylo.toml`), at each corner's own temperature, read from the
+bench's output. The slice's 16 lanes and the nominal lane were trained on the model at the far end
+of the temperature range and re-centred at the corner's own; the transistor lane then ran on the
+nominal lane's re-centred codes (model, then schematic). The plot is drawn from the same runs.
 
 | Figure | tt, trained at −40 °C, judged at 25 °C | ss, −40 °C to 125 °C | ff, 125 °C to −40 °C |
 |---|---|---|---|
 | Re-centre of 16 lanes (µs) | 2.24 | 1.92 | 2.53 |
 | Lanes re-centred / fell back to training | 16 / 0 | 16 / 0 | 16 / 0 |
 | Slicers outside the 1e-12 opening, codes held / re-centred (of 64) | 56 / 0 | 0 / 0 | 57 / 0 |
-| Worst error-rate estimate at a slicer, codes held / re-centred | 7.7e-4 / 9e-124 | 2.9e-28 / 1e-73 | 6.1e-3 / 1e-166 |
+| Worst error-rate estimate at a slicer, codes held / re-centred | 7.7e-04 / 9e-124 | 2.9e-28 / 1e-73 | 6.1e-03 / 2e-161 |
 | Nominal lane: re-centre (µs), I and Q codes | 2.13, I 38 to 29, Q 38 to 29 | 1.77, I 33 to 35, Q 33 to 36 | 2.34, I 43 to 34, Q 44 to 35 |
 | Transistor lane on the re-centred codes: errors in bits | 0 in 144 | 0 in 144 | 0 in 144 |
 | Transistor lane: slicers' samples from the pad eye centre (ps) | −2.1 to 0.2 | −0.7 to 3.3 | −0.7 to 1.5 |
 | Drift tolerance of the slice with codes held (`drift_tolerance_c`) | 51.0 °C | 48.7 °C | 72.1 °C |
-| Lane bench CPU s (all of it) | 1,044 | 1,019 | 1,062 |
+| Lane bench CPU s (all of it) | 1,147 | 1,108 | 1,150 |
 
 ![Sampling error against temperature](doc/recentre_drift.png)
 
@@ -471,6 +477,15 @@ The budget is the whole run, flow included, within 4 CPU hours and 45 minutes on
 bench with its fault within 5,000 CPU s (DR-27). The `model` and `lane` benches each characterise
 their corner in their own run folder, so a CI run pays for nine characterisations (two benches and
 the DAC fault's model bench at three corners).
+
+With the runtime re-centre, on a clean clone of commit 278852a (empty HOME folder, `../shared`
+beside it, 8 cores), `.ci/run` passed 570 tests and ended SIGNOFF PASS with all 38 rows met and the
+six planted faults caught, in 68 minutes 32 seconds and 18,441 CPU s (5.12 h), above both the 45
+minutes and the 4 CPU hours. The spec rows took 3,062 s of wall time and the faults 982 s. The flow
+bench took 8,043 CPU s on four threads. The lane bench, which now characterises a second
+temperature and runs a second lane deck, took 1,147, 1,108 and 1,150 CPU s at tt, ss and ff, and
+the logic bench gained the re-centre cases and a third planted logic fault
+(`recentre_one_direction`). The earlier runs below are kept for comparison.
 
 On a clean clone of commit ff43f83, with the data path (empty HOME folder, `../shared` beside it,
 8 cores and nothing else running), `.ci/run` passed 519 tests and ended SIGNOFF PASS, with all 32

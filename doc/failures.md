@@ -774,3 +774,8 @@ next lever on the slice's routing. The flow rows are met, and the bench stays ab
   sequencer's state through the re-centre's decisions. The sum now takes two stages (the re-centre
   reads it at least five cycles after the codes settle), and the test of a start pair that fails
   its first walk window comes from the walk pipeline's register instead of the slicers' pass bits.
+  The lane alone through the flow (`python -m caylo.flow run --lane-only`) still missed by 4.8 ps,
+  now on `train.ref_code`: the decode of S_DECIDE with its wait at zero drove about a hundred
+  loads through five buffers. A window's decision now runs on `decide_go`, a register set in the
+  cycle before, and the lane alone then closed at +21.4 ps at the slow library, hold +7.9 ps at the
+  fast one.

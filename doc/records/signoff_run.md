@@ -7,7 +7,7 @@ Written by `python -m caylo.records signoff` from the output of the last `signof
 | Item | Value |
 |---|---|
 | Command | `signoff run signoff/caylo.toml` |
-| Commit | ff43f83 |
+| Commit | 278852a |
 | Tree | clean |
 | signoff | 1.6c |
 | Verdict | SIGNOFF PASS |
@@ -24,10 +24,10 @@ The commit and the state of the tree are those of the checkout when the record w
 | liberty | n/a | 0 of 0 | 0 |
 | arcs | n/a | 0 of 0 | 0 |
 | reference | n/a | 0 of 0 | 0 |
-| spec | pass | 32 of 32 | 2229 |
+| spec | pass | 38 of 38 | 3062 |
 | rebuilt | n/a | 0 of 0 | 0 |
 | goals | n/a | 0 of 0 | 0 |
-| faults | pass | 5 of 5 | 689 |
+| faults | pass | 6 of 6 | 982 |
 
 ## Rows
 
@@ -68,6 +68,12 @@ The commit and the state of the tree are those of the checkout when the record w
 | `data_words` | at least 65536 | met on the schematic | pass |
 | `data_words_lane` | at least 4096 | met on the schematic | pass |
 | `data_latency` | at most 20 | met on the schematic | pass |
+| `recentre_time` | at most 3 | met on the schematic | pass |
+| `recentre_not_retrained` | at most 0 | met on the schematic | pass |
+| `recentre_lane_recentred` | at least 1 | met on the schematic | pass |
+| `recentre_inside_opening` | at most 0 | met on the schematic | pass |
+| `recentre_lane_prbs` | at most 0 | met on the schematic | pass |
+| `recentre_lane_bits` | at least 127 | met on the schematic | pass |
 
 ## Values
 
@@ -97,10 +103,10 @@ The commit and the state of the tree are those of the checkout when the record w
 | `delay_monotonic` | tt | 2.15 | ps | schematic |
 | `delay_monotonic` | ss | 2.37 | ps | schematic |
 | `delay_monotonic` | ff | 2.13 | ps | schematic |
-| `lane_energy` | tt | 0.29711 | pJ/bit | schematic |
-| `training_time` | tt | 11.234 | us | schematic |
-| `training_time` | ss | 11.504 | us | schematic |
-| `training_time` | ff | 12.017 | us | schematic |
+| `lane_energy` | tt | 0.297111 | pJ/bit | schematic |
+| `training_time` | tt | 12.476 | us | schematic |
+| `training_time` | ss | 11.72 | us | schematic |
+| `training_time` | ff | 12.773 | us | schematic |
 | `timing_margin_1e12` | tt | 0.669977 | UI | schematic |
 | `timing_margin_1e12` | ss | 0.555406 | UI | schematic |
 | `timing_margin_1e12` | ff | 0.709539 | UI | schematic |
@@ -112,17 +118,17 @@ The commit and the state of the tree are those of the checkout when the record w
 | `lane_bits` | tt | 144.0 |  | schematic |
 | `lane_bits` | ss | 144.0 |  | schematic |
 | `lane_bits` | ff | 144.0 |  | schematic |
-| `model_eye_height` | tt | 0.25991 | % | schematic |
-| `model_eye_height` | ss | 3.35969 | % | schematic |
+| `model_eye_height` | tt | 0.263629 | % | schematic |
+| `model_eye_height` | ss | 3.00079 | % | schematic |
 | `model_eye_height` | ff | 1.49885 | % | schematic |
 | `model_eye_width` | tt | 5.45455 | % | schematic |
-| `model_eye_width` | ss | 6.25 | % | schematic |
+| `model_eye_width` | ss | 6.76329 | % | schematic |
 | `model_eye_width` | ff | 4.91071 | % | schematic |
 | `logic_failures` | tt | 0.0 |  | configured |
-| `logic_checks` | tt | 36.0 |  | configured |
+| `logic_checks` | tt | 43.0 |  | configured |
 | `reset_unknowns` | tt | 0.0 |  | configured |
-| `flow_setup_slack` | tt | 0.0279191 | ns | configured |
-| `flow_hold_slack` | tt | 0.006891 | ns | configured |
+| `flow_setup_slack` | tt | 0.0214089 | ns | configured |
+| `flow_hold_slack` | tt | 0.007889 | ns | configured |
 | `flow_violations` | tt | 0.0 |  | configured |
 | `delay_range_full_opening` | ff | 151.506 | ps | schematic |
 | `voh_every_corner` | tt | 169.465 | mV | schematic |
@@ -139,14 +145,32 @@ The commit and the state of the tree are those of the checkout when the record w
 | `data_errors` | ss | 0.0 |  | schematic |
 | `data_errors` | ff | 0.0 |  | schematic |
 | `data_words` | tt | 65552.0 |  | schematic |
-| `data_words` | ss | 65616.0 |  | schematic |
-| `data_words` | ff | 65600.0 |  | schematic |
+| `data_words` | ss | 65632.0 |  | schematic |
+| `data_words` | ff | 65568.0 |  | schematic |
 | `data_words_lane` | tt | 4097.0 |  | schematic |
-| `data_words_lane` | ss | 4101.0 |  | schematic |
-| `data_words_lane` | ff | 4100.0 |  | schematic |
+| `data_words_lane` | ss | 4102.0 |  | schematic |
+| `data_words_lane` | ff | 4098.0 |  | schematic |
 | `data_latency` | tt | 14.9509 | ns | schematic |
-| `data_latency` | ss | 14.9824 | ns | schematic |
+| `data_latency` | ss | 14.9825 | ns | schematic |
 | `data_latency` | ff | 14.9304 | ns | schematic |
+| `recentre_time` | tt | 2.244 | us | schematic |
+| `recentre_time` | ss | 1.921 | us | schematic |
+| `recentre_time` | ff | 2.529 | us | schematic |
+| `recentre_not_retrained` | tt | 0.0 |  | schematic |
+| `recentre_not_retrained` | ss | 0.0 |  | schematic |
+| `recentre_not_retrained` | ff | 0.0 |  | schematic |
+| `recentre_lane_recentred` | tt | 1.0 |  | schematic |
+| `recentre_lane_recentred` | ss | 1.0 |  | schematic |
+| `recentre_lane_recentred` | ff | 1.0 |  | schematic |
+| `recentre_inside_opening` | tt | 0.0 |  | schematic |
+| `recentre_inside_opening` | ss | 0.0 |  | schematic |
+| `recentre_inside_opening` | ff | 0.0 |  | schematic |
+| `recentre_lane_prbs` | tt | 0.0 |  | schematic |
+| `recentre_lane_prbs` | ss | 0.0 |  | schematic |
+| `recentre_lane_prbs` | ff | 0.0 |  | schematic |
+| `recentre_lane_bits` | tt | 144.0 |  | schematic |
+| `recentre_lane_bits` | ss | 144.0 |  | schematic |
+| `recentre_lane_bits` | ff | 144.0 |  | schematic |
 
 ## Open items
 
