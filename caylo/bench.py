@@ -186,6 +186,7 @@ def lane_bench(setting):
     path = latency.on_lane(setting, waves, alignment, reads)
     note(path.describe())
     figure("analog_delay_ns", path.delay * 1e9)
+    launches = [lane.rxd_launch_delays(setting, waves)]
 
     pad = measure.eye(t, waves["v(xlane.padrx)"], sent_bits, UI, np.arange(0, 4e-9, 0.5e-12),
                       lane.SETTLE, t[-1] - UI)
@@ -218,7 +219,16 @@ def lane_bench(setting):
     np.savez_compressed(setting.folder / "lane_eye.npz", t=t, pad=waves["v(xlane.padrx)"],
                         centre=pad.centre, bits=sent_bits)
 
-    drift_proof(setting, figures, cells, includes, float(load), sent_bits)
+    launches.append(drift_proof(setting, figures, cells, includes, float(load), sent_bits))
+
+    # rxd against its word clock on both decks, for the logic's budget at the rx_data pins
+    for name, delays in zip(("lane", "re-centred lane"), launches):
+        note(f"{name}: {delays.size} rxd changes {np.min(delays) * 1e12:.1f} to {np.max(delays) * 1e12:.1f} ps "
+             "after clk1g_rx rose")
+    delays = np.concatenate(launches)
+    figure("rxd_changes", delays.size)
+    figure("rxd_earliest_ps", np.min(delays) * 1e12)
+    figure("rxd_latest_ps", np.max(delays) * 1e12)
 
 
 # RE-CENTRE AFTER DRIFT (DR-36)
@@ -229,7 +239,7 @@ def placement_notes(name, before, after):
 
 def drift_proof(setting, figures, cells, includes, load, sent_bits):
     """Training at the far end of the temperature range, a re-centre at the corner's own, and the
-    transistor lane on the re-centred codes."""
+    transistor lane on the re-centred codes, whose rxd launch delays it returns."""
     temp = DRIFT_TRAIN_TEMP.get(setting.corner)
     if temp is None:
         raise BenchError(f"no training temperature is set for corner {setting.corner}")
@@ -329,6 +339,7 @@ def drift_proof(setting, figures, cells, includes, load, sent_bits):
         sample = lane.sampling_times(waves, clock, lane.SETTLE, t[-1] - UI, setting.vdd, figures.slicer_aperture)
         figure(f"recentre_sample_from_centre{slicer}_ps", np.mean(lane.wrap(sample - pad.centre)) * 1e12)
     figure("recentre_deck_cpu_s", deck_cpu)
+    return lane.rxd_launch_delays(setting, waves)
 
 
 class BenchError(Exception):

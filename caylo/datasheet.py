@@ -24,7 +24,7 @@ README = "README.md"
 SOURCES = {
     "model": "model", "logic": "model", "bist": "model",
     "eye": "schematic", "slicer": "schematic", "lane": "schematic", "delay": "schematic",
-    "delay_walk": "schematic", "tx_driver": "schematic", "tx_bias": "schematic",
+    "delay_walk": "schematic", "tx_driver": "schematic", "tx_bias": "schematic", "word_window": "schematic",
     "lane-all": "schematic", "wireload": "schematic", "crossings": "schematic",
     "flow": "layout",
 }
@@ -51,8 +51,9 @@ SLICE_PORTS = {
     "rx_valid": "high one cycle in two, with each word, once every enabled lane is aligned and DATA or FAR is set (clk_1g)",
 }
 LANE_PINS = {
-    "d": ("input", "transmit word, 16 bits at 1 GHz"),
-    "clk1g": ("input", "1 GHz word clock of the serializer"),
+    "d": ("input", "transmit word, 16 bits at 1 GHz, wired to the lane's tx_data and settled within the serializer's "
+                   "word window (see Timing at the logic's pins)"),
+    "clk1g": ("input", "1 GHz word clock of the serializer, wired to the lane's tx_clk"),
     "ph": ("input", "4 GHz transmit phases, 90° apart"),
     "ireftx": ("input", "20 µA reference current of the data driver's bias"),
     "irefclk": ("input", "20 µA reference current of the forwarded clock drivers' bias"),
@@ -65,13 +66,28 @@ LANE_PINS = {
     "ib": ("bench", "neighbour traces of the I clock channel, receive end"),
     "qa": ("bench", "neighbour traces of the Q clock channel, transmit end"),
     "qb": ("bench", "neighbour traces of the Q clock channel, receive end"),
-    "rxd": ("output", "received word, 16 bits"),
-    "clk1g_rx": ("output", "receive word clock, the delayed I clock divided by 4"),
+    "rxd": ("output", "received word, 16 bits, launched on the rising edge of clk1g_rx and wired to the lane's "
+                      "rx_data"),
+    "clk1g_rx": ("output", "receive word clock, the delayed I clock divided by 4, wired to the lane's rx_clk; the "
+                           "logic takes rxd on its falling edge"),
     "vddtx": ("supply", "transmitter"),
     "vddrx": ("supply", "slicers, DACs and deserializer"),
     "vddclk": ("supply", "the lane's deskew lines"),
     "vddsclk": ("supply", "shared clock path (clock drivers, amplifiers and trunk)"),
     "vss": ("ground", "common ground"),
+}
+
+# TIMING AT THE LOGIC'S PINS
+# rows that hold the circuits to the budgets of flow/analog_pins.tcl, then the flow's slack on those pins
+PIN_TIMING_ROWS = {
+    "rx_data_launch_earliest": "Earliest rxd change after clk1g_rx rises",
+    "rx_data_launch_latest": "Latest rxd change after clk1g_rx rises",
+    "tx_data_settle": "Latest settling of d0..d15 after clk1g rises that the serializer takes",
+    "tx_data_hold": "Earliest change of the next word on d0..d15 after clk1g rises that the serializer takes",
+    "flow_rx_data_setup_slack": "Worst setup slack of the logic from rx_data",
+    "flow_rx_data_hold_slack": "Worst hold slack of the logic from rx_data",
+    "flow_tx_data_setup_slack": "Worst setup slack of the logic to tx_data",
+    "flow_tx_data_hold_slack": "Worst hold slack of the logic to tx_data",
 }
 
 # RECORD FORMATS
@@ -697,6 +713,32 @@ def recentre(root):
 
 
 # WRITING
+def pin_timing_section(corners, results, run_name):
+    """The budgets that the flow times the logic's analog pins with, the circuits' figures against them
+    and the logic's slack on those pins, from the sign-off run."""
+    found = {row.name: (row, figures, verdict) for row, figures, verdict in results}
+    missing = [name for name in PIN_TIMING_ROWS if name not in found]
+    if missing:
+        raise DatasheetError(f"the limits have no rows {', '.join(missing)} for the timing at the logic's pins")
+    lines = ["### Timing at the logic's pins",
+             "",
+             "The slice logic is timed at its tx_data and rx_data pins with the budgets below, counted from the "
+             "rising edge of tx_clk or rx_clk at the pin (`flow/analog_pins.tcl`). The deserializer launches rxd on "
+             "the rising edge of clk1g_rx, and the logic takes it on the falling edge, half a period from either "
+             "change. The serializer sends the first half of a word while clk1g is low and latches the second half "
+             "as clk1g rises again. The circuit rows hold the transistors inside the budgets at every corner, and "
+             "the flow rows give the logic's slack against them.",
+             ""]
+    body = []
+    for name, label in PIN_TIMING_ROWS.items():
+        row, figures, verdict = found[name]
+        unit = f" ({row.unit})" if row.unit else ""
+        cells = [format_number(figures[corner]) if corner in figures else "" for corner in corners]
+        status = f"**{verdict.status}**" if verdict.unmet else verdict.status
+        body.append([f"`{name}`", label + unit, row.limit(), *cells, row.tag, run_name, status])
+    return lines + table(["Row", "Figure", "Budget", *corners, "Tag", "Run", "Status"], body)
+
+
 def results_section(corners, results, run, run_name):
     lines = ["## Results",
              "",
@@ -938,6 +980,7 @@ def datasheet(root):
               "traces of the package model, where a testbench drives its aggressors.",
               ""]
     lines += table(["Pins", "Count", "Kind", "Description"], [list(pin) for pin in pins])
+    lines += [""] + pin_timing_section(corners, results, run_name)
     lines += ["", "## Registers", "", register_lead, ""]
     lines += table(["Address", "Name", "Access", "Fields"],
                    [[row["Address"], row["Name"], row["Access"], row["Fields"]] for row in register_rows])

@@ -30,6 +30,9 @@ CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 PLACED_STOP_NS = -0.1
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[\d.]+)$")
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)$")
+PIN_SLACK_LINE = re.compile(r"^pin slack (\w+) (setup|hold) (\S+)$")
+# the analog lane's pins: paths from the deserializer's rx_data and to the serializer's tx_data
+PIN_CHECKS = [(pin, check) for pin in ("rx_data", "tx_data") for check in ("setup", "hold")]
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
 SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.?$", re.MULTILINE)
 
@@ -86,6 +89,11 @@ class Design:
     @property
     def reports(self):
         return self.work / "reports" / PLATFORM / self.nickname / "base"
+
+    @property
+    def tools(self):
+        """What a constraint file reads from the environment, for a script run outside the flow."""
+        return {"CAYLO_FLOW": str(self.tree / "flow")}
 
     @property
     def nickname(self):
@@ -148,23 +156,30 @@ def constraint_gaps(text):
     return [f"{count} {what}" for count, what in SETUP_WARNING.findall(text)]
 
 
+def slack_value(text, line, corner):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    # no constrained path gives an infinite slack, which is no figure
+    if not math.isfinite(value):
+        raise FlowError(f"{corner}: slack is not a number: {line!r}")
+    return value
+
+
 def parse_report(text, corner):
-    """Worst setup and hold slack (ps) and the figures that report.tcl prints."""
+    """Worst setup and hold slack (ps), the worst of each analog pin check (ps, keyed 'rx_data
+    setup' and so on) and the figures that report.tcl prints."""
     slack, values = {}, {}
     for line in text.splitlines():
         line = line.strip()
         if found := SLACK_LINE.match(line):
-            try:
-                value = float(found.group(2))
-            except ValueError:
-                value = math.nan
-            # no constrained path gives an infinite slack, which is no figure
-            if not math.isfinite(value):
-                raise FlowError(f"{corner}: slack is not a number: {line!r}")
-            slack[found.group(1)] = value
+            slack[found.group(1)] = slack_value(found.group(2), line, corner)
+        elif found := PIN_SLACK_LINE.match(line):
+            slack[f"{found.group(1)} {found.group(2)}"] = slack_value(found.group(3), line, corner)
         elif found := FIGURE_LINE.match(line):
             values[found.group(1)] = float(found.group(2))
-    missing = [kind for kind in ("max", "min") if kind not in slack]
+    missing = [kind for kind in ("max", "min", *(f"{pin} {check}" for pin, check in PIN_CHECKS)) if kind not in slack]
     missing += [name for name in ("cells", "cell_area_um2", "core_area_um2") if name not in values]
     if missing:
         raise FlowError(f"{corner}: the report has no {', '.join(missing)}")
@@ -177,18 +192,34 @@ def count_violations(drc_report):
     return len(DRC_ENTRY.findall(drc_report.read_text()))
 
 
-def worst_slacks(reports):
+def worst_slacks(reports, setup_key="max", hold_key="min"):
     """Worst setup and hold slack in ns over the corners, with the corner that sets each."""
-    setup = min(((slack["max"], corner) for corner, (slack, _) in reports.items()), key=lambda item: item[0])
-    hold = min(((slack["min"], corner) for corner, (slack, _) in reports.items()), key=lambda item: item[0])
+    setup = min(((slack[setup_key], corner) for corner, (slack, _) in reports.items()), key=lambda item: item[0])
+    hold = min(((slack[hold_key], corner) for corner, (slack, _) in reports.items()), key=lambda item: item[0])
     return (setup[0] / 1000, setup[1]), (hold[0] / 1000, hold[1])
+
+
+def pin_figures(reports):
+    """Worst slack in ns of each analog pin check over levels and corners, and the slack of each in
+    ps by level and corner."""
+    figures, notes = {}, []
+    for pin in dict(PIN_CHECKS):
+        (setup, setup_at), (hold, hold_at) = worst_slacks(reports, f"{pin} setup", f"{pin} hold")
+        figures[f"{pin}_setup_slack_ns"] = setup
+        figures[f"{pin}_hold_slack_ns"] = hold
+        notes.append(f"{pin}: setup set by the {setup_at} corner, hold by the {hold_at} corner")
+    for where, (slack, _) in reports.items():
+        for pin, check in PIN_CHECKS:
+            figures[f"{where.replace(' ', '_')}_{pin}_{check}_ps"] = slack[f"{pin} {check}"]
+    return figures, notes
 
 
 # FLOW
 def check_constraints(design, libraries):
     """Stops before placement when the constraints leave part of the netlist untimed."""
     log = design.work / "constraints.log"
-    env = dict(os.environ, RESULTS=str(design.results), SDC=str(design.sdc), LIBS=" ".join(libraries))
+    env = dict(os.environ, **design.tools, RESULTS=str(design.results), SDC=str(design.sdc),
+               LIBS=" ".join(libraries))
     run(["openroad", "-exit", "-no_init", "-threads", "1", str(design.tree / "flow" / "constraints.tcl")], log,
         env=env)
     gaps = constraint_gaps(log.read_text())
@@ -213,8 +244,8 @@ def placed_slack(text):
 def placed_setup_slack(design, home, libraries):
     """Worst setup slack in ns of the placed block after its clock tree, at the slow libraries."""
     log = design.work / "placed.log"
-    env = dict(os.environ, RESULTS=str(design.results), SDC=str(design.sdc), LIBS=" ".join(libraries),
-               RC=str(home / "platforms" / PLATFORM / "setRC.tcl"))
+    env = dict(os.environ, **design.tools, RESULTS=str(design.results), SDC=str(design.sdc),
+               LIBS=" ".join(libraries), RC=str(home / "platforms" / PLATFORM / "setRC.tcl"))
     run(["openroad", "-exit", "-no_init", "-threads", "1", str(design.tree / "flow" / "placed.tcl")], log, env=env)
     return placed_slack(log.read_text())
 
@@ -242,7 +273,8 @@ def corner_reports(design, libraries):
     reports = {}
     for corner, corner_libraries in libraries.items():
         log = design.work / f"report_{corner}.log"
-        env = dict(os.environ, RESULTS=str(design.results), SDC=str(design.sdc), LIBS=" ".join(corner_libraries))
+        env = dict(os.environ, **design.tools, RESULTS=str(design.results), SDC=str(design.sdc),
+                   LIBS=" ".join(corner_libraries))
         run(["openroad", "-exit", "-no_init", "-threads", "1", str(design.tree / "flow" / "report.tcl")], log,
             env=env)
         slack, values = parse_report(log.read_text(), f"{design.name} {corner}")
@@ -263,7 +295,9 @@ def lane_figures(lane, reports):
     for where, (slack, _) in reports.items():
         figures[f"{where.replace(' ', '_')}_setup_ps"] = slack["max"]
         figures[f"{where.replace(' ', '_')}_hold_ps"] = slack["min"]
-    return figures, f"setup set by the {setup_at} corner, hold by the {hold_at} corner"
+    pins, pin_notes = pin_figures(reports)
+    figures.update(pins)
+    return figures, "; ".join([f"setup set by the {setup_at} corner, hold by the {hold_at} corner", *pin_notes])
 
 
 def flow_run(tree, work, threads, lane_only=False):
@@ -320,7 +354,9 @@ def flow_run(tree, work, threads, lane_only=False):
     for where, (slack, _) in reports.items():
         figures[f"{where.replace(' ', '_')}_setup_ps"] = slack["max"]
         figures[f"{where.replace(' ', '_')}_hold_ps"] = slack["min"]
-    notes.append(f"setup set by the {setup_at} corner, hold by the {hold_at} corner")
+    pins, pin_notes = pin_figures(reports)
+    figures.update(pins)
+    notes += [f"setup set by the {setup_at} corner, hold by the {hold_at} corner", *pin_notes]
     return figures, notes
 
 
@@ -363,7 +399,8 @@ RECORD = ROOT / "doc" / "flow.md"
 RUNS = ROOT / "build" / "flow"
 FAULT = "tests/faults/flow_crossing_bound_ns.patch"
 ROWS = {"flow_setup_slack": "setup_slack_ns", "flow_hold_slack": "hold_slack_ns",
-        "flow_violations": "route_violations"}
+        "flow_violations": "route_violations",
+        **{f"flow_{pin}_{check}_slack": f"{pin}_{check}_slack_ns" for pin, check in PIN_CHECKS}}
 
 
 def checkout_commit():
@@ -396,8 +433,11 @@ def load_run(work):
 
 
 def flow_limits():
-    limits = tomllib.loads((ROOT / "signoff" / "caylo.limits.toml").read_text())
-    found = {spec["name"]: spec for spec in limits.get("spec", []) if spec["name"] in ROWS}
+    """The flow's rows, from the locked limits and the project's own configuration."""
+    found = {}
+    for name in ("caylo.limits.toml", "caylo.toml"):
+        limits = tomllib.loads((ROOT / "signoff" / name).read_text())
+        found.update({spec["name"]: spec for spec in limits.get("spec", []) if spec["name"] in ROWS})
     if set(found) != set(ROWS):
         raise FlowError(f"the limits lack the rows {sorted(set(ROWS) - set(found))}")
     return found
@@ -505,6 +545,14 @@ def record_text(clean, fault, source="the runs in `build/flow`"):
         for corner in CORNERS:
             lines.append(f"| {level} | {corner} | {figures[f'{level}_{corner}_setup_ps']:.1f} | "
                          f"{figures[f'{level}_{corner}_hold_ps']:.1f} |")
+    lines += ["", "## Analog lane pins by level and corner", "",
+              "Slack in ps of the paths from rx_data and to tx_data, timed with the figures of "
+              "`flow/analog_pins.tcl`.", "",
+              "| Level | Corner | rx_data setup | rx_data hold | tx_data setup | tx_data hold |", "|---|---|---|---|---|---|"]
+    for level in levels:
+        for corner in CORNERS:
+            lines.append(f"| {level} | {corner} | " + " | ".join(f"{figures[f'{level}_{corner}_{pin}_{check}_ps']:.1f}"
+                                                          for pin, check in PIN_CHECKS) + " |")
     lines += ["", *[f"- {note}" for note in clean["notes"]], "", "## Planted fault", ""]
     if not fault:
         lines.append("The planted fault was not run.")
@@ -526,7 +574,7 @@ def record_text(clean, fault, source="the runs in `build/flow`"):
     return "\n".join(lines) + "\n"
 
 
-BENCH_FIGURES = ("setup_slack_ns", "hold_slack_ns", "route_violations", "cells", "cell_area_um2", "core_area_um2")
+BENCH_FIGURES = (*ROWS.values(), "cells", "cell_area_um2", "core_area_um2")
 
 
 def bench(work):

@@ -147,6 +147,21 @@ def neighbour_bits(node, count, lead=LEAD_WORDS):
     return sequence(order, count, seed, lead)
 
 
+def clock_sources(prefix=""):
+    """The four 4 GHz phases and clk1g through the source resistance, each rising first at FIRST_EDGE
+    plus its phase; prefix names the nets of one serializer among several."""
+    lines = []
+    for phase in range(4):
+        delay = FIRST_EDGE + phase * UI - EDGE / 2
+        lines.append(f"v{prefix}ph{phase} {prefix}ph{phase}s 0 pulse(0 {{vdd}} {delay:.4e} {EDGE:.1e} {EDGE:.1e} "
+                     f"{2 * UI - EDGE:.4e} {4 * UI:.4e})")
+        lines.append(f"r{prefix}ph{phase} {prefix}ph{phase}s {prefix}ph{phase} {SOURCE_OHMS}")
+    lines.append(f"v{prefix}clk1g {prefix}clk1gs 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.1e} "
+                 f"{EDGE:.1e} {WORD / 2 - EDGE:.4e} {WORD:.4e})")
+    lines.append(f"r{prefix}clk1g {prefix}clk1gs {prefix}clk1g {SOURCE_OHMS}")
+    return lines
+
+
 def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
     vdd = setting.vdd
     words, _ = sent_stream(stop)
@@ -164,15 +179,7 @@ def lane_deck(setting, cells, includes, codes, stop, raw_name, load):
     for name in ("vddtx", "vddrx", "vddclk", "vddsclk"):
         lines.append(f"v{name} {name} 0 {RAMP}")
 
-    lines += ["", "* CLOCKS"]
-    for phase in range(4):
-        delay = FIRST_EDGE + phase * UI - EDGE / 2
-        lines.append(f"vph{phase} ph{phase}s 0 pulse(0 {{vdd}} {delay:.4e} {EDGE:.1e} {EDGE:.1e} "
-                     f"{2 * UI - EDGE:.4e} {4 * UI:.4e})")
-        lines.append(f"rph{phase} ph{phase}s ph{phase} {SOURCE_OHMS}")
-    lines.append(f"vclk1g clk1gs 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
-                 f"{WORD / 2 - EDGE:.4e} {WORD:.4e})")
-    lines.append(f"rclk1g clk1gs clk1g {SOURCE_OHMS}")
+    lines += ["", "* CLOCKS", *clock_sources()]
 
     lines += ["", "* WORDS"]
     for bit in range(WORD_BITS):
@@ -273,6 +280,12 @@ def received(setting, waves, sent_bits):
     newest = int(np.floor((reads[0] - FIRST_EDGE) / UI)) - WORD_BITS
     offsets = range(max(0, newest - 126), newest + 1)
     return measure.align(sent_bits, words, offsets), reads
+
+
+def rxd_launch_delays(setting, waves):
+    """Delay of every rxd change after start-up from the clk1g_rx rising edge that launched it."""
+    return measure.launch_delays(waves["time"], [waves[f"v(rxd{i})"] for i in range(WORD_BITS)],
+                                 waves["v(clk1g_rx)"], setting.vdd, SETTLE)
 
 
 def energy(setting, waves):

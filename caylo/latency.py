@@ -172,14 +172,16 @@ def leg_bits(t, legs, vdd, boundaries):
     return bits
 
 
-def serializer_latency(t, legs, vdd, sent_bits):
-    """UI from the take edge of a word to the opening of its first bit's UI.
+def serializer_latency(t, legs, vdd, sent_bits, last=None):
+    """UI from the take edge of a word to the opening of its first bit's UI, read from the settled
+    UIs up to index last (by default the end of the run).
 
     Sent bit m leaves in the UI that opens at FIRST_EDGE + (m + L) UI; word W is taken at
     FIRST_EDGE + (W + 1) word, so its first bit's UI opens L - 16 UI after the take edge.
     """
     first = int(np.ceil((LEGS_SETTLED - lane.FIRST_EDGE) / WORD)) * WORD_BITS
-    last = int((t[-1] - lane.FIRST_EDGE - UI) / UI) // WORD_BITS * WORD_BITS
+    if last is None:
+        last = int((t[-1] - lane.FIRST_EDGE - UI) / UI) // WORD_BITS * WORD_BITS
     if last - first < 2 * WORD_BITS:
         raise LatencyError("fewer than two settled words on the legs")
     received = leg_bits(t, legs, vdd, range(first, last))
@@ -237,15 +239,7 @@ def block_deck(setting, cells, clock, stream):
              f".include {setting.header}", f".include {cells}",
              "", "* SUPPLY", f"vdd vdd 0 {lane.RAMP}"]
 
-    lines += ["", "* SERIALIZER"]
-    for phase in range(4):
-        delay = lane.FIRST_EDGE + phase * UI - lane.EDGE / 2
-        lines.append(f"vph{phase} ph{phase}s 0 pulse(0 {{vdd}} {delay:.4e} {lane.EDGE:.1e} {lane.EDGE:.1e} "
-                     f"{2 * UI - lane.EDGE:.4e} {4 * UI:.4e})")
-        lines.append(f"rph{phase} ph{phase}s ph{phase} {lane.SOURCE_OHMS}")
-    lines.append(f"vclk1g clk1gs 0 pulse(0 {{vdd}} {lane.FIRST_EDGE - lane.EDGE / 2:.4e} {lane.EDGE:.1e} "
-                 f"{lane.EDGE:.1e} {WORD / 2 - lane.EDGE:.4e} {WORD:.4e})")
-    lines.append(f"rclk1g clk1gs clk1g {lane.SOURCE_OHMS}")
+    lines += ["", "* SERIALIZER", *lane.clock_sources()]
     for bit in range(WORD_BITS):
         stream_of_bit = lane.pwl(words[:, bit], lane.FIRST_EDGE + lane.LOGIC_DELAY, WORD, vdd)
         lines.append(f"vd{bit} d{bit}s 0 pwl({stream_of_bit})")

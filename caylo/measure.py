@@ -54,6 +54,35 @@ def sample_words(t, bits, clock, vdd):
     return edges, words
 
 
+def launch_delays(t, bits, clock, vdd, start):
+    """Delay of every change of the bits after the rising clock edge that launched it, at vdd/2 on both.
+
+    Changes from start on count, each against the last rising edge before it. A change more
+    than half a clock period after that edge was not launched by it, so it fails the measurement.
+    """
+    edges = crossings(t, clock, vdd / 2, rising=True)
+    if edges.size < 2:
+        raise MeasureError("the clock rises fewer than two times")
+    period = float(np.median(np.diff(edges)))
+    changes = []
+    for k, wave in enumerate(bits):
+        _check_wave(t, wave, f"bit {k}")
+        for rising in (True, False):
+            found = crossings(t, wave, vdd / 2, rising)
+            changes.append(found[found >= start])
+    changes = np.sort(np.concatenate(changes)) if changes else np.empty(0)
+    if changes.size == 0:
+        raise MeasureError("no bit changes after the start")
+    index = np.searchsorted(edges, changes, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("a bit changes before the clock first rises")
+    delays = changes - edges[index]
+    if np.any(delays > period / 2):
+        late = float(np.max(delays))
+        raise MeasureError(f"a bit changes {late * 1e12:.1f} ps after the clock rose, beyond half its period")
+    return delays
+
+
 # ALIGNMENT
 @dataclass
 class Alignment:

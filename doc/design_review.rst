@@ -423,3 +423,10 @@ are printed by ``python -m caylo.cosim --bench`` as ``# case NAME: pass|FAIL``.
        walks stepping up). The fall-back to training for an edge beyond reach has no case that
        reaches it (``signoff/pending``).
      - run
+   * - DR-37
+     - serious
+     - rx_data had a 200 ps budget, but rxd changes 17 to 39 ps after clk1g_rx rises, missing
+       hold by 171 ps.
+     - rx_data taken on rx_clk's falling edge, circuit figures as pin budgets.
+     - rows ``rx_data_*``, ``tx_data_*``, ``flow_*_data_*``
+     - run

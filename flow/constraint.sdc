@@ -35,9 +35,11 @@ set_input_delay {*}$host [expr {0.2 * $clk_period}] [get_ports tx_word*]
 set_output_delay {*}$host [expr {0.2 * $clk_period}] [get_ports {rx_word* tx_ready rx_valid}]
 
 # LANE PORTS
-# The serializer takes tx_data on its own clock, and each deserializer launches rx_data on its
-# word clock. The codes drive the DAC and the deskew line, which no clock samples, so they get
-# one period from their register's clock edge.
+# Each serializer takes tx_data on its own clock and each deserializer launches rx_data on its word
+# clock. Those clocks are the ports' own, so the budgets count from the edge at the port. The codes
+# drive the DAC and the deskew line, which no clock samples, so they get one period from their
+# register's clock edge.
+source $::env(CAYLO_FLOW)/analog_pins.tcl
 set_max_delay $clk_period -ignore_clock_latency -to [get_ports {ref_code* delay_code*}]
 for {set k 0} {$k < $lanes} {incr k} {
   set transmit {}
@@ -46,8 +48,10 @@ for {set k 0} {$k < $lanes} {incr k} {
     lappend transmit "tx_data\[$b\]"
     lappend receive "rx_data\[$b\]"
   }
-  set_output_delay {*}[at_mean_arrival tx_clk_$k] [expr {0.2 * $clk_period}] [get_ports $transmit]
-  set_input_delay {*}[at_mean_arrival rx_clk_$k] [expr {0.2 * $clk_period}] [get_ports $receive]
+  set_output_delay -max [expr {$clk_period - $tx_data_settled}] -clock tx_clk_$k [get_ports $transmit]
+  set_output_delay -min [expr {-$tx_data_held}] -clock tx_clk_$k [get_ports $transmit]
+  set_input_delay -max $rx_data_latest -clock rx_clk_$k [get_ports $receive]
+  set_input_delay -min $rx_data_earliest -clock rx_clk_$k [get_ports $receive]
 }
 
 # CLOCK-DOMAIN CROSSINGS

@@ -18,6 +18,20 @@ report_worst_slack -min -digits 4
 report_tns -digits 4
 report_check_types -max_slew -max_capacitance -violators
 
+# ANALOG LANE PINS
+foreach {name direction} {rx_data from tx_data to} {
+  foreach {check delay} {setup max hold min} {
+    set slacks [lmap path [find_timing_paths -$direction [get_ports $name*] -path_delay $delay -group_path_count 1] {
+      $path slack
+    }]
+    if {[llength $slacks] == 0} {
+      puts "pin slack $name $check none"
+    } else {
+      puts "pin slack $name $check [sta::format_time [tcl::mathfunc::min {*}$slacks] 4]"
+    }
+  }
+}
+
 # SIZE
 set block [ord::get_db_block]
 set micron [$block getDbUnitsPerMicron]

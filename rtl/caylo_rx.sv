@@ -40,6 +40,7 @@ module caylo_rx (
   localparam logic [1:0] S_DONE  = 2'd3;
 
   logic        rst_rx_n;
+  logic [15:0] rx_taken;         // rx_data on the falling edge after its launch
   logic        req_sync;
   logic [63:0] history;          // last four words, oldest bit in bit 0
   logic        half;
@@ -92,6 +93,14 @@ module caylo_rx (
     if (!rst_rx_n) alive <= 1'b0;
     else           alive <= ~alive;
 
+  // RECEIVE WORD
+  // The deserializer launches rx_data just after rx_clk rises, so the word is taken on the falling
+  // edge, half a period from either change, whatever the insertion delay of this domain's tree.
+  // Everything after it works on the rising edge as before, and only wires or a few gates lie on
+  // the half-cycle paths from here.
+  always_ff @(negedge rx_clk)
+    rx_taken <= rx_data;
+
   // GEARBOX 16:32
   // The word enable fires every other cycle, phase picks which one, and slip picks the bit offset.
   assign word_enable = (half == phase_q);
@@ -103,7 +112,7 @@ module caylo_rx (
       gear_word  <= '0;
       gear_valid <= 1'b0;
     end else begin
-      history    <= {rx_data, history[63:16]};
+      history    <= {rx_taken, history[63:16]};
       half       <= ~half;
       gear_valid <= word_enable;
       if (word_enable) gear_word <= history[{1'b0, slip_q} +: 32];
@@ -118,7 +127,7 @@ module caylo_rx (
     caylo_bit_check check (
       .clk  (rx_clk),
       .rst_n(rst_rx_n),
-      .bits ({rx_data[12 + s], rx_data[8 + s], rx_data[4 + s], rx_data[s]}),
+      .bits ({rx_taken[12 + s], rx_taken[8 + s], rx_taken[4 + s], rx_taken[s]}),
       .clear(state == S_FLUSH),
       .count(state == S_RUN && op_q == OP_WINDOW),
       .ones (slicer_ones[s]),

@@ -290,3 +290,25 @@ def test_garbled_flow_record_fails(root, old, new):
     edit(root / "doc" / "flow.md", old, new)
     with pytest.raises(DatasheetError):
         datasheet.datasheet(root)
+
+
+# TIMING AT THE LOGIC'S PINS
+def test_pin_timing_gives_each_budget_with_the_circuits_figures(root):
+    sheet = datasheet.datasheet(root)
+    section = sheet.split("### Timing at the logic's pins")[1].split("## Registers")[0]
+    assert ("| `rx_data_launch_earliest` | Earliest rxd change after clk1g_rx rises (ps) | ≥ 10 ps | 22.52 | 29.99 | "
+            "16.85 | schematic | sign-off abc1234 | met |") in section
+    assert "| `tx_data_hold` | Earliest change of the next word on d0..d15 after clk1g rises that the serializer " \
+           "takes (ps) | ≤ 20 ps | 0 | -10 | 10 | schematic |" in section
+    assert "| `flow_rx_data_hold_slack` | Worst hold slack of the logic from rx_data (ns) | ≥ 0 ns |  |  |  | " \
+           "layout | sign-off abc1234 | **unmet, not measured** |" in section
+    assert "wired to the lane's rx_clk; the logic takes rxd on its falling edge" in sheet
+
+
+def test_pin_timing_without_its_rows_fails(root):
+    run = datasheet.read_signoff(root)
+    corners, results = datasheet.row_results(root, run)
+    assert datasheet.pin_timing_section(corners, results, "sign-off abc1234")
+    kept = [result for result in results if result[0].name != "tx_data_hold"]
+    with pytest.raises(DatasheetError, match="tx_data_hold"):
+        datasheet.pin_timing_section(corners, kept, "sign-off abc1234")

@@ -1,4 +1,6 @@
+import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -10,6 +12,10 @@ REPORT = """OpenROAD 26Q2
 worst slack max {setup}
 worst slack min {hold}
 tns max -0.0000
+pin slack rx_data setup 512.30
+pin slack rx_data hold {rx_hold}
+pin slack tx_data setup 180.25
+pin slack tx_data hold 61.00
 max slew
 
 Pin                                    Limit    Slew   Slack
@@ -19,15 +25,28 @@ core_area_um2 = 44120.3
 """
 
 
-def report(setup="152.40", hold="8.10"):
-    return REPORT.format(setup=setup, hold=hold)
+def report(setup="152.40", hold="8.10", rx_hold="-170.65"):
+    return REPORT.format(setup=setup, hold=hold, rx_hold=rx_hold)
 
 
 # REPORTS
 def test_report_gives_slack_in_ps_and_the_size():
     slack, values = flow.parse_report(report(), "slow")
-    assert slack == {"max": 152.4, "min": 8.1}
+    assert slack == {"max": 152.4, "min": 8.1, "rx_data setup": 512.3, "rx_data hold": -170.65,
+                     "tx_data setup": 180.25, "tx_data hold": 61.0}
     assert values == {"cells": 131502, "cell_area_um2": 21876.5, "core_area_um2": 44120.3}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_slack_is_the_least_of_levels_and_corners_in_either_order(order):
+    reports = {where: flow.parse_report(report(rx_hold=hold), where)
+               for where, hold in [("lane slow", "40.5"), ("lane fast", "-3.25"), ("slice fast", "12.0")][::order]}
+    figures, notes = flow.pin_figures(reports)
+    assert figures["rx_data_hold_slack_ns"] == pytest.approx(-0.00325)
+    assert figures["rx_data_setup_slack_ns"] == pytest.approx(0.5123)
+    assert figures["tx_data_setup_slack_ns"] == pytest.approx(0.18025)
+    assert figures["lane_slow_rx_data_hold_ps"] == pytest.approx(40.5)
+    assert "rx_data: setup set by the" in notes[0] and "hold by the lane fast corner" in notes[0]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -42,7 +61,9 @@ def test_worst_slack_is_the_least_of_the_corners_in_either_order(order):
 @pytest.mark.parametrize("text", [
     report().replace("worst slack min 8.10\n", ""),
     report().replace("cells = 131502\n", ""),
+    report().replace("pin slack tx_data hold 61.00\n", ""),
     report(setup="INF"),
+    report(rx_hold="none"),
     "",
 ])
 def test_report_without_a_figure_fails(text):
@@ -84,10 +105,21 @@ def test_violations_are_counted_from_the_router_report(tmp_path):
 
 
 # RECORD
-def run_result(setup=0.0875, hold=0.0112, violations=0, error="", patch=None):
+def pin_slacks(levels=("lane", "slice"), rx_hold=0.3):
+    figures = {"rx_data_setup_slack_ns": 0.5, "rx_data_hold_slack_ns": rx_hold, "tx_data_setup_slack_ns": 0.18,
+               "tx_data_hold_slack_ns": 0.06}
+    for level in levels:
+        for corner in ("slow", "fast"):
+            for pin, check in flow.PIN_CHECKS:
+                figures[f"{level}_{corner}_{pin}_{check}_ps"] = figures[f"{pin}_{check}_slack_ns"] * 1000
+    return figures
+
+
+def run_result(setup=0.0875, hold=0.0112, violations=0, error="", patch=None, rx_hold=0.3):
     figures = {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": violations, "cells": 1000,
                "cell_area_um2": 100.0, "core_area_um2": 300.0, "lane_core_area_um2": 20.0, "lane_cells": 50,
-               "slice_level_cells": 200, "lane_violations": violations, "slice_violations": 0}
+               "slice_level_cells": 200, "lane_violations": violations, "slice_violations": 0,
+               **pin_slacks(rx_hold=rx_hold)}
     for level in ("lane", "slice"):
         for corner in ("slow", "fast"):
             figures[f"{level}_{corner}_setup_ps"] = setup * 1000
@@ -105,6 +137,10 @@ def test_record_judges_each_row_in_both_directions():
     assert "| `flow_hold_slack` | `flow.hold_slack_ns` | 0.004 | ≥ 0 ns | met |" in text
     assert "| `flow_violations` | `flow.route_violations` | 3 | ≤ 0 | **not met** |" in text
     assert "The planted fault was not run." in text
+    text = flow.record_text(run_result(rx_hold=-0.17), None)
+    assert "| `flow_rx_data_hold_slack` | `flow.rx_data_hold_slack_ns` | -0.17 | ≥ 0 ns | **not met** |" in text
+    assert "| `flow_tx_data_setup_slack` | `flow.tx_data_setup_slack_ns` | 0.18 | ≥ 0 ns | met |" in text
+    assert "| slice | fast | 500.0 | -170.0 | 180.0 | 60.0 |" in text
 
 
 def test_record_tells_whether_the_fault_was_caught():
@@ -175,7 +211,8 @@ def test_planted_fault_applies_to_the_lane_constraints(tmp_path):
 def test_record_of_a_lane_only_clean_run_says_so():
     figures = {"setup_slack_ns": 0.071, "hold_slack_ns": 0.006, "route_violations": 0, "lane_cells": 8700,
                "lane_cell_area_um2": 1040.0, "lane_core_area_um2": 2690.0, "lane_slow_setup_ps": 71.0,
-               "lane_fast_setup_ps": 190.0, "lane_slow_hold_ps": 40.0, "lane_fast_hold_ps": 6.0}
+               "lane_fast_setup_ps": 190.0, "lane_slow_hold_ps": 40.0, "lane_fast_hold_ps": 6.0,
+               **pin_slacks(("lane",))}
     clean = dict(run_result(), figures=figures, lane_only=True)
     text = flow.record_text(clean, None)
     assert "| `flow_setup_slack` | `flow.setup_slack_ns` | 0.071 | ≥ 0 ns | met by the lane; the slice not routed |" in text
@@ -199,7 +236,7 @@ def test_record_of_a_slice_stopped_after_placement_takes_its_slack():
     figures = {"setup_slack_ns": -0.4, "hold_slack_ns": 0.006, "route_violations": 0, "lane_cells": 8700,
                "lane_cell_area_um2": 1040.0, "lane_core_area_um2": 2690.0, "lane_slow_setup_ps": 71.0,
                "lane_fast_setup_ps": 190.0, "lane_slow_hold_ps": 40.0, "lane_fast_hold_ps": 6.0,
-               "slice_placed_setup_ps": -400.0}
+               "slice_placed_setup_ps": -400.0, **pin_slacks(("lane",))}
     text = flow.record_text(dict(run_result(), figures=figures), None)
     assert "after the clock tree was -400 ps" in text
     assert "| `flow_setup_slack` | `flow.setup_slack_ns` | -0.4 | ≥ 0 ns | **not met** |" in text
@@ -225,11 +262,13 @@ def bench_output(monkeypatch, tmp_path, capsys, outcome):
 
 def test_bench_prints_the_rows_of_the_routed_slice(monkeypatch, tmp_path, capsys):
     figures = {"setup_slack_ns": 0.012, "hold_slack_ns": 0.004, "route_violations": 0, "cells": 171000,
-               "cell_area_um2": 24000.0, "core_area_um2": 81000.0}
+               "cell_area_um2": 24000.0, "core_area_um2": 81000.0, **pin_slacks()}
     code, printed = bench_output(monkeypatch, tmp_path, capsys, figures)
     assert code == 0
     assert float(printed["setup_slack_ns"]) == pytest.approx(0.012)
     assert float(printed["hold_slack_ns"]) == pytest.approx(0.004)
+    assert float(printed["rx_data_hold_slack_ns"]) == pytest.approx(0.3)
+    assert float(printed["tx_data_hold_slack_ns"]) == pytest.approx(0.06)
     assert float(printed["route_violations"]) == 0 and float(printed["threads"]) >= 1 and "cpu_s" in printed
     assert flow.load_run(tmp_path / "flow")["figures"] == figures
 
@@ -244,8 +283,36 @@ def test_bench_of_an_unrouted_level_prints_only_the_setup_slack(monkeypatch, tmp
     code, printed = bench_output(monkeypatch, tmp_path, capsys, stopped)
     assert float(printed["setup_slack_ns"]) == pytest.approx(-0.29)
     assert "hold_slack_ns" not in printed and "route_violations" not in printed
+    assert "rx_data_hold_slack_ns" not in printed
 
 
 def test_bench_of_a_failed_flow_raises(monkeypatch, tmp_path, capsys):
     with pytest.raises(FlowError):
         bench_output(monkeypatch, tmp_path, capsys, FlowError("the lane flow wrote no 6_final.odb"))
+
+
+# ANALOG LANE PINS
+def analog_pins():
+    text = (flow.FLOW / "analog_pins.tcl").read_text()
+    return {name: float(value) for name, value in re.findall(r"^set (\w+)\s+(-?[\d.]+)", text, re.MULTILINE)}
+
+
+def test_the_circuit_rows_hold_the_circuits_to_the_figures_the_flow_times():
+    pins = analog_pins()
+    assert set(pins) == {"rx_data_earliest", "rx_data_latest", "tx_data_settled", "tx_data_held"}
+    rows = {spec["name"]: spec for spec in tomllib.loads((flow.ROOT / "signoff" / "caylo.toml").read_text())["spec"]}
+    assert rows["rx_data_launch_earliest"]["min"] == pins["rx_data_earliest"]
+    assert rows["rx_data_launch_latest"]["max"] == pins["rx_data_latest"]
+    assert rows["tx_data_settle"]["min"] == pins["tx_data_settled"]
+    assert rows["tx_data_hold"]["max"] == pins["tx_data_held"]
+    assert pins["rx_data_earliest"] < pins["rx_data_latest"] and pins["tx_data_held"] < pins["tx_data_settled"]
+
+
+@pytest.mark.parametrize("sdc", ["constraint.sdc", "lane/constraint.sdc"])
+def test_both_levels_time_the_analog_pins_from_the_clock_at_the_pin(sdc):
+    text = (flow.FLOW / sdc).read_text()
+    assert "source $::env(CAYLO_FLOW)/analog_pins.tcl" in text
+    for variable in analog_pins():
+        assert f"${variable}" in text
+    # the deserializer's and serializer's clocks are the pins' own, so no tree arrival is added
+    assert not re.search(r"at_mean_arrival [rt]x_clk", text)

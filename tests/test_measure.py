@@ -67,6 +67,63 @@ def test_sample_words_reads_at_the_falling_edge():
     assert values == words
 
 
+# LAUNCH DELAYS
+def launched(t, delays, period=1e-9, first=0.2e-9, vdd=0.7):
+    """A clock rising at first + k * period, and one bit a delay that toggles after every edge."""
+    clock = np.where(((t - first) % period < period / 2) & (t >= first), vdd, 0.0)
+    bits = []
+    for delay in delays:
+        count = np.floor((t - first - delay) / period) + 1
+        bits.append(np.where((count > 0) & (count % 2 == 1), vdd, 0.0))
+    return clock, bits
+
+
+def test_launch_delays_of_known_bits():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    clock, bits = launched(t, [20e-12, 34e-12])
+    delays = measure.launch_delays(t, bits, clock, 0.7, 1e-9)
+    # each bit changes after every edge from the start on, rising and falling alike
+    assert delays.size == 2 * 5
+    assert np.min(delays) == pytest.approx(20e-12, abs=1e-12)
+    assert np.max(delays) == pytest.approx(34e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_launch_delays_earliest_and_latest_in_either_order(order):
+    t = np.arange(0, 6e-9, 0.5e-12)
+    clock, bits = launched(t, [15e-12, 60e-12][::order])
+    delays = measure.launch_delays(t, bits, clock, 0.7, 1e-9)
+    assert (np.min(delays), np.max(delays)) == pytest.approx((15e-12, 60e-12), abs=1e-12)
+
+
+def test_launch_delays_count_from_the_rising_edge_only():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    clock, bits = launched(t, [20e-12])
+    # on the falling edge the same bits sit 480 ps late, beyond half the period, so they fail
+    with pytest.raises(measure.MeasureError, match="beyond half its period"):
+        measure.launch_delays(t, bits, 0.7 - clock, 0.7, 1e-9)
+
+
+def test_launch_delays_of_a_slower_clock_scale():
+    t = np.arange(0, 12e-9, 0.5e-12)
+    clock, bits = launched(t, [40e-12], period=2e-9)
+    delays = measure.launch_delays(t, bits, clock, 0.7, 1e-9)
+    assert np.max(delays) == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_launch_delays_without_changes_or_clock_fail():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    clock, bits = launched(t, [20e-12])
+    with pytest.raises(measure.MeasureError, match="no bit changes"):
+        measure.launch_delays(t, [np.zeros_like(t)], clock, 0.7, 1e-9)
+    with pytest.raises(measure.MeasureError, match="fewer than two"):
+        measure.launch_delays(t, bits, np.zeros_like(t), 0.7, 1e-9)
+    garbled = bits[0].copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.launch_delays(t, [garbled], clock, 0.7, 1e-9)
+
+
 def test_sample_words_needs_sixteen_bits():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(measure.MeasureError):

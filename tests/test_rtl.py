@@ -530,3 +530,68 @@ def test_alignment_word_stands_apart_from_prbs7_and_the_marker():
     upper = {sum(bit << n for n, bit in enumerate(window)) >> 5 for window in windows}
     assert len(upper) > 100
     assert min(bin(signature ^ word).count("1") for word in upper) >= 6
+
+
+# SLICER CHECK
+BIT_CHECK_BENCH = """
+`timescale 1ps/1ps
+module tb_bit_check;
+  logic clk = 0, rst_n = 0, clear = 0, count = 0;
+  logic [3:0] bits = 0;
+  logic [7:0] ones;
+  logic error, zero;
+  int seed = 5;
+  caylo_bit_check check (.*);
+  always #500 clk = ~clk;
+  // bits change on the falling edge, as the receive word is taken there, and stick at zero now
+  // and then, so that the all-zero state is reached
+  always @(negedge clk) bits = (($random(seed) % 5) == 0) ? 4'd0 : 4'($random(seed));
+  initial begin
+    #700 rst_n = 1;
+    repeat (400) begin
+      @(posedge clk);
+      #1 $display("out %0d %0d %0d", ones, error, zero);
+      clear = ($random(seed) % 13) == 0;
+      count = ($random(seed) % 4) != 0;
+      #898 $display("in %0d %0d %0d", bits, clear, count);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def reference_bit_check(inputs):
+    """The check's window terms as registers updated at the rising edge with that word's bits."""
+    history = ones = error = zero = 0
+    values = []
+    for bits, clear, count in inputs:
+        b = [(bits >> k) & 1 for k in range(4)]
+        step = ((history & 7) << 4) | (b[0] << 3) | (b[1] << 2) | (b[2] << 1) | b[3]
+        h = [(history >> k) & 1 for k in range(7)]
+        mismatch = (b[0] ^ h[6] ^ h[5]) | (b[1] ^ h[5] ^ h[4]) | (b[2] ^ h[4] ^ h[3]) | (b[3] ^ h[3] ^ h[2])
+        if clear:
+            ones = error = zero = 0
+        elif count:
+            ones = (ones + sum(b)) & 0xFF
+            error |= mismatch
+            zero |= step == 0
+        history = step
+        values.append((ones, error, zero))
+    return values
+
+
+def test_slicer_check_sums_as_registers_of_each_word_would(tmp_path):
+    output = simulate(tmp_path, BIT_CHECK_BENCH, "tb_bit_check")
+    outputs, inputs = [], []
+    for line in output.splitlines():
+        fields = line.split()
+        if fields[0] == "out":
+            outputs.append(tuple(int(value) for value in fields[1:]))
+        elif fields[0] == "in":
+            inputs.append(tuple(int(value) for value in fields[1:]))
+    # each output follows the inputs printed in the cycle before it, the first those of reset
+    expected = reference_bit_check(inputs)
+    assert len(inputs) == 400 and outputs[0] == (0, 0, 0) and outputs[1:] == expected[:-1]
+    assert any(ones > 40 for ones, _, _ in outputs) and any(error for _, error, _ in outputs)
+    assert any(zero for _, _, zero in outputs) and any(not error for _, error, _ in outputs[1:])

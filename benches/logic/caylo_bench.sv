@@ -62,9 +62,12 @@ module caylo_bench_end #(
   // RECEIVE WORD CLOCKS
   // Each word clock keeps its own period and absorbs a phase change in the low half that
   // follows it, the way a delay line moves an edge that is already running. Its words come from
-  // two banks of BATCH words, one word on each falling edge. cocotb refills a bank as soon as it
-  // has been read, so the model is read up to 2 * BATCH words ahead of the receive clock, which
-  // its latency covers.
+  // two banks of BATCH words, each launched RX_LAUNCH after a rising edge, as the deserializer
+  // launches it, and counted as read on the falling edge that follows, where the logic takes it.
+  // cocotb refills a bank as soon as it has been read, so the model is read up to 2 * BATCH words
+  // ahead of the receive clock, which its latency covers.
+  localparam int RX_LAUNCH = 25;  // ps, inside the 10 to 45 ps that the flow times rx_data for
+
   for (genvar k = 0; k < LANES; k++) begin : lane
     logic [9:0]  tx_phase = 10'd250;  // serializer clock after clk_1g, ps
     logic        tx_clock = 1'b0;
@@ -93,9 +96,11 @@ module caylo_bench_end #(
       bank[1] = '0;
     end
 
+    always @(posedge clock)
+      word <= #(RX_LAUNCH) bank[reading][16*slot +: 16];
+
     always @(negedge clock) begin
       edges = edges + 1;
-      word = bank[reading][16*slot +: 16];
       if (slot == BATCH - 1) begin
         slot = 0;
         reading = ~reading;

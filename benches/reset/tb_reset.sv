@@ -42,8 +42,8 @@ module tb_reset;
         forever begin
           #500 rx_clk[k] = 1'b1;
           if (k == 7 && $time > 20000) break;
-          #500 rx_clk[k] = 1'b0;
-          rx_data[16*k +: 16] = $urandom;
+          #25 rx_data[16*k +: 16] = $urandom;
+          #475 rx_clk[k] = 1'b0;
         end
       end
     end

@@ -25,9 +25,16 @@ set_input_delay $outside -clock clk_1g $control
 set_output_delay $outside -clock clk_1g [get_ports {training scanning trained flagged}]
 set_input_delay $outside -clock clk_1g [get_ports {tx_word* word_phase data far align_send align_arm align_go align_fail}]
 set_output_delay $outside -clock clk_1g [get_ports {rx_word* align_seen align_flag}]
-set_output_delay $outside -clock tx_clk [get_ports tx_data*]
-set_input_delay [expr {0.2 * $clk_period}] -clock rx_clk [get_ports rx_data*]
 set_load 2 [all_outputs]
+
+# ANALOG LANE PINS
+# The serializer and deserializer sit on the far side of these pins, and their clocks are tx_clk
+# and rx_clk at the pins, so both budgets count from the clock's edge at the pin.
+source $::env(CAYLO_FLOW)/analog_pins.tcl
+set_output_delay -max [expr {$clk_period - $tx_data_settled}] -clock tx_clk [get_ports tx_data*]
+set_output_delay -min [expr {-$tx_data_held}] -clock tx_clk [get_ports tx_data*]
+set_input_delay -max $rx_data_latest -clock rx_clk [get_ports rx_data*]
+set_input_delay -min $rx_data_earliest -clock rx_clk [get_ports rx_data*]
 
 # CHAIN
 # Four lanes and the wire to the register block share one period on the read and map chain. The

@@ -373,7 +373,7 @@ not routed.
 |---|---|---|
 | clk_1g | the register block and every lane, one tree | none at the slice level |
 | tx_clk, one a lane | the lane's FIFO read side and tx_data | from clk_1g inside the lane, 400 ps with clock latency left out |
-| rx_clk, one a lane | the lane's receive engine | to and from clk_1g inside the lane, one period with clock latency left out |
+| rx_clk, one a lane | the lane's receive engine, which takes rx_data on the falling edge | to and from clk_1g inside the lane, one period with clock latency left out |
 
 Constraints are in `flow/lane/constraint.sdc` and `flow/constraint.sdc` (ps, 20 ps of
 uncertainty). Inside the lane, every input and output that the register block sees is a register
@@ -382,7 +382,9 @@ chain: each lane ORs its own read field and map row, which are zero unless it wa
 row, into what the lanes before it pass on, within 150 ps from edge to edge, and the slice times
 the whole chain of four lanes. At the slice level the register port counts from the mean clock
 arrival at the register block, as the sign-off timing does, and the codes to the DAC and the
-deskew line get one period from their registers.
+deskew line get one period from their registers. At both levels tx_data and rx_data carry the
+analog lane's own budgets (see Ports), counted from the clock's edge at the pin, since tx_clk and
+rx_clk are the serializer's and deserializer's own clocks there.
 
 The slice's detailed routing is the expensive step, at about 10 CPU s for each millimetre of its
 wire. The read chains took the slice's global route from 235 mm to 130 mm, the slice's power
@@ -766,9 +768,10 @@ results and write no cache.
    receive, lane clock and shared clock have their own supply sources.
 5. The other 15 lanes of the slice load the clock trunk with the input capacitance of their delay
    lines, measured in the characterisation.
-6. The words are read at the falling edge of the receive word clock. The divider starts in any
-   state, so the bench finds the offset of the received stream in the sent one. The lane's latency
-   is below one PRBS7 period, so exactly one offset fits, and the word slip is printed.
+6. The words are read at the falling edge of the receive word clock, as the logic takes them. The
+   divider starts in any state, so the bench finds the offset of the received stream in the sent
+   one. The lane's latency is below one PRBS7 period, so exactly one offset fits, and the word slip
+   is printed. Every rxd change after start-up is timed from the clk1g_rx rising edge before it.
 7. The model's pad waveform for the same bits and neighbour streams gives the model's eye, and each
    slicer's sampling point is printed against the eye centre from the transistors and from the model.
 8. The lane bench then proves the re-centre (see Runtime re-centre). It characterises the blocks
@@ -821,7 +824,35 @@ measured again on transistors at that code, less the eye's middle.
 
 ## Ports
 
-The slice logic (`rtl/caylo_slice.sv`), with LANES = 16. Each lane's serializer clock is the clk1g of that lane's serializer, and tx_data changes on it. The datasheet lists the analog lane's pins too.
+The slice logic (`rtl/caylo_slice.sv`), with LANES = 16. Each lane's tx_clk is wired to the clk1g
+of that lane's serializer and its rx_clk to the clk1g_rx of its deserializer, and rx_data and tx_data
+to rxd and d0..d15. The datasheet lists the analog lane's pins too.
+
+The logic is timed at those pins with the budgets of `flow/analog_pins.tcl`, counted from the
+rising edge of the clock at the pin. The deserializer launches rxd on the rising edge of clk1g_rx,
+and each lane takes rx_data on the falling edge of rx_clk, half a period from either change, so the
+insertion delay of the lane's own clock tree does not eat into the hold margin. The rest of the
+receive domain works on the rising edge. The serializer sends d0..d7 while clk1g is low and latches
+d8..d15 as clk1g rises, so a word must settle early in the cycle and hold until just after the next
+rising edge.
+
+| Pin | Budget of the logic | Circuit, worst corner (schematic) |
+|---|---|---|
+| rx_data | changes 10 to 45 ps after rx_clk rises | rxd changes 16.9 ps (ff) to 38.6 ps (ss) after clk1g_rx rises |
+| tx_data | settled 300 ps after tx_clk rises | the serializer takes words settling up to 375 ps (tt, ss) after clk1g rises |
+| tx_data | held until 20 ps after tx_clk rises | the serializer keeps the word before while the next changes from 10 ps (ff) after clk1g rises |
+
+The rxd figures are from the transistor lane of the `lane` bench at tt, ss and ff, on the trained and
+the re-centred codes alike, with each rxd loaded by 1 fF and clk1g_rx by 4 fF. The serializer's figures
+are from the `word_window` bench (`python -m caylo.word_window`), in which one serializer moves each
+word's change 25 ps later than the last, from 200 to 525 ps after its clk1g edge, and a second moves
+it 10 ps earlier, from 50 to −60 ps, each on the lane deck's clocks and loads. A step passes when the
+words on both sides of its change keep every bit inside the window that the serializer bench checks,
+and the figure is the last step of the unbroken run of passing steps. Both benches ran with
+`signoff sim signoff/caylo.toml BENCH --corner X` outside CI, before the sign-off run below; the rows
+`rx_data_launch_earliest`, `rx_data_launch_latest`, `tx_data_settle` and `tx_data_hold` hold the
+circuits inside the budgets at every corner of each sign-off run, and the flow rows
+`flow_rx_data_setup_slack` to `flow_tx_data_hold_slack` give the logic's slack against them.
 
 | Port | Direction | Range | Width (LANES = 16) | Description |
 |---|---|---|---|---|

@@ -779,3 +779,39 @@ next lever on the slice's routing. The flow rows are met, and the bench stays ab
   loads through five buffers. A window's decision now runs on `decide_go`, a register set in the
   cycle before, and the lane alone then closed at +21.4 ps at the slow library, hold +7.9 ps at the
   fast one.
+
+## Slice logic at the analog pins
+
+The lane's tx_data and rx_data carried the generic 200 ps port budgets, and the logic bench changed
+rx_data on the falling edge of its word clock, so the hand-off as wired was neither timed nor
+simulated. On transistors (the `lane` bench at tt, ss and ff, rxd loaded by 1 fF and clk1g_rx by
+4 fF) rxd changes 16.9 ps (ff) to 38.6 ps (ss) after clk1g_rx rises, and the `word_window` bench
+shows that the serializer takes words settling up to 375 ps after clk1g rises and keeps the word
+before while the next changes from 10 ps on. Both levels of the flow now time the pins with those
+figures and a guard (`flow/analog_pins.tcl`).
+
+- **Capture on the launching edge.** With the circuits' figures and the old RTL, the lane macro
+  missed hold on rx_data by 170.7 ps after its clock tree (76 endpoints, worst at `rx.history[60]`,
+  −180.7 ps against the repair's 10 ps margin), because the rx_clk tree's insertion delay put every
+  capture after the next word's launch. The flow's hold repair stopped with ODB-1200 after 30
+  buffers. The run was `python -m caylo.flow run` on commit 157bace with the new constraints,
+  outside CI.
+- **A falling-edge register in front of the old logic.** Taking rx_data into a falling-edge register
+  and feeding the rising-edge logic from it left the ones counter of each slicer check on a
+  half-cycle path. The lane missed setup by 145.1 ps after its clock tree at the slow library, wires
+  estimated, on `rx.slicer[3].check.ones[7]` (an 8-bit add of four bits behind 127 ps of clock to
+  output), and was not routed.
+- **The whole receive domain on the falling edge.** Running every receive register on rx_clk
+  inverted gave the lane +27.9 ps after its clock tree, but moved the domain half a period against
+  clk_1g. The model's words then fell into the windows differently, one lane of the logic case
+  `recentre_after_drift_ff` walked through a crossing into the next opening, and the re-centre took
+  4.20 µs against 3. The old RTL does the same on a slice drawn with seed 3 (4.05 µs, 59 windows on
+  one lane), so the re-centre time at ff holds for the bench's slice and not for every draw (see
+  `signoff/pending`). This variant was not kept.
+- **Kept.** rx_data is taken on the falling edge and the rest of the domain stays on the rising edge.
+  Each slicer check registers its word's count of ones and its mismatch on the next rising edge and
+  adds them a cycle later, and it hands out the sums with the registered word in, which are the
+  values its registers held before. The logic bench launches each word 25 ps after the rising edge
+  and counts it read on the falling edge, where cocotb read it before. The domain then behaves as
+  before cycle for cycle: the job of `recentre_after_drift_ff` gave results identical to the old
+  RTL's, re-centring in 2.53 µs.
