@@ -53,7 +53,9 @@ SLICE_PORTS = {
 LANE_PINS = {
     "d": ("input", "transmit word, 16 bits at 1 GHz, wired to the lane's tx_data and settled within the serializer's "
                    "word window (see Timing at the logic's pins)"),
-    "clk1g": ("input", "1 GHz word clock of the serializer, wired to the lane's tx_clk"),
+    "clk1g": ("input", "1 GHz word clock of the serializer, wired to the lane's tx_clk; it rises with ph0, and may "
+                       "lead ph0 by at most the serializer's setup margin on q and lag it by at most its hold margin, "
+                       "as the block table of the README (Blocks) gives them"),
     "ph": ("input", "4 GHz transmit phases, 90° apart"),
     "ireftx": ("input", "20 µA reference current of the data driver's bias"),
     "irefclk": ("input", "20 µA reference current of the forwarded clock drivers' bias"),

@@ -826,7 +826,9 @@ measured again on transistors at that code, less the eye's middle.
 
 The slice logic (`rtl/caylo_slice.sv`), with LANES = 16. Each lane's tx_clk is wired to the clk1g
 of that lane's serializer and its rx_clk to the clk1g_rx of its deserializer, and rx_data and tx_data
-to rxd and d0..d15. The datasheet lists the analog lane's pins too.
+to rxd and d0..d15. clk1g rises with ph0. It may lead ph0 by at most the serializer's setup margin
+on q and lag it by at most its hold margin, as the block table (Blocks) gives them. The datasheet
+lists the analog lane's pins too.
 
 The logic is timed at those pins with the budgets of `flow/analog_pins.tcl`, counted from the
 rising edge of the clock at the pin. The deserializer launches rxd on the rising edge of clk1g_rx,
