@@ -36,8 +36,9 @@ runs the same logic.
 
 ## Results
 
-Every row of the specification at each corner it names, and the project's rows of the data path,
-from the sign-off run `signoff run signoff/caylo.toml` of CI on a clean clone of commit 278852a,
+Every row of the specification at each corner it names, and the project's rows of the data path and
+of the analog pins, from the sign-off run `signoff run signoff/caylo.toml` of CI on a clean clone of
+commit 0f8ae4b,
 which ended SIGNOFF PASS (schematic: kit transistors with ideal resistors and
 capacitors and 0.15 fF on every local net; model: the link model on block figures of that corner,
 or the logic in Icarus around it; layout: the stock flow's routed slice, extracted).
@@ -68,8 +69,8 @@ or the logic in Icarus around it; layout: the stock flow's routed slice, extract
 | Failed checks in the logic's self-checking bench around the model (`logic_failures`) | ≤ 0 | 0 |  |  | model |
 | Checks run by the logic's bench, the calibration-failure case among them (`logic_checks`) | ≥ 8 | 43 |  |  | model |
 | Unknown outputs after reset in the Icarus reset test (`reset_unknowns`) | ≤ 0 | 0 |  |  | model |
-| Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_setup_slack`) | ≥ 0 ns | 0.02141 |  |  | layout |
-| Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_hold_slack`) | ≥ 0 ns | 0.007889 |  |  | layout |
+| Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_setup_slack`) | ≥ 0 ns | 0.01403 |  |  | layout |
+| Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate (`flow_hold_slack`) | ≥ 0 ns | 0.005813 |  |  | layout |
 | Routing violations of the logic after the stock flow (`flow_violations`) | ≤ 0 | 0 |  |  | layout |
 | Delay range at the fast corner, one UI plus the widest opening, so that training always sees a complete opening (`delay_range_full_opening`) | ≥ 102.5 ps |  |  | 151.5 | schematic |
 | VOH of the driver set by its bias, 170 mV within 10 % (`voh_every_corner`) | 153 to 187 mV | 169.5 | 161.1 | 177.8 | schematic |
@@ -87,9 +88,18 @@ or the logic in Icarus around it; layout: the stock flow's routed slice, extract
 | Slicers of the slice's 16 lanes sampling outside their opening at an estimated 1e-12 after the re-centre (`recentre_inside_opening`) | ≤ 0 | 0 | 0 | 0 | schematic |
 | Bit errors of the transistor lane on codes trained at the far end of the temperature range and re-centred at the corner's own (`recentre_lane_prbs`) | ≤ 0 | 0 | 0 | 0 | schematic |
 | Bits compared on the transistor lane on re-centred codes (`recentre_lane_bits`) | ≥ 127 | 144 | 144 | 144 | schematic |
+| Earliest change of rxd after clk1g_rx rises, in the transistor lane on trained and re-centred codes (`rx_data_launch_earliest`) | ≥ 10 ps | 22.52 | 29.99 | 16.85 | schematic |
+| Latest change of rxd after clk1g_rx rises, in the transistor lane on trained and re-centred codes (`rx_data_launch_latest`) | ≤ 45 ps | 28.02 | 38.59 | 20.98 | schematic |
+| Latest change of d0..d15 after clk1g rises at which the serializer keeps every bit in its window (`tx_data_settle`) | ≥ 300 ps | 375 | 350 | 400 | schematic |
+| Earliest change of d0..d15 after clk1g rises at which the serializer keeps the word before in its window (`tx_data_hold`) | ≤ 20 ps | 0 | −10 | 10 | schematic |
+| Worst setup slack of the logic from rx_data, launched at the latest rxd change, after the stock flow, slow and fast corners, 5 % derate (`flow_rx_data_setup_slack`) | ≥ 0 ns | 0.4914 |  |  | layout |
+| Worst hold slack of the logic from rx_data, launched at the earliest rxd change, after the stock flow, slow and fast corners, 5 % derate (`flow_rx_data_hold_slack`) | ≥ 0 ns | 0.3265 |  |  | layout |
+| Worst setup slack of the logic to tx_data, settled before the serializer's window closes, after the stock flow, slow and fast corners, 5 % derate (`flow_tx_data_setup_slack`) | ≥ 0 ns | 0.0742 |  |  | layout |
+| Worst hold slack of the logic to tx_data, held until the serializer has taken the word before, after the stock flow, slow and fast corners, 5 % derate (`flow_tx_data_hold_slack`) | ≥ 0 ns | 0.03027 |  |  | layout |
 
 The flow rows are met on the routed slice (see Slice logic through the flow), with the lane's
-setup at the slow library and its hold at the fast library setting the worst figures.
+setup at the slow library and its hold at the fast library setting the worst figures. Of the
+analog pins, tx_data's setup at the slice level and the slow library is the nearest, at +74.2 ps.
 
 The sections below give each bench's figures in full, and each names the run that printed it.
 
@@ -480,6 +490,16 @@ bench with its fault within 5,000 CPU s (DR-27). The `model` and `lane` benches 
 their corner in their own run folder, so a CI run pays for nine characterisations (two benches and
 the DAC fault's model bench at three corners).
 
+With the logic timed at the analog pins, on a clean clone of commit 0f8ae4b (empty HOME folder,
+`../shared` beside it, 8 cores), `.ci/run` passed 600 tests and ended SIGNOFF PASS with all 46 rows
+met and the six planted faults caught, in 74 minutes 51 seconds and 21,949 CPU s (6.10 h). The spec
+rows took 3,186 s of wall time and the faults 1,249 s. The flow bench took 9,462 CPU s, the lane
+bench 1,218, 1,175 and 1,201 CPU s at tt, ss and ff, and the new `word_window` bench 125, 114 and
+121 CPU s. Side by side on one machine outside CI, the flow of commit 0f8ae4b took 8,491 CPU s and
+that of commit cbefc7e, before the change, 8,590 CPU s, 7 % more than in its own CI run, and the
+logic bench took 665 against 612 CPU s on three workers. Beside those two benches, the rise follows
+the machine, which ran the unchanged flow 7 % slower than in its own CI run.
+
 With the runtime re-centre, on a clean clone of commit 278852a (empty HOME folder, `../shared`
 beside it, 8 cores), `.ci/run` passed 570 tests and ended SIGNOFF PASS with all 38 rows met and the
 six planted faults caught, in 68 minutes 32 seconds and 18,441 CPU s (5.12 h), above both the 45
@@ -841,20 +861,21 @@ rising edge.
 | Pin | Budget of the logic | Circuit, worst corner (schematic) |
 |---|---|---|
 | rx_data | changes 10 to 45 ps after rx_clk rises | rxd changes 16.9 ps (ff) to 38.6 ps (ss) after clk1g_rx rises |
-| tx_data | settled 300 ps after tx_clk rises | the serializer takes words settling up to 375 ps (tt, ss) after clk1g rises |
+| tx_data | settled 300 ps after tx_clk rises | the serializer takes words settling up to 350 ps (ss) after clk1g rises |
 | tx_data | held until 20 ps after tx_clk rises | the serializer keeps the word before while the next changes from 10 ps (ff) after clk1g rises |
 
-The rxd figures are from the transistor lane of the `lane` bench at tt, ss and ff, on the trained and
-the re-centred codes alike, with each rxd loaded by 1 fF and clk1g_rx by 4 fF. The serializer's figures
-are from the `word_window` bench (`python -m caylo.word_window`), in which one serializer moves each
-word's change 25 ps later than the last, from 200 to 525 ps after its clk1g edge, and a second moves
-it 10 ps earlier, from 50 to −60 ps, each on the lane deck's clocks and loads. A step passes when the
-words on both sides of its change keep every bit inside the window that the serializer bench checks,
-and the figure is the last step of the unbroken run of passing steps. Both benches ran with
-`signoff sim signoff/caylo.toml BENCH --corner X` outside CI, before the sign-off run below; the rows
-`rx_data_launch_earliest`, `rx_data_launch_latest`, `tx_data_settle` and `tx_data_hold` hold the
-circuits inside the budgets at every corner of each sign-off run, and the flow rows
-`flow_rx_data_setup_slack` to `flow_tx_data_hold_slack` give the logic's slack against them.
+The figures are those of the sign-off run in the Results (schematic). The rxd figures come from the
+transistor lane of the `lane` bench at tt, ss and ff, on the trained and the re-centred codes alike,
+with each rxd loaded by 1 fF and clk1g_rx by 4 fF. The serializer's figures come from the
+`word_window` bench (`python -m caylo.word_window`), in which one serializer moves each word's change
+25 ps later than the last, from 200 to 525 ps after its clk1g edge, and a second moves it 10 ps
+earlier, from 50 to −60 ps, each on the lane deck's clocks and loads. A step passes when the words
+on both sides of its change keep every bit inside the window that the serializer bench checks, and
+the figure is the last step of the unbroken run of passing steps, so it depends on the bits of the
+words near the edge by up to a step. The rows `rx_data_launch_earliest`, `rx_data_launch_latest`,
+`tx_data_settle` and `tx_data_hold` hold the circuits inside the budgets at every corner, and the
+flow rows `flow_rx_data_setup_slack` to `flow_tx_data_hold_slack` give the logic's slack against
+them.
 
 | Port | Direction | Range | Width (LANES = 16) | Description |
 |---|---|---|---|---|

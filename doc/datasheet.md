@@ -37,8 +37,8 @@ The analog pins of one lane as the lane's netlist orders them. Pins marked bench
 
 | Pins | Count | Kind | Description |
 |---|---|---|---|
-| d0 to d15 | 16 | input | transmit word, 16 bits at 1 GHz |
-| clk1g | 1 | input | 1 GHz word clock of the serializer |
+| d0 to d15 | 16 | input | transmit word, 16 bits at 1 GHz, wired to the lane's tx_data and settled within the serializer's word window (see Timing at the logic's pins) |
+| clk1g | 1 | input | 1 GHz word clock of the serializer, wired to the lane's tx_clk; it rises with ph0, and may lead ph0 by at most the serializer's setup margin on q and lag it by at most its hold margin, as the block table of the README (Blocks) gives them |
 | ph0 to ph3 | 4 | input | 4 GHz transmit phases, 90° apart |
 | ireftx | 1 | input | 20 µA reference current of the data driver's bias |
 | irefclk | 1 | input | 20 µA reference current of the forwarded clock drivers' bias |
@@ -54,13 +54,28 @@ The analog pins of one lane as the lane's netlist orders them. Pins marked bench
 | ib0, ib2 | 2 | bench | neighbour traces of the I clock channel, receive end |
 | qa0, qa2 | 2 | bench | neighbour traces of the Q clock channel, transmit end |
 | qb0, qb2 | 2 | bench | neighbour traces of the Q clock channel, receive end |
-| rxd0 to rxd15 | 16 | output | received word, 16 bits |
-| clk1g_rx | 1 | output | receive word clock, the delayed I clock divided by 4 |
+| rxd0 to rxd15 | 16 | output | received word, 16 bits, launched on the rising edge of clk1g_rx and wired to the lane's rx_data |
+| clk1g_rx | 1 | output | receive word clock, the delayed I clock divided by 4, wired to the lane's rx_clk; the logic takes rxd on its falling edge |
 | vddtx | 1 | supply | transmitter |
 | vddrx | 1 | supply | slicers, DACs and deserializer |
 | vddclk | 1 | supply | the lane's deskew lines |
 | vddsclk | 1 | supply | shared clock path (clock drivers, amplifiers and trunk) |
 | vss | 1 | ground | common ground |
+
+### Timing at the logic's pins
+
+The slice logic is timed at its tx_data and rx_data pins with the budgets below, counted from the rising edge of tx_clk or rx_clk at the pin (`flow/analog_pins.tcl`). The deserializer launches rxd on the rising edge of clk1g_rx, and the logic takes it on the falling edge, half a period from either change. The serializer sends the first half of a word while clk1g is low and latches the second half as clk1g rises again. The circuit rows hold the transistors inside the budgets at every corner, and the flow rows give the logic's slack against them.
+
+| Row | Figure | Budget | tt | ss | ff | Tag | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| `rx_data_launch_earliest` | Earliest rxd change after clk1g_rx rises (ps) | ≥ 10 ps | 22.52 | 29.99 | 16.85 | schematic | sign-off 0f8ae4b | met |
+| `rx_data_launch_latest` | Latest rxd change after clk1g_rx rises (ps) | ≤ 45 ps | 28.02 | 38.59 | 20.98 | schematic | sign-off 0f8ae4b | met |
+| `tx_data_settle` | Latest settling of d0..d15 after clk1g rises that the serializer takes (ps) | ≥ 300 ps | 375 | 350 | 400 | schematic | sign-off 0f8ae4b | met |
+| `tx_data_hold` | Earliest change of the next word on d0..d15 after clk1g rises that the serializer takes (ps) | ≤ 20 ps | 0 | -10 | 10 | schematic | sign-off 0f8ae4b | met |
+| `flow_rx_data_setup_slack` | Worst setup slack of the logic from rx_data (ns) | ≥ 0 ns | 0.4914 |  |  | layout | sign-off 0f8ae4b | met |
+| `flow_rx_data_hold_slack` | Worst hold slack of the logic from rx_data (ns) | ≥ 0 ns | 0.3265 |  |  | layout | sign-off 0f8ae4b | met |
+| `flow_tx_data_setup_slack` | Worst setup slack of the logic to tx_data (ns) | ≥ 0 ns | 0.0742 |  |  | layout | sign-off 0f8ae4b | met |
+| `flow_tx_data_hold_slack` | Worst hold slack of the logic to tx_data (ns) | ≥ 0 ns | 0.03027 |  |  | layout | sign-off 0f8ae4b | met |
 
 ## Registers
 
@@ -182,51 +197,59 @@ a margin below it for the linear reading between two characterisations.
 
 ### Specification rows
 
-Each row of the sign-off configuration is shown with its limit, its figures and its outcome in the sign-off run 278852a, which ended in SIGNOFF PASS. Met and unmet are that run's own outcome; a row is met when its figure is inside the limit at every corner the row names. A stretch row is printed with its result but binds nothing.
+Each row of the sign-off configuration is shown with its limit, its figures and its outcome in the sign-off run 0f8ae4b, which ended in SIGNOFF PASS. Met and unmet are that run's own outcome; a row is met when its figure is inside the limit at every corner the row names. A stretch row is printed with its result but binds nothing.
 
 | Row | Figure | Limit | tt | ss | ff | Tag | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| `eye_height` | Eye height at the receiver pad, neighbours switching | ≥ 60 mV |  | 79.32 |  | schematic | sign-off 278852a | met |
-| `eye_width` | Eye width at the receiver pad, neighbours switching | ≥ 0.55 UI |  | 0.836 |  | schematic | sign-off 278852a | met |
-| `xtalk_height_loss` | Eye-height loss, neighbours switching against quiet | ≤ 30 mV | 1.624 | 6.088 | -1.989 | schematic | sign-off 278852a | met |
-| `eye_width_wire2` | Eye width with every wire load doubled (cwire = 3e-16) | ≥ 0.45 UI |  | 0.828 |  | schematic | sign-off 278852a | stretch, met |
-| `slicer_residual_offset` | Slicer residual offset after trim, worst of the fixed-seed mismatch run | ≤ 8 mV | 2.772 | 2.027 | 3.359 | schematic | sign-off 278852a | met |
-| `slicer_raw_offset` | Slicer offset before trim, worst of the fixed-seed mismatch run | no limit | 18.7 | 19.19 | 19.89 | schematic | sign-off 278852a | stretch, measured |
-| `slicer_seeds` | Mismatch seeds in the slicer run | ≥ 20 | 20 | 20 | 20 | schematic | sign-off 278852a | met |
-| `delay_step` | Largest delay step of the deskew line | ≤ 4 ps | 2.71 | 3.24 | 2.59 | schematic | sign-off 278852a | met |
-| `delay_range` | Delay range of the deskew line | ≥ 65 ps | 159.8 | 180.1 | 151.5 | schematic | sign-off 278852a | met |
-| `delay_monotonic` | Smallest delay step of the deskew line; below 0.1 ps a step counts as flat | ≥ 0.1 ps | 2.15 | 2.37 | 2.13 | schematic | sign-off 278852a | met |
-| `lane_energy` | Lane energy: transmit, receive and per-lane clock receive, shared clock path as 1/16 | ≤ 0.6 pJ/bit | 0.2971 |  |  | schematic | sign-off 278852a | met |
-| `training_time` | Training of 16 lanes, offset and deskew, by the logic on the model | ≤ 50 us | 12.48 | 11.72 | 12.77 | model | sign-off 278852a | met |
-| `timing_margin_1e12` | Timing margin at an estimated 1e-12 error rate, 1 ps rms random jitter and crosstalk | ≥ 0.3 UI | 0.67 | 0.5554 | 0.7095 | model | sign-off 278852a | stretch, met |
-| `lane_prbs_tt` | PRBS7 errors through the transistor lane at the typical corner | ≤ 0 | 0 |  |  | schematic | sign-off 278852a | met |
-| `lane_bits_tt` | Bits compared in the transistor lane at the typical corner | ≥ 127 | 144 |  |  | schematic | sign-off 278852a | met |
-| `lane_prbs` | PRBS7 errors through the transistor lane, with the codes that the logic trained on the model | ≤ 0 | 0 | 0 | 0 | schematic | sign-off 278852a | met |
-| `lane_bits` | Bits compared in the transistor lane | ≥ 127 | 144 | 144 | 144 | schematic | sign-off 278852a | met |
-| `model_eye_height` | Model against transistors, eye height at the receiver pad | ≤ 20 % | 0.2636 | 3.001 | 1.499 | schematic | sign-off 278852a | met |
-| `model_eye_width` | Model against transistors, eye width at the receiver pad | ≤ 20 % | 5.455 | 6.763 | 4.911 | schematic | sign-off 278852a | met |
-| `logic_failures` | Failed checks in the logic's self-checking bench around the model | ≤ 0 | 0 |  |  | model | sign-off 278852a | met |
-| `logic_checks` | Checks run by the logic's bench, the calibration-failure case among them | ≥ 8 | 43 |  |  | model | sign-off 278852a | met |
-| `reset_unknowns` | Unknown outputs after reset in the Icarus reset test | ≤ 0 | 0 |  |  | model | sign-off 278852a | met |
-| `flow_setup_slack` | Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns | 0.02141 |  |  | layout | sign-off 278852a | met |
-| `flow_hold_slack` | Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns | 0.007889 |  |  | layout | sign-off 278852a | met |
-| `flow_violations` | Routing violations of the logic after the stock flow | ≤ 0 | 0 |  |  | layout | sign-off 278852a | met |
-| `delay_range_full_opening` | Delay range at the fast corner, one UI plus the widest opening, so that training always sees a complete opening | ≥ 102.5 ps |  |  | 151.5 | schematic | sign-off 278852a | met |
-| `voh_every_corner` | VOH of the driver set by its bias, 170 mV within 10 % | 153 to 187 mV | 169.5 | 161.1 | 177.8 | schematic | sign-off 278852a | met |
-| `driver_sag_ss` | Sag of the pad inside a run of ones | ≤ 10 mV |  | 0.3819 |  | schematic | sign-off 278852a | met |
-| `driver_crossing_ss` | Mid-level crossing error of a 1010 pattern against the UI grid | ≤ 2 ps |  | 0.0565 |  | schematic | sign-off 278852a | met |
-| `lanes_trained_every_corner` | Lanes of the slice that the logic trained on the model, without a flag | ≥ 16 | 16 | 16 | 16 | model | sign-off 278852a | met |
-| `deserializer_code_walk` | Word-clock edges gained or lost while the deskew code walks one step a word with the clock running | ≤ 0 |  | 0 | 0 | schematic | sign-off 278852a | met |
-| `data_errors` | Bit errors and lost words in seeded random user words carried both ways between two slices on the model after training and alignment (model, two slices) | ≤ 0 | 0 | 0 | 0 | model | sign-off 278852a | met |
-| `data_words` | User words carried in each direction between two slices on the model, the fewer of the two directions (model, two slices) | ≥ 65536 | 65552 | 65632 | 65568 | model | sign-off 278852a | met |
-| `data_words_lane` | User words carried on each lane in each direction between two slices on the model, the fewest (model, two slices) | ≥ 4096 | 4097 | 4102 | 4098 | model | sign-off 278852a | met |
-| `data_latency` | Latency from tx_word taken to rx_word out: the logic's cycles on two slices on the model, less the model's whole words, plus the analog path's delay on transistors at the same corner | ≤ 20 ns | 14.95 | 14.98 | 14.93 | model | sign-off 278852a | met |
-| `recentre_time` | Time for a re-centre of all 16 lanes of the slice after the drift from the far end of the temperature range | ≤ 3 us | 2.244 | 1.921 | 2.529 | schematic | sign-off 278852a | met |
-| `recentre_not_retrained` | Lanes of the slice that fell back to full training in the re-centre after the drift from the far end of the temperature range | ≤ 0 | 0 | 0 | 0 | schematic | sign-off 278852a | met |
-| `recentre_lane_recentred` | The transistor lane's codes came from a re-centre, not a fall-back to training, after the drift from the far end of the temperature range | ≥ 1 | 1 | 1 | 1 | schematic | sign-off 278852a | met |
-| `recentre_inside_opening` | Slicers of the slice's 16 lanes sampling outside their opening at an estimated 1e-12 after the re-centre | ≤ 0 | 0 | 0 | 0 | schematic | sign-off 278852a | met |
-| `recentre_lane_prbs` | Bit errors of the transistor lane on codes trained at the far end of the temperature range and re-centred at the corner's own | ≤ 0 | 0 | 0 | 0 | schematic | sign-off 278852a | met |
-| `recentre_lane_bits` | Bits compared on the transistor lane on re-centred codes | ≥ 127 | 144 | 144 | 144 | schematic | sign-off 278852a | met |
+| `eye_height` | Eye height at the receiver pad, neighbours switching | ≥ 60 mV |  | 79.32 |  | schematic | sign-off 0f8ae4b | met |
+| `eye_width` | Eye width at the receiver pad, neighbours switching | ≥ 0.55 UI |  | 0.836 |  | schematic | sign-off 0f8ae4b | met |
+| `xtalk_height_loss` | Eye-height loss, neighbours switching against quiet | ≤ 30 mV | 1.624 | 6.088 | -1.989 | schematic | sign-off 0f8ae4b | met |
+| `eye_width_wire2` | Eye width with every wire load doubled (cwire = 3e-16) | ≥ 0.45 UI |  | 0.828 |  | schematic | sign-off 0f8ae4b | stretch, met |
+| `slicer_residual_offset` | Slicer residual offset after trim, worst of the fixed-seed mismatch run | ≤ 8 mV | 2.772 | 2.027 | 3.359 | schematic | sign-off 0f8ae4b | met |
+| `slicer_raw_offset` | Slicer offset before trim, worst of the fixed-seed mismatch run | no limit | 18.7 | 19.19 | 19.89 | schematic | sign-off 0f8ae4b | stretch, measured |
+| `slicer_seeds` | Mismatch seeds in the slicer run | ≥ 20 | 20 | 20 | 20 | schematic | sign-off 0f8ae4b | met |
+| `delay_step` | Largest delay step of the deskew line | ≤ 4 ps | 2.71 | 3.24 | 2.59 | schematic | sign-off 0f8ae4b | met |
+| `delay_range` | Delay range of the deskew line | ≥ 65 ps | 159.8 | 180.1 | 151.5 | schematic | sign-off 0f8ae4b | met |
+| `delay_monotonic` | Smallest delay step of the deskew line; below 0.1 ps a step counts as flat | ≥ 0.1 ps | 2.15 | 2.37 | 2.13 | schematic | sign-off 0f8ae4b | met |
+| `lane_energy` | Lane energy: transmit, receive and per-lane clock receive, shared clock path as 1/16 | ≤ 0.6 pJ/bit | 0.2971 |  |  | schematic | sign-off 0f8ae4b | met |
+| `training_time` | Training of 16 lanes, offset and deskew, by the logic on the model | ≤ 50 us | 12.48 | 11.72 | 12.77 | model | sign-off 0f8ae4b | met |
+| `timing_margin_1e12` | Timing margin at an estimated 1e-12 error rate, 1 ps rms random jitter and crosstalk | ≥ 0.3 UI | 0.67 | 0.5554 | 0.7095 | model | sign-off 0f8ae4b | stretch, met |
+| `lane_prbs_tt` | PRBS7 errors through the transistor lane at the typical corner | ≤ 0 | 0 |  |  | schematic | sign-off 0f8ae4b | met |
+| `lane_bits_tt` | Bits compared in the transistor lane at the typical corner | ≥ 127 | 144 |  |  | schematic | sign-off 0f8ae4b | met |
+| `lane_prbs` | PRBS7 errors through the transistor lane, with the codes that the logic trained on the model | ≤ 0 | 0 | 0 | 0 | schematic | sign-off 0f8ae4b | met |
+| `lane_bits` | Bits compared in the transistor lane | ≥ 127 | 144 | 144 | 144 | schematic | sign-off 0f8ae4b | met |
+| `model_eye_height` | Model against transistors, eye height at the receiver pad | ≤ 20 % | 0.2636 | 3.001 | 1.499 | schematic | sign-off 0f8ae4b | met |
+| `model_eye_width` | Model against transistors, eye width at the receiver pad | ≤ 20 % | 5.455 | 6.763 | 4.911 | schematic | sign-off 0f8ae4b | met |
+| `logic_failures` | Failed checks in the logic's self-checking bench around the model | ≤ 0 | 0 |  |  | model | sign-off 0f8ae4b | met |
+| `logic_checks` | Checks run by the logic's bench, the calibration-failure case among them | ≥ 8 | 43 |  |  | model | sign-off 0f8ae4b | met |
+| `reset_unknowns` | Unknown outputs after reset in the Icarus reset test | ≤ 0 | 0 |  |  | model | sign-off 0f8ae4b | met |
+| `flow_setup_slack` | Worst setup slack of the logic after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns | 0.01403 |  |  | layout | sign-off 0f8ae4b | met |
+| `flow_hold_slack` | Worst hold slack of the logic after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns | 0.005813 |  |  | layout | sign-off 0f8ae4b | met |
+| `flow_violations` | Routing violations of the logic after the stock flow | ≤ 0 | 0 |  |  | layout | sign-off 0f8ae4b | met |
+| `delay_range_full_opening` | Delay range at the fast corner, one UI plus the widest opening, so that training always sees a complete opening | ≥ 102.5 ps |  |  | 151.5 | schematic | sign-off 0f8ae4b | met |
+| `voh_every_corner` | VOH of the driver set by its bias, 170 mV within 10 % | 153 to 187 mV | 169.5 | 161.1 | 177.8 | schematic | sign-off 0f8ae4b | met |
+| `driver_sag_ss` | Sag of the pad inside a run of ones | ≤ 10 mV |  | 0.3819 |  | schematic | sign-off 0f8ae4b | met |
+| `driver_crossing_ss` | Mid-level crossing error of a 1010 pattern against the UI grid | ≤ 2 ps |  | 0.0565 |  | schematic | sign-off 0f8ae4b | met |
+| `lanes_trained_every_corner` | Lanes of the slice that the logic trained on the model, without a flag | ≥ 16 | 16 | 16 | 16 | model | sign-off 0f8ae4b | met |
+| `deserializer_code_walk` | Word-clock edges gained or lost while the deskew code walks one step a word with the clock running | ≤ 0 |  | 0 | 0 | schematic | sign-off 0f8ae4b | met |
+| `data_errors` | Bit errors and lost words in seeded random user words carried both ways between two slices on the model after training and alignment (model, two slices) | ≤ 0 | 0 | 0 | 0 | model | sign-off 0f8ae4b | met |
+| `data_words` | User words carried in each direction between two slices on the model, the fewer of the two directions (model, two slices) | ≥ 65536 | 65552 | 65632 | 65568 | model | sign-off 0f8ae4b | met |
+| `data_words_lane` | User words carried on each lane in each direction between two slices on the model, the fewest (model, two slices) | ≥ 4096 | 4097 | 4102 | 4098 | model | sign-off 0f8ae4b | met |
+| `data_latency` | Latency from tx_word taken to rx_word out: the logic's cycles on two slices on the model, less the model's whole words, plus the analog path's delay on transistors at the same corner | ≤ 20 ns | 14.95 | 14.98 | 14.93 | model | sign-off 0f8ae4b | met |
+| `recentre_time` | Time for a re-centre of all 16 lanes of the slice after the drift from the far end of the temperature range | ≤ 3 us | 2.244 | 1.921 | 2.529 | schematic | sign-off 0f8ae4b | met |
+| `recentre_not_retrained` | Lanes of the slice that fell back to full training in the re-centre after the drift from the far end of the temperature range | ≤ 0 | 0 | 0 | 0 | schematic | sign-off 0f8ae4b | met |
+| `recentre_lane_recentred` | The transistor lane's codes came from a re-centre, not a fall-back to training, after the drift from the far end of the temperature range | ≥ 1 | 1 | 1 | 1 | schematic | sign-off 0f8ae4b | met |
+| `recentre_inside_opening` | Slicers of the slice's 16 lanes sampling outside their opening at an estimated 1e-12 after the re-centre | ≤ 0 | 0 | 0 | 0 | schematic | sign-off 0f8ae4b | met |
+| `recentre_lane_prbs` | Bit errors of the transistor lane on codes trained at the far end of the temperature range and re-centred at the corner's own | ≤ 0 | 0 | 0 | 0 | schematic | sign-off 0f8ae4b | met |
+| `recentre_lane_bits` | Bits compared on the transistor lane on re-centred codes | ≥ 127 | 144 | 144 | 144 | schematic | sign-off 0f8ae4b | met |
+| `rx_data_launch_earliest` | Earliest change of rxd after clk1g_rx rises, in the transistor lane on trained and re-centred codes | ≥ 10 ps | 22.52 | 29.99 | 16.85 | schematic | sign-off 0f8ae4b | met |
+| `rx_data_launch_latest` | Latest change of rxd after clk1g_rx rises, in the transistor lane on trained and re-centred codes | ≤ 45 ps | 28.02 | 38.59 | 20.98 | schematic | sign-off 0f8ae4b | met |
+| `tx_data_settle` | Latest change of d0..d15 after clk1g rises at which the serializer keeps every bit in its window | ≥ 300 ps | 375 | 350 | 400 | schematic | sign-off 0f8ae4b | met |
+| `tx_data_hold` | Earliest change of d0..d15 after clk1g rises at which the serializer keeps the word before in its window | ≤ 20 ps | 0 | -10 | 10 | schematic | sign-off 0f8ae4b | met |
+| `flow_rx_data_setup_slack` | Worst setup slack of the logic from rx_data, launched at the latest rxd change, after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns | 0.4914 |  |  | layout | sign-off 0f8ae4b | met |
+| `flow_rx_data_hold_slack` | Worst hold slack of the logic from rx_data, launched at the earliest rxd change, after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns | 0.3265 |  |  | layout | sign-off 0f8ae4b | met |
+| `flow_tx_data_setup_slack` | Worst setup slack of the logic to tx_data, settled before the serializer's window closes, after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns | 0.0742 |  |  | layout | sign-off 0f8ae4b | met |
+| `flow_tx_data_hold_slack` | Worst hold slack of the logic to tx_data, held until the serializer has taken the word before, after the stock flow, slow and fast corners, 5 % derate | ≥ 0 ns | 0.03027 |  |  | layout | sign-off 0f8ae4b | met |
 
 ### Unmet rows
 
@@ -238,12 +261,16 @@ Every row that binds was met.
 
 | Row or figure | Value | Limit | Tag | Run | Result |
 |---|---|---|---|---|---|
-| `flow_setup_slack` | 0.04517 | ≥ 0 ns | layout | make flow 06b476f | met |
-| `flow_hold_slack` | 0.008957 | ≥ 0 ns | layout | make flow 06b476f | met |
-| `flow_violations` | 0 | ≤ 0 | layout | make flow 06b476f | met |
-| Standard cells in the slice, sixteen lanes included | 203205 |  | layout | make flow 06b476f |  |
-| Cell area (µm²) | 28332 |  | layout | make flow 06b476f |  |
-| Core area of the slice (µm²) | 62939 |  | layout | make flow 06b476f |  |
+| `flow_setup_slack` | 0.01403 | ≥ 0 ns | layout | make flow 0f8ae4b | met |
+| `flow_hold_slack` | 0.005813 | ≥ 0 ns | layout | make flow 0f8ae4b | met |
+| `flow_violations` | 0 | ≤ 0 | layout | make flow 0f8ae4b | met |
+| `flow_rx_data_setup_slack` | 0.4914 | ≥ 0 ns | layout | make flow 0f8ae4b | met |
+| `flow_rx_data_hold_slack` | 0.3265 | ≥ 0 ns | layout | make flow 0f8ae4b | met |
+| `flow_tx_data_setup_slack` | 0.0742 | ≥ 0 ns | layout | make flow 0f8ae4b | met |
+| `flow_tx_data_hold_slack` | 0.03027 | ≥ 0 ns | layout | make flow 0f8ae4b | met |
+| Standard cells in the slice, sixteen lanes included | 256793 |  | layout | make flow 0f8ae4b |  |
+| Cell area (µm²) | 36023 |  | layout | make flow 0f8ae4b |  |
+| Core area of the slice (µm²) | 77004 |  | layout | make flow 0f8ae4b |  |
 
 ## Recorded sweeps
 
@@ -339,9 +366,9 @@ Every budget held.
 
 | Run | Command | Commit | Record |
 |---|---|---|---|
-| sign-off 278852a | `signoff run signoff/caylo.toml` | 278852a (clean tree) | Sign-off run |
+| sign-off 0f8ae4b | `signoff run signoff/caylo.toml` | 0f8ae4b (clean tree) | Sign-off run |
 | make lane-all | `signoff sim signoff/caylo.toml lane --corner tt,ss,ff --out build/records/lane-all -j 8 --at temp=-40,125` | not recorded | Lane at both temperature ends |
 | make wireload | `signoff sim signoff/caylo.toml eye --corner tt,ss,ff --out build/records/wireload-eye -j 8 --at cwire=3e-16`<br>`signoff sim signoff/caylo.toml slicer --corner tt,ss,ff --out build/records/wireload-slicer -j 8 --at cwire=3e-16` | not recorded | Wire loads doubled |
 | make crossings | `python -m caylo.crossings` | not recorded | Block benches at crossed corners |
 | make bist | `python -m caylo.bist --lane 5 --corner tt` | c24e1d6 (clean tree) | Built-in self-test of lane 5 at tt |
-| make flow 06b476f | `make flow` | 06b476f | Slice logic through the stock flow |
+| make flow 0f8ae4b | `make flow` | 0f8ae4b | Slice logic through the stock flow |

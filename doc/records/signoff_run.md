@@ -7,7 +7,7 @@ Written by `python -m caylo.records signoff` from the output of the last `signof
 | Item | Value |
 |---|---|
 | Command | `signoff run signoff/caylo.toml` |
-| Commit | 278852a |
+| Commit | 0f8ae4b |
 | Tree | clean |
 | signoff | 1.6c |
 | Verdict | SIGNOFF PASS |
@@ -24,10 +24,10 @@ The commit and the state of the tree are those of the checkout when the record w
 | liberty | n/a | 0 of 0 | 0 |
 | arcs | n/a | 0 of 0 | 0 |
 | reference | n/a | 0 of 0 | 0 |
-| spec | pass | 38 of 38 | 3062 |
+| spec | pass | 46 of 46 | 3186 |
 | rebuilt | n/a | 0 of 0 | 0 |
 | goals | n/a | 0 of 0 | 0 |
-| faults | pass | 6 of 6 | 982 |
+| faults | pass | 6 of 6 | 1249 |
 
 ## Rows
 
@@ -74,6 +74,14 @@ The commit and the state of the tree are those of the checkout when the record w
 | `recentre_inside_opening` | at most 0 | met on the schematic | pass |
 | `recentre_lane_prbs` | at most 0 | met on the schematic | pass |
 | `recentre_lane_bits` | at least 127 | met on the schematic | pass |
+| `rx_data_launch_earliest` | at least 10 | met on the schematic | pass |
+| `rx_data_launch_latest` | at most 45 | met on the schematic | pass |
+| `tx_data_settle` | at least 300 | met on the schematic | pass |
+| `tx_data_hold` | at most 20 | met on the schematic | pass |
+| `flow_rx_data_setup_slack` | at least 0 | met | pass |
+| `flow_rx_data_hold_slack` | at least 0 | met | pass |
+| `flow_tx_data_setup_slack` | at least 0 | met | pass |
+| `flow_tx_data_hold_slack` | at least 0 | met | pass |
 
 ## Values
 
@@ -127,8 +135,8 @@ The commit and the state of the tree are those of the checkout when the record w
 | `logic_failures` | tt | 0.0 |  | configured |
 | `logic_checks` | tt | 43.0 |  | configured |
 | `reset_unknowns` | tt | 0.0 |  | configured |
-| `flow_setup_slack` | tt | 0.0214089 | ns | configured |
-| `flow_hold_slack` | tt | 0.007889 | ns | configured |
+| `flow_setup_slack` | tt | 0.0140296 | ns | configured |
+| `flow_hold_slack` | tt | 0.0058134 | ns | configured |
 | `flow_violations` | tt | 0.0 |  | configured |
 | `delay_range_full_opening` | ff | 151.506 | ps | schematic |
 | `voh_every_corner` | tt | 169.465 | mV | schematic |
@@ -171,6 +179,22 @@ The commit and the state of the tree are those of the checkout when the record w
 | `recentre_lane_bits` | tt | 144.0 |  | schematic |
 | `recentre_lane_bits` | ss | 144.0 |  | schematic |
 | `recentre_lane_bits` | ff | 144.0 |  | schematic |
+| `rx_data_launch_earliest` | tt | 22.5215 | ps | schematic |
+| `rx_data_launch_earliest` | ss | 29.9924 | ps | schematic |
+| `rx_data_launch_earliest` | ff | 16.85 | ps | schematic |
+| `rx_data_launch_latest` | tt | 28.0236 | ps | schematic |
+| `rx_data_launch_latest` | ss | 38.5899 | ps | schematic |
+| `rx_data_launch_latest` | ff | 20.9794 | ps | schematic |
+| `tx_data_settle` | tt | 375.0 | ps | schematic |
+| `tx_data_settle` | ss | 350.0 | ps | schematic |
+| `tx_data_settle` | ff | 400.0 | ps | schematic |
+| `tx_data_hold` | tt | 0.0 | ps | schematic |
+| `tx_data_hold` | ss | -10.0 | ps | schematic |
+| `tx_data_hold` | ff | 10.0 | ps | schematic |
+| `flow_rx_data_setup_slack` | tt | 0.491423 | ns | configured |
+| `flow_rx_data_hold_slack` | tt | 0.326513 | ns | configured |
+| `flow_tx_data_setup_slack` | tt | 0.074205 | ns | configured |
+| `flow_tx_data_hold_slack` | tt | 0.0302711 | ns | configured |
 
 ## Open items
 
