@@ -55,7 +55,7 @@ LANE_PINS = {
                    "word window (see Timing at the logic's pins)"),
     "clk1g": ("input", "1 GHz word clock of the serializer, wired to the lane's tx_clk; it rises with ph0, and may "
                        "lead ph0 by at most the serializer's setup margin on q and lag it by at most its hold margin, "
-                       "as the block table of the README (Blocks) gives them"),
+                       "as the block table of the design notes gives them (CAYLO, Blocks)"),
     "ph": ("input", "4 GHz transmit phases, 90° apart"),
     "ireftx": ("input", "20 µA reference current of the data driver's bias"),
     "irefclk": ("input", "20 µA reference current of the forwarded clock drivers' bias"),

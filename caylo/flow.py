@@ -32,7 +32,8 @@ FIGURE_LINE = re.compile(r"^(\w+) = (-?[\d.]+)$")
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)$")
 PIN_SLACK_LINE = re.compile(r"^pin slack (\w+) (setup|hold) (\S+)$")
 # the analog lane's pins: paths from the deserializer's rx_data and to the serializer's tx_data
-PIN_CHECKS = [(pin, check) for pin in ("rx_data", "tx_data") for check in ("setup", "hold")]
+PINS = ("rx_data", "tx_data")
+PIN_CHECKS = [(pin, check) for pin in PINS for check in ("setup", "hold")]
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
 SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.?$", re.MULTILINE)
 
@@ -203,7 +204,7 @@ def pin_figures(reports):
     """Worst slack in ns of each analog pin check over levels and corners, and the slack of each in
     ps by level and corner."""
     figures, notes = {}, []
-    for pin in dict(PIN_CHECKS):
+    for pin in PINS:
         (setup, setup_at), (hold, hold_at) = worst_slacks(reports, f"{pin} setup", f"{pin} hold")
         figures[f"{pin}_setup_slack_ns"] = setup
         figures[f"{pin}_hold_slack_ns"] = hold

@@ -99,7 +99,8 @@ or the logic in Icarus around it; layout: the stock flow's routed slice, extract
 
 The flow rows are met on the routed slice (see Slice logic through the flow), with the lane's
 setup at the slow library and its hold at the fast library setting the worst figures. Of the
-analog pins, tx_data's setup at the slice level and the slow library is the nearest, at +74.2 ps.
+analog pins, tx_data's setup at the slice level and the slow library is the nearest, at +74.2 ps
+(layout).
 
 The sections below give each bench's figures in full, and each names the run that printed it.
 

@@ -38,7 +38,7 @@ The analog pins of one lane as the lane's netlist orders them. Pins marked bench
 | Pins | Count | Kind | Description |
 |---|---|---|---|
 | d0 to d15 | 16 | input | transmit word, 16 bits at 1 GHz, wired to the lane's tx_data and settled within the serializer's word window (see Timing at the logic's pins) |
-| clk1g | 1 | input | 1 GHz word clock of the serializer, wired to the lane's tx_clk; it rises with ph0, and may lead ph0 by at most the serializer's setup margin on q and lag it by at most its hold margin, as the block table of the README (Blocks) gives them |
+| clk1g | 1 | input | 1 GHz word clock of the serializer, wired to the lane's tx_clk; it rises with ph0, and may lead ph0 by at most the serializer's setup margin on q and lag it by at most its hold margin, as the block table of the design notes gives them (CAYLO, Blocks) |
 | ph0 to ph3 | 4 | input | 4 GHz transmit phases, 90° apart |
 | ireftx | 1 | input | 20 µA reference current of the data driver's bias |
 | irefclk | 1 | input | 20 µA reference current of the forwarded clock drivers' bias |

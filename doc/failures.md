@@ -784,11 +784,12 @@ next lever on the slice's routing. The flow rows are met, and the bench stays ab
 
 The lane's tx_data and rx_data carried the generic 200 ps port budgets, and the logic bench changed
 rx_data on the falling edge of its word clock, so the hand-off as wired was neither timed nor
-simulated. On transistors (the `lane` bench at tt, ss and ff, rxd loaded by 1 fF and clk1g_rx by
-4 fF) rxd changes 16.9 ps (ff) to 38.6 ps (ss) after clk1g_rx rises, and the `word_window` bench
-shows that the serializer takes words settling up to 375 ps after clk1g rises and keeps the word
-before while the next changes from 10 ps on. Both levels of the flow now time the pins with those
-figures and a guard (`flow/analog_pins.tcl`).
+simulated. In the sign-off run of commit 0f8ae4b (schematic), rxd changes 16.85 ps (ff) to 38.59 ps
+(ss) after clk1g_rx rises in the transistor lane of the `lane` bench (rxd loaded by 1 fF and
+clk1g_rx by 4 fF), and the `word_window` bench shows that the serializer takes words settling up to
+350 ps (ss) after clk1g rises and keeps the word before while the next changes from 10 ps (ff) on.
+Both levels of the flow now time the pins with budgets inside those figures
+(`flow/analog_pins.tcl`).
 
 - **Capture on the launching edge.** With the circuits' figures and the old RTL, the lane macro
   missed hold on rx_data by 170.7 ps after its clock tree (76 endpoints, worst at `rx.history[60]`,
@@ -815,3 +816,7 @@ figures and a guard (`flow/analog_pins.tcl`).
   and counts it read on the falling edge, where cocotb read it before. The domain then behaves as
   before cycle for cycle: the job of `recentre_after_drift_ff` gave results identical to the old
   RTL's, re-centring in 2.53 µs.
+
+The flow figures of the attempts come from `python -m caylo.flow run` on the working tree of each
+attempt (layout, wires estimated after the clock tree), and the re-centre times from
+`python -m caylo.cosim --bench --only recentre_after_drift_ff` (model), all outside CI.
